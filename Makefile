@@ -8,7 +8,7 @@ CELLS   := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLIST := $(CELLS:%=build/netlist/%.spice)
 PYTHON  ?= python3
 
-.PHONY: all netlist rtl run test pytest clean
+.PHONY: all netlist rtl run test pytest rtltest clean
 all: netlist rtl
 
 netlist: $(NETLIST)
@@ -20,8 +20,33 @@ build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sym) tools/netlist.sh
 	@mkdir -p build/netlist build/xhome/.xschem
 	@bash tools/netlist.sh $* $(XRC)
 
-rtl:
-	@true
+# The calibration logic, compiled for d_cosim (Icarus: simulation="ivlng" loads the .vvp).
+RTL := rtl/wicfilt_cal.sv rtl/wicfilt_cal_cosim.sv
+rtl: build/rtl/wicfilt_cal.vvp
+build/rtl/wicfilt_cal.vvp: $(RTL)
+	@mkdir -p build/rtl
+	iverilog -g2012 -Wall -o $@ $(RTL)
+
+# The whole power-up bench at the typical corner, with its figures.
+run: all
+	signoff sim signoff/wicfilt.toml run --corner tt_027C_1v80
+
+# The project's own tests, then the sign-off run; the open items are printed last.
+test: all pytest rtltest
+	signoff run signoff/wicfilt.toml
+	@echo "---- signoff/pending (open items) ----"
+	@cat signoff/pending
+
+pytest:
+	$(PYTHON) -m pytest -q tests/py
+
+rtltest: build/rtl/sar_search_tb.vvp
+	vvp -n $< | tee build/rtl/sar_search_tb.log
+	@grep -q '^[0-9]* passed, 0 failed' build/rtl/sar_search_tb.log
+
+build/rtl/sar_search_tb.vvp: rtl/wicfilt_cal.sv tests/rtl/sar_search_tb.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -o $@ $^
 
 clean:
 	rm -rf build

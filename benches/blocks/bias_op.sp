@@ -1,0 +1,59 @@
+* blk_bias: bias cell operating point (IREF = 10 uA with 10 Mohm) and start-up from a supply ramp
+* The OTA gates are the cell's real load: two ota_fc (both OTAs) hang on VBN, VBNC, VBP, VBPC with
+* their inputs at VCM and CMC on VBCM; the trim DACs' gates on VBD are a 1 pF stand-in (fixture).
+* startup_us: time from the supply at 90% until every output is within 2% of its final value.
+.param vcm={vdd/2}
+vdd vdd 0 pwl(0 0 1u {vdd})
+* the bias cell's own supply current through vddb
+vddb vddb vdd 0
+* IREF is drawn from vddb too, so ibias_ua is the whole bias network (IREF included)
+iref vddb iref 10u
+rref vddb iref 10meg
+xb vddb 0 iref vbn vbnc vbp vbpc vbcm vbd bias
+ecm vcm 0 vdd 0 0.5
+xo1 vdd 0 vcm vcm o1p o1n vbcm t1p t1n vbn vbnc vbp vbpc ota_fc
+xo2 vdd 0 vcm vcm o2p o2n vbcm t2p t2n vbn vbnc vbp vbpc ota_fc
+cvbd vbd 0 1p
+.save v(vbn) v(vbnc) v(vbp) v(vbpc) v(vbcm) v(vbd) i(vddb)
+.save @m.xo1.xmt.msky130_fd_pr__nfet_01v8[id] @m.xo1.xmptp.msky130_fd_pr__pfet_01v8[id] @m.xb.xmn5.msky130_fd_pr__nfet_01v8[id]
+.control
+set num_threads=1
+tran 2n 6u
+let ibias = -i(vddb)
+meas tran ibias_avg avg ibias from=5u to=6u
+let ibias_ua = ibias_avg*1e6
+print ibias_ua
+meas tran vbn find v(vbn) at=6u
+meas tran vbnc find v(vbnc) at=6u
+meas tran vbp find v(vbp) at=6u
+meas tran vbpc find v(vbpc) at=6u
+meas tran vbcm find v(vbcm) at=6u
+meas tran vbd find v(vbd) at=6u
+* currents that matter downstream: OTA tail and top source, VBD diode
+let itail = @m.xo1.xmt.msky130_fd_pr__nfet_01v8[id]
+let itop = @m.xo1.xmptp.msky130_fd_pr__pfet_01v8[id]
+let ivbd = @m.xb.xmn5.msky130_fd_pr__nfet_01v8[id]
+meas tran itail_f find itail at=6u
+meas tran itop_f find itop at=6u
+meas tran ivbd_f find ivbd at=6u
+let ivbd_ua = ivbd_f*1e6
+let itail_ua = itail_f*1e6
+let itop_ua = itop_f*1e6
+print ivbd_ua itail_ua itop_ua
+let e1 = abs(itail/itail_f - 1)
+let e2 = abs(itop/itop_f - 1)
+let e3 = abs(ivbd/ivbd_f - 1)
+let e4 = abs(v(vbcm)/vbcm - 1)
+let e5 = abs(v(vbnc)/vbnc - 1)
+let e6 = abs(v(vbpc)/vbpc - 1)
+* elementwise maximum: (a + b + |a - b|)/2
+let m12 = (e1+e2+abs(e1-e2))/2
+let m34 = (e3+e4+abs(e3-e4))/2
+let m56 = (e5+e6+abs(e5-e6))/2
+let m14 = (m12+m34+abs(m12-m34))/2
+let emax = (m14+m56+abs(m14-m56))/2
+meas tran t_last when emax=0.02 fall=last
+let startup_us = (t_last - 0.9u)*1e6
+print startup_us
+.endc
+.end

@@ -1,0 +1,25 @@
+* cal: power-up offset calibration with the input shorted (INP = INN = VCM through 200 ohm).
+* The supply ramps in 1 us; RST_N rises at 2 us with CAL_EN = 1, so the trimmed offset is that of
+* the first calibration after power-up, from a cold start. At 33 us RST_N falls and rises again
+* at 33.5 us with CAL_EN = 0 (bypass, mid-scale codes) to show the untrimmed offset.
+* Prints (post script): cycles, offset_mv, offset_untrimmed_mv, startup_us, code1, code2.
+.include ../spice/wicfilt.spice
+.include fixture.spice
+.param tramp=1u
+vrst RST_N 0 pwl(0 0 2u 0 2.001u {vdd} 33u {vdd} 33.001u 0 33.5u 0 33.501u {vdd})
+vcal CAL_EN 0 pwl(0 {vdd} 33.2u {vdd} 33.201u 0)
+vinp INPS VCM 0
+vinn INNS VCM 0
+.tran 1n 38u 0 1n
+.control
+set num_threads=1
+save v(VDD) v(RST_N) v(CAL_DONE) v(OUTP) v(OUTN) v(xdut.vbn) v(xdut.vbp) v(xdut.v1p) v(xdut.v1n)
++ v(xdut.t15) v(xdut.t14) v(xdut.t13) v(xdut.t12) v(xdut.t11) v(xdut.t10)
++ v(xdut.t25) v(xdut.t24) v(xdut.t23) v(xdut.t22) v(xdut.t21) v(xdut.t20)
+run
+wrdata cal.dat v(VDD) v(RST_N) v(CAL_DONE) v(OUTP)-v(OUTN) v(xdut.vbn) v(xdut.vbp)
++ (v(xdut.v1p)+v(xdut.v1n))/2 (v(OUTP)+v(OUTN))/2
++ v(xdut.t15) v(xdut.t14) v(xdut.t13) v(xdut.t12) v(xdut.t11) v(xdut.t10)
++ v(xdut.t25) v(xdut.t24) v(xdut.t23) v(xdut.t22) v(xdut.t21) v(xdut.t20)
+.endc
+.end

@@ -1,0 +1,127 @@
+"""Figures of the cal bench, read from the waveforms that its deck writes (ngspice wrdata).
+
+The deck powers the filter up with its input shorted (INP = INN = VCM), releases RST_N with
+CAL_EN = 1 (the first calibration after power-up), and later resets it once more with CAL_EN = 0
+(the bypass: mid-scale codes) to see the untrimmed offset. Columns, each as (time, value):
+  vdd rst_n cal_done vout_diff vbn vbp cm1 cm2 t15 t14 t13 t12 t11 t10 t25 t24 t23 t22 t21 t20
+
+Figures:
+  cycles               clock periods (--tclk) from the first rising RST_N to the first rising CAL_DONE
+  offset_mv            differential output, mean over --avg seconds starting --settle after that
+  offset_untrimmed_mv  the same after the second release (the bypass, mid-scale codes)
+  startup_us           from the supply at 90% of its final value until vbn and vbp stay within
+                       --bias-tol volts and both OTA output common modes within 20 mV of their
+                       values at --final-at (the end of the settle state, before the search)
+  code1, code2         the trim codes at the end of the first calibration
+If CAL_DONE never rises after the first release, the calibration never ended: cycles = 1e9 and
+offset_mv = 999 are printed (failing figures), never an old value. Any missing, garbled or short
+input, or a window outside the data, is an error (exit 1).
+"""
+
+import argparse
+import os
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from spectrum import MeasureError, read_wrdata  # noqa: E402
+
+COLUMNS = ["vdd", "rst_n", "cal_done", "vout", "vbn", "vbp", "cm1", "cm2",
+           "t15", "t14", "t13", "t12", "t11", "t10", "t25", "t24", "t23", "t22", "t21", "t20"]
+
+
+def rising(time, value, level, after=-np.inf):
+    """First time after `after` at which value crosses level upwards (interpolated), or None."""
+    ok = time >= after
+    idx = np.nonzero(ok[1:] & (value[:-1] < level) & (value[1:] >= level))[0]
+    if not len(idx):
+        return None
+    i = idx[0]
+    t0, t1, v0, v1 = time[i], time[i + 1], value[i], value[i + 1]
+    return float(t0 + (t1 - t0) * (level - v0) / (v1 - v0)) if v1 != v0 else float(t1)
+
+
+def mean_over(time, value, start, length):
+    if start < time[0] or start + length > time[-1]:
+        raise MeasureError(f"the window {start:.4g}..{start + length:.4g} s lies outside the data")
+    grid = np.linspace(start, start + length, 401)
+    return float(np.mean(np.interp(grid, time, value)))
+
+
+def settled_after(time, signals, t_from, t_final):
+    """Last time at or after t_from that any (value, tolerance) pair is outside its tolerance of its
+    value at t_final; t_from if none ever is. Needs data past t_final."""
+    if t_final > time[-1] or t_final <= t_from:
+        raise MeasureError("the final-value instant lies outside the data or before the start")
+    last = t_from
+    span = (time >= t_from) & (time <= t_final)
+    for value, tol in signals:
+        final = float(np.interp(t_final, time, value))
+        out = np.nonzero(span & (np.abs(value - final) > tol))[0]
+        if len(out):
+            last = max(last, float(time[min(out[-1] + 1, len(time) - 1)]))
+    return last
+
+
+def code_at(time, bits, t, vdd):
+    """The binary code of the logic levels (MSB first) at time t."""
+    code = 0
+    for bit in bits:
+        code = 2 * code + int(np.interp(t, time, bit) > vdd / 2)
+    return code
+
+
+def figures(time, col, tclk, settle, avg, final_at, bias_tol):
+    vdd = float(col["vdd"][-1])
+    if not vdd > 0:
+        raise MeasureError("the supply never rises")
+    half = vdd / 2
+    figs = {}
+    t90 = rising(time, col["vdd"], 0.9 * vdd)
+    if t90 is None:
+        raise MeasureError("the supply never reaches 90%")
+    figs["startup_us"] = 1e6 * (settled_after(time, [(col["vbn"], bias_tol), (col["vbp"], bias_tol),
+                                                     (col["cm1"], 0.02), (col["cm2"], 0.02)], t90, final_at) - t90)
+    release = rising(time, col["rst_n"], half)
+    if release is None:
+        raise MeasureError("RST_N never rises")
+    done = rising(time, col["cal_done"], half, release)
+    second = rising(time, col["rst_n"], half, release + 2 * tclk)
+    if done is None or (second is not None and done > second):
+        figs.update(cycles=1e9, offset_mv=999.0)
+    else:
+        figs["cycles"] = (done - release) / tclk
+        figs["offset_mv"] = 1e3 * mean_over(time, col["vout"], done + settle, avg)
+        figs["code1"] = code_at(time, [col[f"t1{k}"] for k in range(5, -1, -1)], done + settle, vdd)
+        figs["code2"] = code_at(time, [col[f"t2{k}"] for k in range(5, -1, -1)], done + settle, vdd)
+    if second is None:
+        raise MeasureError("RST_N is never released a second time (the untrimmed run)")
+    done2 = rising(time, col["cal_done"], half, second)
+    figs["offset_untrimmed_mv"] = 999.0 if done2 is None else 1e3 * mean_over(time, col["vout"], done2 + settle, avg)
+    return figs
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser.add_argument("--data", required=True, help="wrdata file; relative to $SIGNOFF_DIR if set")
+    parser.add_argument("--tclk", type=float, default=200e-9)
+    parser.add_argument("--settle", type=float, default=3e-6)
+    parser.add_argument("--avg", type=float, default=400e-9)
+    parser.add_argument("--final-at", type=float, required=True)
+    parser.add_argument("--bias-tol", type=float, default=1e-3)
+    args = parser.parse_args(argv)
+    path = args.data if os.path.isabs(args.data) else os.path.join(os.environ.get("SIGNOFF_DIR", "."), args.data)
+    try:
+        time, values = read_wrdata(path, len(COLUMNS))
+        figs = figures(time, dict(zip(COLUMNS, values)), args.tclk, args.settle, args.avg, args.final_at, args.bias_tol)
+    except MeasureError as error:
+        print(f"calfig: error: {error}", file=sys.stderr)
+        return 1
+    for name, value in figs.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,204 @@
+"""Spectral figures of the tone and tones benches, read from the waveforms that their decks write.
+
+The filter's output is a sampled-data signal: OTA2 settles once per half clock period (fs = 10 MHz),
+and the ADC that follows samples it near the end of each phase. So the output is read once per
+1/fs, `offset` seconds after each clock edge, over a coherent window of whole input periods, and
+transformed with a plain DFT (no window function: every tone sits on a bin).
+
+Figures:
+  gain_db    fundamental of the output over fundamental of the input (both differential)
+  thd_dbc    harmonics 2..9 of the fundamental against it (harmonic 49 of 100 kHz is the image bin
+             at f_clk - f_in = 4.9 MHz, so the sum stops below the image)
+  image_dbc  the bin at f_clk - f_in = fs/2 - f_in against the fundamental
+  f3db_khz   the -3 dB frequency from several tones: each tone's gain against the lowest tone's,
+             interpolated quadratically in (log f, dB) through the three tones nearest the crossing
+
+Usage (as a bench's post script; SIGNOFF_DIR is the run folder, where the deck wrote its data):
+  python3 benches/post/spectrum.py tone  --data FILE --fin 100e3 --t0 T --fs 10e6 --n 100
+  python3 benches/post/spectrum.py tones --data FILE --tones 100e3,400e3,500e3,600e3 --t0 T ...
+The data file is ngspice's wrdata output: columns (time, vin_diff, time, vout_diff, time, cal_done).
+CAL_DONE must have risen above vdd/2 (SIGNOFF_VDD, or --vdd) by --done-by seconds; if it has not,
+the calibration never ended and the figures printed are failing ones (gain_db = -999, thd_dbc and
+image_dbc = 999, f3db_khz = 0), never a measurement of a filter still in calibration.
+Any missing, short, garbled or non-finite input is an error (exit 1), never a figure.
+"""
+
+import argparse
+import math
+import os
+import sys
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    """The input cannot give the figure."""
+
+
+def read_wrdata(path, columns=2):
+    """Time and the signal columns of an ngspice wrdata file (each vector is written as time, value)."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"no data file {path}")
+    rows = []
+    with open(path) as stream:
+        for number, line in enumerate(stream, 1):
+            words = line.split()
+            if not words:
+                continue
+            try:
+                values = [float(word) for word in words]
+            except ValueError:
+                raise MeasureError(f"{path}:{number}: not a row of numbers: {line.strip()[:60]}") from None
+            if len(values) != 2 * columns:
+                raise MeasureError(f"{path}:{number}: {len(values)} columns, expected {2 * columns}")
+            rows.append(values)
+    if len(rows) < 4:
+        raise MeasureError(f"{path} holds {len(rows)} rows, too few for a waveform")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path} holds a value that is not finite")
+    time = data[:, 0]
+    if np.any(np.diff(time) < 0):
+        raise MeasureError(f"{path}: time runs backwards")
+    return time, [data[:, 2 * k + 1] for k in range(columns)]
+
+
+def sample(time, value, t0, fs, n):
+    """The waveform at t0 + k/fs, k = 0..n-1, linearly interpolated. The window must lie inside the data."""
+    instants = t0 + np.arange(n) / fs
+    if instants[0] < time[0] or instants[-1] > time[-1]:
+        raise MeasureError(f"the window {instants[0]:.4g}..{instants[-1]:.4g} s lies outside the data "
+                           f"{time[0]:.4g}..{time[-1]:.4g} s")
+    return np.interp(instants, time, value)
+
+
+def bin_of(frequency, fs, n):
+    """The DFT bin of a frequency; it must fall on a bin (a coherent window) below fs/2."""
+    exact = frequency * n / fs
+    index = round(exact)
+    if abs(exact - index) > 1e-6 or not 0 < index < n / 2:
+        raise MeasureError(f"{frequency:g} Hz is not on a bin of a {n}-point window at {fs:g} Hz")
+    return index
+
+
+def amplitude(x, index):
+    """Peak amplitude of the component in bin `index` of a real sequence (coherent, no window)."""
+    return 2.0 * abs(np.fft.rfft(x)[index]) / len(x)
+
+
+def db(ratio):
+    if not ratio > 0:
+        raise MeasureError(f"a ratio of {ratio:g} has no value in dB")
+    return 20.0 * math.log10(ratio)
+
+
+def tone_figures(vin, vout, fin, fs, harmonics=range(2, 10)):
+    """gain_db, thd_dbc, image_dbc of one tone from the sampled input and output sequences."""
+    n = len(vout)
+    if len(vin) != n:
+        raise MeasureError("input and output sequences differ in length")
+    k = bin_of(fin, fs, n)
+    fundamental_in, fundamental_out = amplitude(vin, k), amplitude(vout, k)
+    image_bin = bin_of(fs / 2 - fin, fs, n)
+    power = 0.0
+    for h in harmonics:
+        if h * k >= n / 2 or h * k == image_bin:
+            raise MeasureError(f"harmonic {h} of bin {k} is past the band or on the image bin")
+        power += amplitude(vout, h * k) ** 2
+    return {
+        "gain_db": db(fundamental_out / fundamental_in),
+        "thd_dbc": db(math.sqrt(power) / fundamental_out) if power > 0 else -300.0,
+        "image_dbc": db(max(amplitude(vout, image_bin), 1e-15) / fundamental_out),
+    }
+
+
+def tone_gains(vin, vout, tones, fs):
+    """{frequency: gain in dB} of each tone of a multi-tone input."""
+    n = len(vout)
+    bins = [bin_of(f, fs, n) for f in tones]
+    if len(set(bins)) != len(bins):
+        raise MeasureError("two tones share a bin")
+    return {f: db(amplitude(vout, b) / amplitude(vin, b)) for f, b in zip(tones, bins)}
+
+
+def f3db(gains):
+    """-3 dB frequency from {frequency: gain_db}: the crossing of (lowest tone's gain - 3.0103 dB),
+    from a quadratic in log f through the three tones around it. The tones may come in any order."""
+    if len(gains) < 3:
+        raise MeasureError("the -3 dB search needs at least three tones")
+    freqs = sorted(gains)
+    levels = np.array([gains[f] for f in freqs]) - gains[freqs[0]] + 10 * math.log10(2)
+    below = [i for i in range(1, len(freqs)) if levels[i] <= 0]
+    if not below:
+        raise MeasureError("no tone lies 3 dB below the lowest one: the crossing is above the highest tone")
+    i = below[0]
+    if levels[i - 1] < 0:
+        raise MeasureError("the lowest tone is already 3 dB down")
+    # Three points around the crossing: (i-1, i) and the next one out on the side with more room.
+    pick = [i - 1, i, i + 1] if i + 1 < len(freqs) else [i - 2, i - 1, i]
+    pick = [p for p in pick if p >= 0]
+    if len(pick) < 3:
+        pick = [0, 1, 2]
+    x = np.log([freqs[p] for p in pick])
+    coeffs = np.polyfit(x, levels[pick], 2)
+    roots = [r.real for r in np.roots(coeffs) if abs(r.imag) < 1e-12 and math.log(freqs[i - 1]) <= r.real <= math.log(freqs[i])]
+    if not roots:  # the quadratic misbehaves: fall back to a straight line between the two tones
+        x0, x1, y0, y1 = math.log(freqs[i - 1]), math.log(freqs[i]), levels[i - 1], levels[i]
+        roots = [x0 + (x1 - x0) * y0 / (y0 - y1)]
+    return math.exp(roots[0])
+
+
+FAILING = {"gain_db": -999.0, "thd_dbc": 999.0, "image_dbc": 999.0, "f3db_khz": 0.0}
+
+
+def done_time(time, done, vdd):
+    """First time CAL_DONE rises through vdd/2, or None."""
+    above = np.nonzero(done > vdd / 2)[0]
+    return float(time[above[0]]) if len(above) else None
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser.add_argument("what", choices=["tone", "tones"])
+    parser.add_argument("--data", required=True, help="wrdata file; relative to $SIGNOFF_DIR if set")
+    parser.add_argument("--fin", type=float, default=100e3)
+    parser.add_argument("--tones", default="")
+    parser.add_argument("--t0", type=float, required=True, help="first sample instant, s")
+    parser.add_argument("--fs", type=float, default=10e6)
+    parser.add_argument("--n", type=int, default=100)
+    parser.add_argument("--done-by", type=float, required=True, help="CAL_DONE must be high by then, s")
+    parser.add_argument("--vdd", type=float, default=None, help="default: $SIGNOFF_VDD")
+    args = parser.parse_args(argv)
+    path = args.data if os.path.isabs(args.data) else os.path.join(os.environ.get("SIGNOFF_DIR", "."), args.data)
+    try:
+        vdd = args.vdd if args.vdd is not None else float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError):
+        print("spectrum: error: no supply voltage (--vdd or SIGNOFF_VDD)", file=sys.stderr)
+        return 1
+    try:
+        time, (vin, vout, done) = read_wrdata(path, 3)
+        t_done = done_time(time, done, vdd)
+        if t_done is None or t_done > args.done_by:
+            print(f"* CAL_DONE was not high by {args.done_by:g} s: failing figures follow")
+            keys = ["gain_db", "thd_dbc", "image_dbc"] if args.what == "tone" else ["f3db_khz"]
+            for key in keys:
+                print(f"{key} = {FAILING[key]:g}")
+            return 0
+        xin, xout = (sample(time, v, args.t0, args.fs, args.n) for v in (vin, vout))
+        if args.what == "tone":
+            figures = tone_figures(xin, xout, args.fin, args.fs)
+        else:
+            tones = [float(word) for word in args.tones.split(",") if word]
+            gains = tone_gains(xin, xout, tones, args.fs)
+            figures = {f"gain_{int(round(f / 1e3))}k_db": g for f, g in gains.items()}
+            figures["f3db_khz"] = f3db(gains) / 1e3
+    except (MeasureError, ValueError) as error:
+        print(f"spectrum: error: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,80 @@
+"""Tests of the cal bench's measurement (benches/post/calfig.py) on waveforms with known answers."""
+
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "..", "benches", "post"))
+import calfig  # noqa: E402
+from spectrum import MeasureError  # noqa: E402
+
+T = np.linspace(0, 40e-6, 40001)
+
+
+def step(at, high=1.8):
+    return np.where(T >= at, high, 0.0)
+
+
+def waves(done_at=25e-6, trimmed=0.4e-3, untrimmed=-6e-3, bias_settle=1.5e-6, code1=0b101101, code2=0b010011):
+    col = {}
+    col["vdd"] = np.clip(T / 1e-6, 0, 1) * 1.8                      # 90% at 0.9 us
+    col["rst_n"] = step(2e-6) - step(30e-6) + step(30.5e-6)
+    col["cal_done"] = step(done_at) - step(30e-6) + step(31e-6) if done_at else step(31e-6)
+    vout = np.where(T < 30e-6, trimmed, untrimmed)
+    col["vout"] = vout + 1e-4 * np.sin(2 * np.pi * 5e6 * T)          # ripple averages out
+    col["vbn"] = 0.7 - 0.05 * (T < bias_settle)
+    col["vbp"] = np.full_like(T, 1.1)
+    col["cm1"] = 0.9 + 0.2 * (T < 1.2e-6)
+    col["cm2"] = np.full_like(T, 0.9)
+    for k in range(6):
+        col[f"t1{k}"] = np.full_like(T, 1.8 * ((code1 >> k) & 1))
+        col[f"t2{k}"] = np.full_like(T, 1.8 * ((code2 >> k) & 1))
+    return col
+
+
+def run(col, **kw):
+    return calfig.figures(T, col, 200e-9, 3e-6, 400e-9, 6.5e-6, 1e-3, **kw)
+
+
+def test_known_answers():
+    figs = run(waves())
+    assert figs["cycles"] == pytest.approx((25e-6 - 2e-6) / 200e-9, abs=0.05)
+    assert figs["offset_mv"] == pytest.approx(0.4, abs=0.01)
+    assert figs["offset_untrimmed_mv"] == pytest.approx(-6.0, abs=0.01)
+    assert figs["startup_us"] == pytest.approx(1.5 - 0.9, abs=0.01)
+    assert (figs["code1"], figs["code2"]) == (0b101101, 0b010011)
+
+
+def test_signs_and_scale_are_kept():
+    figs = run(waves(trimmed=-0.8e-3, untrimmed=12e-3))
+    assert figs["offset_mv"] == pytest.approx(-0.8, abs=0.01)
+    assert figs["offset_untrimmed_mv"] == pytest.approx(12.0, abs=0.02)
+
+
+def test_startup_takes_the_slowest_signal_in_either_order():
+    a = waves()
+    a["cm2"] = 0.9 + 0.1 * (T < 3.0e-6)
+    b = waves()
+    b["cm1"], b["cm2"] = a["cm2"], b["cm1"]
+    assert run(a)["startup_us"] == pytest.approx(2.1, abs=0.01)
+    assert run(b)["startup_us"] == pytest.approx(2.1, abs=0.01)
+
+
+def test_calibration_that_never_ends_prints_failing_figures():
+    figs = run(waves(done_at=None))
+    assert figs["cycles"] == 1e9 and figs["offset_mv"] == 999.0
+
+
+def test_missing_second_release_and_short_data_fail():
+    col = waves()
+    col["rst_n"] = step(2e-6)
+    with pytest.raises(MeasureError):
+        run(col)
+    with pytest.raises(MeasureError):
+        calfig.figures(T, waves(), 200e-9, 30e-6, 400e-9, 6.5e-6, 1e-3)  # window past the data
+
+
+def test_missing_file_fails(tmp_path):
+    assert calfig.main(["--data", str(tmp_path / "none.dat"), "--final-at", "6.5e-6"]) == 1

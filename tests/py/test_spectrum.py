@@ -1,0 +1,142 @@
+"""Tests of the spectral measurement (benches/post/spectrum.py) on signals with known answers."""
+
+import math
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "..", "benches", "post"))
+import spectrum  # noqa: E402
+
+FS, N, FIN = 10e6, 100, 100e3
+K = np.arange(N)
+
+
+def sine(amplitude, f, phase=0.0):
+    return amplitude * np.sin(2 * np.pi * f * K / FS + phase)
+
+
+def test_gain_of_known_amplitudes():
+    vin = sine(0.5, FIN)
+    fig = spectrum.tone_figures(vin, sine(0.25, FIN, 1.0), FIN, FS)
+    assert fig["gain_db"] == pytest.approx(-6.0206, abs=1e-3)  # a factor of 2 is 6.02 dB
+    fig = spectrum.tone_figures(vin, sine(0.5, FIN), FIN, FS)
+    assert fig["gain_db"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_sign_of_output_does_not_change_gain_but_image_and_thd_are_relative():
+    vin = sine(0.5, FIN)
+    vout = -sine(0.5, FIN) + sine(0.5e-3, 3 * FIN) + sine(5e-3, FS / 2 - FIN)
+    fig = spectrum.tone_figures(vin, vout, FIN, FS)
+    assert fig["gain_db"] == pytest.approx(0.0, abs=1e-6)
+    assert fig["thd_dbc"] == pytest.approx(-60.0, abs=0.01)
+    assert fig["image_dbc"] == pytest.approx(-40.0, abs=0.01)
+
+
+def test_thd_sums_harmonics_in_power():
+    vout = sine(1.0, FIN) + sine(1e-3, 2 * FIN) + sine(1e-3, 5 * FIN)
+    fig = spectrum.tone_figures(sine(1.0, FIN), vout, FIN, FS)
+    assert fig["thd_dbc"] == pytest.approx(20 * math.log10(math.sqrt(2) * 1e-3), abs=0.01)
+
+
+def test_alternating_gain_makes_the_image():
+    # Set A and set B deliver with gains 1 + e and 1 - e: the image is e of the tone.
+    e = 0.01
+    vout = sine(0.5, FIN) * (1 + e * (-1) ** K)
+    fig = spectrum.tone_figures(sine(0.5, FIN), vout, FIN, FS)
+    assert fig["image_dbc"] == pytest.approx(20 * math.log10(e), abs=0.05)
+
+
+def butterworth_gain_db(f, fc):
+    return -10 * math.log10(1 + (f / fc) ** 4)
+
+
+@pytest.mark.parametrize("fc", [475e3, 500e3, 525e3])
+def test_f3db_of_a_butterworth(fc):
+    tones = [100e3, 400e3, 500e3, 600e3]
+    gains = {f: butterworth_gain_db(f, fc) for f in tones}
+    assert spectrum.f3db(gains) == pytest.approx(fc, rel=0.005)
+
+
+def test_f3db_does_not_depend_on_the_order_of_the_tones():
+    tones = [100e3, 400e3, 500e3, 600e3]
+    forward = {f: butterworth_gain_db(f, 510e3) for f in tones}
+    backward = {f: forward[f] for f in reversed(tones)}
+    assert spectrum.f3db(forward) == pytest.approx(spectrum.f3db(backward), rel=1e-12)
+
+
+def test_f3db_from_sampled_tones():
+    tones = [100e3, 400e3, 500e3, 600e3]
+    fc = 490e3
+    vin = sum(sine(0.05, f, i) for i, f in enumerate(tones))
+    vout = sum(sine(0.05 * 10 ** (butterworth_gain_db(f, fc) / 20), f, i + 0.3) for i, f in enumerate(tones))
+    gains = spectrum.tone_gains(vin, vout, tones, FS)
+    assert spectrum.f3db(gains) == pytest.approx(fc, rel=0.005)
+
+
+def test_f3db_refuses_a_crossing_outside_the_tones():
+    with pytest.raises(spectrum.MeasureError):
+        spectrum.f3db({100e3: 0.0, 400e3: -0.5, 500e3: -1.0, 600e3: -2.0})
+    with pytest.raises(spectrum.MeasureError):
+        spectrum.f3db({100e3: 0.0, 400e3: -5.0})
+
+
+def test_incoherent_tone_is_refused():
+    with pytest.raises(spectrum.MeasureError):
+        spectrum.tone_figures(sine(1, 123e3), sine(1, 123e3), 123e3, FS)
+
+
+def test_sampling_instants_and_window(tmp_path):
+    t = np.linspace(0, 20e-6, 20001)
+    vin = 0.5 * np.sin(2 * np.pi * FIN * t)
+    vout = -0.25 * np.sin(2 * np.pi * FIN * t)
+    path = tmp_path / "w.dat"
+    np.savetxt(path, np.column_stack([t, vin, t, vout]))
+    time, (a, b) = spectrum.read_wrdata(str(path))
+    xa, xb = spectrum.sample(time, a, 5e-6, FS, N), spectrum.sample(time, b, 5e-6, FS, N)
+    assert spectrum.tone_figures(xa, xb, FIN, FS)["gain_db"] == pytest.approx(-6.0206, abs=2e-3)
+    with pytest.raises(spectrum.MeasureError):
+        spectrum.sample(time, a, 15e-6, FS, N)  # the window runs past the data
+
+
+def test_missing_and_garbled_files_fail(tmp_path):
+    with pytest.raises(spectrum.MeasureError):
+        spectrum.read_wrdata(str(tmp_path / "absent.dat"))
+    bad = tmp_path / "bad.dat"
+    bad.write_text("0 1 0 1\n1e-9 nan 1e-9 2\n2e-9 1 2e-9 1\n3e-9 1 3e-9 1\n")
+    with pytest.raises(spectrum.MeasureError):
+        spectrum.read_wrdata(str(bad))
+    bad.write_text("0 1 0\n1 2 1\n2 3 2\n3 4 3\n")
+    with pytest.raises(spectrum.MeasureError):
+        spectrum.read_wrdata(str(bad))
+    bad.write_text("time v\n0 1 0 1\n")
+    with pytest.raises(spectrum.MeasureError):
+        spectrum.read_wrdata(str(bad))
+
+
+def test_command_line_fails_on_missing_data(tmp_path):
+    assert spectrum.main(["tone", "--data", str(tmp_path / "none.dat"), "--t0", "0", "--done-by", "1e-6", "--vdd", "1.8"]) == 1
+
+
+def write_run(path, done_at):
+    t = np.linspace(0, 20e-6, 20001)
+    vin = 0.5 * np.sin(2 * np.pi * FIN * t)
+    vout = 0.5 * np.sin(2 * np.pi * FIN * t - 0.3)
+    done = np.where(t >= done_at, 1.8, 0.0)
+    np.savetxt(path, np.column_stack([t, vin, t, vout, t, done]))
+
+
+def test_command_line_measures_after_done(tmp_path, capsys):
+    write_run(tmp_path / "d.dat", 1e-6)
+    assert spectrum.main(["tone", "--data", str(tmp_path / "d.dat"), "--t0", "5.097e-6", "--done-by", "2e-6", "--vdd", "1.8"]) == 0
+    out = capsys.readouterr().out
+    assert "gain_db = " in out and "-999" not in out
+
+
+def test_command_line_prints_failing_figures_when_done_never_rises(tmp_path, capsys):
+    write_run(tmp_path / "d.dat", 30e-6)  # never within the data
+    assert spectrum.main(["tone", "--data", str(tmp_path / "d.dat"), "--t0", "5.097e-6", "--done-by", "2e-6", "--vdd", "1.8"]) == 0
+    out = capsys.readouterr().out
+    assert "gain_db = -999" in out and "thd_dbc = 999" in out
