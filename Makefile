@@ -8,7 +8,7 @@ CELLS   := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLIST := $(CELLS:%=build/netlist/%.spice)
 PYTHON  ?= python3
 
-.PHONY: all netlist rtl run test pytest rtltest clean
+.PHONY: all netlist rtl run test pytest rtltest times clean
 all: netlist rtl
 
 netlist: $(NETLIST)
@@ -36,6 +36,10 @@ test: all pytest rtltest
 	signoff run signoff/wicfilt.toml
 	@echo "---- signoff/pending (open items) ----"
 	@cat signoff/pending
+
+# Wall time of each bench of the last sign-off run (design review R8), for docs/ci-times.md.
+times:
+	$(PYTHON) tools/bench_times.py build/signoff/wicfilt
 
 pytest:
 	$(PYTHON) -m pytest -q tests/py

@@ -13,7 +13,7 @@
 * The configuration, as logic levels (1 = vdd), altered between runs with alterparam.
 .param clkv=1 calv=0 fbv=1 holdv=0 choldv=0 oresv=0
 vdd VDD 0 {vdd}
-vvcm VCMS 0 {vdd/2}
+vvcm VCMS 0 dc {vdd/2} ac 0
 rvcm VCMS VCM 100
 iref VDD IREF 10u
 rref VDD IREF 10meg

@@ -12,6 +12,8 @@
 .param lbrk=1e-12 cinj=1e-30
 .control
 set num_threads=1
+* The noise analysis needs an AC input source; its value scales only the input-referred figure.
+alter @vvcm[acmag] = 1
 noise v(V2P,V2N) vvcm dec 20 1k 1g
 setplot noise2
 print onoise_total

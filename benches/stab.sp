@@ -10,7 +10,8 @@
 * lightest load.
 * Fixtures (ideal, outside the IP): 1 GH inductors close each broken loop and the SC nodes at DC
 * (only for the operating point); 1 F capacitors inject the test signal. The loop gain is
-* T = -return/injected; its phase margin is 180 + phase(T) where |T| = 1.
+* T = -return/injected; its phase margin is 180 + phase(T) where |T| = 1, the phase taken in
+* (-360, 0] so that a loop with positive feedback at DC (phase -180 there) shows a negative margin.
 * Prints pm1_deg and pm2_deg once for each phase, pmcm1_deg and pmcm2_deg once for each of the four
 * configurations (the row judges every value printed, so the worst counts), with the unity-gain
 * frequencies fu* and phases ph* of each run.
@@ -29,7 +30,7 @@ let t1db = db(t1)
 let t1ph = 180/pi*cph(t1)
 meas ac fu1_p1 when t1db=0 fall=1
 meas ac ph1_p1 find t1ph at=fu1_p1
-let pm1_deg = 180 + ph1_p1
+let pm1_deg = 180 + ph1_p1 - 360*(ph1_p1 gt 0)
 print pm1_deg
 alter @v1p[acmag] = 0
 alter @v1n[acmag] = 0
@@ -42,7 +43,7 @@ let t2db = db(t2)
 let t2ph = 180/pi*cph(t2)
 meas ac fu2_p1 when t2db=0 fall=1
 meas ac ph2_p1 find t2ph at=fu2_p1
-let pm2_deg = 180 + ph2_p1
+let pm2_deg = 180 + ph2_p1 - 360*(ph2_p1 gt 0)
 print pm2_deg
 alter @v2p[acmag] = 0
 alter @v2n[acmag] = 0
@@ -53,7 +54,7 @@ let tc1db = db(tc1)
 let tc1ph = 180/pi*cph(tc1)
 meas ac fucm1_p1 when tc1db=0 fall=1
 meas ac phcm1_p1 find tc1ph at=fucm1_p1
-let pmcm1_deg = 180 + phcm1_p1
+let pmcm1_deg = 180 + phcm1_p1 - 360*(phcm1_p1 gt 0)
 print pmcm1_deg
 alter @vc1[acmag] = 0
 alter @vc2[acmag] = 1
@@ -63,7 +64,7 @@ let tc2db = db(tc2)
 let tc2ph = 180/pi*cph(tc2)
 meas ac fucm2_p1 when tc2db=0 fall=1
 meas ac phcm2_p1 find tc2ph at=fucm2_p1
-let pmcm2_deg = 180 + phcm2_p1
+let pmcm2_deg = 180 + phcm2_p1 - 360*(phcm2_p1 gt 0)
 print pmcm2_deg
 alter @vc2[acmag] = 0
 * P2 frozen (CLK low).
@@ -78,7 +79,7 @@ let t1db = db(t1)
 let t1ph = 180/pi*cph(t1)
 meas ac fu1_p2 when t1db=0 fall=1
 meas ac ph1_p2 find t1ph at=fu1_p2
-let pm1_deg = 180 + ph1_p2
+let pm1_deg = 180 + ph1_p2 - 360*(ph1_p2 gt 0)
 print pm1_deg
 alter @v1p[acmag] = 0
 alter @v1n[acmag] = 0
@@ -91,7 +92,7 @@ let t2db = db(t2)
 let t2ph = 180/pi*cph(t2)
 meas ac fu2_p2 when t2db=0 fall=1
 meas ac ph2_p2 find t2ph at=fu2_p2
-let pm2_deg = 180 + ph2_p2
+let pm2_deg = 180 + ph2_p2 - 360*(ph2_p2 gt 0)
 print pm2_deg
 alter @v2p[acmag] = 0
 alter @v2n[acmag] = 0
@@ -102,7 +103,7 @@ let tc1db = db(tc1)
 let tc1ph = 180/pi*cph(tc1)
 meas ac fucm1_p2 when tc1db=0 fall=1
 meas ac phcm1_p2 find tc1ph at=fucm1_p2
-let pmcm1_deg = 180 + phcm1_p2
+let pmcm1_deg = 180 + phcm1_p2 - 360*(phcm1_p2 gt 0)
 print pmcm1_deg
 alter @vc1[acmag] = 0
 alter @vc2[acmag] = 1
@@ -112,7 +113,7 @@ let tc2db = db(tc2)
 let tc2ph = 180/pi*cph(tc2)
 meas ac fucm2_p2 when tc2db=0 fall=1
 meas ac phcm2_p2 find tc2ph at=fucm2_p2
-let pmcm2_deg = 180 + phcm2_p2
+let pmcm2_deg = 180 + phcm2_p2 - 360*(phcm2_p2 gt 0)
 print pmcm2_deg
 alter @vc2[acmag] = 0
 * Calibration: inputs to VCM, feedback caps open, banks and CMFB refresh parked, outputs released.
@@ -128,7 +129,7 @@ let tc1db = db(tc1)
 let tc1ph = 180/pi*cph(tc1)
 meas ac fucm1_cal when tc1db=0 fall=1
 meas ac phcm1_cal find tc1ph at=fucm1_cal
-let pmcm1_deg = 180 + phcm1_cal
+let pmcm1_deg = 180 + phcm1_cal - 360*(phcm1_cal gt 0)
 print pmcm1_deg
 alter @vc1[acmag] = 0
 alter @vc2[acmag] = 1
@@ -138,7 +139,7 @@ let tc2db = db(tc2)
 let tc2ph = 180/pi*cph(tc2)
 meas ac fucm2_cal when tc2db=0 fall=1
 meas ac phcm2_cal find tc2ph at=fucm2_cal
-let pmcm2_deg = 180 + phcm2_cal
+let pmcm2_deg = 180 + phcm2_cal - 360*(phcm2_cal gt 0)
 print pmcm2_deg
 alter @vc2[acmag] = 0
 * Calibration with the outputs shorted (ores).
@@ -151,7 +152,7 @@ let tc1db = db(tc1)
 let tc1ph = 180/pi*cph(tc1)
 meas ac fucm1_cres when tc1db=0 fall=1
 meas ac phcm1_cres find tc1ph at=fucm1_cres
-let pmcm1_deg = 180 + phcm1_cres
+let pmcm1_deg = 180 + phcm1_cres - 360*(phcm1_cres gt 0)
 print pmcm1_deg
 alter @vc1[acmag] = 0
 alter @vc2[acmag] = 1
@@ -161,7 +162,7 @@ let tc2db = db(tc2)
 let tc2ph = 180/pi*cph(tc2)
 meas ac fucm2_cres when tc2db=0 fall=1
 meas ac phcm2_cres find tc2ph at=fucm2_cres
-let pmcm2_deg = 180 + phcm2_cres
+let pmcm2_deg = 180 + phcm2_cres - 360*(phcm2_cres gt 0)
 print pmcm2_deg
 alter @vc2[acmag] = 0
 .endc

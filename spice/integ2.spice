@@ -1,7 +1,12 @@
 * integ2: integrator 2 of wicfilt (hand-written SPICE level).
 * OTA2 (ota_fc) with its CMFB (cmfb_sc), trim DAC (trimdac), the C2 bank (sampbank2) and the
-* integrating capacitors CB (13 units per side); switches as in integ1. Its output V2 is the
-* filter's output. Ratios: C2 = 2, CB = 13 units.
+* integrating capacitors CB (13 units per side), and the switches the calibration logic drives:
+*   FBEN  connects CB's virtual-ground plate to the virtual ground (open in calibration)
+*   CAL   ties both OTA inputs to VCM (calibration; CB's virtual-ground plate then floats, cut off
+*         by FBEN, and CB loads nothing)
+*   IRST  shorts CB (reset and exit)
+*   ORES  shorts the OTA outputs
+* Its output V2 is the filter's output. Ratios: C2 = 2, CB = 13 units.
 * Two pairs of ports are the same net at the top level (the instance names one node for both)
 * and are separate only so that the stability bench can break the loops there:
 *   VGP VGN  the virtual-ground side (caps, switches)   OIP OIN  the OTA's inputs
@@ -51,11 +56,9 @@ xrsp BP V2N IRST VDD VSS tgsw W=2 L=0.35
 xrsn BN V2P IRST VDD VSS tgsw W=2 L=0.35
 xcap VGP VCM CAL VDD VSS tgsw W=2 L=0.35
 xcan VGN VCM CAL VDD VSS tgsw W=2 L=0.35
-* Calibration: the integrating caps' virtual-ground plates to VCM, so that CB stays on the OTA's
-* outputs as a load (without it the common-mode loop, compensated by its load, has a negative phase
-* margin in calibration; see the design notes).
-xcpp BP VCM CAL VDD VSS tgsw W=2 L=0.35
-xcpn BN VCM CAL VDD VSS tgsw W=2 L=0.35
+* Unlike integ1, CB is not parked on VCM in calibration: OTA2's outputs keep the 1 pF per side
+* of the ADC's sampling caps, which holds its common-mode loop (stab), and the lighter load keeps
+* its open-loop integration gain up (blk_calgain).
 xores V2P V2N ORES VDD VSS tgsw W=2 L=0.35
 cwgp VGP VSS 10f
 cwgn VGN VSS 10f

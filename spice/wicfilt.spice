@@ -40,7 +40,9 @@ xcmp VDD VSS CMPP CMPN CSTB COP CON strongarm
 
 * Calibration logic. din = [clk rst_n cal_en cmp], dout as in rtl/wicfilt_cal_cosim.sv (MSB first).
 .model wicfilt_cal_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/wicfilt_cal.vvp"]
-.model wicfilt_in adc_bridge(in_low={0.35*vdd} in_high={0.65*vdd} rise_delay=1e-10 fall_delay=1e-10)
+* One threshold at vdd/2 and no unknown band: an edge through a band would reach the logic as
+* 0 -> x -> 1, which Verilog counts as two rising edges.
+.model wicfilt_in adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=1e-10 fall_delay=1e-10)
 .model wicfilt_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1e-15 t_rise=0.3e-9 t_fall=0.3e-9)
 ain [CLK RST_N CAL_EN COP] [dclk drst den dcmp] wicfilt_in
 acal [dclk drst den dcmp] [dt15 dt14 dt13 dt12 dt11 dt10 dt25 dt24 dt23 dt22 dt21 dt20 dh1 dh2 dcal dfben

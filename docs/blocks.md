@@ -1,0 +1,133 @@
+# wicfilt blocks: derivations, ports and sizing results
+
+Every figure below names the run that made it. All are schematic simulations at the corner named
+(no layout exists yet). "blk_X at tt" means `signoff sim signoff/wicfilt.toml blk_X --corner
+tt_027C_1v80`, whose deck is in benches/blocks/.
+
+## 1. Transfer function and capacitor ratios
+
+Double sampling makes both integrators delaying (design review R1): every set samples on one phase
+and delivers on the next, so at fs = 10 MHz
+
+    V1(n+1) = V1(n) - kQ V1(n) - k3 V2(n) + k1 Vin(n)
+    V2(n+1) = V2(n) + k2 V1(n)
+
+with k1 = C1/CA, k3 = C3/CA, kQ = CQ/CA, k2 = C2/CB. Then
+
+    H(z) = k1 k2 / (z^2 - (2 - kQ) z + (1 - kQ + k2 k3)),   H(1) = k1/k3.
+
+C1 = C3 gives 0 dB at DC. model/coefficients.py searches whole numbers of units for a -3 dB
+frequency of 500 kHz with no peaking (Q = 0.707) and prints the candidates; it also shows that the
+single-sampled LDI coefficients (kQ 0.4425, k2 k3 0.0979) put this loop's -3 dB point at 638 kHz
+with 0.34 dB of peaking. Chosen (unit = one cap_mim_m3_1, W = L = 5 um, 53.0 fF at tt from
+blk_bank):
+
+| cap | units per set and side | role |
+|---|---|---|
+| CA | 13 | integrator 1 feedback |
+| C1 | 7 | input (k1 = 0.538) |
+| C3 | 7 | from V2 (k3 = 0.538) |
+| CQ | 6 | damping from V1 (kQ = 0.462) |
+| CB | 13 | integrator 2 feedback |
+| C2 | 2 | from V1 (k2 = 0.154) |
+
+k2 k3 = 0.0828 and kQ = 0.462 give f-3dB = 500.36 kHz and no peaking in the equations (rounding
+error 0.07 %). The offset gains from each OTA's input to the output, from the DC solution of the
+loop, are G1 = 1 + (C1 + CQ)/C3 = 2.86 and G2 = CQ/C3 = 0.86 (G1 + G2 = 3.71, against 4.8 in the
+plan). This split was chosen among the candidates for the smallest G1 + G2 with few units (140 in
+all).
+
+Checked on transistors: tones at tt gives f3db 500.76 kHz and a 100 kHz gain of -0.032 dB.
+
+## 2. Ports
+
+| block | kind | ports (in order) |
+|---|---|---|
+| tgate | xschem leaf | A B C CB VDD VSS, parameters W L (pfet 2W) |
+| tgsw | xschem leaf | A B D VDD VSS, parameters W L: a tgate with its two-inverter driver, D = 1 closes |
+| obuf | xschem leaf | A Y VDD VSS: logic output to the CAL_DONE pin |
+| ota_fc | xschem leaf | VDD VSS INP INN OUTP OUTN CMC TRP TRN VBN VBNC VBP VBPC |
+| cmfb_sc | xschem leaf | VDD VSS OUTP OUTN CMC VCM VBCM P1 P1B P2 P2B HOLD |
+| bias | xschem leaf | VDD VSS IREF VBN VBNC VBP VBPC VBCM VBD |
+| strongarm | xschem leaf | VDD VSS INP INN CLK OUTP OUTN |
+| trimdac | xschem leaf | VDD VSS VBD D0 D1 D2 D3 D4 D5 HALF IP IN |
+| clkgen | xschem leaf | VDD VSS CLK HOLD P1 P1B P1E P1EB P2 P2B P2E P2EB PC1 PC1B PC2 PC2B |
+| sampbank | xschem leaf | INP INN FBP FBN V1P V1N VGP VGN VCM P1 P1B P1E P1EB P2 P2B P2E P2EB VDD VSS |
+| sampbank2 | xschem leaf | V1P V1N VGP VGN VCM P1 P1B P1E P1EB P2 P2B P2E P2EB VDD VSS |
+| integ1 | SPICE level | VDD VSS INP INN V2P V2N V1P V1N VGP VGN OIP OIN CMO CMI VCM VBN VBNC VBP VBPC VBCM VBD P1 P1B P1E P1EB P2 P2B P2E P2EB PC1 PC1B PC2 PC2B D5..D0 HALF CAL FBEN CHOLD ORES IRST |
+| integ2 | SPICE level | VDD VSS V1P V1N V2P V2N VGP VGN OIP OIN CMO CMI VCM (biases, phases as integ1) D5..D0 HALF CAL FBEN CHOLD ORES IRST |
+| wicfilt | SPICE top | VDD VSS INP INN OUTP OUTN VCM IREF CLK RST_N CAL_EN CAL_DONE |
+| wicfilt_cal | SystemVerilog | clk rst_n cal_en cmp -> trim1[5:0] trim2[5:0] half1 half2 cal fben hold chold sel1 sel2 ores1 ores2 irst cstb done |
+
+Changes against the architecture's port lists, with their reasons:
+- clkgen gains PC1 PC1B PC2 PC2B: the same phases not stopped by HOLD. The CMFB must keep
+  refreshing while the banks are parked (second review, case 1), so it needs phases that HOLD does
+  not park.
+- cmfb_sc's HOLD is driven by the logic's own CMFB hold (chold), not by the banks' HOLD: the CMFB
+  refreshes during reset, the settle state and every output-short period, and is parked only from
+  the release of the output short to the strobe (second review, case 1).
+- wicfilt_cal: half becomes half1 and half2 (each DAC's half cell is on only during its own OTA's
+  search); sel becomes sel1 and sel2 (one-hot, both 0 outside calibration, so the comparator is off
+  both OTAs in normal mode); fben (integrating caps in the loop), hold (banks parked), chold (CMFB
+  refresh parked) and irst (integrator resets) are named outputs, since each drives its own
+  switches.
+- integ1 and integ2 have two port pairs that are one net at the top level (VGP VGN with OIP OIN,
+  CMO with CMI; the instance names one node for both), so that the stab bench can break the
+  differential and common-mode loops between them.
+- New leaf cells tgsw (the logic-driven switch, with the inverter every logic input enters through)
+  and obuf (CAL_DONE's driver).
+- sampbank shares one right-plate node among the three caps of a set and side (one switch to VCM,
+  one to the virtual ground), which halves its right-plate switches (32 transmission gates).
+
+## 3. Calibration: sequence, signs and budget
+
+Sequence (rtl/wicfilt_cal.sv, clk = CLK at 5 MHz, all outputs change on the rising edge except the
+strobe): RST_N low holds the integrators reset (irst, fben on), the banks parked (hold) and the
+codes at 100000. After the release (synchronised in two flops) with CAL_EN = 1: cal, hold, both
+output shorts, CMFB refreshing, for N_W = 24 cycles. Then for OTA1 and then OTA2, bit 5 to 0:
+N_R = 3 cycles with the trial bit set and the outputs shorted (the first applies the previous
+decision), N_I = 4 cycles of open-loop integration with the CMFB refresh parked, one strobe cycle
+(cstb rises at the falling edge, mid-phase; the answer is registered at the next rising edge).
+Exit: 3 cycles of integrator reset with the banks running (the first applies OTA2's last
+decision), then done. Count: 2 + 24 + 12 x 8 + 3 + ... = 127 cycles from the release to done
+(tests/rtl/sar_search_tb.sv prints the worst count; budget 256).
+
+Signs: in ota_fc, sinking dI from TRN acts as an input of +dI/gm (blk_ota_os: -1.64 mV per uA
+sunk from TRP at tt). The DAC's IP output (code c sinks c units) goes to TRN, so a larger code
+moves the output up, and the half cell (one unit from IN = TRP when HALF = 1) moves it down by
+half a code step. The comparator mux taps each OTA's own outputs uncrossed (V1P, V2P to the
+comparator's INP), so cmp = 1 means the trial code overshoots and the bit is cleared; the search
+then tests code - 1/2 against the ideal code and rounds (residual within +-LSB/2).
+
+LSB: 2 I_u / gm = 2 x 54.6 nA / 612 uS = 0.178 mV input-referred at tt (blk_dac, blk_ota); 63 LSB
+span 11 mV, +-5.6 mV, against an OTA offset sigma of 0.57 mV (blk_ota_os, 50 samples): +-9.8
+sigma. Output-referred residual: (G1 + G2) x LSB/2 = 0.33 mV at tt, before the DAC step error and
+the bank injection (design notes 2 and 13).
+
+## 4. Sizing results by block
+
+All at tt unless a corner is named.
+
+- **ota_fc** (blk_ota, blk_ota_os): NMOS low-Vt input pair 100/2 (nf 20, 200 um^2 each, for
+  offset), tail 25/1 at 66 uA, top PMOS 88/4 at 55 uA (Vdsat 0.24 V, low gm against the pair),
+  cascodes PMOS 20/0.5 and NMOS 8/0.5, CMFB-controlled sinks 16/6 (21 uA). OTA current 109 uA;
+  A0 67.6 dB (66.5 at ff); unity-gain frequency 92 MHz into 1 pF; gm of one input device 612 uS
+  (677 ss, 566 ff); offset sigma 0.570 mV (50 samples); A_eff into 0.3 pF over 700 ns 997.
+- **bias** (blk_bias): cascoded mirrors from IREF, no loop (so no other state than on); 49.9 uA
+  with IREF; start-up 0.91 us (ss 1.04, ff 0.81); VBD leg 1.004 uA.
+- **cmfb_sc** (blk_cmfb): Cc 2 units per side, Cs 1 unit per set and side, tgate W=1; output CM
+  error -8.2 mV, settling 1.20 us, drift -2.4 mV in 10 us with HOLD (ff: -15.7 mV, -8.3 mV).
+- **strongarm** (blk_cmp, blk_cmp_os): low-Vt pair 10/2, NOR SR latch behind inverters; decision
+  time at +-5 mV 4.6 ns (ss 7.1, ff 3.5), worst at input CM 0.6 V; offset sigma 2.37 mV (30
+  samples).
+- **trimdac** (blk_dac): 64 separate nfet_01v8 units 0.6/8 on VBD, I_u 54.6 nA (ss 43.9, ff 64.4),
+  steering switch widths in proportion to the bit weight; 31-to-32 step 0.004 LSB nominal, 0.30
+  LSB sigma under mismatch (10 samples, worst 0.45: open, design note 13); half cell -0.500 LSB.
+- **tgate** (blk_tgate): W=2: Ron 1.74-2.06 kohm over 0.55-1.25 V at tt, 4.0-4.1 kohm at ss.
+- **clkgen** (blk_clk): NOR non-overlap core with delay chains; non-overlap 2.98 ns (ss 3.65, ff
+  2.56), early lead 1.45 ns (ss 1.74, ff 1.26), P1/P2 width difference 0.10 ns (ss 0.22, ff
+  0.03), HOLD parks the bank phases while PC1/PC2 run.
+- **sampbank, sampbank2** (blk_bank): signal-side switches W=3 (2.7 kohm x 0.37 pF = 1.0 ns at
+  ss), right-plate switches W=6 (1.45 ns), bank 2 W=1; delivered charge per path in units:
+  k_c1 = +6.999, k_c3 = -6.999, k_cq = -5.999, k_c2 = +2.000 (the loop's signs); under mismatch
+  (10 samples) k_c1 6.991-7.004 and an injection offset of 1.5 mV sigma (design note 2).

@@ -1,0 +1,72 @@
+# wicfilt design notes
+
+Each design failure met so far, with its cause and fix (or why it is still open). Figures name the
+run that made them; all are schematic simulations (no layout exists yet) unless a line says model.
+A "run" is `signoff sim signoff/wicfilt.toml BENCH --corner CORNER` unless it says otherwise.
+
+## Whole filter
+
+1. **OTA1's common-mode loop had a negative phase margin in calibration.** Cause: in calibration
+   the integrating capacitors were switched off the OTA outputs and every bank was parked, so
+   OTA1's outputs carried only the comparator mux, the parked switches and wires (about 0.1 pF).
+   The folded cascode's CM loop is compensated by its load; with that light load a capacitive
+   feed-through kept the loop gain near +10 dB up to 1 GHz, where it crossed with -248 degrees
+   (stab at tt: pmcm1 -66 degrees, OTA2, which keeps the 1 pF output load, 74 degrees). Fix: the
+   feedback switch FBEN now sits on the virtual-ground side of CA and CB, and CAL parks their
+   virtual-ground plates on VCM, so in calibration CA (0.69 pF per side) stays on OTA1's outputs as
+   a load, and CB on OTA2's. The integrator reset IRST is no longer on during calibration (it would
+   short the outputs to VCM through the parked caps). stab at tt after the fix: pmcm1 78.0
+   degrees in calibration, 79.1 in normal mode. The longer load made the search's integration 4
+   clock periods (N_I = 4) to keep A_eff >= 400.
+2. **Switch charge-injection mismatch in the banks gives an offset that the trim cannot see
+   (open).** The calibration trims the OTAs with the banks parked (design review R2), so the
+   differential charge that mismatched bank switches inject into the virtual grounds each phase is
+   never trimmed. In steady state it gives V2 = (q0 + (CQ/C2) q02)/C3 at the output. blk_bank with
+   10 mismatch samples at tt: q0 sigma 0.37 fC, q02 sigma 0.16 fC, output offset sigma 1.5 mV
+   (range -3.0 to +2.3 mV), against a budget of 0.2 mV for Vinj. Not fixed in this first cut: it
+   needs smaller virtual-ground-side switches (they carry no signal swing, so they need settling,
+   not the T/40 rule of the signal switches), nfet-only low-Vt switches there, larger C3, or a trim
+   that runs with the banks switching. The row offset_trimmed_mc stays pending on it.
+
+## Blocks
+
+3. **ota_fc: offset 1.5 mV sigma** with a 30/1 input pair and 60/2 loads. Cause: too little gate
+   area for the low-Vt pair. Fix: a 100/2 pair (nf = 20) and long current sources; blk_ota_os at tt,
+   50 samples: sigma 0.570 mV.
+4. **ota_fc: phase margin 44 degrees at a 100 uA tail** (unity feedback, 1 pF). Cause: the large
+   input pair's capacitance at the folding nodes. Fix: 66 uA tail, 55 uA top sources; 52.8 degrees
+   in unity feedback (still under 60, open for a unity-feedback use), but 75.9 degrees at OTA1's
+   feedback factor and 69.6 at OTA2's (blk_ota at tt), and 85.2 / 76.6 degrees in the filter (stab
+   at tt), where the locked rows judge it.
+5. **ota_fc: each top source (55 uA) carries less than the whole tail (66 uA)** (open). Under a
+   full slew one cascode branch cuts off. The slew (21 V/us falling into 1 pF, blk_ota at tt) is
+   ample for the steps of this filter, but the architecture's rule "folding current > tail
+   current" is not met.
+6. **bias: VBN floated** (the IREF diode fed the mirrors directly): a singular matrix. Fix: VBN
+   from its own cascoded diode fed from VBP.
+7. **bias: VBPC at 0.46-0.57 V** left the top PMOS with 0.16-0.22 V across it. Fix: the VBPC diode
+   at W/L 1/2 gives 0.33 V (0.31 V across the top PMOS).
+8. **bias: a plain-diode VBP reference against cascoded copies** gave VBD 1.57 uA instead of 1.0.
+   Fix: cascoded diodes for VBP and VBN, VBD source length set; blk_bias at tt: 1.004 uA.
+9. **bias: VBCM replica off by 36 mV of output common mode.** Fix: replica sink width set at tt.
+10. **cmfb_sc: output common-mode error -8 mV at tt, -16 mV at ff** (blk_cmfb), from switch charge
+    injection on the one-unit refresh caps (open; two units per Cs would about halve it), and a
+    drift of 8 mV per 10 us with HOLD at ff.
+11. **strongarm: an SR latch of NAND gates driven directly by the latch nodes gave wrong
+    decisions at +-5 mV.** Cause: the latch's input load depends on its held state, so it favoured
+    its last result. Fix: inverter buffers and a NOR latch; blk_cmp: all decisions right at the
+    three corners.
+12. **strongarm: low-Vt pair W=4 L=0.5 gave 7.5 mV offset sigma; a standard-Vt pair took 17 ns
+    (tt) and 68 ns (ss) at input common mode 0.6 V.** Fix: low-Vt pair W=10 L=2; blk_cmp_os at tt,
+    30 samples: 2.37 mV sigma; blk_cmp: 4.6 ns at tt, 7.1 ns at ss.
+13. **trimdac: 31-to-32 step error 0.30 LSB sigma** (blk_dac at tt, 10 samples, worst 0.45 LSB)
+    against 0.25 (open). Cause: too little unit area at L = 8. A trial with W = 1.5 L = 20 units
+    gave 0.10 LSB sigma but 11 pF on VBD, which the 1 uA bias leg charges in 12 us (over the
+    start-up row); it needs a stronger VBD leg in the bias cell first.
+14. **trimdac: equal-width steering switches gave a systematic -0.08 LSB step error.** Cause: each
+    bit's drain voltage depended on its current. Fix: switch widths in proportion to the bit weight.
+15. **clkgen: BSIM "u0 not positive" fatal error** with nfet_01v8 W=6 nf=3 L=0.15 (2 um fingers
+    at this length have no valid bin). Fix: nf = 2.
+16. **sampbank bench: .meas integ of the virtual-ground source current over the switching
+    spikes** was 0.3 % low at nominal and scattered 1 % under mismatch. Fix: the charge is read
+    from a 10 pF meter capacitor fed by a copy of the current.
