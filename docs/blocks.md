@@ -93,16 +93,17 @@ decision), then done. Count: 2 + 24 + 12 x 8 + 3 + ... = 127 cycles from the rel
 (tests/rtl/sar_search_tb.sv prints the worst count; budget 256).
 
 Signs: in ota_fc, sinking dI from TRN acts as an input of +dI/gm (blk_ota_os: -1.64 mV per uA
-sunk from TRP at tt). The DAC's IP output (code c sinks c units) goes to TRN, so a larger code
-moves the output up, and the half cell (one unit from IN = TRP when HALF = 1) moves it down by
-half a code step. The comparator mux taps each OTA's own outputs uncrossed (V1P, V2P to the
+sunk from TRP at tt). The DAC's IP output (code c sinks c units) goes to TRN, and its IN output
+sinks 63 - c units plus one fixed unit, so I_IP - I_IN = (2c - 64) Iu: a larger code moves the
+output up, mid-scale 100000 is zero (design note 4), and the half cell (one more unit from IN =
+TRP when HALF = 1) moves it down by half a code step. The comparator mux taps each OTA's own outputs uncrossed (V1P, V2P to the
 comparator's INP), so cmp = 1 means the trial code overshoots and the bit is cleared; the search
 then tests code - 1/2 against the ideal code and rounds (residual within +-LSB/2).
 
 LSB: 2 I_u / gm = 2 x 54.6 nA / 612 uS = 0.178 mV input-referred at tt (blk_dac, blk_ota); 63 LSB
 span 11 mV, +-5.6 mV, against an OTA offset sigma of 0.57 mV (blk_ota_os, 50 samples): +-9.8
 sigma. Output-referred residual: (G1 + G2) x LSB/2 = 0.33 mV at tt, before the DAC step error and
-the bank injection (design notes 2 and 13).
+the bank injection (design notes 2 and 15).
 
 ## 4. Sizing results by block
 
@@ -120,9 +121,15 @@ All at tt unless a corner is named.
 - **strongarm** (blk_cmp, blk_cmp_os): low-Vt pair 10/2, NOR SR latch behind inverters; decision
   time at +-5 mV 4.6 ns (ss 7.1, ff 3.5), worst at input CM 0.6 V; offset sigma 2.37 mV (30
   samples).
-- **trimdac** (blk_dac): 64 separate nfet_01v8 units 0.6/8 on VBD, I_u 54.6 nA (ss 43.9, ff 64.4),
+- **trimdac** (blk_dac): 65 separate nfet_01v8 units 0.6/8 on VBD (63 for the code, the half
+  cell and the fixed unit), I_u 54.6 nA (ss 43.9, ff 64.4),
   steering switch widths in proportion to the bit weight; 31-to-32 step 0.004 LSB nominal, 0.30
-  LSB sigma under mismatch (10 samples, worst 0.45: open, design note 13); half cell -0.500 LSB.
+  LSB sigma under mismatch (10 samples, worst 0.45: open, design note 15); half cell -0.500 LSB.
+- **calibration configuration** (blk_calgain, benches/blocks/cal_gain.sp): both integrators as
+  the search leaves them, an ideal +-0.2 mV in series with the inputs of the OTA under test, 900
+  ns of open-loop integration: A_eff 526 (OTA1, with CA parked on VCM as its load) and 397 (OTA2,
+  with the 1 pF output load); the virtual grounds move by 0.05 and 0.13 uV peak-to-peak meanwhile
+  (LSB/10 is 18 uV).
 - **tgate** (blk_tgate): W=2: Ron 1.74-2.06 kohm over 0.55-1.25 V at tt, 4.0-4.1 kohm at ss.
 - **clkgen** (blk_clk): NOR non-overlap core with delay chains; non-overlap 2.98 ns (ss 3.65, ff
   2.56), early lead 1.45 ns (ss 1.74, ff 1.26), P1/P2 width difference 0.10 ns (ss 0.22, ff

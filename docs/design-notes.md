@@ -28,45 +28,60 @@ A "run" is `signoff sim signoff/wicfilt.toml BENCH --corner CORNER` unless it sa
    not the T/40 rule of the signal switches), nfet-only low-Vt switches there, larger C3, or a trim
    that runs with the banks switching. The row offset_trimmed_mc stays pending on it.
 
+3. **The calibration logic ran at twice the clock rate** (cal at tt: 56 cycles where the search
+   has 125; the bypass took 2.5 cycles instead of 4). Cause: the adc_bridge that reads CLK for the
+   logic had a band between in_low (0.35 vdd) and in_high (0.65 vdd) in which it reports an unknown
+   level; each clock edge reached Icarus as 0 -> x -> 1, and Verilog counts both steps as rising
+   edges. A standalone d_cosim deck shows it only where a time point falls inside the band (a
+   source behind 50 ohm), which is why a first check with an ideal source did not. Fix: one
+   threshold at vdd/2 (in_low = in_high), so no unknown level is ever reported; cal at tt then
+   counts 125.0 cycles.
+4. **The trimmed offset of a part with no mismatch was half an LSB** (cal at tt: -0.354 mV after
+   trim, +0.354 mV untrimmed, codes 31 and 31). Cause: offset binary with 64 codes has no zero:
+   I_IP - I_IN = (2c - 63) Iu is an odd number of units, so an OTA with no offset trims to +-1/2
+   LSB, (G1 + G2) x 0.089 mV = 0.33 mV at the output, a third of the limit spent before any
+   mismatch. Fix: one fixed unit always on IN (MUZ in trimdac), so I_IP - I_IN = (2c - 64) Iu and
+   mid-scale 100000 is exactly zero; the half-LSB cell still shifts the search by half a step.
+
 ## Blocks
 
-3. **ota_fc: offset 1.5 mV sigma** with a 30/1 input pair and 60/2 loads. Cause: too little gate
+5. **ota_fc: offset 1.5 mV sigma** with a 30/1 input pair and 60/2 loads. Cause: too little gate
    area for the low-Vt pair. Fix: a 100/2 pair (nf = 20) and long current sources; blk_ota_os at tt,
    50 samples: sigma 0.570 mV.
-4. **ota_fc: phase margin 44 degrees at a 100 uA tail** (unity feedback, 1 pF). Cause: the large
+6. **ota_fc: phase margin 44 degrees at a 100 uA tail** (unity feedback, 1 pF). Cause: the large
    input pair's capacitance at the folding nodes. Fix: 66 uA tail, 55 uA top sources; 52.8 degrees
    in unity feedback (still under 60, open for a unity-feedback use), but 75.9 degrees at OTA1's
    feedback factor and 69.6 at OTA2's (blk_ota at tt), and 85.2 / 76.6 degrees in the filter (stab
    at tt), where the locked rows judge it.
-5. **ota_fc: each top source (55 uA) carries less than the whole tail (66 uA)** (open). Under a
+7. **ota_fc: each top source (55 uA) carries less than the whole tail (66 uA)** (open). Under a
    full slew one cascode branch cuts off. The slew (21 V/us falling into 1 pF, blk_ota at tt) is
    ample for the steps of this filter, but the architecture's rule "folding current > tail
    current" is not met.
-6. **bias: VBN floated** (the IREF diode fed the mirrors directly): a singular matrix. Fix: VBN
+8. **bias: VBN floated** (the IREF diode fed the mirrors directly): a singular matrix. Fix: VBN
    from its own cascoded diode fed from VBP.
-7. **bias: VBPC at 0.46-0.57 V** left the top PMOS with 0.16-0.22 V across it. Fix: the VBPC diode
+9. **bias: VBPC at 0.46-0.57 V** left the top PMOS with 0.16-0.22 V across it. Fix: the VBPC diode
    at W/L 1/2 gives 0.33 V (0.31 V across the top PMOS).
-8. **bias: a plain-diode VBP reference against cascoded copies** gave VBD 1.57 uA instead of 1.0.
+10. **bias: a plain-diode VBP reference against cascoded copies** gave VBD 1.57 uA instead of 1.0.
    Fix: cascoded diodes for VBP and VBN, VBD source length set; blk_bias at tt: 1.004 uA.
-9. **bias: VBCM replica off by 36 mV of output common mode.** Fix: replica sink width set at tt.
-10. **cmfb_sc: output common-mode error -8 mV at tt, -16 mV at ff** (blk_cmfb), from switch charge
+11. **bias: VBCM replica off by 36 mV of output common mode.** Fix: replica sink width set at tt.
+12. **cmfb_sc: output common-mode error -8 mV at tt, -16 mV at ff** (blk_cmfb), from switch charge
     injection on the one-unit refresh caps (open; two units per Cs would about halve it), and a
     drift of 8 mV per 10 us with HOLD at ff.
-11. **strongarm: an SR latch of NAND gates driven directly by the latch nodes gave wrong
+13. **strongarm: an SR latch of NAND gates driven directly by the latch nodes gave wrong
     decisions at +-5 mV.** Cause: the latch's input load depends on its held state, so it favoured
     its last result. Fix: inverter buffers and a NOR latch; blk_cmp: all decisions right at the
     three corners.
-12. **strongarm: low-Vt pair W=4 L=0.5 gave 7.5 mV offset sigma; a standard-Vt pair took 17 ns
+14. **strongarm: low-Vt pair W=4 L=0.5 gave 7.5 mV offset sigma; a standard-Vt pair took 17 ns
     (tt) and 68 ns (ss) at input common mode 0.6 V.** Fix: low-Vt pair W=10 L=2; blk_cmp_os at tt,
     30 samples: 2.37 mV sigma; blk_cmp: 4.6 ns at tt, 7.1 ns at ss.
-13. **trimdac: 31-to-32 step error 0.30 LSB sigma** (blk_dac at tt, 10 samples, worst 0.45 LSB)
+15. **trimdac: 31-to-32 step error 0.30 LSB sigma** (blk_dac at tt, 10 samples, worst 0.45 LSB)
     against 0.25 (open). Cause: too little unit area at L = 8. A trial with W = 1.5 L = 20 units
     gave 0.10 LSB sigma but 11 pF on VBD, which the 1 uA bias leg charges in 12 us (over the
     start-up row); it needs a stronger VBD leg in the bias cell first.
-14. **trimdac: equal-width steering switches gave a systematic -0.08 LSB step error.** Cause: each
+16. **trimdac: equal-width steering switches gave a systematic -0.08 LSB step error.** Cause: each
     bit's drain voltage depended on its current. Fix: switch widths in proportion to the bit weight.
-15. **clkgen: BSIM "u0 not positive" fatal error** with nfet_01v8 W=6 nf=3 L=0.15 (2 um fingers
+17. **clkgen: BSIM "u0 not positive" fatal error** with nfet_01v8 W=6 nf=3 L=0.15 (2 um fingers
     at this length have no valid bin). Fix: nf = 2.
-16. **sampbank bench: .meas integ of the virtual-ground source current over the switching
+18. **sampbank bench: .meas integ of the virtual-ground source current over the switching
     spikes** was 0.3 % low at nominal and scattered 1 % under mismatch. Fix: the charge is read
     from a 10 pF meter capacitor fed by a copy of the current.

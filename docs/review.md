@@ -9,8 +9,8 @@ CORNER`.
 | # | finding | answered by | result |
 |---|---|---|---|
 | R1 | Double sampling removes the LDI half-delay: the single-sampled coefficients put -3 dB near 638 kHz | the all-delayed equations (docs/blocks.md, section 1) in model/coefficients.py, which prints 638 kHz for the old coefficients and 500.36 kHz for the chosen units; tones on transistors; the model bench with known answers | coefficients: 500.36 kHz, no peaking. tones at tt: 500.76 kHz. Corners: RESULT_TONES_CORNERS. The model and its test are not built yet (pending). |
-| R2 | Calibration gain collapses while the SC network keeps switching | HOLD parks every bank (clkgen; blk_clk hold_ok = 1 at three corners); the CMFB refresh is parked during each integration (chold); blk_calgain prints A_eff and the OTA input excursion during integration | blk_calgain at tt: A_eff 526 (OTA1), 397 (OTA2, with the 1 pF output load); input excursion 0.02 and 0.06 uV peak-to-peak (LSB/10 = 18 uV). OTA2 is 1% under the 400 of the budget; with the comparator's measured 2.37 mV sigma its 4.5-sigma offset refers to 0.15 LSB, inside the 0.2 LSB that the 400 was set for. Not run yet: the other corners; OTA2's code with the order OTA2-OTA1 (the logic has a fixed order). |
-| R3 | The SAR truncates; the offset budget sums past 1 mV | the half-LSB cell (HALF) during the search; tests/rtl/sar_search_tb.sv sweeps each OTA's ideal code over the range in 1/8 LSB steps and checks the residual; blk_dac gives the 31-to-32 step error; offset_trimmed, offset_trimmed_mc | sar_search_tb: 507 passed, 0 failed (505 sweep points with residual within +-LSB/2, codes at the rails out of range, an unknown comparator keeps the bits). blk_dac at tt, 10 samples: step error 0.30 LSB sigma, worst 0.45 (over 0.25: open, design note 13). cal at tt: RESULT_CAL. The logic bench around the model is not built yet. |
+| R2 | Calibration gain collapses while the SC network keeps switching | HOLD parks every bank (clkgen; blk_clk hold_ok = 1 at three corners); the CMFB refresh is parked during each integration (chold); blk_calgain prints A_eff and the OTA input excursion during integration | blk_calgain at tt: A_eff 526 (OTA1), 397 (OTA2, with the 1 pF output load); input excursion 0.05 and 0.13 uV peak-to-peak (LSB/10 = 18 uV). OTA2 is 1% under the 400 of the budget; with the comparator's measured 2.37 mV sigma its 4.5-sigma offset refers to 0.15 LSB, inside the 0.2 LSB that the 400 was set for. Not run yet: the other corners; OTA2's code with the order OTA2-OTA1 (the logic has a fixed order). |
+| R3 | The SAR truncates; the offset budget sums past 1 mV | the half-LSB cell (HALF) during the search; tests/rtl/sar_search_tb.sv sweeps each OTA's ideal code over the range in 1/8 LSB steps and checks the residual; blk_dac gives the 31-to-32 step error; offset_trimmed, offset_trimmed_mc | sar_search_tb: 507 passed, 0 failed (505 sweep points with residual within +-LSB/2, codes at the rails out of range, an unknown comparator keeps the bits). blk_dac at tt, 10 samples: step error 0.30 LSB sigma, worst 0.45 (over 0.25: open, design note 15). cal at tt: RESULT_CAL. The logic bench around the model is not built yet. |
 | R4 | Ports cannot build the loop and the calibration mode | V1P/V1N on sampbank; HOLD on clkgen; the comparator mux taps each OTA's own outputs uncrossed with the sign set by the DAC wiring (docs/blocks.md, section 3); blk_bank's delivered charges; stab; tones | blk_bank at tt: k_c1 +7.00, k_c3 -7.00, k_cq -6.00, k_c2 +2.00 (the loop's signs); tones at tt 500.76 kHz; cal at tt converges (codes RESULT_CODES). Not run yet: a run deck with a large planted OTA1 offset. |
 | R5 | Calibration starts on the reset edge, before the analog side is ready | settle state N_W = 24 cycles (4.8 us); power-up order in the benches: supply ramp 0-1 us, CLK and IREF from 0, RST_N at 2 us | cal at tt: start-up RESULT_START against the settle state's 4.8 us. Not run yet: RST_N at supply 90% and CLK starting late at every corner. |
 | R6 | Headroom at ss_n40C_1v70: switches and input pair | low-Vt transmission gates; the low-Vt input pair; blk_tgate, blk_ota at ss; thd at ss | blk_tgate at ss: Ron 4.1 kohm at W = 2 with no dead band over 0.55-1.25 V; OTA tail at ss: Vds 0.23 V against Vdsat 0.11 V (blk_ota); tone at ss: RESULT_TONE_SS. Not run yet: slow-hot at 1.7 V. |
