@@ -25,7 +25,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from spectrum import MeasureError, read_wrdata  # noqa: E402
+from spectrum import MeasureError, data_path, emit, read_wrdata  # noqa: E402
 
 COLUMNS = ["vdd", "rst_n", "cal_done", "vout", "vbn", "vbp", "cm1", "cm2",
            "t15", "t14", "t13", "t12", "t11", "t10", "t25", "t24", "t23", "t22", "t21", "t20"]
@@ -111,15 +111,14 @@ def main(argv=None):
     parser.add_argument("--final-at", type=float, required=True)
     parser.add_argument("--bias-tol", type=float, default=1e-3)
     args = parser.parse_args(argv)
-    path = args.data if os.path.isabs(args.data) else os.path.join(os.environ.get("SIGNOFF_DIR", "."), args.data)
+    path = data_path(args.data)
     try:
         time, values = read_wrdata(path, len(COLUMNS))
         figs = figures(time, dict(zip(COLUMNS, values)), args.tclk, args.settle, args.avg, args.final_at, args.bias_tol)
     except MeasureError as error:
         print(f"calfig: error: {error}", file=sys.stderr)
         return 1
-    for name, value in figs.items():
-        print(f"{name} = {value:.6g}")
+    emit(figs)
     return 0
 
 

@@ -148,6 +148,17 @@ def f3db(gains):
     return math.exp(roots[0])
 
 
+def data_path(name):
+    """A data file's path: as given if absolute, else in the run folder $SIGNOFF_DIR (or here)."""
+    return name if os.path.isabs(name) else os.path.join(os.environ.get("SIGNOFF_DIR", "."), name)
+
+
+def emit(figures):
+    """Print figures as the sign-off reads them, 'name = number'."""
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
 FAILING = {"gain_db": -999.0, "thd_dbc": 999.0, "image_dbc": 999.0, "f3db_khz": 0.0}
 
 
@@ -169,7 +180,7 @@ def main(argv=None):
     parser.add_argument("--done-by", type=float, required=True, help="CAL_DONE must be high by then, s")
     parser.add_argument("--vdd", type=float, default=None, help="default: $SIGNOFF_VDD")
     args = parser.parse_args(argv)
-    path = args.data if os.path.isabs(args.data) else os.path.join(os.environ.get("SIGNOFF_DIR", "."), args.data)
+    path = data_path(args.data)
     try:
         vdd = args.vdd if args.vdd is not None else float(os.environ["SIGNOFF_VDD"])
     except (KeyError, ValueError):
@@ -195,8 +206,7 @@ def main(argv=None):
     except (MeasureError, ValueError) as error:
         print(f"spectrum: error: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    emit(figures)
     return 0
 
 
