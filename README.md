@@ -23,24 +23,27 @@ bank, the model and the logic's flow are open (signoff/pending lists each).
 
 ## Results
 
-Each figure is from a simulation of the schematic netlists (no block is drawn yet), at the typical
-corner tt_027C_1v80 (tt models, 1.8 V, 27 C), from the run named; the model figures do not exist
-yet. The sign-off run (`make test`) repeats all of them at the three corners.
+Each figure is from a simulation of the schematic netlists (no block is drawn yet), from the full
+sign-off run (`signoff run signoff/wicfilt.toml`, which `make test` makes): the typical corner
+tt_027C_1v80 (tt models, 1.8 V, 27 C), and the worst of the three corners (tt, ss_n40C_1v70, ff_085C_1v90)
+where a row holds at every corner. The model figures do not exist yet.
 
-| figure | limit | result | source | run |
-|---|---|---|---|---|
-| 100 kHz gain after the power-up calibration (main_tt) | +-0.25 dB | RESULT_RUN | schematic | `signoff sim signoff/wicfilt.toml run --corner tt_027C_1v80` |
-| 100 kHz gain, 1 Vppd, calibration bypassed (main) | +-0.25 dB | -0.032 dB | schematic | tone at tt |
-| THD at 100 kHz, 1 Vppd | <= -60 dBc | -102.2 dBc | schematic | tone at tt |
-| image at f_clk - f_in (no mismatch; bank not drawn) | <= -46 dBc | -127.8 dBc | schematic | tone at tt |
-| power at 1.8 V, 27 C | <= 2 mW | 0.505 mW | schematic | tone at tt |
-| -3 dB frequency | 475-525 kHz | 500.8 kHz | schematic | tones at tt |
-| offset after trim, input shorted | +-1 mV | RESULT_OFS | schematic | cal at tt |
-| offset before trim (mid-scale codes) | (datasheet) | RESULT_UNTRIM | schematic | cal at tt |
-| calibration length | <= 256 cycles | RESULT_CYC | schematic | cal at tt |
-| start-up (supply at 90% to bias and output CMs settled) | <= 10 us | RESULT_START | schematic | cal at tt |
-| OTA1 / OTA2 loop phase margin in the integrator | >= 60 deg | 85.2 / 76.6 deg | schematic | stab at tt |
-| OTA1 / OTA2 common-mode loop phase margin (worst of normal and calibration) | >= 45 deg | 78.0 / 81.4 deg | schematic | stab at tt |
+| figure | limit | tt | worst of three corners | source | run (bench) |
+|---|---|---|---|---|---|
+| 100 kHz gain after the power-up calibration (main_tt) | +-0.25 dB | -0.032 dB | (tt only) | schematic | run |
+| 100 kHz gain, 1 Vppd, calibration bypassed (main) | +-0.25 dB | -0.032 dB | -0.034 dB (ss) | schematic | tone |
+| THD at 100 kHz, 1 Vppd | <= -60 dBc | -101.6 dBc | -86.0 dBc (ss) | schematic | tone |
+| image at f_clk - f_in (no mismatch; bank not drawn) | <= -46 dBc | -127.8 dBc | -120.7 dBc (ss) | schematic | tone |
+| power at 1.8 V, 27 C | <= 2 mW | 0.505 mW | (tt only) | schematic | tone |
+| -3 dB frequency | 475-525 kHz | 500.7 kHz | 500.5-500.7 kHz | schematic | tones |
+| offset after trim, input shorted, no mismatch | +-1 mV | 0.0015 mV | 0.0021 mV (ss) | schematic | cal |
+| offset after trim, 8 mismatch samples | +-1 mV | -1.053 to +0.378 mV (2 of 8 outside: open) | (tt only) | schematic | cal |
+| offset before trim, the same 8 samples (mid-scale codes) | (datasheet) | -4.70 to +0.91 mV | (tt only) | schematic | cal |
+| calibration length | <= 256 cycles | 125.0 | 125.0 | schematic | cal |
+| start-up (supply at 90% to bias and output CMs settled) | <= 10 us | 1.50 us | 1.60 us (ff) | schematic | cal |
+| OTA1 / OTA2 loop phase margin in the integrator | >= 60 deg | 85.2 / 76.5 deg | 83.3 / 76.2 deg (ff) | schematic | stab |
+| OTA1 / OTA2 CM loop phase margin, normal and calibration | >= 45 deg | 78.0 / 74.3 deg | 72.1 / 72.7 deg (ff) | schematic | stab |
+| output noise, an estimate (stretch) | <= 150 uVrms | 253 uVrms | 295 uVrms (ff) | schematic | noise |
 
 ## Use
 

@@ -37,7 +37,7 @@ loop, are G1 = 1 + (C1 + CQ)/C3 = 2.86 and G2 = CQ/C3 = 0.86 (G1 + G2 = 3.71, ag
 plan). This split was chosen among the candidates for the smallest G1 + G2 with few units (140 in
 all).
 
-Checked on transistors: tones at tt gives f3db 500.76 kHz and a 100 kHz gain of -0.032 dB.
+Checked on transistors (signoff run, tones): f3db 500.74 kHz at tt, 500.64 at ss, 500.50 at ff.
 
 ## 2. Ports
 
@@ -89,8 +89,9 @@ N_R = 3 cycles with the trial bit set and the outputs shorted (the first applies
 decision), N_I = 4 cycles of open-loop integration with the CMFB refresh parked, one strobe cycle
 (cstb rises at the falling edge, mid-phase; the answer is registered at the next rising edge).
 Exit: 3 cycles of integrator reset with the banks running (the first applies OTA2's last
-decision), then done. Count: 2 + 24 + 12 x 8 + 3 + ... = 127 cycles from the release to done
-(tests/rtl/sar_search_tb.sv prints the worst count; budget 256).
+decision), then done. Count: 2 (synchroniser) + 24 + 12 x (3 + 4 + 1) + 3 = 125 clock periods
+from the rising RST_N to CAL_DONE (signoff run, cal: 125.0 at every corner; budget 256;
+tests/rtl/sar_search_tb.sv counts 127 rising edges from its own release point).
 
 Signs: in ota_fc, sinking dI from TRN acts as an input of +dI/gm (blk_ota_os: -1.64 mV per uA
 sunk from TRP at tt). The DAC's IP output (code c sinks c units) goes to TRN, and its IN output
