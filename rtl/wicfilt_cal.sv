@@ -20,8 +20,8 @@
 //   cal    OTA inputs tied to VCM (input shorted)   fben   integrating caps in the loop (= !cal)
 //   hold   clock generator parks every bank         chold  CMFB refresh parked (INTEG and STROBE)
 //   sel1, sel2  comparator mux: OTA1 or OTA2        ores1, ores2  OTA output shorts
-//   irst   integrator resets (CA, CB shorted; reset and exit, never with cal, which parks the
-//          integrating caps on VCM as the OTAs' load)  cstb   comparator strobe
+//   irst   integrator resets (CA, CB shorted; reset and exit, never with cal, which parks CA on
+//          VCM as OTA1's load)                          cstb   comparator strobe
 //   done   calibration finished, normal mode
 `timescale 1ns / 1ps
 module wicfilt_cal #(

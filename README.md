@@ -43,6 +43,7 @@ where a row holds at every corner. The model figures do not exist yet.
 | start-up (supply at 90% to bias and output CMs settled) | <= 10 us | 1.50 us | 1.60 us (ff) | schematic | cal |
 | OTA1 / OTA2 loop phase margin in the integrator | >= 60 deg | 85.2 / 76.5 deg | 83.3 / 76.2 deg (ff) | schematic | stab |
 | OTA1 / OTA2 CM loop phase margin, normal and calibration | >= 45 deg | 78.0 / 74.3 deg | 72.1 / 72.7 deg (ff) | schematic | stab |
+| unknown logic outputs after reset (Icarus) | 0 | 0 | (no corner) | RTL | reset |
 | output noise, an estimate (stretch) | <= 150 uVrms | 253 uVrms | 295 uVrms (ff) | schematic | noise |
 
 ## Use

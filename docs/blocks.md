@@ -96,7 +96,7 @@ tests/rtl/sar_search_tb.sv counts 127 rising edges from its own release point).
 Signs: in ota_fc, sinking dI from TRN acts as an input of +dI/gm (blk_ota_os: -1.64 mV per uA
 sunk from TRP at tt). The DAC's IP output (code c sinks c units) goes to TRN, and its IN output
 sinks 63 - c units plus one fixed unit, so I_IP - I_IN = (2c - 64) Iu: a larger code moves the
-output up, mid-scale 100000 is zero (design note 4), and the half cell (one more unit from IN =
+output up, mid-scale 100000 is zero (wicfilt design notes, 'The trimmed offset of a part with no mismatch'), and the half cell (one more unit from IN =
 TRP when HALF = 1) moves it down by half a code step. The comparator mux taps each OTA's own outputs uncrossed (V1P, V2P to the
 comparator's INP), so cmp = 1 means the trial code overshoots and the bit is cleared; the search
 then tests code - 1/2 against the ideal code and rounds (residual within +-LSB/2).
@@ -104,7 +104,7 @@ then tests code - 1/2 against the ideal code and rounds (residual within +-LSB/2
 LSB: 2 I_u / gm = 2 x 54.6 nA / 612 uS = 0.178 mV input-referred at tt (blk_dac, blk_ota); 63 LSB
 span 11 mV, +-5.6 mV, against an OTA offset sigma of 0.57 mV (blk_ota_os, 50 samples): +-9.8
 sigma. Output-referred residual: (G1 + G2) x LSB/2 = 0.33 mV at tt, before the DAC step error and
-the bank injection (design notes 2 and 15).
+the bank injection (wicfilt design notes, 'Switch charge-injection mismatch' and 'trimdac: 31-to-32 step error').
 
 ## 4. Sizing results by block
 
@@ -125,7 +125,7 @@ All at tt unless a corner is named.
 - **trimdac** (blk_dac): 65 separate nfet_01v8 units 0.6/8 on VBD (63 for the code, the half
   cell and the fixed unit), I_u 54.6 nA (ss 43.9, ff 64.4),
   steering switch widths in proportion to the bit weight; 31-to-32 step 0.004 LSB nominal, 0.30
-  LSB sigma under mismatch (10 samples, worst 0.45: open, design note 15); half cell -0.500 LSB.
+  LSB sigma under mismatch (10 samples, worst 0.45: open; wicfilt design notes, 'trimdac: 31-to-32 step error'); half cell -0.500 LSB.
 - **calibration configuration** (blk_calgain, benches/blocks/cal_gain.sp): both integrators as
   the search leaves them, an ideal +-0.2 mV in series with the inputs of the OTA under test, 900
   ns of open-loop integration: A_eff 526 (OTA1, with CA parked on VCM as its load) and 397 (OTA2,
@@ -138,4 +138,4 @@ All at tt unless a corner is named.
 - **sampbank, sampbank2** (blk_bank): signal-side switches W=3 (2.7 kohm x 0.37 pF = 1.0 ns at
   ss), right-plate switches W=6 (1.45 ns), bank 2 W=1; delivered charge per path in units:
   k_c1 = +6.999, k_c3 = -6.999, k_cq = -5.999, k_c2 = +2.000 (the loop's signs); under mismatch
-  (10 samples) k_c1 6.991-7.004 and an injection offset of 1.5 mV sigma (design note 2).
+  (10 samples) k_c1 6.991-7.004 and an injection offset of 1.5 mV sigma (wicfilt design notes, 'Switch charge-injection mismatch').
