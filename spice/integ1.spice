@@ -25,7 +25,7 @@ xcmfb VDD VSS V1P V1N CMO VCM VBCM PC1 PC1B PC2 PC2B CHOLD cmfb_sc
 * high) as 'the code overshoots'.
 xdac VDD VSS VBD D0 D1 D2 D3 D4 D5 HALF TRN TRP trimdac
 xbank INP INN V2P V2N V1P V1N VGP VGN VCM P1 P1B P1E P1EB P2 P2B P2E P2EB VDD VSS sampbank
-* CA, P side (top plate on the virtual ground): 13 units, each its own instance (one mismatch draw each)
+* CA, P side (top plate on AP, the virtual-ground side behind FBEN; bottom plate on the output): 13 units, each its own instance (one mismatch draw each)
 xcap1 AP V1N sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1 m=1
 xcap2 AP V1N sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1 m=1
 xcap3 AP V1N sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1 m=1

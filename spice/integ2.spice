@@ -22,7 +22,7 @@ xcmfb VDD VSS V2P V2N CMO VCM VBCM PC1 PC1B PC2 PC2B CHOLD cmfb_sc
 * high) as 'the code overshoots'.
 xdac VDD VSS VBD D0 D1 D2 D3 D4 D5 HALF TRN TRP trimdac
 xbank V1P V1N VGP VGN VCM P1 P1B P1E P1EB P2 P2B P2E P2EB VDD VSS sampbank2
-* CB, P side (top plate on the virtual ground): 13 units, each its own instance (one mismatch draw each)
+* CB, P side (top plate on BP, the virtual-ground side behind FBEN; bottom plate on the output): 13 units, each its own instance (one mismatch draw each)
 xcbp1 BP V2N sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1 m=1
 xcbp2 BP V2N sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1 m=1
 xcbp3 BP V2N sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1 m=1
