@@ -13,12 +13,12 @@ vinn INNS VCM 0
 .tran 1n 38u 0 1n
 .control
 set num_threads=1
-save v(VDD) v(RST_N) v(CAL_DONE) v(OUTP) v(OUTN) v(xdut.vbn) v(xdut.vbp) v(xdut.v1p) v(xdut.v1n)
+save v(VDD) v(RST_N) v(CAL_DONE) v(OUTP) v(OUTN) v(xdut.xcore.vbn) v(xdut.xcore.vbp) v(xdut.xcore.vbd) v(xdut.xcore.v1p) v(xdut.xcore.v1n)
 + v(xdut.t15) v(xdut.t14) v(xdut.t13) v(xdut.t12) v(xdut.t11) v(xdut.t10)
 + v(xdut.t25) v(xdut.t24) v(xdut.t23) v(xdut.t22) v(xdut.t21) v(xdut.t20)
 run
-wrdata cal.dat v(VDD) v(RST_N) v(CAL_DONE) v(OUTP)-v(OUTN) v(xdut.vbn) v(xdut.vbp)
-+ (v(xdut.v1p)+v(xdut.v1n))/2 (v(OUTP)+v(OUTN))/2
+wrdata cal.dat v(VDD) v(RST_N) v(CAL_DONE) v(OUTP)-v(OUTN) v(xdut.xcore.vbn) v(xdut.xcore.vbp) v(xdut.xcore.vbd)
++ (v(xdut.xcore.v1p)+v(xdut.xcore.v1n))/2 (v(OUTP)+v(OUTN))/2
 + v(xdut.t15) v(xdut.t14) v(xdut.t13) v(xdut.t12) v(xdut.t11) v(xdut.t10)
 + v(xdut.t25) v(xdut.t24) v(xdut.t23) v(xdut.t22) v(xdut.t21) v(xdut.t20)
 .endc

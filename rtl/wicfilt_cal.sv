@@ -1,28 +1,8 @@
-// wicfilt_cal: power-up offset calibration of the two OTAs of wicfilt.
-//
-// A successive-approximation search sets each OTA's 6-bit trim code (offset binary, mid-scale
-// 100000). For each OTA in turn (OTA1, then OTA2), for bit 5 down to 0:
-//   ORES   N_R cycles: trial bit set, the OTA's outputs shorted (ores), half-LSB cell on;
-//   INTEG  N_I cycles: outputs released, the open-loop OTA integrates its residual offset;
-//   STROBE 1 cycle:    the comparator is strobed at the falling edge of clk (mid-phase, away from
-//                      the rising edge where every other output changes); its answer is registered
-//                      at the next rising edge.
-// The registered answer is applied in the first ORES cycle of the next bit (or the next OTA, or the
-// exit): cmp = 1 means the trial code overshoots, so the bit is cleared; anything but a clean 1
-// (0, x or z) keeps it. With the half-LSB cell on during the search the search rounds: the residual
-// ends within +-LSB/2.
-// Before the search a settle state of N_W cycles lets bias, common mode and comparator start up.
-// The exit resets both integrators for N_X cycles with the banks running, then raises done.
-// cal_en = 0 at reset release skips the search (mid-scale codes): a test bypass.
-//
-// Outputs (all registered; cstb on the falling edge):
-//   trim1, trim2  trim codes of OTA1 and OTA2       half1, half2  half-LSB cells (search only)
-//   cal    OTA inputs tied to VCM (input shorted)   fben   integrating caps in the loop (= !cal)
-//   hold   clock generator parks every bank         chold  CMFB refresh parked (INTEG and STROBE)
-//   sel1, sel2  comparator mux: OTA1 or OTA2        ores1, ores2  OTA output shorts
-//   irst   integrator resets (CA, CB shorted; reset and exit, never with cal, which parks CA on
-//          VCM as OTA1's load)                          cstb   comparator strobe
-//   done   calibration finished, normal mode
+// Power-up offset calibration of wicfilt's two OTAs. After reset release the filter waits in a
+// settle state with its input shorted and both banks switching on VCM, then a successive-
+// approximation search sets OTA1's and then OTA2's 6-bit trim code from the comparator's answer
+// after each open-loop integration. The search rounds with a half-LSB cell, and cal_en = 0 at
+// release skips it and keeps the mid-scale codes.
 `timescale 1ns / 1ps
 module wicfilt_cal #(
     parameter int N_W = 24,  // settle cycles after reset release (>= 2x the measured start-up)
@@ -108,7 +88,7 @@ module wicfilt_cal #(
             count <= 6'(N_W - 1);
             cal   <= 1'b1;
             fben  <= 1'b0;
-            hold  <= 1'b1;
+            hold  <= 1'b0;
             ores1 <= 1'b1;
             ores2 <= 1'b1;
             irst  <= 1'b0;

@@ -1,44 +1,12 @@
 * wicfilt: double-sampled fully differential SC lowpass biquad with power-up offset trim
-* (hand-written SPICE top level).
-*
-* Ports: VDD VSS  supplies
-*        INP INN  differential input (common mode VCM)
-*        OUTP OUTN differential output, the output of OTA2 (updates every 100 ns)
-*        VCM      common-mode reference (vdd/2, from outside)
-*        IREF     10 uA reference current into the pin
-*        CLK      5 MHz clock; the filter samples at 10 MHz on both phases
-*        RST_N    reset, active low; its rising edge starts the power-up calibration
-*        CAL_EN   1 at the release of RST_N: calibrate; 0: skip it (mid-scale codes, a test bypass)
-*        CAL_DONE 1 once the calibration (or the bypass) has ended: normal mode
-*
-* Blocks: bias, clkgen, integ1 (OTA1, CMFB1, trim DAC 1, bank of C1 C3 CQ, CA), integ2 (OTA2,
-* CMFB2, trim DAC 2, bank of C2, CB), the comparator mux (tgsw), the StrongARM comparator and the
-* calibration logic (SystemVerilog wicfilt_cal, run by d_cosim in Icarus). The logic's inputs are
-* read through adc_bridge, its outputs leave through dac_bridge into a transistor inverter inside
-* each receiving cell (tgsw, trimdac, clkgen, cmfb_sc, strongarm, obuf), so the analog side sees
-* CMOS edges.
 .include integ1.spice
 .include integ2.spice
 
 .subckt wicfilt VDD VSS INP INN OUTP OUTN VCM IREF CLK RST_N CAL_EN CAL_DONE
-xbias VDD VSS IREF VBN VBNC VBP VBPC VBCM VBD bias
-xclk VDD VSS CLK HOLD P1 P1B P1E P1EB P2 P2B P2E P2EB PC1 PC1B PC2 PC2B clkgen
-xi1 VDD VSS INP INN OUTP OUTN V1P V1N G1P G1N G1P G1N CM1 CM1 VCM VBN VBNC VBP VBPC VBCM VBD
-+ P1 P1B P1E P1EB P2 P2B P2E P2EB PC1 PC1B PC2 PC2B T15 T14 T13 T12 T11 T10 H1 CAL FBEN CHOLD O1 IRST integ1
-xi2 VDD VSS V1P V1N OUTP OUTN G2P G2N G2P G2N CM2 CM2 VCM VBN VBNC VBP VBPC VBCM VBD
-+ P1 P1B P1E P1EB P2 P2B P2E P2EB PC1 PC1B PC2 PC2B T25 T24 T23 T22 T21 T20 H2 CAL FBEN CHOLD O2 IRST integ2
+xcore VDD VSS INP INN OUTP OUTN VCM IREF CLK COP T15 T14 T13 T12 T11 T10 T25 T24 T23 T22 T21 T20
++ H1 H2 CAL FBEN HOLD CHOLD SEL1 SEL2 O1 O2 IRST CSTB wicfilt_core
 
-* Comparator mux: each OTA's own outputs (never a crossed net), sign fixed per OTA so that
-* cmp = 1 means the trial code overshoots (see the design documents, calibration signs).
-xm1p V1P CMPP SEL1 VDD VSS tgsw W=1 L=0.35
-xm1n V1N CMPN SEL1 VDD VSS tgsw W=1 L=0.35
-xm2p OUTP CMPP SEL2 VDD VSS tgsw W=1 L=0.35
-xm2n OUTN CMPN SEL2 VDD VSS tgsw W=1 L=0.35
-cwcp CMPP VSS 10f
-cwcn CMPN VSS 10f
-xcmp VDD VSS CMPP CMPN CSTB COP CON strongarm
-
-* Calibration logic. din = [clk rst_n cal_en cmp], dout as in rtl/wicfilt_cal_cosim.sv (MSB first).
+* calibration logic, vectors MSB first as in rtl/wicfilt_cal_cosim.sv
 .model wicfilt_cal_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/wicfilt_cal.vvp"]
 * One threshold at vdd/2 and no unknown band: an edge through a band would reach the logic as
 * 0 -> x -> 1, which Verilog counts as two rising edges.
@@ -52,3 +20,24 @@ aout [dt15 dt14 dt13 dt12 dt11 dt10 dt25 dt24 dt23 dt22 dt21 dt20 dh1 dh2 dcal d
 + HOLD CHOLD SEL1 SEL2 O1 O2 IRST CSTB DONE] wicfilt_out
 xdone DONE CAL_DONE VDD VSS obuf
 .ends wicfilt
+
+* the analog core: every logic input enters through an inverter inside its receiving cell
+.subckt wicfilt_core VDD VSS INP INN OUTP OUTN VCM IREF CLK COP T15 T14 T13 T12 T11 T10 T25 T24 T23 T22 T21 T20
++ H1 H2 CAL FBEN HOLD CHOLD SEL1 SEL2 O1 O2 IRST CSTB
+xbias VDD VSS IREF VBN VBNC VBP VBPC VBCM VBD bias
+xclk VDD VSS CLK HOLD CAL P1 P1B P2 P2B Z1 Z1B Z2 Z2B P1E P2E PC1 PC1B PC2 PC2B clkgen
+xi1 VDD VSS INP INN OUTP OUTN V1P V1N G1P G1N G1P G1N CM1 CM1 VCM VBN VBNC VBP VBPC VBCM VBD
++ P1 P1B P2 P2B Z1 Z1B Z2 Z2B P1E P2E PC1 PC1B PC2 PC2B T15 T14 T13 T12 T11 T10 H1 CAL FBEN CHOLD O1 IRST integ1
+xi2 VDD VSS V1P V1N OUTP OUTN G2P G2N G2P G2N CM2 CM2 VCM VBN VBNC VBP VBPC VBCM VBD
++ P1 P1B P2 P2B Z1 Z1B Z2 Z2B P1E P2E PC1 PC1B PC2 PC2B T25 T24 T23 T22 T21 T20 H2 FBEN CHOLD O2 IRST integ2
+
+* comparator mux, each OTA's own outputs uncrossed: cmp = 1 means the trial code overshoots
+xm1p V1P CMPP SEL1 VDD VSS tgsw W=1 L=0.35
+xm1n V1N CMPN SEL1 VDD VSS tgsw W=1 L=0.35
+xm2p OUTP CMPP SEL2 VDD VSS tgsw W=1 L=0.35
+xm2n OUTN CMPN SEL2 VDD VSS tgsw W=1 L=0.35
+cwcp CMPP VSS 10f
+cwcn CMPN VSS 10f
+xcmp VDD VSS CMPP CMPN CSTB COP CON strongarm
+
+.ends wicfilt_core

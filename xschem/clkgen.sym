@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -80 -10 80 -10 {}
-L 4 -80 330 80 330 {}
-L 4 -80 -10 -80 330 {}
-L 4 80 -10 80 330 {}
+L 4 -80 390 80 390 {}
+L 4 -80 -10 -80 390 {}
+L 4 80 -10 80 390 {}
 L 4 80 10 100 10 {}
 T {VDD} 75 4 0 1 0.15 0.15 {}
 B 5 97.5 7.5 102.5 12.5 {name=VDD dir=inout}
@@ -23,41 +23,50 @@ B 5 -102.5 47.5 -97.5 52.5 {name=CLK dir=in}
 L 4 -100 70 -80 70 {}
 T {HOLD} -75 64 0 0 0.15 0.15 {}
 B 5 -102.5 67.5 -97.5 72.5 {name=HOLD dir=in}
-L 4 80 90 100 90 {}
-T {P1} 75 84 0 1 0.15 0.15 {}
-B 5 97.5 87.5 102.5 92.5 {name=P1 dir=out}
+L 4 -100 90 -80 90 {}
+T {CAL} -75 84 0 0 0.15 0.15 {}
+B 5 -102.5 87.5 -97.5 92.5 {name=CAL dir=in}
 L 4 80 110 100 110 {}
-T {P1B} 75 104 0 1 0.15 0.15 {}
-B 5 97.5 107.5 102.5 112.5 {name=P1B dir=out}
+T {P1} 75 104 0 1 0.15 0.15 {}
+B 5 97.5 107.5 102.5 112.5 {name=P1 dir=out}
 L 4 80 130 100 130 {}
-T {P1E} 75 124 0 1 0.15 0.15 {}
-B 5 97.5 127.5 102.5 132.5 {name=P1E dir=out}
+T {P1B} 75 124 0 1 0.15 0.15 {}
+B 5 97.5 127.5 102.5 132.5 {name=P1B dir=out}
 L 4 80 150 100 150 {}
-T {P1EB} 75 144 0 1 0.15 0.15 {}
-B 5 97.5 147.5 102.5 152.5 {name=P1EB dir=out}
+T {P2} 75 144 0 1 0.15 0.15 {}
+B 5 97.5 147.5 102.5 152.5 {name=P2 dir=out}
 L 4 80 170 100 170 {}
-T {P2} 75 164 0 1 0.15 0.15 {}
-B 5 97.5 167.5 102.5 172.5 {name=P2 dir=out}
+T {P2B} 75 164 0 1 0.15 0.15 {}
+B 5 97.5 167.5 102.5 172.5 {name=P2B dir=out}
 L 4 80 190 100 190 {}
-T {P2B} 75 184 0 1 0.15 0.15 {}
-B 5 97.5 187.5 102.5 192.5 {name=P2B dir=out}
+T {Z1} 75 184 0 1 0.15 0.15 {}
+B 5 97.5 187.5 102.5 192.5 {name=Z1 dir=out}
 L 4 80 210 100 210 {}
-T {P2E} 75 204 0 1 0.15 0.15 {}
-B 5 97.5 207.5 102.5 212.5 {name=P2E dir=out}
+T {Z1B} 75 204 0 1 0.15 0.15 {}
+B 5 97.5 207.5 102.5 212.5 {name=Z1B dir=out}
 L 4 80 230 100 230 {}
-T {P2EB} 75 224 0 1 0.15 0.15 {}
-B 5 97.5 227.5 102.5 232.5 {name=P2EB dir=out}
+T {Z2} 75 224 0 1 0.15 0.15 {}
+B 5 97.5 227.5 102.5 232.5 {name=Z2 dir=out}
 L 4 80 250 100 250 {}
-T {PC1} 75 244 0 1 0.15 0.15 {}
-B 5 97.5 247.5 102.5 252.5 {name=PC1 dir=out}
+T {Z2B} 75 244 0 1 0.15 0.15 {}
+B 5 97.5 247.5 102.5 252.5 {name=Z2B dir=out}
 L 4 80 270 100 270 {}
-T {PC1B} 75 264 0 1 0.15 0.15 {}
-B 5 97.5 267.5 102.5 272.5 {name=PC1B dir=out}
+T {P1E} 75 264 0 1 0.15 0.15 {}
+B 5 97.5 267.5 102.5 272.5 {name=P1E dir=out}
 L 4 80 290 100 290 {}
-T {PC2} 75 284 0 1 0.15 0.15 {}
-B 5 97.5 287.5 102.5 292.5 {name=PC2 dir=out}
+T {P2E} 75 284 0 1 0.15 0.15 {}
+B 5 97.5 287.5 102.5 292.5 {name=P2E dir=out}
 L 4 80 310 100 310 {}
-T {PC2B} 75 304 0 1 0.15 0.15 {}
-B 5 97.5 307.5 102.5 312.5 {name=PC2B dir=out}
-T {@symname} -75 340 0 0 0.2 0.2 {}
+T {PC1} 75 304 0 1 0.15 0.15 {}
+B 5 97.5 307.5 102.5 312.5 {name=PC1 dir=out}
+L 4 80 330 100 330 {}
+T {PC1B} 75 324 0 1 0.15 0.15 {}
+B 5 97.5 327.5 102.5 332.5 {name=PC1B dir=out}
+L 4 80 350 100 350 {}
+T {PC2} 75 344 0 1 0.15 0.15 {}
+B 5 97.5 347.5 102.5 352.5 {name=PC2 dir=out}
+L 4 80 370 100 370 {}
+T {PC2B} 75 364 0 1 0.15 0.15 {}
+B 5 97.5 367.5 102.5 372.5 {name=PC2B dir=out}
+T {@symname} -75 400 0 0 0.2 0.2 {}
 T {@name} -75 -30 0 0 0.2 0.2 {}

@@ -15,14 +15,16 @@ C {iopin.sym} -1200 -120 0 0 {name=p8 lab=VGN}
 C {ipin.sym} -1200 -80 0 0 {name=p9 lab=VCM}
 C {ipin.sym} -1200 -40 0 0 {name=p10 lab=P1}
 C {ipin.sym} -1200 0 0 0 {name=p11 lab=P1B}
-C {ipin.sym} -1200 40 0 0 {name=p12 lab=P1E}
-C {ipin.sym} -1200 80 0 0 {name=p13 lab=P1EB}
-C {ipin.sym} -1200 120 0 0 {name=p14 lab=P2}
-C {ipin.sym} -1200 160 0 0 {name=p15 lab=P2B}
-C {ipin.sym} -1200 200 0 0 {name=p16 lab=P2E}
-C {ipin.sym} -1200 240 0 0 {name=p17 lab=P2EB}
-C {iopin.sym} -1200 280 0 0 {name=p18 lab=VDD}
-C {iopin.sym} -1200 320 0 0 {name=p19 lab=VSS}
+C {ipin.sym} -1200 40 0 0 {name=p12 lab=P2}
+C {ipin.sym} -1200 80 0 0 {name=p13 lab=P2B}
+C {ipin.sym} -1200 120 0 0 {name=p14 lab=Z1}
+C {ipin.sym} -1200 160 0 0 {name=p15 lab=Z1B}
+C {ipin.sym} -1200 200 0 0 {name=p16 lab=Z2}
+C {ipin.sym} -1200 240 0 0 {name=p17 lab=Z2B}
+C {ipin.sym} -1200 280 0 0 {name=p18 lab=P1E}
+C {ipin.sym} -1200 320 0 0 {name=p19 lab=P2E}
+C {iopin.sym} -1200 360 0 0 {name=p20 lab=VDD}
+C {iopin.sym} -1200 400 0 0 {name=p21 lab=VSS}
 T {sampbank: integrator 1's switched capacitors, double-sampled (sets A and B), bottom-plate sampling.
 Per set and side: C1 = 7 units (filter input), C3 = 7 units (V2 feedback, FBP/FBN), CQ = 6 units (damping,
 from V1P/V1N); unit = cap_mim_m3_1 5 x 5 um (about 53 fF), each unit its own instance (own mismatch draw).
@@ -31,28 +33,32 @@ sampling early phase and to the virtual ground on the delivering early phase; ea
 its source on the sampling phase and to VCM on the delivering phase.
 Signs (charge into VGP raises OUTN: V1 moves by -k X for a cap that sampled X into VGP):
 C1 crossed (INN -> VGP, INP -> VGN): +k1 Vin; C3 (FBP -> VGP) and CQ (V1P -> VGP) uncrossed: -k3 V2, -kQ V1.} -1200 -900 0 0 0.25 0.25 {}
-T {Switch sizes (tgate, low-Vt, L 0.35; Ron at ss_n40C_1v70 about 4.1 kohm x 2/W over VCM +-0.35 V):
-left switches W 3 (2.7 kohm) on 7 units (0.37 pF): 1.0 ns; right switches W 6 (1.4 kohm) on the 20
-units of the summing node (1.06 pF): 1.45 ns; in series 2.5 ns = T/40 (T = 100 ns at fs = 10 MHz).
-CW*: estimated wire load, 5 fF on each left plate, 10 fF on each summing node.} -1200 500 0 0 0.2 0.2 {}
+T {Left switches: tgate W 3 (low-Vt, L 0.35; 2.7 kohm at ss_n40C_1v70 over VCM +-0.35 V) on 7 units
+(0.37 pF): 1.0 ns. The left plates sit on VCM through the Z switches while CAL or HOLD is high.
+Right switches: one low-Vt nfet W 2 L 0.15 each. Both right plates stay near VCM, where a short nfet
+alone conducts, and its small channel keeps the injection mismatch down; about 3 kohm at ss on the
+20 units of the summing node (1.06 pF).
+The bank is drawn (layout/sampbank.tcl), so its wiring comes from the extracted layout and the
+estimated wire loads are gone.} -1200 500 0 0 0.2 0.2 {}
 T {Set A, side P: samples on P1 (P1E opens its right plates first), delivers into VGP on P2 (P2E).} -600 -150 0 0 0.2 0.2 {}
-C {tgate.sym} -600 0 0 0 {name=XRAP W=6 L=0.35}
-C {lab_pin.sym} -660 0 0 0 {name=l20 lab=RAP}
-C {lab_pin.sym} -540 0 0 1 {name=l21 lab=VCM}
-C {lab_pin.sym} -600 -50 0 0 {name=l22 lab=P1E}
-C {lab_pin.sym} -580 -50 0 1 {name=l23 lab=P1EB}
-C {lab_pin.sym} -620 -50 0 0 {name=l24 lab=VDD}
-C {lab_pin.sym} -600 50 0 1 {name=l25 lab=VSS}
-C {tgate.sym} -400 0 0 0 {name=XGAP W=6 L=0.35}
-C {lab_pin.sym} -460 0 0 0 {name=l26 lab=RAP}
-C {lab_pin.sym} -340 0 0 1 {name=l27 lab=VGP}
-C {lab_pin.sym} -400 -50 0 0 {name=l28 lab=P2E}
-C {lab_pin.sym} -380 -50 0 1 {name=l29 lab=P2EB}
-C {lab_pin.sym} -420 -50 0 0 {name=l30 lab=VDD}
-C {lab_pin.sym} -400 50 0 1 {name=l31 lab=VSS}
-C {capa.sym} -270 0 0 0 {name=CWRAP m=1 value=10f}
-C {lab_pin.sym} -270 -30 0 0 {name=l32 lab=RAP}
-C {lab_pin.sym} -270 30 0 0 {name=l33 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -600 0 0 0 {name=MRAP
+W=2 L=0.15 nf=1 mult=1
+ad="'2*0.29'" as="'2*0.29'" pd="'2*(2+0.29)'" ps="'2*(2+0.29)'"
+nrd="'0.29/2'" nrs="'0.29/2'" sa=0 sb=0 sd=0
+model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} -580 -30 0 1 {name=l901 lab=RAP}
+C {lab_pin.sym} -620 0 0 0 {name=l902 lab=P1E}
+C {lab_pin.sym} -580 30 0 1 {name=l903 lab=VCM}
+C {lab_pin.sym} -580 0 0 1 {name=l904 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -400 0 0 0 {name=MGAP
+W=2 L=0.15 nf=1 mult=1
+ad="'2*0.29'" as="'2*0.29'" pd="'2*(2+0.29)'" ps="'2*(2+0.29)'"
+nrd="'0.29/2'" nrs="'0.29/2'" sa=0 sb=0 sd=0
+model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} -380 -30 0 1 {name=l905 lab=RAP}
+C {lab_pin.sym} -420 0 0 0 {name=l906 lab=P2E}
+C {lab_pin.sym} -380 30 0 1 {name=l907 lab=VGP}
+C {lab_pin.sym} -380 0 0 1 {name=l908 lab=VSS}
 C {tgate.sym} -150 0 0 0 {name=XSC1AP W=3 L=0.35}
 C {lab_pin.sym} -210 0 0 0 {name=l34 lab=INN}
 C {lab_pin.sym} -90 0 0 1 {name=l35 lab=LC1AP}
@@ -63,13 +69,10 @@ C {lab_pin.sym} -150 50 0 1 {name=l39 lab=VSS}
 C {tgate.sym} 50 0 0 0 {name=XZC1AP W=3 L=0.35}
 C {lab_pin.sym} -10 0 0 0 {name=l40 lab=LC1AP}
 C {lab_pin.sym} 110 0 0 1 {name=l41 lab=VCM}
-C {lab_pin.sym} 50 -50 0 0 {name=l42 lab=P2}
-C {lab_pin.sym} 70 -50 0 1 {name=l43 lab=P2B}
+C {lab_pin.sym} 50 -50 0 0 {name=l42 lab=Z2}
+C {lab_pin.sym} 70 -50 0 1 {name=l43 lab=Z2B}
 C {lab_pin.sym} 30 -50 0 0 {name=l44 lab=VDD}
 C {lab_pin.sym} 50 50 0 1 {name=l45 lab=VSS}
-C {capa.sym} 180 0 0 0 {name=CWLC1AP m=1 value=5f}
-C {lab_pin.sym} 180 -30 0 0 {name=l46 lab=LC1AP}
-C {lab_pin.sym} 180 30 0 0 {name=l47 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 270 0 0 0 {name=C1AP0 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 270 -30 0 0 {name=l48 lab=RAP}
 C {lab_pin.sym} 270 30 0 0 {name=l49 lab=LC1AP}
@@ -101,13 +104,10 @@ C {lab_pin.sym} 840 50 0 1 {name=l67 lab=VSS}
 C {tgate.sym} 1040 0 0 0 {name=XZC3AP W=3 L=0.35}
 C {lab_pin.sym} 980 0 0 0 {name=l68 lab=LC3AP}
 C {lab_pin.sym} 1100 0 0 1 {name=l69 lab=VCM}
-C {lab_pin.sym} 1040 -50 0 0 {name=l70 lab=P2}
-C {lab_pin.sym} 1060 -50 0 1 {name=l71 lab=P2B}
+C {lab_pin.sym} 1040 -50 0 0 {name=l70 lab=Z2}
+C {lab_pin.sym} 1060 -50 0 1 {name=l71 lab=Z2B}
 C {lab_pin.sym} 1020 -50 0 0 {name=l72 lab=VDD}
 C {lab_pin.sym} 1040 50 0 1 {name=l73 lab=VSS}
-C {capa.sym} 1170 0 0 0 {name=CWLC3AP m=1 value=5f}
-C {lab_pin.sym} 1170 -30 0 0 {name=l74 lab=LC3AP}
-C {lab_pin.sym} 1170 30 0 0 {name=l75 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 0 0 0 {name=C3AP0 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1260 -30 0 0 {name=l76 lab=RAP}
 C {lab_pin.sym} 1260 30 0 0 {name=l77 lab=LC3AP}
@@ -139,13 +139,10 @@ C {lab_pin.sym} 1830 50 0 1 {name=l95 lab=VSS}
 C {tgate.sym} 2030 0 0 0 {name=XZCQAP W=3 L=0.35}
 C {lab_pin.sym} 1970 0 0 0 {name=l96 lab=LCQAP}
 C {lab_pin.sym} 2090 0 0 1 {name=l97 lab=VCM}
-C {lab_pin.sym} 2030 -50 0 0 {name=l98 lab=P2}
-C {lab_pin.sym} 2050 -50 0 1 {name=l99 lab=P2B}
+C {lab_pin.sym} 2030 -50 0 0 {name=l98 lab=Z2}
+C {lab_pin.sym} 2050 -50 0 1 {name=l99 lab=Z2B}
 C {lab_pin.sym} 2010 -50 0 0 {name=l100 lab=VDD}
 C {lab_pin.sym} 2030 50 0 1 {name=l101 lab=VSS}
-C {capa.sym} 2160 0 0 0 {name=CWLCQAP m=1 value=5f}
-C {lab_pin.sym} 2160 -30 0 0 {name=l102 lab=LCQAP}
-C {lab_pin.sym} 2160 30 0 0 {name=l103 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2250 0 0 0 {name=CQAP0 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2250 -30 0 0 {name=l104 lab=RAP}
 C {lab_pin.sym} 2250 30 0 0 {name=l105 lab=LCQAP}
@@ -165,23 +162,24 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 0 0 0 {name=CQAP5 model=cap_mim_m3_1 W=5 
 C {lab_pin.sym} 2600 -30 0 0 {name=l114 lab=RAP}
 C {lab_pin.sym} 2600 30 0 0 {name=l115 lab=LCQAP}
 T {Set A, side N: samples on P1 (P1E opens its right plates first), delivers into VGN on P2 (P2E).} -600 100 0 0 0.2 0.2 {}
-C {tgate.sym} -600 250 0 0 {name=XRAN W=6 L=0.35}
-C {lab_pin.sym} -660 250 0 0 {name=l116 lab=RAN}
-C {lab_pin.sym} -540 250 0 1 {name=l117 lab=VCM}
-C {lab_pin.sym} -600 200 0 0 {name=l118 lab=P1E}
-C {lab_pin.sym} -580 200 0 1 {name=l119 lab=P1EB}
-C {lab_pin.sym} -620 200 0 0 {name=l120 lab=VDD}
-C {lab_pin.sym} -600 300 0 1 {name=l121 lab=VSS}
-C {tgate.sym} -400 250 0 0 {name=XGAN W=6 L=0.35}
-C {lab_pin.sym} -460 250 0 0 {name=l122 lab=RAN}
-C {lab_pin.sym} -340 250 0 1 {name=l123 lab=VGN}
-C {lab_pin.sym} -400 200 0 0 {name=l124 lab=P2E}
-C {lab_pin.sym} -380 200 0 1 {name=l125 lab=P2EB}
-C {lab_pin.sym} -420 200 0 0 {name=l126 lab=VDD}
-C {lab_pin.sym} -400 300 0 1 {name=l127 lab=VSS}
-C {capa.sym} -270 250 0 0 {name=CWRAN m=1 value=10f}
-C {lab_pin.sym} -270 220 0 0 {name=l128 lab=RAN}
-C {lab_pin.sym} -270 280 0 0 {name=l129 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -600 250 0 0 {name=MRAN
+W=2 L=0.15 nf=1 mult=1
+ad="'2*0.29'" as="'2*0.29'" pd="'2*(2+0.29)'" ps="'2*(2+0.29)'"
+nrd="'0.29/2'" nrs="'0.29/2'" sa=0 sb=0 sd=0
+model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} -580 220 0 1 {name=l909 lab=RAN}
+C {lab_pin.sym} -620 250 0 0 {name=l910 lab=P1E}
+C {lab_pin.sym} -580 280 0 1 {name=l911 lab=VCM}
+C {lab_pin.sym} -580 250 0 1 {name=l912 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -400 250 0 0 {name=MGAN
+W=2 L=0.15 nf=1 mult=1
+ad="'2*0.29'" as="'2*0.29'" pd="'2*(2+0.29)'" ps="'2*(2+0.29)'"
+nrd="'0.29/2'" nrs="'0.29/2'" sa=0 sb=0 sd=0
+model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} -380 220 0 1 {name=l913 lab=RAN}
+C {lab_pin.sym} -420 250 0 0 {name=l914 lab=P2E}
+C {lab_pin.sym} -380 280 0 1 {name=l915 lab=VGN}
+C {lab_pin.sym} -380 250 0 1 {name=l916 lab=VSS}
 C {tgate.sym} -150 250 0 0 {name=XSC1AN W=3 L=0.35}
 C {lab_pin.sym} -210 250 0 0 {name=l130 lab=INP}
 C {lab_pin.sym} -90 250 0 1 {name=l131 lab=LC1AN}
@@ -192,13 +190,10 @@ C {lab_pin.sym} -150 300 0 1 {name=l135 lab=VSS}
 C {tgate.sym} 50 250 0 0 {name=XZC1AN W=3 L=0.35}
 C {lab_pin.sym} -10 250 0 0 {name=l136 lab=LC1AN}
 C {lab_pin.sym} 110 250 0 1 {name=l137 lab=VCM}
-C {lab_pin.sym} 50 200 0 0 {name=l138 lab=P2}
-C {lab_pin.sym} 70 200 0 1 {name=l139 lab=P2B}
+C {lab_pin.sym} 50 200 0 0 {name=l138 lab=Z2}
+C {lab_pin.sym} 70 200 0 1 {name=l139 lab=Z2B}
 C {lab_pin.sym} 30 200 0 0 {name=l140 lab=VDD}
 C {lab_pin.sym} 50 300 0 1 {name=l141 lab=VSS}
-C {capa.sym} 180 250 0 0 {name=CWLC1AN m=1 value=5f}
-C {lab_pin.sym} 180 220 0 0 {name=l142 lab=LC1AN}
-C {lab_pin.sym} 180 280 0 0 {name=l143 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 270 250 0 0 {name=C1AN0 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 270 220 0 0 {name=l144 lab=RAN}
 C {lab_pin.sym} 270 280 0 0 {name=l145 lab=LC1AN}
@@ -230,13 +225,10 @@ C {lab_pin.sym} 840 300 0 1 {name=l163 lab=VSS}
 C {tgate.sym} 1040 250 0 0 {name=XZC3AN W=3 L=0.35}
 C {lab_pin.sym} 980 250 0 0 {name=l164 lab=LC3AN}
 C {lab_pin.sym} 1100 250 0 1 {name=l165 lab=VCM}
-C {lab_pin.sym} 1040 200 0 0 {name=l166 lab=P2}
-C {lab_pin.sym} 1060 200 0 1 {name=l167 lab=P2B}
+C {lab_pin.sym} 1040 200 0 0 {name=l166 lab=Z2}
+C {lab_pin.sym} 1060 200 0 1 {name=l167 lab=Z2B}
 C {lab_pin.sym} 1020 200 0 0 {name=l168 lab=VDD}
 C {lab_pin.sym} 1040 300 0 1 {name=l169 lab=VSS}
-C {capa.sym} 1170 250 0 0 {name=CWLC3AN m=1 value=5f}
-C {lab_pin.sym} 1170 220 0 0 {name=l170 lab=LC3AN}
-C {lab_pin.sym} 1170 280 0 0 {name=l171 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 250 0 0 {name=C3AN0 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1260 220 0 0 {name=l172 lab=RAN}
 C {lab_pin.sym} 1260 280 0 0 {name=l173 lab=LC3AN}
@@ -268,13 +260,10 @@ C {lab_pin.sym} 1830 300 0 1 {name=l191 lab=VSS}
 C {tgate.sym} 2030 250 0 0 {name=XZCQAN W=3 L=0.35}
 C {lab_pin.sym} 1970 250 0 0 {name=l192 lab=LCQAN}
 C {lab_pin.sym} 2090 250 0 1 {name=l193 lab=VCM}
-C {lab_pin.sym} 2030 200 0 0 {name=l194 lab=P2}
-C {lab_pin.sym} 2050 200 0 1 {name=l195 lab=P2B}
+C {lab_pin.sym} 2030 200 0 0 {name=l194 lab=Z2}
+C {lab_pin.sym} 2050 200 0 1 {name=l195 lab=Z2B}
 C {lab_pin.sym} 2010 200 0 0 {name=l196 lab=VDD}
 C {lab_pin.sym} 2030 300 0 1 {name=l197 lab=VSS}
-C {capa.sym} 2160 250 0 0 {name=CWLCQAN m=1 value=5f}
-C {lab_pin.sym} 2160 220 0 0 {name=l198 lab=LCQAN}
-C {lab_pin.sym} 2160 280 0 0 {name=l199 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2250 250 0 0 {name=CQAN0 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2250 220 0 0 {name=l200 lab=RAN}
 C {lab_pin.sym} 2250 280 0 0 {name=l201 lab=LCQAN}
@@ -294,23 +283,24 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 250 0 0 {name=CQAN5 model=cap_mim_m3_1 W=
 C {lab_pin.sym} 2600 220 0 0 {name=l210 lab=RAN}
 C {lab_pin.sym} 2600 280 0 0 {name=l211 lab=LCQAN}
 T {Set B, side P: samples on P2 (P2E opens its right plates first), delivers into VGP on P1 (P1E).} -600 350 0 0 0.2 0.2 {}
-C {tgate.sym} -600 500 0 0 {name=XRBP W=6 L=0.35}
-C {lab_pin.sym} -660 500 0 0 {name=l212 lab=RBP}
-C {lab_pin.sym} -540 500 0 1 {name=l213 lab=VCM}
-C {lab_pin.sym} -600 450 0 0 {name=l214 lab=P2E}
-C {lab_pin.sym} -580 450 0 1 {name=l215 lab=P2EB}
-C {lab_pin.sym} -620 450 0 0 {name=l216 lab=VDD}
-C {lab_pin.sym} -600 550 0 1 {name=l217 lab=VSS}
-C {tgate.sym} -400 500 0 0 {name=XGBP W=6 L=0.35}
-C {lab_pin.sym} -460 500 0 0 {name=l218 lab=RBP}
-C {lab_pin.sym} -340 500 0 1 {name=l219 lab=VGP}
-C {lab_pin.sym} -400 450 0 0 {name=l220 lab=P1E}
-C {lab_pin.sym} -380 450 0 1 {name=l221 lab=P1EB}
-C {lab_pin.sym} -420 450 0 0 {name=l222 lab=VDD}
-C {lab_pin.sym} -400 550 0 1 {name=l223 lab=VSS}
-C {capa.sym} -270 500 0 0 {name=CWRBP m=1 value=10f}
-C {lab_pin.sym} -270 470 0 0 {name=l224 lab=RBP}
-C {lab_pin.sym} -270 530 0 0 {name=l225 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -600 500 0 0 {name=MRBP
+W=2 L=0.15 nf=1 mult=1
+ad="'2*0.29'" as="'2*0.29'" pd="'2*(2+0.29)'" ps="'2*(2+0.29)'"
+nrd="'0.29/2'" nrs="'0.29/2'" sa=0 sb=0 sd=0
+model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} -580 470 0 1 {name=l917 lab=RBP}
+C {lab_pin.sym} -620 500 0 0 {name=l918 lab=P2E}
+C {lab_pin.sym} -580 530 0 1 {name=l919 lab=VCM}
+C {lab_pin.sym} -580 500 0 1 {name=l920 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -400 500 0 0 {name=MGBP
+W=2 L=0.15 nf=1 mult=1
+ad="'2*0.29'" as="'2*0.29'" pd="'2*(2+0.29)'" ps="'2*(2+0.29)'"
+nrd="'0.29/2'" nrs="'0.29/2'" sa=0 sb=0 sd=0
+model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} -380 470 0 1 {name=l921 lab=RBP}
+C {lab_pin.sym} -420 500 0 0 {name=l922 lab=P1E}
+C {lab_pin.sym} -380 530 0 1 {name=l923 lab=VGP}
+C {lab_pin.sym} -380 500 0 1 {name=l924 lab=VSS}
 C {tgate.sym} -150 500 0 0 {name=XSC1BP W=3 L=0.35}
 C {lab_pin.sym} -210 500 0 0 {name=l226 lab=INN}
 C {lab_pin.sym} -90 500 0 1 {name=l227 lab=LC1BP}
@@ -321,13 +311,10 @@ C {lab_pin.sym} -150 550 0 1 {name=l231 lab=VSS}
 C {tgate.sym} 50 500 0 0 {name=XZC1BP W=3 L=0.35}
 C {lab_pin.sym} -10 500 0 0 {name=l232 lab=LC1BP}
 C {lab_pin.sym} 110 500 0 1 {name=l233 lab=VCM}
-C {lab_pin.sym} 50 450 0 0 {name=l234 lab=P1}
-C {lab_pin.sym} 70 450 0 1 {name=l235 lab=P1B}
+C {lab_pin.sym} 50 450 0 0 {name=l234 lab=Z1}
+C {lab_pin.sym} 70 450 0 1 {name=l235 lab=Z1B}
 C {lab_pin.sym} 30 450 0 0 {name=l236 lab=VDD}
 C {lab_pin.sym} 50 550 0 1 {name=l237 lab=VSS}
-C {capa.sym} 180 500 0 0 {name=CWLC1BP m=1 value=5f}
-C {lab_pin.sym} 180 470 0 0 {name=l238 lab=LC1BP}
-C {lab_pin.sym} 180 530 0 0 {name=l239 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 270 500 0 0 {name=C1BP0 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 270 470 0 0 {name=l240 lab=RBP}
 C {lab_pin.sym} 270 530 0 0 {name=l241 lab=LC1BP}
@@ -359,13 +346,10 @@ C {lab_pin.sym} 840 550 0 1 {name=l259 lab=VSS}
 C {tgate.sym} 1040 500 0 0 {name=XZC3BP W=3 L=0.35}
 C {lab_pin.sym} 980 500 0 0 {name=l260 lab=LC3BP}
 C {lab_pin.sym} 1100 500 0 1 {name=l261 lab=VCM}
-C {lab_pin.sym} 1040 450 0 0 {name=l262 lab=P1}
-C {lab_pin.sym} 1060 450 0 1 {name=l263 lab=P1B}
+C {lab_pin.sym} 1040 450 0 0 {name=l262 lab=Z1}
+C {lab_pin.sym} 1060 450 0 1 {name=l263 lab=Z1B}
 C {lab_pin.sym} 1020 450 0 0 {name=l264 lab=VDD}
 C {lab_pin.sym} 1040 550 0 1 {name=l265 lab=VSS}
-C {capa.sym} 1170 500 0 0 {name=CWLC3BP m=1 value=5f}
-C {lab_pin.sym} 1170 470 0 0 {name=l266 lab=LC3BP}
-C {lab_pin.sym} 1170 530 0 0 {name=l267 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 500 0 0 {name=C3BP0 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1260 470 0 0 {name=l268 lab=RBP}
 C {lab_pin.sym} 1260 530 0 0 {name=l269 lab=LC3BP}
@@ -397,13 +381,10 @@ C {lab_pin.sym} 1830 550 0 1 {name=l287 lab=VSS}
 C {tgate.sym} 2030 500 0 0 {name=XZCQBP W=3 L=0.35}
 C {lab_pin.sym} 1970 500 0 0 {name=l288 lab=LCQBP}
 C {lab_pin.sym} 2090 500 0 1 {name=l289 lab=VCM}
-C {lab_pin.sym} 2030 450 0 0 {name=l290 lab=P1}
-C {lab_pin.sym} 2050 450 0 1 {name=l291 lab=P1B}
+C {lab_pin.sym} 2030 450 0 0 {name=l290 lab=Z1}
+C {lab_pin.sym} 2050 450 0 1 {name=l291 lab=Z1B}
 C {lab_pin.sym} 2010 450 0 0 {name=l292 lab=VDD}
 C {lab_pin.sym} 2030 550 0 1 {name=l293 lab=VSS}
-C {capa.sym} 2160 500 0 0 {name=CWLCQBP m=1 value=5f}
-C {lab_pin.sym} 2160 470 0 0 {name=l294 lab=LCQBP}
-C {lab_pin.sym} 2160 530 0 0 {name=l295 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2250 500 0 0 {name=CQBP0 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2250 470 0 0 {name=l296 lab=RBP}
 C {lab_pin.sym} 2250 530 0 0 {name=l297 lab=LCQBP}
@@ -423,23 +404,24 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 500 0 0 {name=CQBP5 model=cap_mim_m3_1 W=
 C {lab_pin.sym} 2600 470 0 0 {name=l306 lab=RBP}
 C {lab_pin.sym} 2600 530 0 0 {name=l307 lab=LCQBP}
 T {Set B, side N: samples on P2 (P2E opens its right plates first), delivers into VGN on P1 (P1E).} -600 600 0 0 0.2 0.2 {}
-C {tgate.sym} -600 750 0 0 {name=XRBN W=6 L=0.35}
-C {lab_pin.sym} -660 750 0 0 {name=l308 lab=RBN}
-C {lab_pin.sym} -540 750 0 1 {name=l309 lab=VCM}
-C {lab_pin.sym} -600 700 0 0 {name=l310 lab=P2E}
-C {lab_pin.sym} -580 700 0 1 {name=l311 lab=P2EB}
-C {lab_pin.sym} -620 700 0 0 {name=l312 lab=VDD}
-C {lab_pin.sym} -600 800 0 1 {name=l313 lab=VSS}
-C {tgate.sym} -400 750 0 0 {name=XGBN W=6 L=0.35}
-C {lab_pin.sym} -460 750 0 0 {name=l314 lab=RBN}
-C {lab_pin.sym} -340 750 0 1 {name=l315 lab=VGN}
-C {lab_pin.sym} -400 700 0 0 {name=l316 lab=P1E}
-C {lab_pin.sym} -380 700 0 1 {name=l317 lab=P1EB}
-C {lab_pin.sym} -420 700 0 0 {name=l318 lab=VDD}
-C {lab_pin.sym} -400 800 0 1 {name=l319 lab=VSS}
-C {capa.sym} -270 750 0 0 {name=CWRBN m=1 value=10f}
-C {lab_pin.sym} -270 720 0 0 {name=l320 lab=RBN}
-C {lab_pin.sym} -270 780 0 0 {name=l321 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -600 750 0 0 {name=MRBN
+W=2 L=0.15 nf=1 mult=1
+ad="'2*0.29'" as="'2*0.29'" pd="'2*(2+0.29)'" ps="'2*(2+0.29)'"
+nrd="'0.29/2'" nrs="'0.29/2'" sa=0 sb=0 sd=0
+model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} -580 720 0 1 {name=l925 lab=RBN}
+C {lab_pin.sym} -620 750 0 0 {name=l926 lab=P2E}
+C {lab_pin.sym} -580 780 0 1 {name=l927 lab=VCM}
+C {lab_pin.sym} -580 750 0 1 {name=l928 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -400 750 0 0 {name=MGBN
+W=2 L=0.15 nf=1 mult=1
+ad="'2*0.29'" as="'2*0.29'" pd="'2*(2+0.29)'" ps="'2*(2+0.29)'"
+nrd="'0.29/2'" nrs="'0.29/2'" sa=0 sb=0 sd=0
+model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} -380 720 0 1 {name=l929 lab=RBN}
+C {lab_pin.sym} -420 750 0 0 {name=l930 lab=P1E}
+C {lab_pin.sym} -380 780 0 1 {name=l931 lab=VGN}
+C {lab_pin.sym} -380 750 0 1 {name=l932 lab=VSS}
 C {tgate.sym} -150 750 0 0 {name=XSC1BN W=3 L=0.35}
 C {lab_pin.sym} -210 750 0 0 {name=l322 lab=INP}
 C {lab_pin.sym} -90 750 0 1 {name=l323 lab=LC1BN}
@@ -450,13 +432,10 @@ C {lab_pin.sym} -150 800 0 1 {name=l327 lab=VSS}
 C {tgate.sym} 50 750 0 0 {name=XZC1BN W=3 L=0.35}
 C {lab_pin.sym} -10 750 0 0 {name=l328 lab=LC1BN}
 C {lab_pin.sym} 110 750 0 1 {name=l329 lab=VCM}
-C {lab_pin.sym} 50 700 0 0 {name=l330 lab=P1}
-C {lab_pin.sym} 70 700 0 1 {name=l331 lab=P1B}
+C {lab_pin.sym} 50 700 0 0 {name=l330 lab=Z1}
+C {lab_pin.sym} 70 700 0 1 {name=l331 lab=Z1B}
 C {lab_pin.sym} 30 700 0 0 {name=l332 lab=VDD}
 C {lab_pin.sym} 50 800 0 1 {name=l333 lab=VSS}
-C {capa.sym} 180 750 0 0 {name=CWLC1BN m=1 value=5f}
-C {lab_pin.sym} 180 720 0 0 {name=l334 lab=LC1BN}
-C {lab_pin.sym} 180 780 0 0 {name=l335 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 270 750 0 0 {name=C1BN0 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 270 720 0 0 {name=l336 lab=RBN}
 C {lab_pin.sym} 270 780 0 0 {name=l337 lab=LC1BN}
@@ -488,13 +467,10 @@ C {lab_pin.sym} 840 800 0 1 {name=l355 lab=VSS}
 C {tgate.sym} 1040 750 0 0 {name=XZC3BN W=3 L=0.35}
 C {lab_pin.sym} 980 750 0 0 {name=l356 lab=LC3BN}
 C {lab_pin.sym} 1100 750 0 1 {name=l357 lab=VCM}
-C {lab_pin.sym} 1040 700 0 0 {name=l358 lab=P1}
-C {lab_pin.sym} 1060 700 0 1 {name=l359 lab=P1B}
+C {lab_pin.sym} 1040 700 0 0 {name=l358 lab=Z1}
+C {lab_pin.sym} 1060 700 0 1 {name=l359 lab=Z1B}
 C {lab_pin.sym} 1020 700 0 0 {name=l360 lab=VDD}
 C {lab_pin.sym} 1040 800 0 1 {name=l361 lab=VSS}
-C {capa.sym} 1170 750 0 0 {name=CWLC3BN m=1 value=5f}
-C {lab_pin.sym} 1170 720 0 0 {name=l362 lab=LC3BN}
-C {lab_pin.sym} 1170 780 0 0 {name=l363 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 750 0 0 {name=C3BN0 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1260 720 0 0 {name=l364 lab=RBN}
 C {lab_pin.sym} 1260 780 0 0 {name=l365 lab=LC3BN}
@@ -526,13 +502,10 @@ C {lab_pin.sym} 1830 800 0 1 {name=l383 lab=VSS}
 C {tgate.sym} 2030 750 0 0 {name=XZCQBN W=3 L=0.35}
 C {lab_pin.sym} 1970 750 0 0 {name=l384 lab=LCQBN}
 C {lab_pin.sym} 2090 750 0 1 {name=l385 lab=VCM}
-C {lab_pin.sym} 2030 700 0 0 {name=l386 lab=P1}
-C {lab_pin.sym} 2050 700 0 1 {name=l387 lab=P1B}
+C {lab_pin.sym} 2030 700 0 0 {name=l386 lab=Z1}
+C {lab_pin.sym} 2050 700 0 1 {name=l387 lab=Z1B}
 C {lab_pin.sym} 2010 700 0 0 {name=l388 lab=VDD}
 C {lab_pin.sym} 2030 800 0 1 {name=l389 lab=VSS}
-C {capa.sym} 2160 750 0 0 {name=CWLCQBN m=1 value=5f}
-C {lab_pin.sym} 2160 720 0 0 {name=l390 lab=LCQBN}
-C {lab_pin.sym} 2160 780 0 0 {name=l391 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2250 750 0 0 {name=CQBN0 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2250 720 0 0 {name=l392 lab=RBN}
 C {lab_pin.sym} 2250 780 0 0 {name=l393 lab=LCQBN}

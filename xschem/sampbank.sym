@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -80 -10 80 -10 {}
-L 4 -80 390 80 390 {}
-L 4 -80 -10 -80 390 {}
-L 4 80 -10 80 390 {}
+L 4 -80 430 80 430 {}
+L 4 -80 -10 -80 430 {}
+L 4 80 -10 80 430 {}
 L 4 -100 10 -80 10 {}
 T {INP} -75 4 0 0 0.15 0.15 {}
 B 5 -102.5 7.5 -97.5 12.5 {name=INP dir=in}
@@ -45,28 +45,34 @@ L 4 -100 210 -80 210 {}
 T {P1B} -75 204 0 0 0.15 0.15 {}
 B 5 -102.5 207.5 -97.5 212.5 {name=P1B dir=in}
 L 4 -100 230 -80 230 {}
-T {P1E} -75 224 0 0 0.15 0.15 {}
-B 5 -102.5 227.5 -97.5 232.5 {name=P1E dir=in}
+T {P2} -75 224 0 0 0.15 0.15 {}
+B 5 -102.5 227.5 -97.5 232.5 {name=P2 dir=in}
 L 4 -100 250 -80 250 {}
-T {P1EB} -75 244 0 0 0.15 0.15 {}
-B 5 -102.5 247.5 -97.5 252.5 {name=P1EB dir=in}
+T {P2B} -75 244 0 0 0.15 0.15 {}
+B 5 -102.5 247.5 -97.5 252.5 {name=P2B dir=in}
 L 4 -100 270 -80 270 {}
-T {P2} -75 264 0 0 0.15 0.15 {}
-B 5 -102.5 267.5 -97.5 272.5 {name=P2 dir=in}
+T {Z1} -75 264 0 0 0.15 0.15 {}
+B 5 -102.5 267.5 -97.5 272.5 {name=Z1 dir=in}
 L 4 -100 290 -80 290 {}
-T {P2B} -75 284 0 0 0.15 0.15 {}
-B 5 -102.5 287.5 -97.5 292.5 {name=P2B dir=in}
+T {Z1B} -75 284 0 0 0.15 0.15 {}
+B 5 -102.5 287.5 -97.5 292.5 {name=Z1B dir=in}
 L 4 -100 310 -80 310 {}
-T {P2E} -75 304 0 0 0.15 0.15 {}
-B 5 -102.5 307.5 -97.5 312.5 {name=P2E dir=in}
+T {Z2} -75 304 0 0 0.15 0.15 {}
+B 5 -102.5 307.5 -97.5 312.5 {name=Z2 dir=in}
 L 4 -100 330 -80 330 {}
-T {P2EB} -75 324 0 0 0.15 0.15 {}
-B 5 -102.5 327.5 -97.5 332.5 {name=P2EB dir=in}
-L 4 80 350 100 350 {}
-T {VDD} 75 344 0 1 0.15 0.15 {}
-B 5 97.5 347.5 102.5 352.5 {name=VDD dir=inout}
-L 4 80 370 100 370 {}
-T {VSS} 75 364 0 1 0.15 0.15 {}
-B 5 97.5 367.5 102.5 372.5 {name=VSS dir=inout}
-T {@symname} -75 400 0 0 0.2 0.2 {}
+T {Z2B} -75 324 0 0 0.15 0.15 {}
+B 5 -102.5 327.5 -97.5 332.5 {name=Z2B dir=in}
+L 4 -100 350 -80 350 {}
+T {P1E} -75 344 0 0 0.15 0.15 {}
+B 5 -102.5 347.5 -97.5 352.5 {name=P1E dir=in}
+L 4 -100 370 -80 370 {}
+T {P2E} -75 364 0 0 0.15 0.15 {}
+B 5 -102.5 367.5 -97.5 372.5 {name=P2E dir=in}
+L 4 80 390 100 390 {}
+T {VDD} 75 384 0 1 0.15 0.15 {}
+B 5 97.5 387.5 102.5 392.5 {name=VDD dir=inout}
+L 4 80 410 100 410 {}
+T {VSS} 75 404 0 1 0.15 0.15 {}
+B 5 97.5 407.5 102.5 412.5 {name=VSS dir=inout}
+T {@symname} -75 440 0 0 0.2 0.2 {}
 T {@name} -75 -30 0 0 0.2 0.2 {}

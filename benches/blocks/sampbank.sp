@@ -9,14 +9,15 @@
 * 460 ns (set B's delivery on P1 settled) to 600 ns (set A's delivery settled, before P2E opens).
 * k = (Q into VGP - Q into VGN) / (0.2 V x Cu), less the same figure with every input on VCM, where Cu
 * is one unit (cap_mim_m3_1 5 x 5 um) measured in this run. Expected: k_c1 = +7 (C1 crossed),
-* k_c3 = -7, k_cq = -6 (uncrossed), k_c2 = +2 (crossed, into OTA2's VG2N).
+* k_c3 = -7, k_cq = -6 (uncrossed), k_c2 = +4 (crossed, into OTA2's VG2N).
 .param vcm={vdd/2}
 vdd vdd 0 {vdd}
 vcm vcm 0 {vcm}
 vclk clks 0 pulse(0 {vdd} 10n 1n 1n 99n 200n)
 rclk clks clk 50
 vhold hold 0 0
-xck vdd 0 clk hold p1 p1b p1e p1eb p2 p2b p2e p2eb pc1 pc1b pc2 pc2b clkgen
+vcal cal 0 0
+xck vdd 0 clk hold cal p1 p1b p2 p2b z1 z1b z2 z2b p1e p2e pc1 pc1b pc2 pc2b clkgen
 cpc1 pc1 0 0.2p
 cpc1b pc1b 0 0.2p
 cpc2 pc2 0 0.2p
@@ -45,8 +46,8 @@ rg2p og2p 0 1g
 fg2n 0 og2n vg2n 1
 cg2n og2n 0 10p
 rg2n og2n 0 1g
-xb1 inp inn fbp fbn v1p v1n vgp vgn vcm p1 p1b p1e p1eb p2 p2b p2e p2eb vdd 0 sampbank
-xb2 v1p v1n vg2p vg2n vcm p1 p1b p1e p1eb p2 p2b p2e p2eb vdd 0 sampbank2
+xb1 inp inn fbp fbn v1p v1n vgp vgn vcm p1 p1b p2 p2b z1 z1b z2 z2b p1e p2e vdd 0 sampbank
+xb2 v1p v1n vg2p vg2n vcm p1 p1b p2 p2b z1 z1b z2 z2b p1e p2e vdd 0 sampbank2
 * reference unit: a 1 V step (20 ns ramp) on one unit, its charge read the same way, gives Cu here
 vref ref 0 pwl(0 0 40n 0 60n 1)
 xcref ref vgr sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1 m=1
@@ -135,9 +136,9 @@ let q0_fc = tran1.q0 * 1e15
 * q0, q02: differential charge into each bank's virtual ground per phase with every input on VCM
 * (switch injection and feedthrough; zero at nominal, set by mismatch; one set's phase only). At rest
 * integrator 2 forces C2 V1 = -q02 and integrator 1 then C3 V2 = q0 - CQ V1, so the untrimmed output
-* offset (the banks are parked during calibration) is V2 = (q0 + (CQ/C2) q02) / C3, CQ/C2 = 3, C3 = 7 units.
+* offset is V2 = (q0 + (CQ/C2) q02) / C3, CQ/C2 = 1.5, C3 = 7 units.
 let q02_fc = tran1.q02 * 1e15
-let vos_inj_mv = 1e3 * (tran1.q0 + 3 * tran1.q02) / (7 * tran1.cu)
+let vos_inj_mv = 1e3 * (tran1.q0 + 1.5 * tran1.q02) / (7 * tran1.cu)
 echo "cu_ff = $&cu_ff"
 echo "q0_fc = $&q0_fc"
 echo "q02_fc = $&q02_fc"

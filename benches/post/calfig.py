@@ -3,15 +3,16 @@
 The deck powers the filter up with its input shorted (INP = INN = VCM), releases RST_N with
 CAL_EN = 1 (the first calibration after power-up), and later resets it once more with CAL_EN = 0
 (the bypass: mid-scale codes) to see the untrimmed offset. Columns, each as (time, value):
-  vdd rst_n cal_done vout_diff vbn vbp cm1 cm2 t15 t14 t13 t12 t11 t10 t25 t24 t23 t22 t21 t20
+  vdd rst_n cal_done vout_diff vbn vbp vbd cm1 cm2 t15 t14 t13 t12 t11 t10 t25 t24 t23 t22 t21 t20
 
 Figures:
   cycles               clock periods (--tclk) from the first rising RST_N to the first rising CAL_DONE
   offset_mv            differential output, mean over --avg seconds starting --settle after that
   offset_untrimmed_mv  the same after the second release (the bypass, mid-scale codes)
   startup_us           from the supply at 90% of its final value until vbn and vbp stay within
-                       --bias-tol volts and both OTA output common modes within 20 mV of their
-                       values at --final-at (the end of the settle state, before the search)
+                       --bias-tol volts, the trim DACs' gate line vbd within --vbd-tol volts, and
+                       both OTA output common modes within 20 mV of their values at --final-at
+                       (the end of the settle state, before the search)
   code1, code2         the trim codes at the end of the first calibration
 If CAL_DONE never rises after the first release, the calibration never ended: cycles = 1e9 and
 offset_mv = 999 are printed (failing figures), never an old value. Any missing, garbled or short
@@ -27,7 +28,7 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from spectrum import MeasureError, data_path, emit, read_wrdata  # noqa: E402
 
-COLUMNS = ["vdd", "rst_n", "cal_done", "vout", "vbn", "vbp", "cm1", "cm2",
+COLUMNS = ["vdd", "rst_n", "cal_done", "vout", "vbn", "vbp", "vbd", "cm1", "cm2",
            "t15", "t14", "t13", "t12", "t11", "t10", "t25", "t24", "t23", "t22", "t21", "t20"]
 
 
@@ -72,7 +73,7 @@ def code_at(time, bits, t, vdd):
     return code
 
 
-def figures(time, col, tclk, settle, avg, final_at, bias_tol):
+def figures(time, col, tclk, settle, avg, final_at, bias_tol, vbd_tol=0.5e-3):
     vdd = float(col["vdd"][-1])
     if not vdd > 0:
         raise MeasureError("the supply never rises")
@@ -81,8 +82,9 @@ def figures(time, col, tclk, settle, avg, final_at, bias_tol):
     t90 = rising(time, col["vdd"], 0.9 * vdd)
     if t90 is None:
         raise MeasureError("the supply never reaches 90%")
-    figs["startup_us"] = 1e6 * (settled_after(time, [(col["vbn"], bias_tol), (col["vbp"], bias_tol),
-                                                     (col["cm1"], 0.02), (col["cm2"], 0.02)], t90, final_at) - t90)
+    signals = [(col["vbn"], bias_tol), (col["vbp"], bias_tol), (col["vbd"], vbd_tol),
+               (col["cm1"], 0.02), (col["cm2"], 0.02)]
+    figs["startup_us"] = 1e6 * (settled_after(time, signals, t90, final_at) - t90)
     release = rising(time, col["rst_n"], half)
     if release is None:
         raise MeasureError("RST_N never rises")
@@ -110,11 +112,12 @@ def main(argv=None):
     parser.add_argument("--avg", type=float, default=400e-9)
     parser.add_argument("--final-at", type=float, required=True)
     parser.add_argument("--bias-tol", type=float, default=1e-3)
+    parser.add_argument("--vbd-tol", type=float, default=0.5e-3)
     args = parser.parse_args(argv)
     path = data_path(args.data)
     try:
         time, values = read_wrdata(path, len(COLUMNS))
-        figs = figures(time, dict(zip(COLUMNS, values)), args.tclk, args.settle, args.avg, args.final_at, args.bias_tol)
+        figs = figures(time, dict(zip(COLUMNS, values)), args.tclk, args.settle, args.avg, args.final_at, args.bias_tol, args.vbd_tol)
     except MeasureError as error:
         print(f"calfig: error: {error}", file=sys.stderr)
         return 1

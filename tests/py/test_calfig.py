@@ -26,6 +26,7 @@ def waves(done_at=25e-6, trimmed=0.4e-3, untrimmed=-6e-3, bias_settle=1.5e-6, co
     col["vout"] = vout + 1e-4 * np.sin(2 * np.pi * 5e6 * T)          # ripple averages out
     col["vbn"] = 0.7 - 0.05 * (T < bias_settle)
     col["vbp"] = np.full_like(T, 1.1)
+    col["vbd"] = np.full_like(T, 0.45)
     col["cm1"] = 0.9 + 0.2 * (T < 1.2e-6)
     col["cm2"] = np.full_like(T, 0.9)
     for k in range(6):
@@ -60,6 +61,14 @@ def test_startup_takes_the_slowest_signal_in_either_order():
     b["cm1"], b["cm2"] = a["cm2"], b["cm1"]
     assert run(a)["startup_us"] == pytest.approx(2.1, abs=0.01)
     assert run(b)["startup_us"] == pytest.approx(2.1, abs=0.01)
+
+
+def test_startup_waits_for_the_dac_gate_line():
+    col = waves()
+    col["vbd"] = 0.45 - 0.002 * (T < 4.0e-6)                      # 2 mV low until 4 us
+    assert run(col)["startup_us"] == pytest.approx(4.0 - 0.9, abs=0.01)
+    col["vbd"] = 0.45 - 0.0003 * (T < 4.0e-6)                     # inside the 0.5 mV tolerance
+    assert run(col)["startup_us"] == pytest.approx(1.5 - 0.9, abs=0.01)
 
 
 def test_calibration_that_never_ends_prints_failing_figures():
