@@ -42,7 +42,7 @@ def candidates(limit=25):
                        G1=1 + (c3 + cq) / c3, G2=cq / c3, units=ca + cb + 2 * (2 * c3 + cq + c2))
 
 
-CHOSEN = dict(CA=13, CQ=6, C1=7, C3=7, CB=13, C2=2)
+CHOSEN = dict(CA=13, CQ=6, C1=7, C3=7, CB=26, C2=4)
 
 if __name__ == "__main__":
     print("single-sampled LDI coefficients in this loop (kQ 0.4425, k2 k3 0.0979): f3db %.0f Hz, peak %.2f dB"

@@ -1,6 +1,7 @@
 * blk_bias: bias cell operating point (IREF = 10 uA with 10 Mohm) and start-up from a supply ramp
 * The OTA gates are the cell's real load: two ota_fc (both OTAs) hang on VBN, VBNC, VBP, VBPC with
-* their inputs at VCM and CMC on VBCM; the trim DACs' gates on VBD are a 1 pF stand-in (fixture).
+* their inputs at VCM and CMC on VBCM; two trimdac cells at mid-scale (code 32, HALF off) load VBD with
+* their real gates and drive the OTAs' folding nodes as in the filter.
 * startup_us: time from the supply at 90% until every output is within 2% of its final value.
 .param vcm={vdd/2}
 vdd vdd 0 pwl(0 0 1u {vdd})
@@ -13,9 +14,10 @@ xb vddb 0 iref vbn vbnc vbp vbpc vbcm vbd bias
 ecm vcm 0 vdd 0 0.5
 xo1 vdd 0 vcm vcm o1p o1n vbcm t1p t1n vbn vbnc vbp vbpc ota_fc
 xo2 vdd 0 vcm vcm o2p o2n vbcm t2p t2n vbn vbnc vbp vbpc ota_fc
-cvbd vbd 0 1p
+xd1 vdd 0 vbd 0 0 0 0 0 vdd 0 t1n t1p trimdac
+xd2 vdd 0 vbd 0 0 0 0 0 vdd 0 t2n t2p trimdac
 .save v(vbn) v(vbnc) v(vbp) v(vbpc) v(vbcm) v(vbd) i(vddb)
-.save @m.xo1.xmt.msky130_fd_pr__nfet_01v8[id] @m.xo1.xmptp.msky130_fd_pr__pfet_01v8[id] @m.xb.xmn5.msky130_fd_pr__nfet_01v8[id]
+.save @m.xo1.xmt.msky130_fd_pr__nfet_01v8[id] @m.xo1.xmptp.msky130_fd_pr__pfet_01v8[id] @m.xb.xmd0.msky130_fd_pr__nfet_01v8[id]
 .control
 set num_threads=1
 tran 2n 6u
@@ -29,17 +31,17 @@ meas tran vbp find v(vbp) at=6u
 meas tran vbpc find v(vbpc) at=6u
 meas tran vbcm find v(vbcm) at=6u
 meas tran vbd find v(vbd) at=6u
-* currents that matter downstream: OTA tail and top source, VBD diode
+* currents that matter downstream: OTA tail and top source, one unit of the VBD diode (= a DAC unit)
 let itail = @m.xo1.xmt.msky130_fd_pr__nfet_01v8[id]
 let itop = @m.xo1.xmptp.msky130_fd_pr__pfet_01v8[id]
-let ivbd = @m.xb.xmn5.msky130_fd_pr__nfet_01v8[id]
+let ivbd = @m.xb.xmd0.msky130_fd_pr__nfet_01v8[id]
 meas tran itail_f find itail at=6u
 meas tran itop_f find itop at=6u
 meas tran ivbd_f find ivbd at=6u
-let ivbd_ua = ivbd_f*1e6
+let iu_na = ivbd_f*1e9
 let itail_ua = itail_f*1e6
 let itop_ua = itop_f*1e6
-print ivbd_ua itail_ua itop_ua
+print iu_na itail_ua itop_ua
 let e1 = abs(itail/itail_f - 1)
 let e2 = abs(itop/itop_f - 1)
 let e3 = abs(ivbd/ivbd_f - 1)

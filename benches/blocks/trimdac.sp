@@ -1,14 +1,15 @@
 * trimdac static bench: codes 0, 31, 32, 63 and HALF off/on, IP and IN held at 1.35 V (the folding nodes)
-* Fixture: VBD from a diode-connected nfet_01v8 W=8 L=8 fed 1.0 uA (replicates the bias leg); the cell
-* has its own supply source so its dump current is seen. I_IP, I_IN = currents the DAC sinks.
+* Fixture: VBD from the bias cell (IREF = 10 uA), as in the filter; the cell has its own supply source
+* so its dump current is seen. I_IP, I_IN = currents the DAC sinks.
 * Prints i_u_na (unit current, (D(63) - D(0))/126 with D = I_IP - I_IN), step31_lsb (error of the
 * 31-to-32 step in LSB = 2 Iu), half_lsb (change of D when HALF turns on, in LSB; ideal -0.5),
 * itot_ua (I_IP + I_IN + cell supply current, code 0, HALF off), and the check ok_codes (1 if D(0) < 0,
 * D(63) > 0 and D(32) > D(31)).
 vdd vdd 0 {vdd}
 vddc vddc 0 {vdd}
-iref vdd vbd 1u
-xref vbd vbd 0 0 sky130_fd_pr__nfet_01v8 L=8 W=8 nf=1 ad='8*0.29' as='8*0.29' pd='2*(8+0.29)' ps='2*(8+0.29)' nrd='0.29/8' nrs='0.29/8'
+iref vdd iref 10u
+rref vdd iref 10meg
+xb vdd 0 iref vbn vbnc vbp vbpc vbcm vbd bias
 vip ip 0 1.35
 vin in 0 1.35
 vd0 d0 0 0

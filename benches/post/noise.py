@@ -20,7 +20,7 @@ import numpy as np
 
 K_B = 1.380649e-23
 UNIT_F = 2e-15 * (5 + 0.15) ** 2  # cap_mim_m3_1 W=5 L=5: 2 fF/um^2 x (W + 0.15)(L + 0.15)
-UNITS = dict(CA=13, CQ=6, C1=7, C3=7, CB=13, C2=2)
+UNITS = dict(CA=13, CQ=6, C1=7, C3=7, CB=26, C2=4)
 
 
 def impulse_energy(kq, k2, k3, into, steps=20000):

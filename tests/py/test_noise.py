@@ -10,7 +10,7 @@ import pytest
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "..", "benches", "post"))
 import noise  # noqa: E402
 
-KQ, K2, K3 = 6 / 13, 2 / 13, 7 / 13
+KQ, K2, K3 = 6 / 13, 4 / 26, 7 / 13
 
 
 def parseval(into):
@@ -38,7 +38,7 @@ def test_ktc_sum_by_hand():
     u = noise.UNIT_F
     expect = (4 * kt / (7 * u) * (7 / 13) ** 2 * parseval(1) * 2      # C1 and C3
               + 4 * kt / (6 * u) * KQ ** 2 * parseval(1)                # CQ
-              + 4 * kt / (2 * u) * K2 ** 2 * parseval(2))               # C2
+              + 4 * kt / (4 * u) * K2 ** 2 * parseval(2))               # C2, 4 units
     assert noise.ktc_variance(27.0) == pytest.approx(expect, rel=1e-4)
 
 
