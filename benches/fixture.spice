@@ -1,12 +1,5 @@
-* Bench fixture of wicfilt: the device under test with the sources and load that the architecture
-* states (real source impedances and edges, 1 pF per side of kit MIM as the ADC's sampling cap).
-* A deck sets tramp (supply ramp time; 0 for a supply that is on from the start) and drives
-* RST_N, CAL_EN and the inputs INPS/INNS itself.
-*   VDD   0 to {vdd} in tramp (a PWL), the IP's only supply; IREF is drawn from it
-*   VCM   {vdd/2}, ramped with the supply, through 100 ohm
-*   IREF  10 uA into the pin, with 10 Mohm in parallel
-*   CLK   5 MHz, 0 to {vdd}, 1 ns edges, through 50 ohm, running from t = 0
-*   INP/INN from the deck's sources INPS/INNS through 200 ohm per side
+* Bench fixture of wicfilt: sources with real impedances and edges, 1 pF ADC load per side
+* A deck sets tramp and drives RST_N, CAL_EN and the inputs INPS/INNS itself.
 .param tramp=1u
 vdd VDD 0 pwl(0 0 {tramp} {vdd})
 vvcm VCMS 0 pwl(0 0 {tramp} {vdd/2})

@@ -36,10 +36,10 @@ C1 crossed (INN -> VGP, INP -> VGN): +k1 Vin; C3 (FBP -> VGP) and CQ (V1P -> VGP
 T {Left switches: tgate W 3 (low-Vt, L 0.35; 2.7 kohm at ss_n40C_1v70 over VCM +-0.35 V) on 7 units
 (0.37 pF): 1.0 ns. The left plates sit on VCM through the Z switches while CAL or HOLD is high.
 Right switches: one low-Vt nfet W 2 L 0.15 each. Both right plates stay near VCM, where a short nfet
-alone conducts, and its small channel keeps the injection mismatch down; about 3 kohm at ss on the
-20 units of the summing node (1.06 pF).
-The bank is drawn (layout/sampbank.tcl), so its wiring comes from the extracted layout and the
-estimated wire loads are gone.} -1200 500 0 0 0.2 0.2 {}
+alone conducts, and its small channel keeps the injection mismatch down; 6.3 kohm at ss -40 C
+(1.8 kohm tt) on the 20 units of the summing node (1.06 pF): 6.7 ns, settled in the 45 ns phase.
+The bank is drawn (layout/sampbank.tcl): its wiring comes from the extracted layout, so this
+schematic carries no estimated wire loads.} -1200 500 0 0 0.2 0.2 {}
 T {Set A, side P: samples on P1 (P1E opens its right plates first), delivers into VGP on P2 (P2E).} -600 -150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -600 0 0 0 {name=MRAP
 W=2 L=0.15 nf=1 mult=1

@@ -9,7 +9,7 @@
 *   left_mv = inj_mv - seen_mv, what the trim leaves of the injection.
 .include ../../spice/wicfilt.spice
 .include ../openloop.spice
-.param rm=1m calv=0 ta=3u tb=4u
+.param rm=1m calv=0
 vdd VDD 0 {vdd}
 vvcm VCMS 0 {vdd/2}
 rvcm VCMS VCM 100
@@ -47,7 +47,7 @@ fgr 0 QR vgr 1
 cgr QR 0 10p
 rgr QR 0 1g
 
-.tran 1n {tb} 0 1n
+.tran 1n 3u 0 1n
 .control
 set num_threads=1
 save v(Q1) v(Q2) v(QR) v(G1P) v(G1N) v(G2P) v(G2N)
@@ -55,10 +55,10 @@ run
 meas tran ur0 find v(QR) at=30n
 meas tran ur1 find v(QR) at=90n
 let cu = 10e-12 * (ur1 - ur0)
-meas tran q1a find v(Q1) at=3u
-meas tran q1b find v(Q1) at=4u
-meas tran q2a find v(Q2) at=3u
-meas tran q2b find v(Q2) at=4u
+meas tran q1a find v(Q1) at=2u
+meas tran q1b find v(Q1) at=3u
+meas tran q2a find v(Q2) at=2u
+meas tran q2b find v(Q2) at=3u
 let q1 = 10e-12 * (q1b - q1a) / 10
 let q2 = 10e-12 * (q2b - q2a) / 10
 let inj1_mv = 1e3 * (20 / 7) * q1 / (20 * cu)
@@ -70,8 +70,8 @@ reset
 run
 let g1 = v(G1P) - v(G1N)
 let g2 = v(G2P) - v(G2N)
-meas tran d1 avg g1 from=3u to=4u
-meas tran d2 avg g2 from=3u to=4u
+meas tran d1 avg g1 from=2u to=3u
+meas tran d2 avg g2 from=2u to=3u
 let seen1_mv = 1e3 * (20 / 7) * d1
 let seen2_mv = 1e3 * (6 / 7) * d2
 let inj_mv = tran1.inj1_mv + tran1.inj2_mv

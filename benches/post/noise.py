@@ -1,14 +1,9 @@
-"""Integrated output noise of wicfilt, an estimate: the continuous-time part from ngspice's .noise
-(onoise_total in the run's log) plus the kT/C of the sampling capacitors through the filter's
-discrete-time noise gains. Prints vn_uvrms, vn_ct_uvrms, vn_ktc_uvrms, each labelled an estimate.
+"""Integrated output noise of wicfilt, an estimate from .noise and kT/C, labelled as such.
 
-The discrete-time loop (both integrators delaying, fs = 10 MHz; see model/coefficients.py):
-    V1(n+1) = V1(n) - kQ V1(n) - k3 V2(n) + k1 Vin(n) + sum of injected noise of C1, C3, CQ
-    V2(n+1) = V2(n) + k2 V1(n) + injected noise of C2
-Each sampling capacitor Cx (per set and side) holds kT/Cx from its sampling switch and adds about
-kT/Cx more through its delivery switches: 2 kT/Cx per side, 4 kT/Cx differential, per transfer.
-Its charge reaches the integrator as kx times that voltage, so its output variance is
-4 kT/Cx * kx^2 * sum(h^2), with h the impulse response from the integrator's input to V2.
+Each sampling capacitor holds kT/C from its sampling switch and adds about as much through its
+delivery switches, 4 kT/C differential per transfer. Its charge reaches its integrator as k times
+that voltage, so its output variance is 4 kT/C k^2 sum(h^2), with h the impulse response from that
+integrator's input to V2 in the all-delayed loop.
 """
 
 import math

@@ -1,8 +1,8 @@
 # wicfilt blocks: derivations, ports and sizing results
 
-Every figure below names the run that made it. All are schematic simulations at the corner named
-(no layout exists yet). "blk_X at tt" means `signoff sim signoff/wicfilt.toml blk_X --corner
-tt_027C_1v80`, whose deck is in benches/blocks/.
+Every figure below names the run that made it and whether the drawn bank was simulated as its
+schematic or as its extracted layout. "blk_X at tt" means `signoff sim signoff/wicfilt.toml blk_X
+--corner tt_027C_1v80 --schematic`, whose deck is in benches/blocks/.
 
 ## 1. Transfer function and capacitor ratios
 
@@ -28,8 +28,8 @@ blk_bank):
 | C1 | 7 | input (k1 = 0.538) |
 | C3 | 7 | from V2 (k3 = 0.538) |
 | CQ | 6 | damping from V1 (kQ = 0.462) |
-| CB | 13 | integrator 2 feedback |
-| C2 | 2 | from V1 (k2 = 0.154) |
+| CB | 26 | integrator 2 feedback |
+| C2 | 4 | from V1 (k2 = 0.154) |
 
 k2 k3 = 0.0828 and kQ = 0.462 give f-3dB = 500.36 kHz and no peaking in the equations (rounding
 error 0.07 %). The offset gains from each OTA's input to the output, from the DC solution of the
@@ -51,11 +51,12 @@ Checked on transistors (signoff run, tones): f3db 500.74 kHz at tt, 500.64 at ss
 | bias | xschem leaf | VDD VSS IREF VBN VBNC VBP VBPC VBCM VBD |
 | strongarm | xschem leaf | VDD VSS INP INN CLK OUTP OUTN |
 | trimdac | xschem leaf | VDD VSS VBD D0 D1 D2 D3 D4 D5 HALF IP IN |
-| clkgen | xschem leaf | VDD VSS CLK HOLD P1 P1B P1E P1EB P2 P2B P2E P2EB PC1 PC1B PC2 PC2B |
-| sampbank | xschem leaf | INP INN FBP FBN V1P V1N VGP VGN VCM P1 P1B P1E P1EB P2 P2B P2E P2EB VDD VSS |
-| sampbank2 | xschem leaf | V1P V1N VGP VGN VCM P1 P1B P1E P1EB P2 P2B P2E P2EB VDD VSS |
-| integ1 | SPICE level | VDD VSS INP INN V2P V2N V1P V1N VGP VGN OIP OIN CMO CMI VCM VBN VBNC VBP VBPC VBCM VBD P1 P1B P1E P1EB P2 P2B P2E P2EB PC1 PC1B PC2 PC2B D5..D0 HALF CAL FBEN CHOLD ORES IRST |
-| integ2 | SPICE level | VDD VSS V1P V1N V2P V2N VGP VGN OIP OIN CMO CMI VCM (biases, phases as integ1) D5..D0 HALF CAL FBEN CHOLD ORES IRST |
+| clkgen | xschem leaf | VDD VSS CLK HOLD CAL P1 P1B P2 P2B Z1 Z1B Z2 Z2B P1E P2E PC1 PC1B PC2 PC2B |
+| sampbank | xschem leaf, drawn | INP INN FBP FBN V1P V1N VGP VGN VCM P1 P1B P2 P2B Z1 Z1B Z2 Z2B P1E P2E VDD VSS |
+| sampbank2 | xschem leaf | V1P V1N VGP VGN VCM P1 P1B P2 P2B Z1 Z1B Z2 Z2B P1E P2E VDD VSS |
+| integ1 | SPICE level | VDD VSS INP INN V2P V2N V1P V1N VGP VGN OIP OIN CMO CMI VCM VBN VBNC VBP VBPC VBCM VBD P1 P1B P2 P2B Z1 Z1B Z2 Z2B P1E P2E PC1 PC1B PC2 PC2B D5..D0 HALF CAL FBEN CHOLD ORES IRST |
+| integ2 | SPICE level | VDD VSS V1P V1N V2P V2N VGP VGN OIP OIN CMO CMI VCM (biases, phases as integ1) D5..D0 HALF FBEN CHOLD ORES IRST |
+| wicfilt_core | SPICE level | VDD VSS INP INN OUTP OUTN VCM IREF CLK COP T15..T10 T25..T20 H1 H2 CAL FBEN HOLD CHOLD SEL1 SEL2 O1 O2 IRST CSTB |
 | wicfilt | SPICE top | VDD VSS INP INN OUTP OUTN VCM IREF CLK RST_N CAL_EN CAL_DONE |
 | wicfilt_cal | SystemVerilog | clk rst_n cal_en cmp -> trim1[5:0] trim2[5:0] half1 half2 cal fben hold chold sel1 sel2 ores1 ores2 irst cstb done |
 
@@ -63,6 +64,13 @@ Changes against the architecture's port lists, with their reasons:
 - clkgen gains PC1 PC1B PC2 PC2B: the same phases not stopped by HOLD. The CMFB must keep
   refreshing while the banks are parked (second review, case 1), so it needs phases that HOLD does
   not park.
+- clkgen gains CAL and the Z phases. P1 and P2 drive the left plates' signal switches and stop
+  while CAL or HOLD is high; Z1 and Z2 drive the left plates' VCM switches and stay high then, so
+  every left plate sits on VCM. P1E and P2E drive the right plates and stop only with HOLD. The
+  right plates are single nfets, so P1EB and P2EB are gone.
+- integ2 has no CAL port: its only use was the VCM tie of the OTA inputs, which is gone.
+- wicfilt_core is the analog part of wicfilt, with the logic's outputs as ports, so that a bench
+  can hold the codes with DC levels (the trim replay).
 - cmfb_sc's HOLD is driven by the logic's own CMFB hold (chold), not by the banks' HOLD: the CMFB
   refreshes during reset, the settle state and every output-short period, and is parked only from
   the release of the output short to the strobe (second review, case 1).
@@ -77,14 +85,14 @@ Changes against the architecture's port lists, with their reasons:
 - New leaf cells tgsw (the logic-driven switch, with the inverter every logic input enters through)
   and obuf (CAL_DONE's driver).
 - sampbank shares one right-plate node among the three caps of a set and side (one switch to VCM,
-  one to the virtual ground), which halves its right-plate switches (32 transmission gates).
+  one to the virtual ground), which halves its right-plate switches.
 
 ## 3. Calibration: sequence, signs and budget
 
 Sequence (rtl/wicfilt_cal.sv, clk = CLK at 5 MHz, all outputs change on the rising edge except the
 strobe): RST_N low holds the integrators reset (irst, fben on), the banks parked (hold) and the
-codes at 100000. After the release (synchronised in two flops) with CAL_EN = 1: cal, hold, both
-output shorts, CMFB refreshing, for N_W = 24 cycles. Then for OTA1 and then OTA2, bit 5 to 0:
+codes at 100000. After the release (synchronised in two flops) with CAL_EN = 1: cal, both output
+shorts, CMFB refreshing, for N_W = 24 cycles, with both banks switching on VCM. Then for OTA1 and then OTA2, bit 5 to 0:
 N_R = 3 cycles with the trial bit set and the outputs shorted (the first applies the previous
 decision), N_I = 4 cycles of open-loop integration with the CMFB refresh parked, one strobe cycle
 (cstb rises at the falling edge, mid-phase; the answer is registered at the next rising edge).
