@@ -8,7 +8,7 @@ CELLS   := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLIST := $(CELLS:%=build/netlist/%.spice)
 PYTHON  ?= python3
 
-.PHONY: all netlist rtl run test pytest rtltest times clean
+.PHONY: all netlist rtl layout layout-png run test pytest rtltest times clean
 all: netlist rtl
 
 netlist: $(NETLIST)
@@ -27,19 +27,55 @@ build/rtl/wicfilt_cal.vvp: $(RTL)
 	@mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ $(RTL)
 
+# The drawn bank (sampbank), from the kit's device generators in Magic. No GDS is committed.
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout: build/layout/sampbank.gds
+build/layout/sampbank.gds: layout/sampbank.tcl
+	@mkdir -p build/layout
+	$(MAGIC) $< > build/layout/sampbank.log 2>&1 < /dev/null
+	@test -s $@ || { tail -20 build/layout/sampbank.log; echo "layout: Magic wrote no $@" >&2; exit 1; }
+
+# A picture of the drawn bank for the docs (committed).
+layout-png: build/layout/sampbank.gds
+	klayout -zz -r tools/layout_png.py -rd gds=$< -rd png=doc/sampbank-layout.png
+
 # The whole power-up bench at the typical corner, with its figures.
-run: all
+run: all layout
 	signoff sim signoff/wicfilt.toml run --corner tt_027C_1v80
 
 # The project's own tests, then the sign-off run; the open items are printed last.
-test: all pytest rtltest
+test: all layout pytest rtltest
+	signoff run signoff/sampbank.toml
 	signoff run signoff/wicfilt.toml
 	@echo "---- signoff/pending (open items) ----"
 	@cat signoff/pending
 
-# Wall time of each bench of the last sign-off run (design review R8), for docs/ci-times.md.
+# Wall time of each bench of the last sign-off run (design review R8), for doc/ci-times.md.
 times:
 	$(PYTHON) tools/bench_times.py build/signoff/wicfilt
+
+# Records outside CI (benches/records.toml), tables in doc/crossings.md, doc/powerup.md, doc/replay.md.
+# crossings runs the block benches at every crossing (minutes); the whole-filter targets take hours.
+.PHONY: crossings crossings-filter crossings-mc powerup replay
+RECORDS      := tclsh tools/records.tcl
+RECORDS_DEPS := all $(if $(wildcard layout/sampbank.tcl),layout)
+
+crossings: $(RECORDS_DEPS)
+	$(RECORDS) crossings
+
+# one crossing of the whole filter, e.g. make crossings-filter CROSS=ss_085C_1v70
+crossings-filter: $(RECORDS_DEPS)
+	@test -n "$(CROSS)" || { echo "crossings-filter: set CROSS to a crossing of benches/records.toml" >&2; exit 2; }
+	$(RECORDS) filter $(CROSS)
+
+crossings-mc: $(RECORDS_DEPS)
+	$(RECORDS) calmc
+
+powerup: $(RECORDS_DEPS)
+	$(RECORDS) powerup
+
+replay: $(RECORDS_DEPS)
+	$(RECORDS) replay
 
 pytest:
 	$(PYTHON) -m pytest -q tests/py

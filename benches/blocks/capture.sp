@@ -1,5 +1,6 @@
 * capture: what each search nulls of its bank's injection, against what normal mode delivers
-* Both integrators as wicfilt_open, mid-scale codes, outputs shorted, CLK running, input on VCM.
+* Both banks driven by clkgen, every left-plate source on VCM, each virtual ground loaded by its
+* OTA as in the search (outputs shorted, CMFB refreshing) and by its feedback switch, off.
 * Run 1, normal mode: both virtual grounds held at VCM by meter sources; each source's current
 * charges a 10 pF meter, and the differential charge per phase over 10 phases is q1 (bank 1), q2
 * (bank 2). Run 2, search configuration: CAL high, the virtual grounds free behind 1 Tohm; the
@@ -7,8 +8,7 @@
 * OTA's search nulls. Output-referred, with G1 = Csw1/C3 = 20/7 and G2 = CQ/C3 = 6/7:
 *   inj_mv = G1 q1/Csw1 + G2 q2/C2 (normal mode), seen_mv = G1 d1 + G2 d2 (search),
 *   left_mv = inj_mv - seen_mv, what the trim leaves of the injection.
-.include ../../spice/wicfilt.spice
-.include ../openloop.spice
+* Charge into a virtual ground raises it, so q and d carry the same sign.
 .param rm=1m calv=0
 vdd VDD 0 {vdd}
 vvcm VCMS 0 {vdd/2}
@@ -18,8 +18,37 @@ rref VDD IREF 10meg
 vclk CLKS 0 pulse(0 {vdd} 0 1n 1n 99n 200n)
 rclk CLKS CLK 50
 vcal CAL 0 {calv*vdd}
-xdut VDD 0 VCM IREF CLK VCM VCM V1P V1N V2P V2N VBN VBNC VBP VBPC VBCM CAL 0 0 0 VDD VDD 0 0
-+ G1P G1N G1P G1N CM1 CM1 G2P G2N G2P G2N CM2 CM2 wicfilt_open
+vlo LO 0 0
+vhi HI 0 {vdd}
+xbias VDD 0 IREF VBN VBNC VBP VBPC VBCM VBD bias
+xclk VDD 0 CLK LO CAL P1 P1B P2 P2B Z1 Z1B Z2 Z2B P1E P2E PC1 PC1B PC2 PC2B clkgen
+xb1 VCM VCM VCM VCM VCM VCM G1P G1N VCM P1 P1B P2 P2B Z1 Z1B Z2 Z2B P1E P2E VDD 0 sampbank
+xb2 VCM VCM G2P G2N VCM P1 P1B P2 P2B Z1 Z1B Z2 Z2B P1E P2E VDD 0 sampbank2
+
+* the OTAs as virtual-ground loads
+xo1 VDD 0 G1P G1N O1P O1N CM1 T1P T1N VBN VBNC VBP VBPC ota_fc
+xc1 VDD 0 O1P O1N CM1 VCM VBCM PC1 PC1B PC2 PC2B LO cmfb_sc
+xs1 O1P O1N HI VDD 0 tgsw W=2 L=0.35
+xf1p G1P A1P LO VDD 0 tgsw W=8 L=0.35
+xf1n G1N A1N LO VDD 0 tgsw W=8 L=0.35
+xo2 VDD 0 G2P G2N O2P O2N CM2 T2P T2N VBN VBNC VBP VBPC ota_fc
+xc2 VDD 0 O2P O2N CM2 VCM VBCM PC1 PC1B PC2 PC2B LO cmfb_sc
+xs2 O2P O2N HI VDD 0 tgsw W=2 L=0.35
+xf2p G2P A2P LO VDD 0 tgsw W=8 L=0.35
+xf2n G2N A2N LO VDD 0 tgsw W=8 L=0.35
+ra1p A1P VCM 1k
+ra1n A1N VCM 1k
+ra2p A2P VCM 1k
+ra2n A2N VCM 1k
+* the trim DACs' share of the folding nodes at mid-scale is left out: it does not load the gates
+rt1p T1P 0 1g
+rt1n T1N 0 1g
+rt2p T2P 0 1g
+rt2n T2N 0 1g
+cw1p G1P 0 10f
+cw1n G1N 0 10f
+cw2p G2P 0 10f
+cw2n G2N 0 10f
 
 * meters: ideal VCM sources behind rm, current copied into 10 pF
 vm1p M1P VCM 0

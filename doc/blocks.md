@@ -101,6 +101,21 @@ decision), then done. Count: 2 (synchroniser) + 24 + 12 x (3 + 4 + 1) + 3 = 125 
 from the rising RST_N to CAL_DONE (signoff run, cal: 125.0 at every corner; budget 256;
 tests/rtl/sar_search_tb.sv counts 127 rising edges from its own release point).
 
+What the search sees: at DC in normal mode the output offset is
+
+    V2 = G1 (Vos1 + q1/Csw1) + G2 (Vos2 + q2/C2),   G1 = Csw1/C3 = 2.86,   G2 = CQ/C3 = 0.86,
+
+with Csw1 = C1 + C3 + CQ = 20 units, and q1, q2 the differential charge that the banks' switches
+inject into each virtual ground per phase. During calibration clkgen holds every left plate on
+VCM (CAL stops P1 and P2 and holds Z1 and Z2 on), while the right plates keep switching on P1E
+and P2E. The switched capacitors then carry no signal, and each one returns its free virtual
+ground towards VCM every phase, so in steady state the injection displaces the virtual ground by
+q/Csw. The open-loop OTA integrates Vos + q/Csw, which is exactly the term that reaches the
+output. Both banks switch from the start of the settle state, so bank 2, whose free virtual ground
+settles over a few phases, has switched for 72 cycles before OTA2's first trial. Since no plate
+sits on V1 or V2, neither bank loads an OTA output or couples the other OTA into the search. The
+capture bench (benches/blocks/capture.sp) checks how far this holds: @CAPTURE@.
+
 Signs: in ota_fc, sinking dI from TRN acts as an input of +dI/gm (blk_ota_os: -1.64 mV per uA
 sunk from TRP at tt). The DAC's IP output (code c sinks c units) goes to TRN, and its IN output
 sinks 63 - c units plus one fixed unit, so I_IP - I_IN = (2c - 64) Iu: a larger code moves the
@@ -109,10 +124,13 @@ TRP when HALF = 1) moves it down by half a code step. The comparator mux taps ea
 comparator's INP), so cmp = 1 means the trial code overshoots and the bit is cleared; the search
 then tests code - 1/2 against the ideal code and rounds (residual within +-LSB/2).
 
-LSB: 2 I_u / gm = 2 x 54.6 nA / 612 uS = 0.178 mV input-referred at tt (blk_dac, blk_ota); 63 LSB
-span 11 mV, +-5.6 mV, against an OTA offset sigma of 0.57 mV (blk_ota_os, 50 samples): +-9.8
-sigma. Output-referred residual: (G1 + G2) x LSB/2 = 0.33 mV at tt, before the DAC step error and
-the bank injection (wicfilt design notes, 'Switch charge-injection mismatch' and 'trimdac: 31-to-32 step error').
+LSB: the DAC's unit current comes from a replica of the input pair, so the input-referred LSB
+follows gm. blk_lsb: 0.135 mV at tt (0.1351, 0.1347 and 0.1342 mV at -40, 27 and 85 C), 0.125 mV
+at ss, 0.145 mV at ff; over 30 mismatch samples at tt 0.121 to 0.145 mV. The span of 63 LSB is
++-4.24 mV at tt and +-3.94 mV at ss, the corner of the smallest LSB, against an OTA offset sigma of
+0.57 to 0.62 mV (blk_ota_os) plus an injection term of a few tens of microvolts: more than
++-6 sigma. Output-referred residual: (G1 + G2) x LSB/2 = 0.25 mV at tt, before the DAC step error
+(0.18 LSB sigma, blk_dac, 10 samples) and the comparator term.
 
 ## 4. Sizing results by block
 
@@ -123,27 +141,37 @@ All at tt unless a corner is named.
   cascodes PMOS 20/0.5 and NMOS 8/0.5, CMFB-controlled sinks 16/6 (21 uA). OTA current 109 uA;
   A0 67.6 dB (66.5 at ff); unity-gain frequency 92 MHz into 1 pF; gm of one input device 612 uS
   (677 ss, 566 ff); offset sigma 0.570 mV (50 samples); A_eff into 0.3 pF over 700 ns 997.
-- **bias** (blk_bias): cascoded mirrors from IREF, no loop (so no other state than on); 49.9 uA
-  with IREF; start-up 0.91 us (ss 1.04, ff 0.81); VBD leg 1.004 uA.
+- **bias** (blk_bias, blk_lsb): cascoded mirrors from IREF, no loop (so no other state than on).
+  The DAC's gate line VBD comes from a fifth-scale replica of the OTA's input pair (lvt 20/2, nf 4,
+  12.6 uA tail from VBN, cascoded drains, a low-Vt pfet mirror) whose gates sit one segment apart
+  on a string of 61 equal res_high_po segments across the supply (29.5 mV at 1.8 V); its current
+  difference feeds a diode of 86 DAC units, so each unit carries 1/86 of it. 67.0 uA with IREF
+  (64.2 ss, 69.3 ff); start-up with both DACs' real gate load 1.97 us (ss 2.11, ff 1.76).
 - **cmfb_sc** (blk_cmfb): Cc 2 units per side, Cs 1 unit per set and side, tgate W=1; output CM
   error -8.2 mV, settling 1.20 us, drift -2.4 mV in 10 us with HOLD (ff: -15.7 mV, -8.3 mV).
 - **strongarm** (blk_cmp, blk_cmp_os): low-Vt pair 10/2, NOR SR latch behind inverters; decision
   time at +-5 mV 4.6 ns (ss 7.1, ff 3.5), worst at input CM 0.6 V; offset sigma 2.37 mV (30
   samples).
-- **trimdac** (blk_dac): 65 separate nfet_01v8 units 0.6/8 on VBD (63 for the code, the half
-  cell and the fixed unit), I_u 54.6 nA (ss 43.9, ff 64.4),
-  steering switch widths in proportion to the bit weight; 31-to-32 step 0.004 LSB nominal, 0.30
-  LSB sigma under mismatch (10 samples, worst 0.45: open; wicfilt design notes, 'trimdac: 31-to-32 step error'); half cell -0.500 LSB.
+- **trimdac** (blk_dac): 65 separate nfet_01v8 units 0.6/20 on VBD (63 for the code, the half
+  cell and the fixed unit), I_u 40.6 nA (ss 41.9, ff 40.2), steering switch widths in proportion
+  to the bit weight; 31-to-32 step error 0.183 LSB sigma (10 samples, worst +0.45 LSB; 0.184 over
+  30); 2.67 uA per DAC at code 32.
 - **calibration configuration** (blk_calgain, benches/blocks/cal_gain.sp): both integrators as
   the search leaves them, an ideal +-0.2 mV in series with the inputs of the OTA under test, 900
   ns of open-loop integration: A_eff 526 (OTA1, with CA parked on VCM as its load) and 397 (OTA2,
   with the 1 pF output load); the virtual grounds move by 0.05 and 0.13 uV peak-to-peak meanwhile
   (LSB/10 is 18 uV).
 - **tgate** (blk_tgate): W=2: Ron 1.74-2.06 kohm over 0.55-1.25 V at tt, 4.0-4.1 kohm at ss.
-- **clkgen** (blk_clk): NOR non-overlap core with delay chains; non-overlap 2.98 ns (ss 3.65, ff
-  2.56), early lead 1.45 ns (ss 1.74, ff 1.26), P1/P2 width difference 0.10 ns (ss 0.22, ff
-  0.03), HOLD parks the bank phases while PC1/PC2 run.
-- **sampbank, sampbank2** (blk_bank): signal-side switches W=3 (2.7 kohm x 0.37 pF = 1.0 ns at
-  ss), right-plate switches W=6 (1.45 ns), bank 2 W=1; delivered charge per path in units:
-  k_c1 = +6.999, k_c3 = -6.999, k_cq = -5.999, k_c2 = +2.000 (the loop's signs); under mismatch
-  (10 samples) k_c1 6.991-7.004 and an injection offset of 1.5 mV sigma (wicfilt design notes, 'Switch charge-injection mismatch').
+- **clkgen** (blk_clk): NOR non-overlap core with delay chains; non-overlap 3.20 ns (ss 3.91, ff
+  2.76), early lead 1.55 ns (ss 1.86, ff 1.34), P1/P2 width difference 0.10 ns (ss 0.23, ff
+  0.03), Z lagging P by 0.27 ns (ss 0.39, ff 0.20); HOLD parks the bank phases while PC1/PC2 run,
+  CAL stops P1/P2 and holds Z1/Z2 while P1E/P2E run (hold_ok and cal_ok at three corners).
+- **sampbank, sampbank2** (blk_bank, bank): signal-side switches are transmission gates W=3
+  in bank 1 (2.7 kohm x 0.37 pF = 1.0 ns at ss) and W=2 in bank 2; right-plate switches single
+  low-Vt nfets W=2 and W=1, L=0.15 (6.3 kohm at ss -40 C, 1.8 kohm at tt, near VCM). Delivered
+  charge per path in units, schematic at tt: k_c1 = +7.000, k_c3 = -6.999, k_cq = -6.000,
+  k_c2 = +4.000 (the loop's signs); extracted layout: 7.384, -7.384, -6.330, 4.000 (wicfilt
+  design notes, 'The extracted bank delivers 5.5 % more'). Injection offset under mismatch
+  (10 samples, schematic): 0.114 mV sigma at the output, from 1.5 mV in the first cut. The drawn
+  bank's image in its own delivered charge (bank, extracted layout): -110.1 dBc at tt, -105.4 ss,
+  -109.9 ff.

@@ -1,8 +1,8 @@
 # wicfilt design notes
 
 Each design failure met so far, with its cause and fix (or why it is still open). Figures name the
-run that made them; all are schematic simulations (no layout exists yet) unless a line says model.
-A "run" is `signoff sim signoff/wicfilt.toml BENCH --corner CORNER` unless it says otherwise.
+run that made them and say whether the drawn bank was its schematic or its extracted layout. A
+"run" is `signoff sim signoff/wicfilt.toml BENCH --corner CORNER` unless it says otherwise.
 
 ## Whole filter
 
@@ -18,16 +18,17 @@ A "run" is `signoff sim signoff/wicfilt.toml BENCH --corner CORNER` unless it sa
    short the outputs to VCM through the parked caps). stab at tt after the fix: pmcm1 78.0
    degrees in calibration, 79.1 in normal mode. The longer load made the search's integration 4
    clock periods (N_I = 4) to keep A_eff >= 400.
-2. **Switch charge-injection mismatch in the banks gives an offset that the trim cannot see
-   (open).** The calibration trims the OTAs with the banks parked (design review R2), so the
-   differential charge that mismatched bank switches inject into the virtual grounds each phase is
-   never trimmed. In steady state it gives V2 = (q0 + (CQ/C2) q02)/C3 at the output. blk_bank with
-   10 mismatch samples at tt: q0 sigma 0.37 fC, q02 sigma 0.16 fC, output offset sigma 1.5 mV
-   (range -3.0 to +2.3 mV), against a budget of 0.2 mV for Vinj. Not fixed in this first cut: it
-   needs smaller virtual-ground-side switches (they carry no signal swing, so they need settling,
-   not the T/40 rule of the signal switches), nfet-only low-Vt switches there, larger C3, or a trim
-   that runs with the banks switching. The row offset_trimmed_mc stays pending on it.
-
+2. **Switch charge-injection mismatch in the banks gave an offset that the trim could not see.**
+   The first cut trimmed the OTAs with the banks parked, so the differential charge that mismatched
+   right-plate switches inject into the virtual grounds was never trimmed: 1.5 mV sigma at the
+   output (blk_bank, 10 samples, schematic), and 2 of 8 samples of offset_trimmed_mc outside
+   +-1 mV (-1.053 mV at worst). Fix, in two steps. The injection was cut at its source: the
+   right-plate switches, which never carry the signal, became single low-Vt nfets (W 2 in bank 1,
+   W 1 in bank 2, L 0.15) instead of W 6 and W 1 transmission gates at L 0.35, and C2 and CB were
+   doubled. blk_bank at tt, 10 samples, schematic: @BANKMC@. Then the search was made to see what is
+   left: during calibration both banks keep switching with every left plate on VCM, and each
+   virtual ground is free, so each OTA integrates its own offset plus the displacement that its
+   bank's injection gives its virtual ground. The capture bench compares the two: @CAPTURE@.
 3. **The calibration logic ran at twice the clock rate** (cal at tt: 56 cycles where the search
    has 125; the bypass took 2.5 cycles instead of 4). Cause: the adc_bridge that reads CLK for the
    logic had a band between in_low (0.35 vdd) and in_high (0.65 vdd) in which it reports an unknown
@@ -75,9 +76,10 @@ A "run" is `signoff sim signoff/wicfilt.toml BENCH --corner CORNER` unless it sa
     (tt) and 68 ns (ss) at input common mode 0.6 V.** Fix: low-Vt pair W=10 L=2; blk_cmp_os at tt,
     30 samples: 2.37 mV sigma; blk_cmp: 4.6 ns at tt, 7.1 ns at ss.
 15. **trimdac: 31-to-32 step error 0.30 LSB sigma** (blk_dac at tt, 10 samples, worst 0.45 LSB)
-    against 0.25 (open). Cause: too little unit area at L = 8. A trial with W = 1.5 L = 20 units
-    gave 0.10 LSB sigma but 11 pF on VBD, which the 1 uA bias leg charges in 12 us (over the
-    start-up row); it needs a stronger VBD leg in the bias cell first.
+   against 0.25. Cause: too little unit area at L = 8, and the longer units that fix it put more
+   gate on VBD than the 1 uA leg could charge in the start-up row. Fix: units W 0.6 L 20 (0.183
+   LSB sigma over 10 samples, 0.184 over 30, worst +0.45 LSB; blk_dac at tt), fed by the new
+   gm-referenced VBD leg (note 19), which settles in 2.0 us at tt (blk_bias; 2.1 ss, 1.8 ff).
 16. **trimdac: equal-width steering switches gave a systematic -0.08 LSB step error.** Cause: each
     bit's drain voltage depended on its current. Fix: switch widths in proportion to the bit weight.
 17. **clkgen: BSIM "u0 not positive" fatal error** with nfet_01v8 W=6 nf=3 L=0.15 (2 um fingers
@@ -85,3 +87,25 @@ A "run" is `signoff sim signoff/wicfilt.toml BENCH --corner CORNER` unless it sa
 18. **sampbank bench: .meas integ of the virtual-ground source current over the switching
     spikes** was 0.3 % low at nominal and scattered 1 % under mismatch. Fix: the charge is read
     from a 10 pF meter capacitor fed by a copy of the current.
+19. **trim current fixed while gm falls with temperature** (second review, case S3). The DAC units
+   mirrored IREF, so a code found at -40 C was wrong at 85 C. Fix: the DAC's gate line VBD now comes
+   from a fifth-scale replica of the OTA's input pair whose inputs sit one resistor segment apart
+   on a string of 61 equal res_high_po segments (VDD/61), so the unit current follows the pair's
+   gm. blk_lsb: 0.1351, 0.1347 and 0.1342 mV at tt and -40, 27 and 85 C; 0.1250 and 0.1233 mV at
+   ss; 0.1453 and 0.1450 mV at ff. The LSB scales with VDD on purpose (the pair sees VDD/61), by
+   +-5.6 % over the supply range, which the search absorbs since it runs at the supply it trims
+   for. A first version without cascodes on the replica's drains moved 7 % from -40 to 85 C.
+20. **clkgen: non-overlap 4.12 ns at ss after the Z phases were added** (blk_clk, budget 2 to 4
+   ns). Cause: the NOR3 that makes Z1 and Z2 loaded the slow delay-chain node D1 with a W 6 pfet.
+   Fix: W 3 pfets and W 0.5 nfets in the NOR3; blk_clk: non-overlap 3.20 ns at tt, 3.91 ss, 2.76
+   ff, Z lagging P by at most 0.39 ns (ss), cal_ok and hold_ok at all three corners.
+21. **The extracted bank delivers 5.5 % more charge than its schematic** (blk_bank at tt, extracted
+   layout: k_c1 7.384, k_c3 -7.384, k_cq -6.330 against 7.000, -7.000, -6.000). Cause: Magic's
+   extraction finds about 2.6 fF between the plates of each generated MIM unit besides the device
+   itself (4.9 %), from the unit's own metal4 strap over its metal3 plate, plus 0.6 % of real
+   wiring. It is not mended: k1, k3 and kQ scale together, so the DC gain stays at k1/k3 and the
+   equations move the -3 dB frequency by -0.25 % (model/coefficients.py's f3db with the three
+   coefficients 5.5 % up: 499.1 kHz against 500.4 kHz).
+22. **The bank image was -84 dBc in the first drawing** (bank at tt, extracted layout). Cause: a
+   metal4 strap overlapped a unit's metal3 tab on unequal numbers of C1 units in set A and set B.
+   Fix: the metal3 tab moved aside; bank at tt: -110.1 dBc (ss -105.4, ff -109.9).
