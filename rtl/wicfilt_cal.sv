@@ -45,8 +45,11 @@ module wicfilt_cal #(
 
   wire run = rst_sync[1];
 
-  always_ff @(posedge clk) begin
-    rst_sync <= {rst_sync[0], rst_n};
+  // RST_N low resets the logic at once, with or without a clock (CLK may start after RST_N rises);
+  // its release reaches the state machine through two flip-flops on clk.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) rst_sync <= 2'b00;
+    else rst_sync <= {rst_sync[0], 1'b1};
   end
 
   // Apply a pending decision to the code of the OTA that was strobed.
@@ -55,8 +58,8 @@ module wicfilt_cal #(
     if (over) decided[b] = 1'b0;
   endfunction
 
-  always_ff @(posedge clk) begin
-    if (!run) begin
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
       state   <= S_RESET;
       count   <= '0;
       bitn    <= 3'd5;
@@ -83,7 +86,9 @@ module wicfilt_cal #(
       strobe  <= 1'b0;
       case (state)
         S_RESET: begin
-          if (cal_en) begin
+          if (!run) begin
+            // the release is not yet through the synchroniser
+          end else if (cal_en) begin
             state <= S_SETTLE;
             count <= 6'(N_W - 1);
             cal   <= 1'b1;
@@ -197,8 +202,8 @@ module wicfilt_cal #(
 
   // The strobe rises at the falling edge that ends the first half of the STROBE cycle and falls at
   // the next falling edge; the answer is read at the rising edge between them.
-  always_ff @(negedge clk) begin
-    if (!run) cstb <= 1'b0;
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n) cstb <= 1'b0;
     else cstb <= strobe;
   end
 endmodule

@@ -1,0 +1,662 @@
+# Records outside CI: signoff runs of benches/records.toml and the tables made from them
+
+set config benches/records.toml
+set out build/records
+set cores [expr {[info exists env(CORES)] ? $env(CORES) : 2}]
+
+set crossings {ss_n40C_1v70 ff_085C_1v70 ss_085C_1v70 ff_n40C_1v90 ss_n40C_1v70_rclow ff_085C_1v90_rchigh}
+set corners {tt_027C_1v80 ss_n40C_1v70 ff_085C_1v90}
+set blocks {blk_tgate blk_ota blk_ota_os blk_cmfb blk_bias blk_cmp blk_dac blk_clk blk_bank blk_calgain}
+set mc_corners {ss_n40C_1v70 ff_085C_1v90}
+set replay_corners {tt_n40C_1v80 tt_085C_1v80}
+
+# ---- running ----
+
+proc spit {path text} {
+    set f [open $path w]
+    puts -nonewline $f $text
+    close $f
+}
+
+proc slurp {path} {
+    set f [open $path]
+    set text [read $f]
+    close $f
+    return $text
+}
+
+# The signoff command of a named run, as it is run and as the tables quote it
+proc command {name} {
+    global config out cores crossings corners blocks mc_corners replay_corners
+    set sim [list signoff sim -j $cores]
+    switch -glob -- $name {
+        crossings {
+            return [list {*}$sim $config {*}$blocks --corner [join $crossings ,] --out $out/crossings]
+        }
+        filter_* {
+            set corner [string range $name 7 end]
+            return [list {*}$sim $config tone cal --corner $corner --samples 0 --out $out/$name]
+        }
+        calmc_* {
+            set corner [string range $name 6 end]
+            return [list {*}$sim signoff/wicfilt.toml cal --corner $corner --samples 4 --out $out/$name]
+        }
+        powerup {
+            return [list {*}$sim $config cal cal_rst90 cal_clklate --corner [join $corners ,] --samples 0 --out $out/powerup]
+        }
+        replay_pick {
+            return [list {*}$sim $config hold --corner tt_027C_1v80 --samples 8 --out $out/replay_pick]
+        }
+        replay {
+            return [list {*}$sim $config replay --corner [join $replay_corners ,] --samples [replay_count] --out $out/replay]
+        }
+        hold_tt {
+            return [list {*}$sim $config hold --corner tt_027C_1v80 --out $out/hold_tt]
+        }
+    }
+    error "no run named $name"
+}
+
+proc run {name} {
+    global out
+    file mkdir $out
+    set cmd [command $name]
+    puts "+ [join $cmd]"
+    spit $out/$name.cmd "[join $cmd]\n"
+    # A failed run is recorded in the tables, so the tables are written in any case.
+    if {[catch {exec {*}$cmd |& tee $out/$name.log >@stdout 2>@stderr} message]} {
+        puts stderr "records: $name: $message"
+    }
+}
+
+# ---- reading results ----
+
+# Figures printed by one run folder (deck log, post script, command), the last value of each name
+proc figures {folder} {
+    set found [dict create]
+    foreach log {run.log post.log command.log} {
+        set path [file join $folder $log]
+        if {![file exists $path]} continue
+        foreach line [split [slurp $path] \n] {
+            if {[regexp {^([A-Za-z_]\w*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)} $line -> key value]} {
+                dict set found $key $value
+            }
+        }
+    }
+    return $found
+}
+
+# Figures of bench at a run name (CORNER or CORNER_sample_K) of a named run, and the state of that run
+proc result {name bench where} {
+    global out
+    set folder [file join $out $name spec $bench $where]
+    if {![file exists $folder/run.log] && ![file exists $folder/command.log]} {
+        return [list state none figures {}]
+    }
+    # ngspice errors void a run, as signoff has it
+    foreach log {run.log post.log command.log} {
+        set path [file join $folder $log]
+        if {[file exists $path] && [regexp -line {^(?:Error\M|\S+: error:).*$} [slurp $path] line]} {
+            return [list state failed figures {} why [string trim $line]]
+        }
+    }
+    set found [figures $folder]
+    if {[dict size $found] == 0} {
+        return [list state failed figures {} why "the run printed no figure"]
+    }
+    return [list state done figures $found]
+}
+
+# What one run simulated: the schematics, or the extracted layout of some of its cells
+proc source {name bench where} {
+    global out
+    set cells [file join $out $name spec $bench $where cells.spice]
+    if {![file exists $cells]} {
+        return "not run yet"
+    }
+    set extracted {}
+    foreach cell [regexp -all -inline -line {^\.subckt\s+(\S+)} [slurp $cells]] {
+        if {[string match .subckt* $cell]} continue
+        if {[file exists [file join $out $name netlists $cell.spice]]} {
+            lappend extracted $cell
+        }
+    }
+    if {$extracted eq ""} {
+        return schematic
+    }
+    return "schematic, [join [lsort -unique $extracted] {, }] extracted"
+}
+
+proc ran {name} {
+    global out
+    return [file isdirectory [file join $out $name spec]]
+}
+
+proc number {value} {
+    if {![string is double -strict $value]} {
+        return $value
+    }
+    if {$value == 0} {
+        return 0
+    }
+    set text [format %.4g $value]
+    if {[string match *e* $text]} {
+        return $text
+    }
+    if {[string first . $text] >= 0} {
+        set text [string trimright [string trimright $text 0] .]
+    }
+    return $text
+}
+
+# ---- budgets ----
+
+# Each check: figure kind limits. Kinds: min, max, range, absmax, equal, near (value and percent).
+proc judge {found checks} {
+    set misses {}
+    foreach check $checks {
+        lassign $check figure kind a b
+        if {![dict exists $found $figure]} {
+            lappend misses "$figure missing"
+            continue
+        }
+        set v [dict get $found $figure]
+        set ok [switch -- $kind {
+            min {expr {$v >= $a}}
+            max {expr {$v <= $a}}
+            range {expr {$v >= $a && $v <= $b}}
+            absmax {expr {abs($v) <= $a}}
+            equal {expr {$v == $a}}
+            near {expr {abs($v - $a) <= abs($a) * $b / 100.0}}
+        }]
+        if {!$ok} {
+            set limit [switch -- $kind {
+                min {string cat ">= $a"}
+                max {string cat "<= $a"}
+                range {string cat "$a to $b"}
+                absmax {string cat "within +-$a"}
+                equal {string cat "= $a"}
+                near {string cat "$a +-$b%"}
+            }]
+            lappend misses "$figure [number $v] (budget $limit)"
+        }
+    }
+    return $misses
+}
+
+# tgate: the bench's W = 2 switch against C1 (7 units, 0.37 pF), the largest signal-side cap
+proc derived {bench found} {
+    if {$bench eq "blk_tgate" && [dict exists $found ron_max]} {
+        dict set found tau_ns [expr {[dict get $found ron_max] * 0.37e-3}]
+    }
+    return $found
+}
+
+set budget(blk_tgate) {
+    text "The tgate budget is Ron x Cs <= T/40 = 2.5 ns over VCM +-0.35 V. tau_ns is ron_max times C1 (7 units, 0.37 pF) for the bench's W = 2 switch, so it is pessimistic for the banks' W = 3 signal switches. The bench sweeps 0.55 to 1.25 V at every supply."
+    show {ron_max ron_mid tau_ns}
+    checks {{tau_ns max 2.5}}
+}
+set budget(blk_ota) {
+    text "The OTA budget is at most 350 uA, A0 >= 60 dB and A_eff >= 400 into the calibration load. The loop phase margin must be at least 60 deg at OTA1's (0.37) and OTA2's (0.8) feedback factors, which estimates the specification's stability rows, and the CM loop margin at least 45 deg with the normal and with the calibration load."
+    show {idd_ua a0_db gbw_mhz pm_b037_deg pm_b08_deg pmcm_deg pmcm_cal_deg a_eff}
+    checks {{idd_ua max 350} {a0_db min 60} {pm_b037_deg min 60} {pm_b08_deg min 60} {pmcm_deg min 45} {pmcm_cal_deg min 45} {a_eff min 400}}
+}
+set budget(blk_ota_os) {
+    text "With no mismatch vos_mv is the systematic offset only. The trim sign must hold, so sinking current from TRP must move the input-referred offset down (dvos_trp_mv < 0, as in wicfilt blocks, 'Calibration: sequence, signs and budget')."
+    show {vos_mv cm_mv dvos_trp_mv}
+    checks {{dvos_trp_mv max 0}}
+}
+set budget(blk_cmfb) {
+    text "The output common mode must settle well inside the filter's start-up time of 10 us (the specification's row startup). The CM error and its drift over 10 us with the refresh parked have no budget of their own and are listed for reference."
+    show {cm_err_mv settle_us drift_mv}
+    checks {{settle_us max 10}}
+}
+set budget(blk_bias) {
+    text "The bias budget is at most 80 uA with IREF, and the network must start within the filter's 10 us (the specification's row startup)."
+    show {ibias_ua startup_us itail_ua itop_ua iu_na ivbd_ua}
+    checks {{ibias_ua max 80} {startup_us max 10}}
+}
+set budget(blk_cmp) {
+    text "The comparator budget is a decision on +-5 mV within 20 ns at input CM 0.6, 0.9 and 1.2 V, so ok must be 1 and tdec_ns at most 20. The idle current shows that no static path is left."
+    show {tdec_ns ok iavg_ua iidle_na}
+    checks {{ok equal 1} {tdec_ns max 20}}
+}
+set budget(blk_dac) {
+    text "The trim DAC budget is an error of the 31-to-32 step within 0.25 LSB and at most 30 uA per DAC, and the codes must be monotonic at the ends and in the middle (ok_codes = 1). The half cell should give -0.5 LSB."
+    show {i_u_na step31_lsb half_lsb itot_ua ok_codes}
+    checks {{step31_lsb absmax 0.25} {ok_codes equal 1} {itot_ua max 30}}
+}
+set budget(blk_clk) {
+    text "The clock generator budget is a non-overlap of 2 to 4 ns, an early lead of 1 to 2 ns and P1 and P2 widths within 0.5 ns, and HOLD and CAL must park the banks (hold_ok and cal_ok are 1)."
+    show {nonoverlap_ns lead_ns width_diff_ns hold_ok cal_ok idd_ua}
+    checks {{nonoverlap_ns range 2 4} {lead_ns range 1 2} {width_diff_ns max 0.5} {hold_ok equal 1} {cal_ok equal 1}}
+}
+set budget(blk_bank) {
+    text "The charge of each path must lie within 0.5% of its whole number of units with the loop's signs (C1 +7, C3 -7, CQ -6, C2 +4), which is the 0.5% ratio error that the capacitor plan allows. cu_ff and the injection offset vos_inj_mv are listed for reference."
+    show {k_c1 k_c3 k_cq k_c2 cu_ff vos_inj_mv}
+    checks {{k_c1 near 7 0.5} {k_c3 near -7 0.5} {k_cq near -6 0.5} {k_c2 near 4 0.5}}
+}
+set budget(blk_calgain) {
+    text "The budget of the integration gain in the calibration configuration is A_eff >= 400 for each OTA. vin1_uv and vin2_uv show how far the virtual grounds move meanwhile."
+    show {a_eff1 a_eff2 vin1_uv vin2_uv}
+    checks {{a_eff1 min 400} {a_eff2 min 400}}
+}
+
+# ---- tables ----
+
+proc row {cells} {
+    return "| [join $cells { | }] |"
+}
+
+proc header {cells} {
+    set rule {}
+    foreach cell $cells { lappend rule --- }
+    return "[row $cells]\n[row $rule]"
+}
+
+# One table of a bench over some run places: where is a list of {label run-name run-where}
+proc bench_table {bench show checks places} {
+    set lines [list [header [list crossing {*}$show result source]]]
+    set failures {}
+    foreach place $places {
+        lassign $place label name where
+        set got [result $name $bench $where]
+        set cells [list $label]
+        switch -- [dict get $got state] {
+            none {
+                foreach figure $show { lappend cells "not run yet" }
+                lappend cells "not run yet" "not run yet"
+            }
+            failed {
+                foreach figure $show { lappend cells "no figure" }
+                lappend cells "FAIL: [dict get $got why]" [source $name $bench $where]
+                lappend failures "$bench at $label: [dict get $got why]"
+            }
+            done {
+                set found [derived $bench [dict get $got figures]]
+                foreach figure $show {
+                    lappend cells [expr {[dict exists $found $figure] ? [number [dict get $found $figure]] : "not printed"}]
+                }
+                set misses [judge $found $checks]
+                if {$misses eq ""} {
+                    lappend cells pass
+                } else {
+                    lappend cells "FAIL: [join $misses {; }]"
+                    lappend failures "$bench at $label: [join $misses {; }]"
+                }
+                lappend cells [source $name $bench $where]
+            }
+        }
+        lappend lines [row $cells]
+    }
+    return [list [join $lines \n] $failures]
+}
+
+# The command of a run as it was run, or as it will be
+proc quoted {name} {
+    global out
+    if {[file exists $out/$name.cmd]} {
+        return "`[string trim [slurp $out/$name.cmd]]`"
+    }
+    return "`[join [command $name]]`"
+}
+
+proc target {name} {
+    switch -glob -- $name {
+        crossings { return "`make crossings`" }
+        filter_* { return "`make crossings-filter CROSS=[string range $name 7 end]`" }
+        calmc_* { return "`make crossings-mc`" }
+        powerup { return "`make powerup`" }
+        replay* { return "`make replay`" }
+        hold_tt { return "`tclsh tools/records.tcl holdcheck`" }
+    }
+}
+
+proc runs_table {names} {
+    set lines [list [header {run {make target} {signoff command} state}]]
+    foreach name $names {
+        lappend lines [row [list $name [target $name] [quoted $name] [expr {[ran $name] ? "run" : "not run yet"}]]]
+    }
+    return [join $lines \n]
+}
+
+proc crossings_doc {} {
+    global blocks crossings budget mc_corners
+    set text {# Crossings of the operating ranges
+
+The three sign-off corners pair the slow process with cold and the low supply, and the fast process
+with hot and the high supply. The specification's ranges (1.7 to 1.9 V, -40 to 85 C) allow other
+pairings, and the passives can sit at the opposite end from the transistors. Each block's shortest
+bench was run once at each of these crossings, outside CI:
+
+| crossing | process | supply | temperature | res, cap |
+|---|---|---|---|---|
+| ss_n40C_1v70 | ss | 1.7 V | -40 C | high (the sign-off slow corner) |
+| ff_085C_1v70 | ff | 1.7 V | 85 C | low |
+| ss_085C_1v70 | ss | 1.7 V | 85 C | high |
+| ff_n40C_1v90 | ff | 1.9 V | -40 C | low |
+| ss_n40C_1v70_rclow | ss | 1.7 V | -40 C | low (passives against transistors) |
+| ff_085C_1v90_rchigh | ff | 1.9 V | 85 C | high (passives against transistors) |
+
+The corners are defined in benches/records.toml, which includes the sign-off configuration, so CI
+never runs them. Every figure names its source: "schematic" means the xschem netlists, and a cell
+named as extracted was simulated from its drawn layout (Magic, C only), as the sign-off
+configuration lists it. blk_ota_os and blk_cmp_os are mismatch benches. blk_ota_os is kept for its
+nominal trim-sign figure, and blk_cmp_os, whose only figure is the mismatch offset, is left out.
+}
+    set failures {}
+    set places {}
+    foreach crossing $crossings {
+        lappend places [list $crossing crossings $crossing]
+    }
+    set body {}
+    foreach bench $blocks {
+        array set spec $budget($bench)
+        lassign [bench_table $bench $spec(show) $spec(checks) $places] table missed
+        lappend failures {*}$missed
+        append body "\n### $bench\n\n$spec(text)\n\n$table\n"
+    }
+
+    # whole filter
+    set filter {}
+    set places {}
+    foreach crossing $crossings {
+        lappend places [list $crossing filter_$crossing $crossing]
+    }
+    lassign [bench_table tone {gain_db thd_dbc image_dbc power_mw} {{gain_db absmax 0.25} {thd_dbc max -60} {image_dbc max -46}} $places] table missed
+    lappend failures {*}$missed
+    append filter "\n### tone\n\nThe 100 kHz, 1 Vppd tone with the calibration bypassed, against the specification's rows main\n(+-0.25 dB), thd (-60 dBc) and image (-46 dBc). Power is held to its row at tt only and is listed\nfor reference.\n\n$table\n"
+    lassign [bench_table cal {offset_mv offset_untrimmed_mv code1 code2 cycles startup_us} {{offset_mv absmax 1} {cycles max 256} {startup_us max 10}} $places] table missed
+    lappend failures {*}$missed
+    append filter "\n### cal\n\nThe power-up trim with the input shorted, against the specification's rows offset_trimmed\n(+-1 mV), cal_cycles (256) and startup (10 us).\n\n$table\n"
+
+    set places {}
+    foreach corner $mc_corners {
+        foreach sample {nominal 1 2 3 4} {
+            set where [expr {$sample eq "nominal" ? $corner : "${corner}_sample_$sample"}]
+            lappend places [list "$corner, sample $sample" calmc_$corner $where]
+        }
+    }
+    lassign [bench_table cal {offset_mv offset_untrimmed_mv code1 code2 cycles startup_us} {{offset_mv absmax 1} {cycles max 256} {startup_us max 10}} $places] table missed
+    lappend failures {*}$missed
+    append filter "\n### cal with mismatch at the slow and fast corners\n\nFour mismatch samples (fixed seeds 1 to 4) and the part with no mismatch, against\noffset_trimmed_mc (+-1 mV for every sample), at the two sign-off corners that are not typical.\n\n$table\n"
+
+    append text "\n## Missed budgets and rows\n\n"
+    if {$failures eq ""} {
+        append text "Nothing that has run missed its budget or row.\n"
+    } else {
+        append text "These runs missed a budget or a row (details in the tables below):\n\n"
+        foreach failure $failures {
+            append text "- $failure\n"
+        }
+    }
+    append text "\n## Block benches\n$body"
+    append text "\n## Whole filter\n\ntone and cal of the whole filter take 20 to 50 minutes of one core each, so they run one crossing\nat a time (`make crossings-filter CROSS=ss_085C_1v70`). ss_n40C_1v70 is also a sign-off corner,\nso CI runs it too.\n$filter"
+
+    set names {crossings}
+    foreach crossing $crossings { lappend names filter_$crossing }
+    foreach corner $mc_corners { lappend names calmc_$corner }
+    append text "\n## Runs\n\nThe make targets `crossings`, `crossings-filter CROSS=...` and `crossings-mc` run these; the\nfolders are build/records/NAME, and NAME.log beside each holds signoff's own summary.\n\n[runs_table $names]\n"
+    return $text
+}
+
+proc powerup_doc {} {
+    global corners
+    set text {# Power-up order
+
+The filter expects one order at power-up: the supply ramps, IREF and CLK run, and then RST_N rises.
+The cal bench (supply ramp of 1 us, CLK from the start, RST_N released at 2 us with CAL_EN = 1) is
+this normal order. Two variants of it change one thing each:
+
+- rst90 (benches/cal_rst90.sp): RST_N is released as the supply reaches 90%, at 0.9 us.
+- clklate (benches/cal_clklate.sp): CLK is held low until 2 us and then runs, and RST_N is
+  released at 2 us as in cal. The logic sees its first clock edge at 2 us, so its reset
+  synchroniser has no clock while RST_N is low.
+
+cal.sp has the release time (trst) and the clock start (tclk0) as parameters, and the variants are
+copies with other values. Their figures are those of cal: the trim codes, the offset after trim
+(input shorted), the cycles from the release to CAL_DONE, and the start-up time from the supply at
+90% until the bias and the output common modes settle. Those final values are read 0.6 us before
+the search starts, at 6.6 us in cal and at 5.6 us in rst90, whose settle state starts 1 us earlier
+(the logic takes the release at the clock edge of 1.0 us instead of 2.0 us). The offset must stay
+within +-1 mV and the codes should equal those of the normal order at the same corner.
+}
+    set figs {code1 code2 offset_mv cycles startup_us}
+    set lines [list [header [list corner order {*}$figs {codes as normal} result source]]]
+    foreach corner $corners {
+        set normal [result powerup cal $corner]
+        foreach {order bench} {normal cal rst90 cal_rst90 clklate cal_clklate} {
+            set got [result powerup $bench $corner]
+            set cells [list $corner $order]
+            switch -- [dict get $got state] {
+                none {
+                    foreach figure $figs { lappend cells "not run yet" }
+                    lappend cells "not run yet" "not run yet" "not run yet"
+                }
+                failed {
+                    foreach figure $figs { lappend cells "no figure" }
+                    lappend cells "no figure" "FAIL: [dict get $got why]" [source powerup $bench $corner]
+                }
+                done {
+                    set found [dict get $got figures]
+                    foreach figure $figs {
+                        lappend cells [expr {[dict exists $found $figure] ? [number [dict get $found $figure]] : "no figure"}]
+                    }
+                    if {$order eq "normal"} {
+                        lappend cells "(reference)"
+                    } elseif {[dict get $normal state] ne "done"} {
+                        lappend cells "normal not run yet"
+                    } else {
+                        set reference [dict get $normal figures]
+                        set same 1
+                        foreach code {code1 code2} {
+                            if {![dict exists $found $code] || ![dict exists $reference $code] || [dict get $found $code] != [dict get $reference $code]} {
+                                set same 0
+                            }
+                        }
+                        lappend cells [expr {$same ? "same" : "DIFFERENT"}]
+                    }
+                    set misses [judge $found {{offset_mv absmax 1} {cycles max 256} {startup_us max 10}}]
+                    lappend cells [expr {$misses eq "" ? "pass" : "FAIL: [join $misses {; }]"}] [source powerup $bench $corner]
+                }
+            }
+            lappend lines [row $cells]
+        }
+    }
+    append text "\n[join $lines \n]\n"
+    append text {
+## Short runs
+
+Each variant deck was also started once at tt, 27 C in a copy that stops early (1.8 us for rst90,
+3.2 us for clklate), which checks the decks and is no record. In rst90 the logic was in its settle
+state at 1.5 us (CAL high, IRST and HOLD low), as expected. In clklate, with the logic's first
+reset synchronous, every logic output sat at 0.9 V, the bridge's level for an unknown, once the
+clock started: no clock edge had come while RST_N was low, so the logic never saw its reset. The
+reset is now asynchronous (RST_N low resets the logic at once, and its release passes two
+flip-flops on CLK; design notes, the item on the reset without a clock). The same short clklate run then gave IRST = 1.8 V and
+CAL = 0 at 1.5 us, before any clock edge (the reset values), and CAL = 1.8 V, IRST = 0, HOLD = 0
+at 3.1 us (the settle state).
+}
+    append text "\n## Runs\n\nAll rows come from one run, `make powerup` (nine cal runs of about 30 minutes each, CORES at a\ntime, 2 unless set), folder build/records/powerup.\n\n[runs_table powerup]\n"
+    return $text
+}
+
+# Samples ranked by the untrimmed offset at tt, 27 C (mid-scale codes, hold deck)
+proc replay_ranking {} {
+    set ranked {}
+    for {set k 1} {$k <= 8} {incr k} {
+        set got [result replay_pick hold tt_027C_1v80_sample_$k]
+        if {[dict get $got state] eq "done" && [dict exists [dict get $got figures] offset_mv]} {
+            lappend ranked [list $k [dict get [dict get $got figures] offset_mv]]
+        }
+    }
+    set keyed [lmap entry $ranked {list {*}$entry [expr {abs([lindex $entry 1])}]}]
+    return [lmap entry [lsort -real -decreasing -index 2 $keyed] {lrange $entry 0 1}]
+}
+
+# Samples 1..N are replayed: N covers the worst sample and at least two more
+proc replay_count {} {
+    set ranked [replay_ranking]
+    if {[llength $ranked] != 8} {
+        error "the selection run (replay_pick) has no offset for every one of the 8 samples"
+    }
+    set worst [lindex $ranked 0 0]
+    return [expr {max($worst, 3)}]
+}
+
+proc replay_doc {} {
+    global replay_corners
+    set text {# Trim replay over temperature
+
+The power-up calibration finds each OTA's trim code at whatever temperature the part starts at, and
+the codes are then held while the part warms or cools. The trim current must track the input
+pair's gm for a code found cold to hold hot. Here a part at tt, 1.8 V is calibrated at -40 C and
+its codes are held at 85 C, and the reverse.
+
+The codes are held without the logic. benches/hold.sp instantiates the analog core (wicfilt_core)
+with DC logic levels for normal mode and the codes as parameters (code1, code2), the input shorted
+(INP = INN = VCM through 200 ohm), and prints offset_mv, the differential output averaged over two
+clock periods from 5.6 us. A mismatch sample draws the same devices in hold.sp as in cal.sp,
+because the core, the CAL_DONE driver and the loads are instantiated in the same order, so sample k
+of either deck is the same part. This was checked once at tt, 27 C with mid-scale codes against the
+whole filter with its logic in bypass (CAL_EN = 0, IRST falling at the same instant), in a short
+deck that is not kept. Sample 1 gave 1.6688 mV in hold.sp against 1.6713 mV, sample 2 gave -1.4998
+against -1.4978 mV, and the part with no mismatch 0.1090 against 0.1104 mV. The column "hold deck
+at cal temp" repeats the check for every replayed sample, since the hold deck with the codes that
+cal found, at the calibration temperature, should give cal's own offset.
+
+The replay command bench (tools/replay.tcl) runs, for one sample and one corner, cal at the corner's
+temperature, then the hold deck with the codes found at the other end of the range (hold_temp) and
+again at the calibration temperature.
+}
+    append text "\n## Nominal check of the hold deck\n\n"
+    set got [result hold_tt hold tt_027C_1v80]
+    if {[dict get $got state] eq "done"} {
+        set found [dict get $got figures]
+        append text "At tt, 27 C, with no mismatch and mid-scale codes (100000, 100000), hold.sp gives an offset of\n[number [dict get $found offset_mv]] mV, which moves by [number [dict get $found settle_uv]] uV over its last 0.8 us (settle_uv). Source\n[source hold_tt hold tt_027C_1v80], run hold_tt.\n"
+    } else {
+        append text "Not run yet (run hold_tt).\n"
+    }
+
+    append text "\n## Choice of samples\n\nThe table gives the untrimmed offset of the 8 mismatch samples at tt, 27 C (fixed seeds 1 to 8)\nfrom the hold deck with mid-scale codes. It is the same figure as cal's offset_untrimmed_mv for\nthat sample. The sample with the largest offset is replayed together with every sample of lower\nindex, at least samples 1 to 3, because signoff runs samples 1 to N.\n\n"
+    set ranked [replay_ranking]
+    set lines [list [header {sample {untrimmed offset at tt, 27 C (mV)} rank source run}]]
+    if {$ranked eq ""} {
+        for {set k 1} {$k <= 8} {incr k} {
+            lappend lines [row [list $k "not run yet" "not run yet" "not run yet" replay_pick]]
+        }
+    } else {
+        set rank 0
+        foreach entry [lsort -integer -index 0 $ranked] {
+            lassign $entry k v
+            set rank [expr {[lsearch -exact -index 0 $ranked $k] + 1}]
+            lappend lines [row [list $k [number $v] $rank [source replay_pick hold tt_027C_1v80_sample_$k] replay_pick]]
+        }
+    }
+    append text "[join $lines \n]\n"
+
+    append text "\n## Replay\n\nEach row is one sample calibrated at one temperature. The offset after trim must stay within +-1 mV\nat the calibration temperature and with the codes held at the other end of the range.\n\n"
+    set lines [list [header {sample {untrimmed at 27 C (mV)} {cal temp} code1 code2 {offset after cal (mV)} {hold deck at cal temp (mV)} {held at} {offset held (mV)} result source}]]
+    set untrimmed [dict create]
+    foreach entry $ranked {
+        dict set untrimmed [lindex $entry 0] [number [lindex $entry 1]]
+    }
+    if {$ranked ne ""} {
+        dict append untrimmed [lindex $ranked 0 0] " (largest)"
+    }
+    set count [expr {[catch {replay_count} n] ? 0 : $n}]
+    foreach corner $replay_corners {
+        set cal_temp [expr {$corner eq "tt_n40C_1v80" ? "-40 C" : "85 C"}]
+        set hold_temp [expr {$corner eq "tt_n40C_1v80" ? "85 C" : "-40 C"}]
+        set samples {}
+        for {set k 1} {$k <= max($count, 3)} {incr k} { lappend samples $k }
+        foreach k $samples {
+            set got [result replay replay ${corner}_sample_$k]
+            set cells [list $k [expr {[dict exists $untrimmed $k] ? [dict get $untrimmed $k] : "not run yet"}] $cal_temp]
+            switch -- [dict get $got state] {
+                none {
+                    lappend cells "not run yet" "not run yet" "not run yet" "not run yet" $hold_temp "not run yet" "not run yet" "not run yet"
+                }
+                failed {
+                    lappend cells "no figure" "no figure" "no figure" "no figure" $hold_temp "no figure" "FAIL: [dict get $got why]" [source replay replay ${corner}_sample_$k]
+                }
+                done {
+                    set found [dict get $got figures]
+                    foreach figure {code1 code2 offset_cal_mv offset_check_mv} {
+                        lappend cells [expr {[dict exists $found $figure] ? [number [dict get $found $figure]] : "no figure"}]
+                    }
+                    lappend cells $hold_temp
+                    lappend cells [expr {[dict exists $found offset_held_mv] ? [number [dict get $found offset_held_mv]] : "no figure"}]
+                    set misses [judge $found {{offset_cal_mv absmax 1} {offset_held_mv absmax 1}}]
+                    lappend cells [expr {$misses eq "" ? "pass" : "FAIL: [join $misses {; }]"}] [source replay replay ${corner}_sample_$k]
+                }
+            }
+            lappend lines [row $cells]
+        }
+    }
+    append text "[join $lines \n]\n"
+    set names {hold_tt replay_pick}
+    set table [join [list [header {run {make target} {signoff command} state}] \
+        [row [list hold_tt [target hold_tt] [quoted hold_tt] [expr {[ran hold_tt] ? "run" : "not run yet"}]]] \
+        [row [list replay_pick [target replay_pick] [quoted replay_pick] [expr {[ran replay_pick] ? "run" : "not run yet"}]]] \
+        [row [list replay [target replay] [expr {[ran replay] ? [quoted replay] : "`[join [lrange [command replay_pick] 0 3]] benches/records.toml replay --corner [join $replay_corners ,] --samples N --out build/records/replay` (N from replay_pick)"}] [expr {[ran replay] ? "run" : "not run yet"}]]]] \n]
+    append text "\n## Runs\n\n`make replay` runs replay_pick, then replay; hold_tt is the nominal check.\n\n$table\n"
+    return $text
+}
+
+# Each table file says that it is generated, under its title
+proc generated {text} {
+    set title [string range $text 0 [string first \n $text]]
+    set rest [string range $text [expr {[string first \n $text] + 1}] end]
+    return "$title\nGenerated by tools/records.tcl from the run folders in build/records; edit the generator, not\nthis file.\n$rest"
+}
+
+proc tables {} {
+    spit doc/crossings.md [generated [crossings_doc]]
+    spit doc/powerup.md [generated [powerup_doc]]
+    spit doc/replay.md [generated [replay_doc]]
+}
+
+# ---- commands ----
+
+set what [lindex $argv 0]
+switch -- $what {
+    crossings {
+        run crossings
+    }
+    filter {
+        set crossing [lindex $argv 1]
+        if {[lsearch -exact $crossings $crossing] < 0} {
+            puts stderr "records: name one crossing of: $crossings"
+            exit 2
+        }
+        run filter_$crossing
+    }
+    calmc {
+        foreach corner $mc_corners { run calmc_$corner }
+    }
+    powerup {
+        run powerup
+    }
+    replay {
+        run replay_pick
+        if {[catch {run replay} message]} {
+            puts stderr "records: replay: $message"
+            tables
+            exit 1
+        }
+    }
+    holdcheck {
+        run hold_tt
+    }
+    pick {
+        run replay_pick
+    }
+    tables {}
+    default {
+        puts stderr "usage: tclsh tools/records.tcl crossings | filter CROSSING | calmc | powerup | replay | pick | holdcheck | tables"
+        exit 2
+    }
+}
+tables

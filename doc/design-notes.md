@@ -109,3 +109,11 @@ run that made them and say whether the drawn bank was its schematic or its extra
 22. **The bank image was -84 dBc in the first drawing** (bank at tt, extracted layout). Cause: a
    metal4 strap overlapped a unit's metal3 tab on unequal numbers of C1 units in set A and set B.
    Fix: the metal3 tab moved aside; bank at tt: -110.1 dBc (ss -105.4, ff -109.9).
+23. **The logic kept no reset when CLK started after RST_N rose** (power-up order, design review
+   R5; a short copy of cal_clklate at tt, 3.2 us, schematic bank). Cause: the reset was
+   synchronous, so with no clock edge while RST_N was low the flip-flops kept their unknown power-up
+   state, and every logic output sat at the bridge's unknown level once the clock ran. Fix: RST_N
+   low now resets the logic asynchronously, and only its release passes two flip-flops on CLK. The
+   same short run then gave the reset values (IRST 1.8 V, CAL 0) at 1.5 us, before any clock edge,
+   and the settle state at 3.1 us. The logic's reset bench now lowers RST_N with no clock and
+   checks every output before the first edge (the old logic gives 25 unknown output bits there).
