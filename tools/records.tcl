@@ -6,7 +6,7 @@ set cores [expr {[info exists env(CORES)] ? $env(CORES) : 2}]
 
 set crossings {ss_n40C_1v70 ff_085C_1v70 ss_085C_1v70 ff_n40C_1v90 ss_n40C_1v70_rclow ff_085C_1v90_rchigh}
 set corners {tt_027C_1v80 ss_n40C_1v70 ff_085C_1v90}
-set blocks {blk_tgate blk_ota blk_ota_os blk_cmfb blk_bias blk_cmp blk_dac blk_clk blk_bank blk_calgain}
+set blocks {blk_tgate blk_ota blk_ota_os blk_cmfb blk_bias blk_cmp blk_dac blk_clk blk_bank}
 set mc_corners {ss_n40C_1v70 ff_085C_1v90}
 set replay_corners {tt_n40C_1v80 tt_085C_1v80}
 
@@ -42,13 +42,13 @@ proc command {name} {
             return [list {*}$sim signoff/wicfilt.toml cal --corner $corner --samples 4 --out $out/$name]
         }
         powerup {
-            return [list {*}$sim $config cal cal_rst90 cal_clklate --corner [join $corners ,] --samples 0 --out $out/powerup]
+            return [list {*}$sim $config cal_rst90 cal_clklate --corner [join $corners ,] --samples 0 --out $out/powerup]
         }
         replay_pick {
             return [list {*}$sim $config hold --corner tt_027C_1v80 --samples 8 --out $out/replay_pick]
         }
         replay {
-            return [list {*}$sim $config replay --corner [join $replay_corners ,] --samples [replay_count] --out $out/replay]
+            return [list {*}$sim $config replay --corner [join $replay_corners ,] --samples 8 --out $out/replay]
         }
         hold_tt {
             return [list {*}$sim $config hold --corner tt_027C_1v80 --out $out/hold_tt]
@@ -87,9 +87,17 @@ proc figures {folder} {
 }
 
 # Figures of bench at a run name (CORNER or CORNER_sample_K) of a named run, and the state of that run
-proc result {name bench where} {
+# The folder of a named run; "signoff" is the last sign-off run of this checkout (make test)
+proc runroot {name} {
     global out
-    set folder [file join $out $name spec $bench $where]
+    if {$name eq "signoff"} {
+        return build/signoff/wicfilt
+    }
+    return [file join $out $name]
+}
+
+proc result {name bench where} {
+    set folder [file join [runroot $name] spec $bench $where]
     if {![file exists $folder/run.log] && ![file exists $folder/command.log]} {
         return [list state none figures {}]
     }
@@ -109,15 +117,14 @@ proc result {name bench where} {
 
 # What one run simulated: the schematics, or the extracted layout of some of its cells
 proc source {name bench where} {
-    global out
-    set cells [file join $out $name spec $bench $where cells.spice]
+    set cells [file join [runroot $name] spec $bench $where cells.spice]
     if {![file exists $cells]} {
         return "not run yet"
     }
     set extracted {}
     foreach cell [regexp -all -inline -line {^\.subckt\s+(\S+)} [slurp $cells]] {
         if {[string match .subckt* $cell]} continue
-        if {[file exists [file join $out $name netlists $cell.spice]]} {
+        if {[file exists [file join [runroot $name] netlists $cell.spice]]} {
             lappend extracted $cell
         }
     }
@@ -344,6 +351,10 @@ never runs them. Every figure names its source: "schematic" means the xschem net
 named as extracted was simulated from its drawn layout (Magic, C only), as the sign-off
 configuration lists it. blk_ota_os and blk_cmp_os are mismatch benches. blk_ota_os is kept for its
 nominal trim-sign figure, and blk_cmp_os, whose only figure is the mismatch offset, is left out.
+blk_calgain, the search's integration gain on the whole open-loop filter (a whole-filter transient
+for each point), is left out too; the cal runs of the whole filter at a crossing stand for it. blk_bank's
+budget is on the absolute charge of each path, so the extracted bank misses it by 5.5 % at every
+corner, as the design notes record (the extracted MIM units), while its ratios hold.
 }
     set failures {}
     set places {}
@@ -425,9 +436,9 @@ within +-1 mV and the codes should equal those of the normal order at the same c
     set figs {code1 code2 offset_mv cycles startup_us}
     set lines [list [header [list corner order {*}$figs {codes as normal} result source]]]
     foreach corner $corners {
-        set normal [result powerup cal $corner]
-        foreach {order bench} {normal cal rst90 cal_rst90 clklate cal_clklate} {
-            set got [result powerup $bench $corner]
+        set normal [result signoff cal $corner]
+        foreach {order name bench} {normal signoff cal rst90 powerup cal_rst90 clklate powerup cal_clklate} {
+            set got [result $name $bench $corner]
             set cells [list $corner $order]
             switch -- [dict get $got state] {
                 none {
@@ -436,7 +447,7 @@ within +-1 mV and the codes should equal those of the normal order at the same c
                 }
                 failed {
                     foreach figure $figs { lappend cells "no figure" }
-                    lappend cells "no figure" "FAIL: [dict get $got why]" [source powerup $bench $corner]
+                    lappend cells "no figure" "FAIL: [dict get $got why]" [source $name $bench $corner]
                 }
                 done {
                     set found [dict get $got figures]
@@ -458,7 +469,7 @@ within +-1 mV and the codes should equal those of the normal order at the same c
                         lappend cells [expr {$same ? "same" : "DIFFERENT"}]
                     }
                     set misses [judge $found {{offset_mv absmax 1} {cycles max 256} {startup_us max 10}}]
-                    lappend cells [expr {$misses eq "" ? "pass" : "FAIL: [join $misses {; }]"}] [source powerup $bench $corner]
+                    lappend cells [expr {$misses eq "" ? "pass" : "FAIL: [join $misses {; }]"}] [source $name $bench $corner]
                 }
             }
             lappend lines [row $cells]
@@ -478,7 +489,7 @@ flip-flops on CLK; design notes, the item on the reset without a clock). The sam
 CAL = 0 at 1.5 us, before any clock edge (the reset values), and CAL = 1.8 V, IRST = 0, HOLD = 0
 at 3.1 us (the settle state).
 }
-    append text "\n## Runs\n\nAll rows come from one run, `make powerup` (nine cal runs of about 30 minutes each, CORES at a\ntime, 2 unless set), folder build/records/powerup.\n\n[runs_table powerup]\n"
+    append text "\n## Runs\n\nThe variants come from one run, `make powerup` (six cal runs of about 35 minutes each, CORES at a\ntime, 2 unless set), folder build/records/powerup. The normal order is the cal bench of the last\nsign-off run (`make test` in .ci/run on a clean clone of the same commit, its folder build/signoff/wicfilt), the same deck at\nthe same corners.\n\n[runs_table powerup]\n"
     return $text
 }
 
@@ -495,14 +506,14 @@ proc replay_ranking {} {
     return [lmap entry [lsort -real -decreasing -index 2 $keyed] {lrange $entry 0 1}]
 }
 
-# Samples 1..N are replayed: N covers the worst sample and at least two more
-proc replay_count {} {
+# The samples replayed: the three of largest untrimmed offset. signoff runs samples 1 to 8, and
+# the replay bench skips the others (REPLAY_SAMPLES).
+proc replay_samples {} {
     set ranked [replay_ranking]
     if {[llength $ranked] != 8} {
         error "the selection run (replay_pick) has no offset for every one of the 8 samples"
     }
-    set worst [lindex $ranked 0 0]
-    return [expr {max($worst, 3)}]
+    return [lmap entry [lrange $ranked 0 2] {lindex $entry 0}]
 }
 
 proc replay_doc {} {
@@ -539,7 +550,7 @@ again at the calibration temperature.
         append text "Not run yet (run hold_tt).\n"
     }
 
-    append text "\n## Choice of samples\n\nThe table gives the untrimmed offset of the 8 mismatch samples at tt, 27 C (fixed seeds 1 to 8)\nfrom the hold deck with mid-scale codes. It is the same figure as cal's offset_untrimmed_mv for\nthat sample. The sample with the largest offset is replayed together with every sample of lower\nindex, at least samples 1 to 3, because signoff runs samples 1 to N.\n\n"
+    append text "\n## Choice of samples\n\nThe table gives the untrimmed offset of the 8 mismatch samples at tt, 27 C (fixed seeds 1 to 8)\nfrom the hold deck with mid-scale codes. It is the same figure as cal's offset_untrimmed_mv for\nthat sample. The sample with the largest offset is replayed with the next two. signoff runs samples 1 to\n8, and the replay bench skips the others (it prints replayed = 0 for them).\n\n"
     set ranked [replay_ranking]
     set lines [list [header {sample {untrimmed offset at tt, 27 C (mV)} rank source run}]]
     if {$ranked eq ""} {
@@ -565,13 +576,11 @@ again at the calibration temperature.
     if {$ranked ne ""} {
         dict append untrimmed [lindex $ranked 0 0] " (largest)"
     }
-    set count [expr {[catch {replay_count} n] ? 0 : $n}]
+    set chosen [expr {[catch {replay_samples} picked] ? {} : $picked}]
     foreach corner $replay_corners {
         set cal_temp [expr {$corner eq "tt_n40C_1v80" ? "-40 C" : "85 C"}]
         set hold_temp [expr {$corner eq "tt_n40C_1v80" ? "85 C" : "-40 C"}]
-        set samples {}
-        for {set k 1} {$k <= max($count, 3)} {incr k} { lappend samples $k }
-        foreach k $samples {
+        foreach k $chosen {
             set got [result replay replay ${corner}_sample_$k]
             set cells [list $k [expr {[dict exists $untrimmed $k] ? [dict get $untrimmed $k] : "not run yet"}] $cal_temp]
             switch -- [dict get $got state] {
@@ -600,7 +609,7 @@ again at the calibration temperature.
     set table [join [list [header {run {make target} {signoff command} state}] \
         [row [list hold_tt [target hold_tt] [quoted hold_tt] [expr {[ran hold_tt] ? "run" : "not run yet"}]]] \
         [row [list replay_pick [target replay_pick] [quoted replay_pick] [expr {[ran replay_pick] ? "run" : "not run yet"}]]] \
-        [row [list replay [target replay] [expr {[ran replay] ? [quoted replay] : "`[join [lrange [command replay_pick] 0 3]] benches/records.toml replay --corner [join $replay_corners ,] --samples N --out build/records/replay` (N from replay_pick)"}] [expr {[ran replay] ? "run" : "not run yet"}]]]] \n]
+        [row [list replay [target replay] [expr {[ran replay] ? [quoted replay] : "`[join [lrange [command replay_pick] 0 3]] benches/records.toml replay --corner [join $replay_corners ,] --samples 8 --out build/records/replay` (REPLAY_SAMPLES from replay_pick)"}] [expr {[ran replay] ? "run" : "not run yet"}]]]] \n]
     append text "\n## Runs\n\n`make replay` runs replay_pick, then replay; hold_tt is the nominal check.\n\n$table\n"
     return $text
 }
@@ -641,7 +650,7 @@ switch -- $what {
     }
     replay {
         run replay_pick
-        if {[catch {run replay} message]} {
+        if {[catch {set env(REPLAY_SAMPLES) [replay_samples]; run replay} message]} {
             puts stderr "records: replay: $message"
             tables
             exit 1

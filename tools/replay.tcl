@@ -4,6 +4,14 @@ set root [pwd]
 set dir $env(SIGNOFF_DIR)
 set seed [expr {[info exists env(SIGNOFF_SEED)] && $env(SIGNOFF_SEED) ne "" ? $env(SIGNOFF_SEED) : "none"}]
 set cal_temp $env(SIGNOFF_TEMP)
+
+# Only the samples in REPLAY_SAMPLES (if set) are replayed; the others print replayed = 0.
+if {[info exists env(REPLAY_SAMPLES)] && $env(REPLAY_SAMPLES) ne ""} {
+    if {![regexp {_sample_([0-9]+)$} [file tail $dir] -> sample] || [lsearch -exact $env(REPLAY_SAMPLES) $sample] < 0} {
+        puts "replayed = 0"
+        exit 0
+    }
+}
 set hold_temp $env(SIGNOFF_HOLD_TEMP)
 
 proc slurp {path} {
@@ -113,6 +121,7 @@ if {[dict exists $cal code1] && [dict exists $cal code2]} {
     dict set out offset_check_mv 999
 }
 
+dict set out replayed 1
 dict for {key value} $out {
     puts "$key = $value"
 }

@@ -25,10 +25,10 @@ run that made them and say whether the drawn bank was its schematic or its extra
    +-1 mV (-1.053 mV at worst). Fix, in two steps. The injection was cut at its source: the
    right-plate switches, which never carry the signal, became single low-Vt nfets (W 2 in bank 1,
    W 1 in bank 2, L 0.15) instead of W 6 and W 1 transmission gates at L 0.35, and C2 and CB were
-   doubled. blk_bank at tt, 10 samples, schematic: @BANKMC@. Then the search was made to see what is
+   doubled. blk_bank at tt, 10 samples, extracted bank: the injection offset is now 0.113 mV sigma at the output (vos_inj_mv -0.188 to +0.176 mV). Then the search was made to see what is
    left: during calibration both banks keep switching with every left plate on VCM, and each
    virtual ground is free, so each OTA integrates its own offset plus the displacement that its
-   bank's injection gives its virtual ground. The capture bench compares the two: @CAPTURE@.
+   bank's injection gives its virtual ground. The capture bench compares the two (8 samples a corner, extracted bank): what the search leaves is 0.0036 mV sigma at tt and 0.0022 at ss, within the review's 0.045 (R11), but 0.0498 at ff, where bank 2's term scatters; that miss is open. With both steps, cal at tt over 8 samples trims to -0.129 to +0.335 mV (clean-clone sign-off run, extracted bank), so offset_trimmed_mc is met.
 3. **The calibration logic ran at twice the clock rate** (cal at tt: 56 cycles where the search
    has 125; the bypass took 2.5 cycles instead of 4). Cause: the adc_bridge that reads CLK for the
    logic had a band between in_low (0.35 vdd) and in_high (0.65 vdd) in which it reports an unknown
@@ -57,7 +57,10 @@ run that made them and say whether the drawn bank was its schematic or its extra
 7. **ota_fc: each top source (55 uA) carries less than the whole tail (66 uA)** (open). Under a
    full slew one cascode branch cuts off. The slew (21 V/us falling into 1 pF, blk_ota at tt) is
    ample for the steps of this filter, but the architecture's rule "folding current > tail
-   current" is not met.
+   current" is not met. Not mended, since it costs no row: with the whole filter on transistors
+   and the bank extracted (clean-clone sign-off run), tone's THD for the 100 kHz, 1 Vppd tone is
+   -100.8 dBc at tt, -82.7 at ss and -97.7 at ff against -60, and its gain error at most -0.057 dB
+   against +-0.25; a slewing OTA would show there first.
 8. **bias: VBN floated** (the IREF diode fed the mirrors directly): a singular matrix. Fix: VBN
    from its own cascoded diode fed from VBP.
 9. **bias: VBPC at 0.46-0.57 V** left the top PMOS with 0.16-0.22 V across it. Fix: the VBPC diode
@@ -66,8 +69,15 @@ run that made them and say whether the drawn bank was its schematic or its extra
    Fix: cascoded diodes for VBP and VBN, VBD source length set; blk_bias at tt: 1.004 uA.
 11. **bias: VBCM replica off by 36 mV of output common mode.** Fix: replica sink width set at tt.
 12. **cmfb_sc: output common-mode error -8 mV at tt, -16 mV at ff** (blk_cmfb), from switch charge
-    injection on the one-unit refresh caps (open; two units per Cs would about halve it), and a
-    drift of 8 mV per 10 us with HOLD at ff.
+    injection on the one-unit refresh caps (two units per Cs would about halve it), and a
+    drift of 8 mV per 10 us with HOLD at ff. Not mended, since it costs no row. blk_cmfb
+    (schematic, this revision): -7.8, -3.3 and -15.5 mV at tt, ss and ff, and -1.5, +2.3 and
+    -9.0 mV over 10 us of HOLD. The search holds the refresh for 5 clock periods (1 us) per bit,
+    about 0.9 mV of common-mode drift at ff, and the differential offset does not follow it: cal
+    with no mismatch trims 0.232 mV at ff and 0.110 mV at tt, within 20 uV of the untrimmed
+    figures (clean-clone sign-off run, bank extracted). The common-mode error takes 16 mV from the
+    output swing at ff, where tone's THD is -97.7 dBc. Whether it feeds the capture bench's
+    miss at ff (design review R11) is not known yet.
 13. **strongarm: an SR latch of NAND gates driven directly by the latch nodes gave wrong
     decisions at +-5 mV.** Cause: the latch's input load depends on its held state, so it favoured
     its last result. Fix: inverter buffers and a NOR latch; blk_cmp: all decisions right at the

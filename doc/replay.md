@@ -32,19 +32,19 @@ Not run yet (run hold_tt).
 
 The table gives the untrimmed offset of the 8 mismatch samples at tt, 27 C (fixed seeds 1 to 8)
 from the hold deck with mid-scale codes. It is the same figure as cal's offset_untrimmed_mv for
-that sample. The sample with the largest offset is replayed together with every sample of lower
-index, at least samples 1 to 3, because signoff runs samples 1 to N.
+that sample. The sample with the largest offset is replayed with the next two. signoff runs samples 1 to
+8, and the replay bench skips the others (it prints replayed = 0 for them).
 
 | sample | untrimmed offset at tt, 27 C (mV) | rank | source | run |
 | --- | --- | --- | --- | --- |
-| 1 | not run yet | not run yet | not run yet | replay_pick |
-| 2 | not run yet | not run yet | not run yet | replay_pick |
-| 3 | not run yet | not run yet | not run yet | replay_pick |
-| 4 | not run yet | not run yet | not run yet | replay_pick |
-| 5 | not run yet | not run yet | not run yet | replay_pick |
-| 6 | not run yet | not run yet | not run yet | replay_pick |
-| 7 | not run yet | not run yet | not run yet | replay_pick |
-| 8 | not run yet | not run yet | not run yet | replay_pick |
+| 1 | 1.669 | 3 | schematic, sampbank extracted | replay_pick |
+| 2 | -1.5 | 5 | schematic, sampbank extracted | replay_pick |
+| 3 | 2.152 | 2 | schematic, sampbank extracted | replay_pick |
+| 4 | -0.4739 | 6 | schematic, sampbank extracted | replay_pick |
+| 5 | 0.2746 | 7 | schematic, sampbank extracted | replay_pick |
+| 6 | -1.59 | 4 | schematic, sampbank extracted | replay_pick |
+| 7 | 0.05307 | 8 | schematic, sampbank extracted | replay_pick |
+| 8 | 2.54 | 1 | schematic, sampbank extracted | replay_pick |
 
 ## Replay
 
@@ -53,12 +53,12 @@ at the calibration temperature and with the codes held at the other end of the r
 
 | sample | untrimmed at 27 C (mV) | cal temp | code1 | code2 | offset after cal (mV) | hold deck at cal temp (mV) | held at | offset held (mV) | result | source |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| 1 | not run yet | -40 C | not run yet | not run yet | not run yet | not run yet | 85 C | not run yet | not run yet | not run yet |
-| 2 | not run yet | -40 C | not run yet | not run yet | not run yet | not run yet | 85 C | not run yet | not run yet | not run yet |
-| 3 | not run yet | -40 C | not run yet | not run yet | not run yet | not run yet | 85 C | not run yet | not run yet | not run yet |
-| 1 | not run yet | 85 C | not run yet | not run yet | not run yet | not run yet | -40 C | not run yet | not run yet | not run yet |
-| 2 | not run yet | 85 C | not run yet | not run yet | not run yet | not run yet | -40 C | not run yet | not run yet | not run yet |
-| 3 | not run yet | 85 C | not run yet | not run yet | not run yet | not run yet | -40 C | not run yet | not run yet | not run yet |
+| 8 | 2.54 (largest) | -40 C | 25 | 36 | -0.03198 | -0.03242 | 85 C | 0.3064 | pass | schematic, sampbank extracted |
+| 3 | 2.152 | -40 C | 27 | 32 | 0.1534 | 0.1517 | 85 C | 0.2071 | pass | schematic, sampbank extracted |
+| 1 | 1.669 | -40 C | 29 | 27 | 0.05566 | 0.05525 | 85 C | -0.06798 | pass | schematic, sampbank extracted |
+| 8 | 2.54 (largest) | 85 C | 25 | 35 | 0.1869 | 0.1864 | -40 C | -0.1546 | pass | schematic, sampbank extracted |
+| 3 | 2.152 | 85 C | 27 | 32 | 0.2078 | 0.2071 | -40 C | 0.1517 | pass | schematic, sampbank extracted |
+| 1 | 1.669 | 85 C | 30 | 27 | 0.3247 | 0.3237 | -40 C | 0.4499 | pass | schematic, sampbank extracted |
 
 ## Runs
 
@@ -67,5 +67,5 @@ at the calibration temperature and with the codes held at the other end of the r
 | run | make target | signoff command | state |
 | --- | --- | --- | --- |
 | hold_tt | `tclsh tools/records.tcl holdcheck` | `signoff sim -j 2 benches/records.toml hold --corner tt_027C_1v80 --out build/records/hold_tt` | not run yet |
-| replay_pick | `make replay` | `signoff sim -j 2 benches/records.toml hold --corner tt_027C_1v80 --samples 8 --out build/records/replay_pick` | not run yet |
-| replay | `make replay` | `signoff sim -j 2 benches/records.toml replay --corner tt_n40C_1v80,tt_085C_1v80 --samples N --out build/records/replay` (N from replay_pick) | not run yet |
+| replay_pick | `make replay` | `signoff sim -j 6 benches/records.toml hold --corner tt_027C_1v80 --samples 8 --out build/records/replay_pick` | run |
+| replay | `make replay` | `signoff sim -j 6 benches/records.toml replay --corner tt_n40C_1v80,tt_085C_1v80 --samples 8 --out build/records/replay` | run |
