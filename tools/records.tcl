@@ -86,8 +86,7 @@ proc figures {folder} {
     return $found
 }
 
-# Figures of bench at a run name (CORNER or CORNER_sample_K) of a named run, and the state of that run
-# The folder of a named run; "signoff" is the last sign-off run of this checkout (make test)
+# The folder of a named run; "signoff" is the last sign-off run in build/signoff/wicfilt (make test)
 proc runroot {name} {
     global out
     if {$name eq "signoff"} {
@@ -96,6 +95,7 @@ proc runroot {name} {
     return [file join $out $name]
 }
 
+# Figures of bench at a run name (CORNER or CORNER_sample_K) of a named run, and the state of that run
 proc result {name bench where} {
     set folder [file join [runroot $name] spec $bench $where]
     if {![file exists $folder/run.log] && ![file exists $folder/command.log]} {
@@ -489,7 +489,7 @@ flip-flops on CLK; design notes, the item on the reset without a clock). The sam
 CAL = 0 at 1.5 us, before any clock edge (the reset values), and CAL = 1.8 V, IRST = 0, HOLD = 0
 at 3.1 us (the settle state).
 }
-    append text "\n## Runs\n\nThe variants come from one run, `make powerup` (six cal runs of about 35 minutes each, CORES at a\ntime, 2 unless set), folder build/records/powerup. The normal order is the cal bench of the last\nsign-off run (`make test` in .ci/run on a clean clone of the same commit, its folder build/signoff/wicfilt), the same deck at\nthe same corners.\n\n[runs_table powerup]\n"
+    append text "\n## Runs\n\nThe variants come from one run, `make powerup` (six cal runs of about 35 minutes each, CORES at a\ntime, 2 unless set), folder build/records/powerup. The normal order is the cal bench of the last\nsign-off run whose folder is build/signoff/wicfilt (`make test`): the same deck at the same corners.\n\n[runs_table powerup]\n"
     return $text
 }
 

@@ -48,8 +48,7 @@ at 3.1 us (the settle state).
 
 The variants come from one run, `make powerup` (six cal runs of about 35 minutes each, CORES at a
 time, 2 unless set), folder build/records/powerup. The normal order is the cal bench of the last
-sign-off run (`make test` in .ci/run on a clean clone of the same commit, its folder build/signoff/wicfilt), the same deck at
-the same corners.
+sign-off run whose folder is build/signoff/wicfilt (`make test`): the same deck at the same corners.
 
 | run | make target | signoff command | state |
 | --- | --- | --- | --- |
