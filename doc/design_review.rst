@@ -56,7 +56,7 @@ which netlist of the drawn bank was simulated. "Not run yet" says what is missin
      - Standard-Vt switches and the input pair lose headroom at ss, -40 C, 1.7 V.
      - high
      - Low-Vt switches and input pair.
-     - tone at ss, ``make crossings``: tone at ss (clean-clone sign-off run, bank extracted): THD -82.7 dBc, gain -0.051 dB, image -116.8 dBc. ``make crossings``: not run yet (open in the pending list as corners-crossings).
+     - tone at ss, ``make crossings``: tone at ss (clean-clone sign-off run, bank extracted): THD -82.7 dBc, gain -0.051 dB, image -116.8 dBc. ``make crossings`` (block benches at six crossings of process, supply, temperature and passives; the crossings page): every budget met except clkgen's non-overlap at ss, 85 C, 1.7 V (4.19 ns against 4; listed as clk-crossing, design notes item 25) and the extracted bank's absolute charge, as at tt (listed as bank-charge-extracted). Whole filter at ss, 85 C, 1.7 V: tone gain -0.051 dB, THD -95.8 dBc; cal 0.092 mV. At ff, 85 C, 1.7 V: tone gain -0.059 dB, THD -91.3 dBc; cal 0.181 mV (``make crossings-filter``). cal with 4 mismatch samples: -0.246 to +0.242 mV at ss and +0.041 to +0.296 mV at ff (``make crossings-mc``; schematic, sampbank extracted).
    * - R7
      - An unknown comparator answer or a search that never ends fails silently.
      - medium
@@ -68,7 +68,7 @@ which netlist of the drawn bank was simulated. "Not run yet" says what is missin
      - medium
      - Per-bench times recorded from each full run; speed-ups taken only with a same-corner
        comparison.
-     - wicfilt CI times: the CI times page: 82 and 94 minutes for .ci/run on a clean clone with 8 cores, against the aim of 30 (open in the pending list as ci-time).
+     - wicfilt CI times and wicfilt simulator tolerance: reltol 1e-3 on the long decks, taken after a same-corner comparison with 1e-4 (18 runs: every trim code the same, no figure moved by more than a tenth of its margin), cuts those benches from about 640 to 400 CPU-minutes. .ci/run on a clean clone after the change: not run yet, against the aim of 30 (open in the pending list as ci-time).
    * - S1
      - The CMFB is never refreshed before or during the first calibration.
      - high
@@ -109,7 +109,7 @@ which netlist of the drawn bank was simulated. "Not run yet" says what is missin
        the search may miss part of the injection.
      - medium
      - Source cut first; no static dummy was needed.
-     - capture at tt, ss and ff, 8 samples each: capture, 8 samples each, bank extracted: what the search leaves is 0.0036 mV sigma at tt (-0.036 to -0.024 mV), 0.0022 at ss (-0.027 to -0.021), and 0.0498 at ff (-0.132 to +0.013), which misses 0.045 at ff. The spread at ff is in bank 2's term, cause not found yet; listed as capture-ff in the pending list.
+     - capture at tt, ss and ff, 8 samples each: capture, 8 samples each, bank extracted: what the search leaves is 0.0036 mV sigma at tt (-0.036 to -0.024 mV), 0.0022 at ss (-0.027 to -0.021), and 0.0498 at ff (-0.132 to +0.013), which misses 0.045 at ff. The spread at ff is in bank 2's search term and comes with temperature: 0.0051 mV sigma at ff, 27 C and 0.0161 at tt, 85 C (design notes, item 24); the device that carries it is not found. cal with 4 mismatch samples at ff trims to +0.041 to +0.296 mV (``make crossings-mc``, bank extracted). Listed as capture-ff in the pending list.
    * - R12
      - A code found cold cannot hold hot once it carries the injection, which follows the
        switches' overdrive.

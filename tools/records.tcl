@@ -403,7 +403,7 @@ corner, as the design notes record (the extracted MIM units), while its ratios h
         }
     }
     append text "\n## Block benches\n$body"
-    append text "\n## Whole filter\n\ntone and cal of the whole filter take 20 to 50 minutes of one core each, so they run one crossing\nat a time (`make crossings-filter CROSS=ss_085C_1v70`). ss_n40C_1v70 is also a sign-off corner,\nso CI runs it too.\n$filter"
+    append text "\n## Whole filter\n\ntone and cal of the whole filter take 20 to 50 minutes of one core each, so they run one crossing\nat a time (`make crossings-filter CROSS=ss_085C_1v70`). ss_n40C_1v70 is also a sign-off corner,\nso CI runs it too. They were run at ss_085C_1v70, where clkgen misses its budget and the OTA's\nunity-gain frequency is lowest of the crossings, and at ff_085C_1v70, where the CMFB's common-mode\nerror and its drift under hold are largest; the other crossings were not run.\n$filter"
 
     set names {crossings}
     foreach crossing $crossings { lappend names filter_$crossing }
@@ -614,6 +614,117 @@ again at the calibration temperature.
     return $text
 }
 
+# ---- the reltol comparison: a speed-up is taken only with a same-corner comparison ----
+
+# Each compared figure: bench figure kind limits, as in judge; kind none has no row and is listed only
+set compared {
+    {cal offset_mv absmax 1} {cal offset_untrimmed_mv none} {cal code1 none} {cal code2 none}
+    {cal cycles max 256} {cal startup_us max 10}
+    {tone gain_db absmax 0.25} {tone thd_dbc max -60} {tone image_dbc max -46} {tone power_mw max 2}
+    {tones f3db_khz range 475 525} {run gain_db absmax 0.25}
+}
+set speed_places {
+    {cal tt_027C_1v80} {cal tt_027C_1v80_sample_1} {cal tt_027C_1v80_sample_2} {cal tt_027C_1v80_sample_3}
+    {cal tt_027C_1v80_sample_4} {cal tt_027C_1v80_sample_5} {cal tt_027C_1v80_sample_6}
+    {cal tt_027C_1v80_sample_7} {cal tt_027C_1v80_sample_8} {cal ss_n40C_1v70} {cal ff_085C_1v90}
+    {tone tt_027C_1v80} {tone ss_n40C_1v70} {tone ff_085C_1v90}
+    {tones tt_027C_1v80} {tones ss_n40C_1v70} {tones ff_085C_1v90} {run tt_027C_1v80}
+}
+
+# Distance of a figure from the nearest bound of its row (negative when outside)
+proc margin {v kind a b} {
+    switch -- $kind {
+        min { return [expr {$v - $a}] }
+        max { return [expr {$a - $v}] }
+        range { return [expr {min($v - $a, $b - $v)}] }
+        absmax { return [expr {$a - abs($v)}] }
+    }
+    error "margin: no bound of kind $kind"
+}
+
+# Wall time of one run: from its deck to its last log (as tools/bench_times.py has it)
+proc wall {name bench where} {
+    set folder [file join [runroot $name] spec $bench $where]
+    set logs [lmap log {run.log post.log command.log} {expr {[file exists $folder/$log] ? "$folder/$log" : [continue]}}]
+    if {![file exists $folder/run.sp] || $logs eq ""} {
+        return "no time"
+    }
+    set last [lindex [lsort -integer [lmap log $logs {file mtime $log}]] end]
+    return [expr {$last - [file mtime $folder/run.sp]}]
+}
+
+# A setting is taken only if no figure moves by more than a tenth of its margin to its row
+proc speed_doc {} {
+    global compared speed_places
+    set text {# wicfilt simulator tolerance
+
+The long whole-filter benches (cal, run, tone and tones) set reltol = 1e-3 in their decks, in place
+of the sign-off configuration's 1e-4. The setting is taken only if no figure that it touches moves
+by more than a tenth of its margin to its row; each line below compares one figure at one corner
+and sample, the same deck and seeds with the two settings. Margin is the distance of the 1e-4
+figure from the nearest bound of its row, so the allowed move is a tenth of that. A figure with
+no row (the untrimmed offset, the codes) is listed and not judged; a code that changes shows in
+the offset, which is judged.
+}
+    set lines [list [header {bench point figure {reltol 1e-4} {reltol 1e-3} move {allowed move} result}]]
+    set misses {}
+    set times [list [header {bench point {wall s, 1e-4} {wall s, 1e-3}}]]
+    foreach place $speed_places {
+        lassign $place bench where
+        set before [result speed_1e-4 $bench $where]
+        set after [result speed_1e-3 $bench $where]
+        lappend times [row [list $bench $where [wall speed_1e-4 $bench $where] [wall speed_1e-3 $bench $where]]]
+        foreach check $compared {
+            lassign $check cbench figure kind a b
+            if {$cbench ne $bench} continue
+            set cells [list $bench $where $figure]
+            set ok 1
+            foreach got [list $before $after] {
+                if {[dict get $got state] ne "done" || ![dict exists [dict get $got figures] $figure]} {
+                    set ok 0
+                }
+            }
+            if {!$ok} {
+                lappend cells "[dict get $before state]" "[dict get $after state]" "no figure" "" "FAIL: not compared"
+                lappend misses "$bench $where $figure: not compared"
+                lappend lines [row $cells]
+                continue
+            }
+            set v0 [dict get [dict get $before figures] $figure]
+            set v1 [dict get [dict get $after figures] $figure]
+            set move [expr {$v1 - $v0}]
+            lappend cells [number $v0] [number $v1] [number $move]
+            if {$kind eq "none"} {
+                lappend cells "no row" "listed"
+            } else {
+                set allowed [expr {[margin $v0 $kind $a $b] / 10.0}]
+                lappend cells [number $allowed]
+                if {abs($move) <= $allowed} {
+                    lappend cells pass
+                } else {
+                    lappend cells FAIL
+                    lappend misses "$bench $where $figure moved [number $move] (allowed [number $allowed])"
+                }
+            }
+            lappend lines [row $cells]
+        }
+    }
+    append text "\n## Verdict\n\n"
+    if {$misses eq ""} {
+        append text "No figure moved by more than a tenth of its margin: the setting is taken.\n"
+    } else {
+        append text "The setting is not taken: these figures moved by more than a tenth of their margin, or were not\ncompared (a run missing or with no figure):\n\n"
+        foreach miss $misses { append text "- $miss\n" }
+    }
+    append text "\n## Figures\n\n[join $lines \n]\n"
+    append text "\n## Wall time of each run\n\nFrom the deck's write to the last log, as tools/bench_times.py has it. Both runs had up to 8\nbenches sharing the 8 cores.\n\n[join $times \n]\n"
+    append text "\n## Runs\n\nbuild/records/speed_1e-4 holds the logs of the cal, run, tone and tones runs of the clean-clone\n.ci/run on commit ffd335f, the last before the decks set reltol, copied with their file times (its\ncommand ran inside make test); build/records/speed_1e-3 is the run with the decks at reltol = 1e-3,\nmoved there from its --out folder. The command of each is in NAME.cmd beside it.\n\n"
+    foreach name {speed_1e-4 speed_1e-3} {
+        append text "- $name: [expr {[ran $name] ? [quoted $name] : "not run yet"}]\n"
+    }
+    return $text
+}
+
 # Each table file says that it is generated, under its title
 proc generated {text} {
     set title [string range $text 0 [string first \n $text]]
@@ -625,6 +736,7 @@ proc tables {} {
     spit doc/crossings.md [generated [crossings_doc]]
     spit doc/powerup.md [generated [powerup_doc]]
     spit doc/replay.md [generated [replay_doc]]
+    spit doc/reltol.md [generated [speed_doc]]
 }
 
 # ---- commands ----

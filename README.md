@@ -25,7 +25,7 @@ place. The real-number model, the logic's own bench and flow, and the datasheet 
 
 During the power-up calibration both banks keep switching with every left plate on VCM, and each
 OTA's virtual ground is left free. The search therefore trims each OTA's own offset together with
-the offset that its bank's switch injection leaves in normal mode (doc/blocks.md, section 3).
+the offset that its bank's switch injection leaves in normal mode (wicfilt blocks, section 3).
 
 ## Results
 

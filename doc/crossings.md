@@ -29,7 +29,15 @@ corner, as the design notes record (the extracted MIM units), while its ratios h
 
 ## Missed budgets and rows
 
-Nothing that has run missed its budget or row.
+These runs missed a budget or a row (details in the tables below):
+
+- blk_clk at ss_085C_1v70: nonoverlap_ns 4.192 (budget 2 to 4); lead_ns 2.042 (budget 1 to 2)
+- blk_bank at ss_n40C_1v70: k_c1 7.409 (budget 7 +-0.5%); k_c3 -7.41 (budget -7 +-0.5%); k_cq -6.35 (budget -6 +-0.5%)
+- blk_bank at ff_085C_1v70: k_c1 7.448 (budget 7 +-0.5%); k_c3 -7.448 (budget -7 +-0.5%); k_cq -6.384 (budget -6 +-0.5%)
+- blk_bank at ss_085C_1v70: k_c1 7.339 (budget 7 +-0.5%); k_c3 -7.339 (budget -7 +-0.5%); k_cq -6.291 (budget -6 +-0.5%)
+- blk_bank at ff_n40C_1v90: k_c1 7.448 (budget 7 +-0.5%); k_c3 -7.448 (budget -7 +-0.5%); k_cq -6.384 (budget -6 +-0.5%)
+- blk_bank at ss_n40C_1v70_rclow: k_c1 7.469 (budget 7 +-0.5%); k_c3 -7.469 (budget -7 +-0.5%); k_cq -6.402 (budget -6 +-0.5%)
+- blk_bank at ff_085C_1v90_rchigh: k_c1 7.332 (budget 7 +-0.5%); k_c3 -7.332 (budget -7 +-0.5%); k_cq -6.285 (budget -6 +-0.5%)
 
 ## Block benches
 
@@ -39,12 +47,12 @@ The tgate budget is Ron x Cs <= T/40 = 2.5 ns over VCM +-0.35 V. tau_ns is ron_m
 
 | crossing | ron_max | ron_mid | tau_ns | result | source |
 | --- | --- | --- | --- | --- | --- |
-| ss_n40C_1v70 | not run yet | not run yet | not run yet | not run yet | not run yet |
-| ff_085C_1v70 | not run yet | not run yet | not run yet | not run yet | not run yet |
-| ss_085C_1v70 | not run yet | not run yet | not run yet | not run yet | not run yet |
-| ff_n40C_1v90 | not run yet | not run yet | not run yet | not run yet | not run yet |
-| ss_n40C_1v70_rclow | not run yet | not run yet | not run yet | not run yet | not run yet |
-| ff_085C_1v90_rchigh | not run yet | not run yet | not run yet | not run yet | not run yet |
+| ss_n40C_1v70 | 4088 | 3976 | 1.513 | pass | schematic |
+| ff_085C_1v70 | 2008 | 1816 | 0.7428 | pass | schematic |
+| ss_085C_1v70 | 2994 | 2831 | 1.108 | pass | schematic |
+| ff_n40C_1v90 | 1400 | 1047 | 0.518 | pass | schematic |
+| ss_n40C_1v70_rclow | 4088 | 3976 | 1.513 | pass | schematic |
+| ff_085C_1v90_rchigh | 1586 | 1304 | 0.5867 | pass | schematic |
 
 ### blk_ota
 
@@ -52,12 +60,12 @@ The OTA budget is at most 350 uA, A0 >= 60 dB and A_eff >= 400 into the calibrat
 
 | crossing | idd_ua | a0_db | gbw_mhz | pm_b037_deg | pm_b08_deg | pmcm_deg | pmcm_cal_deg | a_eff | result | source |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| ss_n40C_1v70 | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet |
-| ff_085C_1v70 | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet |
-| ss_085C_1v70 | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet |
-| ff_n40C_1v90 | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet |
-| ss_n40C_1v70_rclow | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet |
-| ff_085C_1v90_rchigh | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet |
+| ss_n40C_1v70 | 104.9 | 66.2 | 93.51 | 72.82 | 65.45 | 80.93 | 58.01 | 869.7 | pass | schematic |
+| ff_085C_1v70 | 108.8 | 64.84 | 84.48 | 77.3 | 71.57 | 81.5 | 59.96 | 911.3 | pass | schematic |
+| ss_085C_1v70 | 108 | 67.31 | 82.76 | 76.58 | 70.58 | 81.89 | 61.47 | 930 | pass | schematic |
+| ff_n40C_1v90 | 109.6 | 66.75 | 103.4 | 74.18 | 67.26 | 80.53 | 56.23 | 1010 | pass | schematic |
+| ss_n40C_1v70_rclow | 104.9 | 66.2 | 93.51 | 72.82 | 65.45 | 80.93 | 58.01 | 869.7 | pass | schematic |
+| ff_085C_1v90_rchigh | 111.7 | 66.47 | 87.57 | 77.35 | 71.65 | 81.54 | 60.12 | 996.1 | pass | schematic |
 
 ### blk_ota_os
 
@@ -65,12 +73,12 @@ With no mismatch vos_mv is the systematic offset only. The trim sign must hold, 
 
 | crossing | vos_mv | cm_mv | dvos_trp_mv | result | source |
 | --- | --- | --- | --- | --- | --- |
-| ss_n40C_1v70 | not run yet | not run yet | not run yet | not run yet | not run yet |
-| ff_085C_1v70 | not run yet | not run yet | not run yet | not run yet | not run yet |
-| ss_085C_1v70 | not run yet | not run yet | not run yet | not run yet | not run yet |
-| ff_n40C_1v90 | not run yet | not run yet | not run yet | not run yet | not run yet |
-| ss_n40C_1v70_rclow | not run yet | not run yet | not run yet | not run yet | not run yet |
-| ff_085C_1v90_rchigh | not run yet | not run yet | not run yet | not run yet | not run yet |
+| ss_n40C_1v70 | 5.912e-10 | -1.001 | -1.48 | pass | schematic |
+| ff_085C_1v70 | -1.862e-10 | 3.646 | -1.828 | pass | schematic |
+| ss_085C_1v70 | 2.218e-10 | -5.801 | -1.837 | pass | schematic |
+| ff_n40C_1v90 | -2.086e-10 | 2.284 | -1.413 | pass | schematic |
+| ss_n40C_1v70_rclow | 1.907e-10 | -1.001 | -1.48 | pass | schematic |
+| ff_085C_1v90_rchigh | -1.414e-10 | -1.504 | -1.77 | pass | schematic |
 
 ### blk_cmfb
 
@@ -78,12 +86,12 @@ The output common mode must settle well inside the filter's start-up time of 10 
 
 | crossing | cm_err_mv | settle_us | drift_mv | result | source |
 | --- | --- | --- | --- | --- | --- |
-| ss_n40C_1v70 | not run yet | not run yet | not run yet | not run yet | not run yet |
-| ff_085C_1v70 | not run yet | not run yet | not run yet | not run yet | not run yet |
-| ss_085C_1v70 | not run yet | not run yet | not run yet | not run yet | not run yet |
-| ff_n40C_1v90 | not run yet | not run yet | not run yet | not run yet | not run yet |
-| ss_n40C_1v70_rclow | not run yet | not run yet | not run yet | not run yet | not run yet |
-| ff_085C_1v90_rchigh | not run yet | not run yet | not run yet | not run yet | not run yet |
+| ss_n40C_1v70 | -3.295 | 1.141 | 2.33 | pass | schematic |
+| ff_085C_1v70 | -13.41 | 1.317 | -10.31 | pass | schematic |
+| ss_085C_1v70 | -10.71 | 1.143 | -2.607 | pass | schematic |
+| ff_n40C_1v90 | -5.102 | 1.154 | 0.3822 | pass | schematic |
+| ss_n40C_1v70_rclow | -4.291 | 1.318 | 3.006 | pass | schematic |
+| ff_085C_1v90_rchigh | -12.02 | 1.039 | -6.565 | pass | schematic |
 
 ### blk_bias
 
@@ -91,12 +99,12 @@ The bias budget is at most 80 uA with IREF, and the network must start within th
 
 | crossing | ibias_ua | startup_us | itail_ua | itop_ua | iu_na | ivbd_ua | result | source |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| ss_n40C_1v70 | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet |
-| ff_085C_1v70 | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet |
-| ss_085C_1v70 | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet |
-| ff_n40C_1v90 | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet |
-| ss_n40C_1v70_rclow | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet |
-| ff_085C_1v90_rchigh | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet |
+| ss_n40C_1v70 | 64.21 | 2.11 | 60.53 | 52.6 | 41.89 | not printed | pass | schematic |
+| ff_085C_1v70 | 66.89 | 2.098 | 62.48 | 54.46 | 34.4 | not printed | pass | schematic |
+| ss_085C_1v70 | 65.43 | 2.488 | 62.94 | 54.06 | 33.25 | not printed | pass | schematic |
+| ff_n40C_1v90 | 68.73 | 1.545 | 62.97 | 54.91 | 50.53 | not printed | pass | schematic |
+| ss_n40C_1v70_rclow | 64.8 | 2.053 | 60.53 | 52.6 | 41.95 | not printed | pass | schematic |
+| ff_085C_1v90_rchigh | 68.66 | 1.867 | 64.73 | 55.88 | 40.16 | not printed | pass | schematic |
 
 ### blk_cmp
 
@@ -104,12 +112,12 @@ The comparator budget is a decision on +-5 mV within 20 ns at input CM 0.6, 0.9 
 
 | crossing | tdec_ns | ok | iavg_ua | iidle_na | result | source |
 | --- | --- | --- | --- | --- | --- | --- |
-| ss_n40C_1v70 | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet |
-| ff_085C_1v70 | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet |
-| ss_085C_1v70 | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet |
-| ff_n40C_1v90 | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet |
-| ss_n40C_1v70_rclow | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet |
-| ff_085C_1v90_rchigh | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet |
+| ss_n40C_1v70 | 7.083 | 1 | 1.347 | 0.02346 | pass | schematic |
+| ff_085C_1v70 | 3.624 | 1 | 1.812 | 152.6 | pass | schematic |
+| ss_085C_1v70 | 5.386 | 1 | 1.53 | 4.935 | pass | schematic |
+| ff_n40C_1v90 | 3.991 | 1 | 1.524 | 0.272 | pass | schematic |
+| ss_n40C_1v70_rclow | 7.083 | 1 | 1.347 | 0.02346 | pass | schematic |
+| ff_085C_1v90_rchigh | 3.511 | 1 | 2.104 | 223.9 | pass | schematic |
 
 ### blk_dac
 
@@ -117,12 +125,12 @@ The trim DAC budget is an error of the 31-to-32 step within 0.25 LSB and at most
 
 | crossing | i_u_na | step31_lsb | half_lsb | itot_ua | ok_codes | result | source |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| ss_n40C_1v70 | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet |
-| ff_085C_1v70 | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet |
-| ss_085C_1v70 | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet |
-| ff_n40C_1v90 | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet |
-| ss_n40C_1v70_rclow | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet |
-| ff_085C_1v90_rchigh | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet |
+| ss_n40C_1v70 | 42.11 | 0.005486 | -0.4998 | 2.737 | 1 | pass | schematic |
+| ff_085C_1v70 | 34.82 | 0.001222 | -0.5003 | 2.421 | 1 | pass | schematic |
+| ss_085C_1v70 | 33.5 | 0.003334 | -0.4999 | 2.183 | 1 | pass | schematic |
+| ff_n40C_1v90 | 51.25 | 0.003032 | -0.5003 | 3.332 | 1 | pass | schematic |
+| ss_n40C_1v70_rclow | 42.17 | 0.005484 | -0.4998 | 2.741 | 1 | pass | schematic |
+| ff_085C_1v90_rchigh | 40.78 | 0.0008169 | -0.5003 | 2.875 | 1 | pass | schematic |
 
 ### blk_clk
 
@@ -130,12 +138,12 @@ The clock generator budget is a non-overlap of 2 to 4 ns, an early lead of 1 to 
 
 | crossing | nonoverlap_ns | lead_ns | width_diff_ns | hold_ok | cal_ok | idd_ua | result | source |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| ss_n40C_1v70 | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet |
-| ff_085C_1v70 | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet |
-| ss_085C_1v70 | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet |
-| ff_n40C_1v90 | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet |
-| ss_n40C_1v70_rclow | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet |
-| ff_085C_1v90_rchigh | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet |
+| ss_n40C_1v70 | 3.915 | 1.845 | 0.2268 | 1 | 1 | 17.09 | pass | schematic, sampbank extracted |
+| ff_085C_1v70 | 3.403 | 1.597 | 0.0011 | 1 | 1 | 23.18 | pass | schematic, sampbank extracted |
+| ss_085C_1v70 | 4.192 | 2.042 | 0.0471 | 1 | 1 | 18.44 | FAIL: nonoverlap_ns 4.192 (budget 2 to 4); lead_ns 2.042 (budget 1 to 2) | schematic, sampbank extracted |
+| ff_n40C_1v90 | 2.374 | 1.124 | 0.1625 | 1 | 1 | 20.61 | pass | schematic, sampbank extracted |
+| ss_n40C_1v70_rclow | 3.915 | 1.845 | 0.2268 | 1 | 1 | 17.09 | pass | schematic, sampbank extracted |
+| ff_085C_1v90_rchigh | 2.758 | 1.326 | 0.027 | 1 | 1 | 28.75 | pass | schematic, sampbank extracted |
 
 ### blk_bank
 
@@ -143,18 +151,20 @@ The charge of each path must lie within 0.5% of its whole number of units with t
 
 | crossing | k_c1 | k_c3 | k_cq | k_c2 | cu_ff | vos_inj_mv | result | source |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| ss_n40C_1v70 | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet |
-| ff_085C_1v70 | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet |
-| ss_085C_1v70 | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet |
-| ff_n40C_1v90 | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet |
-| ss_n40C_1v70_rclow | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet |
-| ff_085C_1v90_rchigh | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet |
+| ss_n40C_1v70 | 7.409 | -7.41 | -6.35 | 4.002 | 61.35 | -0.02613 | FAIL: k_c1 7.409 (budget 7 +-0.5%); k_c3 -7.41 (budget -7 +-0.5%); k_cq -6.35 (budget -6 +-0.5%) | schematic, sampbank extracted |
+| ff_085C_1v70 | 7.448 | -7.448 | -6.384 | 4 | 45.48 | -0.03543 | FAIL: k_c1 7.448 (budget 7 +-0.5%); k_c3 -7.448 (budget -7 +-0.5%); k_cq -6.384 (budget -6 +-0.5%) | schematic, sampbank extracted |
+| ss_085C_1v70 | 7.339 | -7.339 | -6.291 | 4 | 61.35 | -0.02596 | FAIL: k_c1 7.339 (budget 7 +-0.5%); k_c3 -7.339 (budget -7 +-0.5%); k_cq -6.291 (budget -6 +-0.5%) | schematic, sampbank extracted |
+| ff_n40C_1v90 | 7.448 | -7.448 | -6.384 | 4 | 45.48 | -0.03964 | FAIL: k_c1 7.448 (budget 7 +-0.5%); k_c3 -7.448 (budget -7 +-0.5%); k_cq -6.384 (budget -6 +-0.5%) | schematic, sampbank extracted |
+| ss_n40C_1v70_rclow | 7.469 | -7.469 | -6.402 | 4 | 45.48 | -0.0348 | FAIL: k_c1 7.469 (budget 7 +-0.5%); k_c3 -7.469 (budget -7 +-0.5%); k_cq -6.402 (budget -6 +-0.5%) | schematic, sampbank extracted |
+| ff_085C_1v90_rchigh | 7.332 | -7.332 | -6.285 | 4 | 61.35 | -0.02962 | FAIL: k_c1 7.332 (budget 7 +-0.5%); k_c3 -7.332 (budget -7 +-0.5%); k_cq -6.285 (budget -6 +-0.5%) | schematic, sampbank extracted |
 
 ## Whole filter
 
 tone and cal of the whole filter take 20 to 50 minutes of one core each, so they run one crossing
 at a time (`make crossings-filter CROSS=ss_085C_1v70`). ss_n40C_1v70 is also a sign-off corner,
-so CI runs it too.
+so CI runs it too. They were run at ss_085C_1v70, where clkgen misses its budget and the OTA's
+unity-gain frequency is lowest of the crossings, and at ff_085C_1v70, where the CMFB's common-mode
+error and its drift under hold are largest; the other crossings were not run.
 
 ### tone
 
@@ -165,8 +175,8 @@ for reference.
 | crossing | gain_db | thd_dbc | image_dbc | power_mw | result | source |
 | --- | --- | --- | --- | --- | --- | --- |
 | ss_n40C_1v70 | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet |
-| ff_085C_1v70 | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet |
-| ss_085C_1v70 | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet |
+| ff_085C_1v70 | -0.0586 | -91.29 | -115.9 | 0.5173 | pass | schematic, sampbank extracted |
+| ss_085C_1v70 | -0.05098 | -95.79 | -117.5 | 0.5008 | pass | schematic, sampbank extracted |
 | ff_n40C_1v90 | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet |
 | ss_n40C_1v70_rclow | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet |
 | ff_085C_1v90_rchigh | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet |
@@ -179,8 +189,8 @@ The power-up trim with the input shorted, against the specification's rows offse
 | crossing | offset_mv | offset_untrimmed_mv | code1 | code2 | cycles | startup_us | result | source |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
 | ss_n40C_1v70 | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet |
-| ff_085C_1v70 | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet |
-| ss_085C_1v70 | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet |
+| ff_085C_1v70 | 0.1813 | 0.1815 | 32 | 32 | 125 | 2.382 | pass | schematic, sampbank extracted |
+| ss_085C_1v70 | 0.09231 | 0.09232 | 32 | 32 | 125 | 2.81 | pass | schematic, sampbank extracted |
 | ff_n40C_1v90 | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet |
 | ss_n40C_1v70_rclow | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet |
 | ff_085C_1v90_rchigh | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet |
@@ -192,16 +202,16 @@ offset_trimmed_mc (+-1 mV for every sample), at the two sign-off corners that ar
 
 | crossing | offset_mv | offset_untrimmed_mv | code1 | code2 | cycles | startup_us | result | source |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| ss_n40C_1v70, sample nominal | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet |
-| ss_n40C_1v70, sample 1 | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet |
-| ss_n40C_1v70, sample 2 | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet |
-| ss_n40C_1v70, sample 3 | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet |
-| ss_n40C_1v70, sample 4 | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet |
-| ff_085C_1v90, sample nominal | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet |
-| ff_085C_1v90, sample 1 | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet |
-| ff_085C_1v90, sample 2 | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet |
-| ff_085C_1v90, sample 3 | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet |
-| ff_085C_1v90, sample 4 | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet |
+| ss_n40C_1v70, sample nominal | 0.03532 | 0.03546 | 32 | 32 | 125 | 2.311 | pass | schematic, sampbank extracted |
+| ss_n40C_1v70, sample 1 | 0.242 | 1.927 | 29 | 26 | 125 | 2.424 | pass | schematic, sampbank extracted |
+| ss_n40C_1v70, sample 2 | -0.07164 | -1.551 | 36 | 31 | 125 | 2.315 | pass | schematic, sampbank extracted |
+| ss_n40C_1v70, sample 3 | -0.246 | 1.956 | 26 | 32 | 125 | 2.325 | pass | schematic, sampbank extracted |
+| ss_n40C_1v70, sample 4 | -0.2046 | -0.4212 | 34 | 27 | 125 | 2.3 | pass | schematic, sampbank extracted |
+| ff_085C_1v90, sample nominal | 0.229 | 0.2296 | 32 | 32 | 125 | 2.023 | pass | schematic, sampbank extracted |
+| ff_085C_1v90, sample 1 | 0.2291 | 1.69 | 30 | 27 | 125 | 2.074 | pass | schematic, sampbank extracted |
+| ff_085C_1v90, sample 2 | 0.2961 | -1.443 | 36 | 31 | 125 | 2.023 | pass | schematic, sampbank extracted |
+| ff_085C_1v90, sample 3 | 0.1236 | 2.278 | 27 | 32 | 125 | 2.027 | pass | schematic, sampbank extracted |
+| ff_085C_1v90, sample 4 | 0.04057 | -0.3565 | 34 | 28 | 125 | 2.015 | pass | schematic, sampbank extracted |
 
 ## Runs
 
@@ -210,12 +220,12 @@ folders are build/records/NAME, and NAME.log beside each holds signoff's own sum
 
 | run | make target | signoff command | state |
 | --- | --- | --- | --- |
-| crossings | `make crossings` | `signoff sim -j 2 benches/records.toml blk_tgate blk_ota blk_ota_os blk_cmfb blk_bias blk_cmp blk_dac blk_clk blk_bank --corner ss_n40C_1v70,ff_085C_1v70,ss_085C_1v70,ff_n40C_1v90,ss_n40C_1v70_rclow,ff_085C_1v90_rchigh --out build/records/crossings` | not run yet |
+| crossings | `make crossings` | `signoff sim -j 6 benches/records.toml blk_tgate blk_ota blk_ota_os blk_cmfb blk_bias blk_cmp blk_dac blk_clk blk_bank --corner ss_n40C_1v70,ff_085C_1v70,ss_085C_1v70,ff_n40C_1v90,ss_n40C_1v70_rclow,ff_085C_1v90_rchigh --out build/records/crossings` | run |
 | filter_ss_n40C_1v70 | `make crossings-filter CROSS=ss_n40C_1v70` | `signoff sim -j 2 benches/records.toml tone cal --corner ss_n40C_1v70 --samples 0 --out build/records/filter_ss_n40C_1v70` | not run yet |
-| filter_ff_085C_1v70 | `make crossings-filter CROSS=ff_085C_1v70` | `signoff sim -j 2 benches/records.toml tone cal --corner ff_085C_1v70 --samples 0 --out build/records/filter_ff_085C_1v70` | not run yet |
-| filter_ss_085C_1v70 | `make crossings-filter CROSS=ss_085C_1v70` | `signoff sim -j 2 benches/records.toml tone cal --corner ss_085C_1v70 --samples 0 --out build/records/filter_ss_085C_1v70` | not run yet |
+| filter_ff_085C_1v70 | `make crossings-filter CROSS=ff_085C_1v70` | `signoff sim -j 1 benches/records.toml tone cal --corner ff_085C_1v70 --samples 0 --out build/records/filter_ff_085C_1v70` | run |
+| filter_ss_085C_1v70 | `make crossings-filter CROSS=ss_085C_1v70` | `signoff sim -j 2 benches/records.toml tone cal --corner ss_085C_1v70 --samples 0 --out build/records/filter_ss_085C_1v70` | run |
 | filter_ff_n40C_1v90 | `make crossings-filter CROSS=ff_n40C_1v90` | `signoff sim -j 2 benches/records.toml tone cal --corner ff_n40C_1v90 --samples 0 --out build/records/filter_ff_n40C_1v90` | not run yet |
 | filter_ss_n40C_1v70_rclow | `make crossings-filter CROSS=ss_n40C_1v70_rclow` | `signoff sim -j 2 benches/records.toml tone cal --corner ss_n40C_1v70_rclow --samples 0 --out build/records/filter_ss_n40C_1v70_rclow` | not run yet |
 | filter_ff_085C_1v90_rchigh | `make crossings-filter CROSS=ff_085C_1v90_rchigh` | `signoff sim -j 2 benches/records.toml tone cal --corner ff_085C_1v90_rchigh --samples 0 --out build/records/filter_ff_085C_1v90_rchigh` | not run yet |
-| calmc_ss_n40C_1v70 | `make crossings-mc` | `signoff sim -j 2 signoff/wicfilt.toml cal --corner ss_n40C_1v70 --samples 4 --out build/records/calmc_ss_n40C_1v70` | not run yet |
-| calmc_ff_085C_1v90 | `make crossings-mc` | `signoff sim -j 2 signoff/wicfilt.toml cal --corner ff_085C_1v90 --samples 4 --out build/records/calmc_ff_085C_1v90` | not run yet |
+| calmc_ss_n40C_1v70 | `make crossings-mc` | `signoff sim -j 5 signoff/wicfilt.toml cal --corner ss_n40C_1v70 --samples 4 --out build/records/calmc_ss_n40C_1v70` | run |
+| calmc_ff_085C_1v90 | `make crossings-mc` | `signoff sim -j 5 signoff/wicfilt.toml cal --corner ff_085C_1v90 --samples 4 --out build/records/calmc_ff_085C_1v90` | run |

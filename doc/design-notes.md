@@ -28,7 +28,7 @@ run that made them and say whether the drawn bank was its schematic or its extra
    doubled. blk_bank at tt, 10 samples, extracted bank: the injection offset is now 0.113 mV sigma at the output (vos_inj_mv -0.188 to +0.176 mV). Then the search was made to see what is
    left: during calibration both banks keep switching with every left plate on VCM, and each
    virtual ground is free, so each OTA integrates its own offset plus the displacement that its
-   bank's injection gives its virtual ground. The capture bench compares the two (8 samples a corner, extracted bank): what the search leaves is 0.0036 mV sigma at tt and 0.0022 at ss, within the review's 0.045 (R11), but 0.0498 at ff, where bank 2's term scatters; that miss is open. With both steps, cal at tt over 8 samples trims to -0.129 to +0.335 mV (clean-clone sign-off run, extracted bank), so offset_trimmed_mc is met.
+   bank's injection gives its virtual ground. The capture bench compares the two (8 samples a corner, extracted bank): what the search leaves is 0.0036 mV sigma at tt and 0.0022 at ss, within the review's 0.045 (R11), but 0.0498 at ff, where bank 2's search term scatters with temperature (item 24); that miss is open. With both steps, cal at tt over 8 samples trims to -0.129 to +0.335 mV (clean-clone sign-off run, extracted bank), so offset_trimmed_mc is met.
 3. **The calibration logic ran at twice the clock rate** (cal at tt: 56 cycles where the search
    has 125; the bypass took 2.5 cycles instead of 4). Cause: the adc_bridge that reads CLK for the
    logic had a band between in_low (0.35 vdd) and in_high (0.65 vdd) in which it reports an unknown
@@ -76,8 +76,9 @@ run that made them and say whether the drawn bank was its schematic or its extra
     about 0.9 mV of common-mode drift at ff, and the differential offset does not follow it: cal
     with no mismatch trims 0.232 mV at ff and 0.110 mV at tt, within 20 uV of the untrimmed
     figures (clean-clone sign-off run, bank extracted). The common-mode error takes 16 mV from the
-    output swing at ff, where tone's THD is -97.7 dBc. Whether it feeds the capture bench's
-    miss at ff (design review R11) is not known yet.
+    output swing at ff, where tone's THD is -97.7 dBc. The capture bench's miss at ff
+    (design review R11) is in bank 2's search term and grows with temperature (item 24); whether the
+    CMFB's error takes part in it was not run down.
 13. **strongarm: an SR latch of NAND gates driven directly by the latch nodes gave wrong
     decisions at +-5 mV.** Cause: the latch's input load depends on its held state, so it favoured
     its last result. Fix: inverter buffers and a NOR latch; blk_cmp: all decisions right at the
@@ -127,3 +128,32 @@ run that made them and say whether the drawn bank was its schematic or its extra
    same short run then gave the reset values (IRST 1.8 V, CAL 0) at 1.5 us, before any clock edge,
    and the settle state at 3.1 us. The logic's reset bench now lowers RST_N with no clock and
    checks every output before the first edge (the old logic gives 25 unknown output bits there).
+24. **What the search leaves of the injection scatters at ff, 85 C** (capture, 8 samples a corner,
+   bank extracted: 0.0498 mV sigma at ff, against 0.0036 at tt and 0.0022 at ss; design review R11
+   allows 0.045). Run down as far as this: the same 8 samples at ff and 27 C leave 0.0051 mV sigma,
+   and at tt and 85 C 0.0161 (the capture deck with `--at temp=27` and `--at temp=85`, in a copy
+   that also prints the virtual grounds' common mode). From 27 to 85 C at ff, the normal-mode terms
+   (inj1, inj2) and bank 1's search term (seen1) move by at most 3 uV at the output in every sample,
+   while bank 2's search term (seen2) moves by -0.055 to +0.101 mV. The common mode of the free
+   virtual grounds stays within 0.2 mV of VCM at both temperatures (8 samples at 27 C, the first 4
+   at 85 C). So a current that grows with
+   temperature and differs between the two sides reaches OTA2's free virtual ground in the search
+   configuration and not the held one in normal mode; the device that carries it was not found.
+   Not mended. It costs no row at the sign-off corners: cal with 4 mismatch samples at ff trims to
+   +0.041 to +0.296 mV (make crossings-mc, bank extracted). Open as capture-ff.
+25. **clkgen: non-overlap 4.19 ns and lead 2.04 ns at ss, 85 C, 1.7 V** (make crossings, blk_clk;
+   budget 2 to 4 ns and 1 to 2 ns). The slow process, the high temperature and the low supply
+   together slow the delay chain more than the sign-off slow corner (3.92 ns at ss, -40 C). Not
+   mended: shortening the chain by the 5 % needed would leave 2.25 ns at ff, -40 C, 1.9 V (2.37 ns
+   now), close to the lower bound. At that crossing the whole filter meets every row it was run
+   against: tone gain -0.051 dB, THD -95.8 dBc, image -117.5 dBc; cal 0.092 mV, 125 cycles,
+   start-up 2.81 us (make crossings-filter CROSS=ss_085C_1v70, bank extracted). Listed as
+   clk-crossing in the pending list.
+26. **CI took 82 to 94 minutes** (clean-clone .ci/run, 8 cores), against the specification's aim of
+   30. Cause: eleven cal runs and the run bench, whole-filter transients of 38 and 45 us with the
+   logic in the loop. Step taken: the long decks (cal, run, tone, tones) set reltol = 1e-3 over
+   the configuration's 1e-4. Against 1e-4, at the same corners and samples, every trim code stays
+   the same and no figure moves by more than a tenth of its margin (largest: offsets by 3 uV, THD
+   by 0.34 dB at tt, image by 2.5 dB at ss at -117 dBc; "wicfilt simulator tolerance"). The CPU
+   time of those benches falls from about 640 to 400 CPU-minutes; see "wicfilt CI times" for the
+   whole run, which still misses 30 minutes.
