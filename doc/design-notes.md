@@ -28,7 +28,7 @@ run that made them and say whether the drawn bank was its schematic or its extra
    doubled. blk_bank at tt, 10 samples, extracted bank: the injection offset is now 0.113 mV sigma at the output (vos_inj_mv -0.188 to +0.176 mV). Then the search was made to see what is
    left: during calibration both banks keep switching with every left plate on VCM, and each
    virtual ground is free, so each OTA integrates its own offset plus the displacement that its
-   bank's injection gives its virtual ground. The capture bench compares the two (8 samples a corner, extracted bank): what the search leaves is 0.0036 mV sigma at tt and 0.0022 at ss, within the review's 0.045 (R11), but 0.0498 at ff, where bank 2's search term scatters with temperature (item 24); that miss is open. With both steps, cal at tt over 8 samples trims to -0.129 to +0.335 mV (clean-clone sign-off run, extracted bank), so offset_trimmed_mc is met.
+   bank's injection gives its virtual ground. The capture bench compares the two (8 samples a corner, extracted bank): what the search leaves is 0.0036 mV sigma at tt and 0.0022 at ss, within the review's 0.045 (R11), but 0.0498 at ff, where bank 2's search term scatters with temperature (item 24); that miss is open. With both steps, cal at tt over 8 samples trims to -0.132 to +0.333 mV (clean-clone sign-off run, extracted bank), so offset_trimmed_mc is met.
 3. **The calibration logic ran at twice the clock rate** (cal at tt: 56 cycles where the search
    has 125; the bypass took 2.5 cycles instead of 4). Cause: the adc_bridge that reads CLK for the
    logic had a band between in_low (0.35 vdd) and in_high (0.65 vdd) in which it reports an unknown
@@ -59,7 +59,7 @@ run that made them and say whether the drawn bank was its schematic or its extra
    ample for the steps of this filter, but the architecture's rule "folding current > tail
    current" is not met. Not mended, since it costs no row: with the whole filter on transistors
    and the bank extracted (clean-clone sign-off run), tone's THD for the 100 kHz, 1 Vppd tone is
-   -100.8 dBc at tt, -82.7 at ss and -97.7 at ff against -60, and its gain error at most -0.057 dB
+   -101.2 dBc at tt, -82.6 at ss and -97.9 at ff against -60, and its gain error at most -0.057 dB
    against +-0.25; a slewing OTA would show there first.
 8. **bias: VBN floated** (the IREF diode fed the mirrors directly): a singular matrix. Fix: VBN
    from its own cascoded diode fed from VBP.
@@ -74,7 +74,7 @@ run that made them and say whether the drawn bank was its schematic or its extra
     (schematic, this revision): -7.8, -3.3 and -15.5 mV at tt, ss and ff, and -1.5, +2.3 and
     -9.0 mV over 10 us of HOLD. The search holds the refresh for 5 clock periods (1 us) per bit,
     about 0.9 mV of common-mode drift at ff, and the differential offset does not follow it: cal
-    with no mismatch trims 0.232 mV at ff and 0.110 mV at tt, within 20 uV of the untrimmed
+    with no mismatch trims 0.229 mV at ff and 0.109 mV at tt, within 20 uV of the untrimmed
     figures (clean-clone sign-off run, bank extracted). The common-mode error takes 16 mV from the
     output swing at ff, where tone's THD is -97.7 dBc. The capture bench's miss at ff
     (design review R11) is in bank 2's search term and grows with temperature (item 24); whether the
@@ -155,5 +155,5 @@ run that made them and say whether the drawn bank was its schematic or its extra
    the configuration's 1e-4. Against 1e-4, at the same corners and samples, every trim code stays
    the same and no figure moves by more than a tenth of its margin (largest: offsets by 3 uV, THD
    by 0.34 dB at tt, image by 2.5 dB at ss at -117 dBc; "wicfilt simulator tolerance"). The CPU
-   time of those benches falls from about 640 to 400 CPU-minutes; see "wicfilt CI times" for the
-   whole run, which still misses 30 minutes.
+   time of those benches falls from about 640 to 400 CPU-minutes; .ci/run on a clean clone
+   then took 52 minutes and 351 CPU-minutes, which still misses 30 ("wicfilt CI times").
