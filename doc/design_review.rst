@@ -109,7 +109,7 @@ which netlist of the drawn bank was simulated. "Not run yet" says what is missin
        the search may miss part of the injection.
      - medium
      - Source cut first; no static dummy was needed.
-     - capture at tt, ss and ff, 8 samples each: capture, 8 samples each, bank extracted: what the search leaves is 0.0036 mV sigma at tt (-0.036 to -0.024 mV), 0.0022 at ss (-0.027 to -0.021), and 0.0498 at ff (-0.132 to +0.013), which misses 0.045 at ff. The spread at ff is in bank 2's search term and comes with temperature: 0.0051 mV sigma at ff, 27 C and 0.0161 at tt, 85 C (design notes, item 24); the device that carries it is not found. cal with 4 mismatch samples at ff trims to +0.041 to +0.296 mV (``make crossings-mc``, bank extracted). Listed as capture-ff in the pending list.
+     - capture at tt, ss and ff, 8 samples each: capture, 8 samples each, bank extracted: what the search leaves is 0.0036 mV sigma at tt (-0.036 to -0.024 mV), 0.0022 at ss (-0.027 to -0.021), and 0.0498 at ff (-0.132 to +0.013), which misses 0.045 at ff. The spread at ff is in bank 2's search term and comes with temperature: 0.0051 mV sigma at ff, 27 C and 0.0161 at tt, 85 C (design notes, item 24); it comes from OTA2 (0.0054 mV sigma at ff, 85 C with OTA2 replaced by its input capacitance), by a mechanism not run down. cal with 4 mismatch samples at ff trims to +0.041 to +0.296 mV (``make crossings-mc``, bank extracted). Listed as capture-ff in the pending list.
    * - R12
      - A code found cold cannot hold hot once it carries the injection, which follows the
        switches' overdrive.

@@ -114,7 +114,7 @@ q/Csw. The open-loop OTA integrates Vos + q/Csw, which is exactly the term that 
 output. Both banks switch from the start of the settle state, so bank 2, whose free virtual ground
 settles over a few phases, has switched for 72 cycles before OTA2's first trial. Since no plate
 sits on V1 or V2, neither bank loads an OTA output or couples the other OTA into the search. The
-capture bench (benches/blocks/capture.sp) checks how far this holds. With 8 mismatch samples a corner and the extracted bank, the part of the injection that the search does not see (left_mv) is -0.036 to -0.024 mV at tt (0.0036 mV sigma), -0.027 to -0.021 mV at ss (0.0022) and -0.132 to +0.013 mV at ff (0.0498, more than the review's 0.045; open). Run: `signoff sim signoff/wicfilt.toml capture --corner tt_027C_1v80,ss_n40C_1v70,ff_085C_1v90 --samples 8`. The same samples at ff with `--at temp=27` leave 0.0051 mV sigma (-0.045 to -0.029 mV), and at tt with `--at temp=85` 0.0161 (-0.052 to -0.004 mV): the scatter at ff comes with temperature, in bank 2's search term (wicfilt design notes, item 24; both runs from a copy of the deck that also prints the virtual grounds' common mode).
+capture bench (benches/blocks/capture.sp) checks how far this holds. With 8 mismatch samples a corner and the extracted bank, the part of the injection that the search does not see (left_mv) is -0.036 to -0.024 mV at tt (0.0036 mV sigma), -0.027 to -0.021 mV at ss (0.0022) and -0.132 to +0.013 mV at ff (0.0498, more than the review's 0.045; open). Run: `signoff sim signoff/wicfilt.toml capture --corner tt_027C_1v80,ss_n40C_1v70,ff_085C_1v90 --samples 8`. The same samples at ff with `--at temp=27` leave 0.0051 mV sigma (-0.045 to -0.029 mV), and at tt with `--at temp=85` 0.0161 (-0.052 to -0.004 mV): the scatter at ff comes with temperature, in bank 2's search term (wicfilt design notes, item 24; both runs from a copy of the deck that also prints the virtual grounds' common mode). With OTA2 replaced by 300 fF a side at its inputs, ff at 85 C leaves 0.0054 mV sigma, so the current comes from OTA2.
 
 Signs: in ota_fc, sinking dI from TRN acts as an input of +dI/gm (blk_ota_os: -1.64 mV per uA
 sunk from TRP at tt). The DAC's IP output (code c sinks c units) goes to TRN, and its IN output

@@ -138,7 +138,11 @@ run that made them and say whether the drawn bank was its schematic or its extra
    virtual grounds stays within 0.2 mV of VCM at both temperatures (8 samples at 27 C, the first 4
    at 85 C). So a current that grows with
    temperature and differs between the two sides reaches OTA2's free virtual ground in the search
-   configuration and not the held one in normal mode; the device that carries it was not found.
+   configuration and not the held one in normal mode. It comes from OTA2: with OTA2, its CMFB and
+   its output short replaced by 300 fF a side at its inputs, the same 8 samples at ff, 85 C leave
+   0.0054 mV sigma; with the feedback switches left out instead, 0.067 (further copies of the deck,
+   not kept). Which current of OTA2 it is, and why the held virtual ground does not see it, was not
+   run down.
    Not mended. It costs no row at the sign-off corners: cal with 4 mismatch samples at ff trims to
    +0.041 to +0.296 mV (make crossings-mc, bank extracted). Open as capture-ff.
 25. **clkgen: non-overlap 4.19 ns and lead 2.04 ns at ss, 85 C, 1.7 V** (make crossings, blk_clk;
