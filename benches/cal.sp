@@ -6,9 +6,6 @@
 * cal_rst90.sp and cal_clklate.sp are copies of this deck with other trst and tclk0, so edit them alike.
 .include ../spice/wicfilt.spice
 .include fixture.spice
-* reltol 1e-3 in place of the configuration's 1e-4 halves this long transient; the figures it
-* moves, against 1e-4 at the same corners and samples, are in "wicfilt simulator tolerance"
-.options reltol=1e-3
 .param tramp=1u trst=2u tclk0=0
 .csparam vclk_high={vdd}
 .csparam tclk0={tclk0}

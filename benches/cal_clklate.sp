@@ -2,9 +2,6 @@
 * but for this title and the .param line (a corner parameter cannot override a deck .param). Edit alike.
 .include ../spice/wicfilt.spice
 .include fixture.spice
-* reltol 1e-3 in place of the configuration's 1e-4 halves this long transient; the figures it
-* moves, against 1e-4 at the same corners and samples, are in "wicfilt simulator tolerance"
-.options reltol=1e-3
 .param tramp=1u trst=2u tclk0=2u
 .csparam vclk_high={vdd}
 .csparam tclk0={tclk0}

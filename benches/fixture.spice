@@ -1,5 +1,9 @@
 * Bench fixture of wicfilt: sources with real impedances and edges, 1 pF ADC load per side
 * A deck sets tramp and drives RST_N, CAL_EN and the inputs INPS/INNS itself.
+* Every deck that includes it is a long whole-filter transient, so reltol is 1e-3 here in place of
+* the configuration's 1e-4: about half the CPU time, and the figures it moves, against 1e-4 at the
+* same corners and samples, are in "wicfilt simulator tolerance".
+.options reltol=1e-3
 .param tramp=1u
 vdd VDD 0 pwl(0 0 {tramp} {vdd})
 vvcm VCMS 0 pwl(0 0 {tramp} {vdd/2})

@@ -4,9 +4,6 @@
 * coherent 10 us window starting 35 us; CAL_DONE must be high by 30 us, else failing figures).
 .include ../spice/wicfilt.spice
 .include fixture.spice
-* reltol 1e-3 in place of the configuration's 1e-4 halves this long transient; the figures it
-* moves, against 1e-4 at the same corners and samples, are in "wicfilt simulator tolerance"
-.options reltol=1e-3
 .param tramp=1u
 vrst RST_N 0 pwl(0 0 2u 0 2.001u {vdd})
 vcal CAL_EN 0 {vdd}

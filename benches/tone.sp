@@ -4,9 +4,6 @@
 * source over the same window, IREF included).
 .include ../spice/wicfilt.spice
 .include fixture.spice
-* reltol 1e-3 in place of the configuration's 1e-4 halves this long transient; the figures it
-* moves, against 1e-4 at the same corners and samples, are in "wicfilt simulator tolerance"
-.options reltol=1e-3
 .param tramp=10n trel=0.5u t0=7u
 vrst RST_N 0 pwl(0 0 {trel} 0 {trel+1n} {vdd})
 vcal CAL_EN 0 0

@@ -158,6 +158,17 @@ proc number {value} {
 
 # ---- budgets ----
 
+# Distance of a figure from the nearest bound of its row (negative when outside)
+proc margin {v kind a b} {
+    switch -- $kind {
+        min { return [expr {$v - $a}] }
+        max { return [expr {$a - $v}] }
+        range { return [expr {min($v - $a, $b - $v)}] }
+        absmax { return [expr {$a - abs($v)}] }
+    }
+    error "margin: no bound of kind $kind"
+}
+
 # Each check: figure kind limits. Kinds: min, max, range, absmax, equal, near (value and percent).
 proc judge {found checks} {
     set misses {}
@@ -169,12 +180,9 @@ proc judge {found checks} {
         }
         set v [dict get $found $figure]
         set ok [switch -- $kind {
-            min {expr {$v >= $a}}
-            max {expr {$v <= $a}}
-            range {expr {$v >= $a && $v <= $b}}
-            absmax {expr {abs($v) <= $a}}
             equal {expr {$v == $a}}
             near {expr {abs($v - $a) <= abs($a) * $b / 100.0}}
+            default {expr {[margin $v $kind $a $b] >= 0}}
         }]
         if {!$ok} {
             set limit [switch -- $kind {
@@ -623,57 +631,36 @@ set compared {
     {tone gain_db absmax 0.25} {tone thd_dbc max -60} {tone image_dbc max -46} {tone power_mw max 2}
     {tones f3db_khz range 475 525} {run gain_db absmax 0.25}
 }
-set speed_places {
-    {cal tt_027C_1v80} {cal tt_027C_1v80_sample_1} {cal tt_027C_1v80_sample_2} {cal tt_027C_1v80_sample_3}
-    {cal tt_027C_1v80_sample_4} {cal tt_027C_1v80_sample_5} {cal tt_027C_1v80_sample_6}
-    {cal tt_027C_1v80_sample_7} {cal tt_027C_1v80_sample_8} {cal ss_n40C_1v70} {cal ff_085C_1v90}
-    {tone tt_027C_1v80} {tone ss_n40C_1v70} {tone ff_085C_1v90}
-    {tones tt_027C_1v80} {tones ss_n40C_1v70} {tones ff_085C_1v90} {run tt_027C_1v80}
+# Where they are compared: the sign-off corners, and cal's 8 mismatch samples at tt
+set speed_places {{cal tt_027C_1v80}}
+for {set k 1} {$k <= 8} {incr k} { lappend speed_places [list cal tt_027C_1v80_sample_$k] }
+lappend speed_places {cal ss_n40C_1v70} {cal ff_085C_1v90}
+foreach bench {tone tones} {
+    foreach corner $corners { lappend speed_places [list $bench $corner] }
 }
-
-# Distance of a figure from the nearest bound of its row (negative when outside)
-proc margin {v kind a b} {
-    switch -- $kind {
-        min { return [expr {$v - $a}] }
-        max { return [expr {$a - $v}] }
-        range { return [expr {min($v - $a, $b - $v)}] }
-        absmax { return [expr {$a - abs($v)}] }
-    }
-    error "margin: no bound of kind $kind"
-}
-
-# Wall time of one run: from its deck to its last log (as tools/bench_times.py has it)
-proc wall {name bench where} {
-    set folder [file join [runroot $name] spec $bench $where]
-    set logs [lmap log {run.log post.log command.log} {expr {[file exists $folder/$log] ? "$folder/$log" : [continue]}}]
-    if {![file exists $folder/run.sp] || $logs eq ""} {
-        return "no time"
-    }
-    set last [lindex [lsort -integer [lmap log $logs {file mtime $log}]] end]
-    return [expr {$last - [file mtime $folder/run.sp]}]
-}
+lappend speed_places {run tt_027C_1v80}
 
 # A setting is taken only if no figure moves by more than a tenth of its margin to its row
 proc speed_doc {} {
     global compared speed_places
     set text {# wicfilt simulator tolerance
 
-The long whole-filter benches (cal, run, tone and tones) set reltol = 1e-3 in their decks, in place
-of the sign-off configuration's 1e-4. The setting is taken only if no figure that it touches moves
-by more than a tenth of its margin to its row; each line below compares one figure at one corner
-and sample, the same deck and seeds with the two settings. Margin is the distance of the 1e-4
+The long whole-filter benches (cal, run, tone and tones) run at reltol = 1e-3, set in the bench
+fixture that they include, in place of the sign-off configuration's 1e-4. The setting is taken
+only if no figure that it touches moves by more than a tenth of its margin to its row; each line
+below compares one figure at one corner and sample, the same deck and seeds with the two settings.
+The 1e-3 run was made while the setting stood in each of the six decks; it now stands once in the
+fixture, which only those decks include. Margin is the distance of the 1e-4
 figure from the nearest bound of its row, so the allowed move is a tenth of that. A figure with
 no row (the untrimmed offset, the codes) is listed and not judged; a code that changes shows in
 the offset, which is judged.
 }
     set lines [list [header {bench point figure {reltol 1e-4} {reltol 1e-3} move {allowed move} result}]]
     set misses {}
-    set times [list [header {bench point {wall s, 1e-4} {wall s, 1e-3}}]]
     foreach place $speed_places {
         lassign $place bench where
         set before [result speed_1e-4 $bench $where]
         set after [result speed_1e-3 $bench $where]
-        lappend times [row [list $bench $where [wall speed_1e-4 $bench $where] [wall speed_1e-3 $bench $where]]]
         foreach check $compared {
             lassign $check cbench figure kind a b
             if {$cbench ne $bench} continue
@@ -717,7 +704,7 @@ the offset, which is judged.
         foreach miss $misses { append text "- $miss\n" }
     }
     append text "\n## Figures\n\n[join $lines \n]\n"
-    append text "\n## Wall time of each run\n\nFrom the deck's write to the last log, as tools/bench_times.py has it. Both runs had up to 8\nbenches sharing the 8 cores.\n\n[join $times \n]\n"
+    append text "\n## Time\n\nThe time of each run, with and without the setting, is on the page \"wicfilt CI times\".\n"
     append text "\n## Runs\n\nbuild/records/speed_1e-4 holds the logs of the cal, run, tone and tones runs of the clean-clone\n.ci/run on commit ffd335f, the last before the decks set reltol, copied with their file times (its\ncommand ran inside make test); build/records/speed_1e-3 is the run with the decks at reltol = 1e-3,\nmoved there from its --out folder. The command of each is in NAME.cmd beside it.\n\n"
     foreach name {speed_1e-4 speed_1e-3} {
         append text "- $name: [expr {[ran $name] ? [quoted $name] : "not run yet"}]\n"

@@ -155,9 +155,9 @@ run that made them and say whether the drawn bank was its schematic or its extra
    clk-crossing in the pending list.
 26. **CI took 82 to 94 minutes** (clean-clone .ci/run, 8 cores), against the specification's aim of
    30. Cause: eleven cal runs and the run bench, whole-filter transients of 38 and 45 us with the
-   logic in the loop. Step taken: the long decks (cal, run, tone, tones) set reltol = 1e-3 over
-   the configuration's 1e-4. Against 1e-4, at the same corners and samples, every trim code stays
+   logic in the loop. Step taken: the long decks (cal, run, tone, tones) run at reltol = 1e-3,
+   set once in the bench fixture that only they include, over the configuration's 1e-4. Against 1e-4, at the same corners and samples, every trim code stays
    the same and no figure moves by more than a tenth of its margin (largest: offsets by 3 uV, THD
-   by 0.34 dB at tt, image by 2.5 dB at ss at -117 dBc; "wicfilt simulator tolerance"). The CPU
-   time of those benches falls from about 640 to 400 CPU-minutes; .ci/run on a clean clone
+   by 0.34 dB at tt, image by 2.5 dB at ss at -117 dBc; "wicfilt simulator tolerance"). Their CPU
+   time in CI falls from about 640 to 340 CPU-minutes; .ci/run on a clean clone
    then took 52 minutes and 351 CPU-minutes, which still misses 30 ("wicfilt CI times").
