@@ -68,7 +68,7 @@ which netlist of the drawn bank was simulated. "Not run yet" says what is missin
      - medium
      - Per-bench times recorded from each full run; speed-ups taken only with a same-corner
        comparison.
-     - wicfilt CI times and wicfilt simulator tolerance: reltol 1e-3 on the long decks, taken after a same-corner comparison with 1e-4 (18 runs: every trim code the same, no figure moved by more than a tenth of its margin), cuts those benches from about 640 to 340 CPU-minutes in CI. .ci/run on a clean clone after the change: 52 minutes and 351 CPU-minutes, against the aim of 30 (open in the pending list as ci-time).
+     - wicfilt CI times and wicfilt simulator tolerance: reltol 1e-3 on the long decks, taken after a same-corner comparison with 1e-4 (18 runs: every trim code the same, no figure moved by more than a tenth of its margin), cuts those benches from about 640 to 340 CPU-minutes in CI. .ci/run on a clean clone after the change: 52 and 58 minutes (351 and 400 CPU-minutes) in two runs, against the aim of 30 (open in the pending list as ci-time).
    * - S1
      - The CMFB is never refreshed before or during the first calibration.
      - high

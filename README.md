@@ -29,7 +29,7 @@ the offset that its bank's switch injection leaves in normal mode (wicfilt block
 
 ## Results
 
-The last .ci/run on a clean clone (commit a3af79e, the long decks at reltol 1e-3; signoff run
+The last .ci/run on a clean clone (commit 9645c26, the long decks at reltol 1e-3; signoff run
 signoff/wicfilt.toml, SIGNOFF OPEN) gave these figures.
 Every transistor figure is from the whole filter on transistors with the first integrator's banks
 (sampbank) simulated from their extracted layout (Magic, capacitance only); signoff's table calls

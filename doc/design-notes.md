@@ -160,4 +160,4 @@ run that made them and say whether the drawn bank was its schematic or its extra
    the same and no figure moves by more than a tenth of its margin (largest: offsets by 3 uV, THD
    by 0.34 dB at tt, image by 2.5 dB at ss at -117 dBc; "wicfilt simulator tolerance"). Their CPU
    time in CI falls from about 640 to 340 CPU-minutes; .ci/run on a clean clone
-   then took 52 minutes and 351 CPU-minutes, which still misses 30 ("wicfilt CI times").
+   then took 52 and 58 minutes (351 and 400 CPU-minutes) in two runs, which still misses 30 ("wicfilt CI times").
