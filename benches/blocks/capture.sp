@@ -5,7 +5,9 @@
 * charges a 10 pF meter, and the differential charge per phase over 10 phases is q1 (bank 1), q2
 * (bank 2). Run 2, search configuration: CAL high, the virtual grounds free behind 1 Tohm; the
 * differential virtual-ground voltage averaged over the same window is d1, d2, the term that each
-* OTA's search nulls. Output-referred, with G1 = Csw1/C3 = 20/7 and G2 = CQ/C3 = 6/7:
+* OTA's search nulls. The window is the sixth microsecond: a free virtual ground starts from the
+* operating point's leakage balance (2 mV differential at ff, 85 C) and settles with a 0.5 us time
+* constant, and in the filter bank 2 switches for 72 cycles before OTA2's first trial. Output-referred, with G1 = Csw1/C3 = 20/7 and G2 = CQ/C3 = 6/7:
 *   inj_mv = G1 q1/Csw1 + G2 q2/C2 (normal mode), seen_mv = G1 d1 + G2 d2 (search),
 *   left_mv = inj_mv - seen_mv, what the trim leaves of the injection.
 * Charge into a virtual ground raises it, so q and d carry the same sign.
@@ -76,7 +78,7 @@ fgr 0 QR vgr 1
 cgr QR 0 10p
 rgr QR 0 1g
 
-.tran 1n 3u 0 1n
+.tran 1n 6u 0 1n
 .control
 set num_threads=1
 save v(Q1) v(Q2) v(QR) v(G1P) v(G1N) v(G2P) v(G2N)
@@ -84,10 +86,10 @@ run
 meas tran ur0 find v(QR) at=30n
 meas tran ur1 find v(QR) at=90n
 let cu = 10e-12 * (ur1 - ur0)
-meas tran q1a find v(Q1) at=2u
-meas tran q1b find v(Q1) at=3u
-meas tran q2a find v(Q2) at=2u
-meas tran q2b find v(Q2) at=3u
+meas tran q1a find v(Q1) at=5u
+meas tran q1b find v(Q1) at=6u
+meas tran q2a find v(Q2) at=5u
+meas tran q2b find v(Q2) at=6u
 let q1 = 10e-12 * (q1b - q1a) / 10
 let q2 = 10e-12 * (q2b - q2a) / 10
 let inj1_mv = 1e3 * (20 / 7) * q1 / (20 * cu)
@@ -99,8 +101,8 @@ reset
 run
 let g1 = v(G1P) - v(G1N)
 let g2 = v(G2P) - v(G2N)
-meas tran d1 avg g1 from=2u to=3u
-meas tran d2 avg g2 from=2u to=3u
+meas tran d1 avg g1 from=5u to=6u
+meas tran d2 avg g2 from=5u to=6u
 let seen1_mv = 1e3 * (20 / 7) * d1
 let seen2_mv = 1e3 * (6 / 7) * d2
 let inj_mv = tran1.inj1_mv + tran1.inj2_mv
