@@ -63,6 +63,7 @@ proc run {name} {
     set cmd [command $name]
     puts "+ [join $cmd]"
     spit $out/$name.cmd "[join $cmd]\n"
+    spit $out/$name.commit "[exec git rev-parse --short HEAD]\n"
     # A failed run is recorded in the tables, so the tables are written in any case.
     if {[catch {exec {*}$cmd |& tee $out/$name.log >@stdout 2>@stderr} message]} {
         puts stderr "records: $name: $message"
@@ -328,10 +329,22 @@ proc target {name} {
     }
 }
 
+# The commit checked out when a run started
+proc commit {name} {
+    global out
+    if {![ran $name]} {
+        return ""
+    }
+    if {[file exists $out/$name.commit]} {
+        return [string trim [slurp $out/$name.commit]]
+    }
+    return "not recorded"
+}
+
 proc runs_table {names} {
-    set lines [list [header {run {make target} {signoff command} state}]]
+    set lines [list [header {run {make target} {signoff command} commit state}]]
     foreach name $names {
-        lappend lines [row [list $name [target $name] [quoted $name] [expr {[ran $name] ? "run" : "not run yet"}]]]
+        lappend lines [row [list $name [target $name] [quoted $name] [commit $name] [expr {[ran $name] ? "run" : "not run yet"}]]]
     }
     return [join $lines \n]
 }
@@ -613,12 +626,8 @@ again at the calibration temperature.
         }
     }
     append text "[join $lines \n]\n"
-    set names {hold_tt replay_pick}
-    set table [join [list [header {run {make target} {signoff command} state}] \
-        [row [list hold_tt [target hold_tt] [quoted hold_tt] [expr {[ran hold_tt] ? "run" : "not run yet"}]]] \
-        [row [list replay_pick [target replay_pick] [quoted replay_pick] [expr {[ran replay_pick] ? "run" : "not run yet"}]]] \
-        [row [list replay [target replay] [expr {[ran replay] ? [quoted replay] : "`[join [lrange [command replay_pick] 0 3]] benches/records.toml replay --corner [join $replay_corners ,] --samples 8 --out build/records/replay` (REPLAY_SAMPLES from replay_pick)"}] [expr {[ran replay] ? "run" : "not run yet"}]]]] \n]
-    append text "\n## Runs\n\n`make replay` runs replay_pick, then replay; hold_tt is the nominal check.\n\n$table\n"
+    set table [runs_table {hold_tt replay_pick replay}]
+    append text "\n## Runs\n\n`make replay` runs replay_pick, then replay; hold_tt is the nominal check. The commit column names\nthe tree each run started from, and a later change to a block is not replayed until the target is\nrun again.\n\n$table\n"
     return $text
 }
 

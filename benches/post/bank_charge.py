@@ -8,7 +8,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from spectrum import MeasureError, amplitude, bin_of, data_path, db, emit, read_wrdata, sample  # noqa: E402
+from spectrum import MeasureError, amplitude, bin_of, data_path, db, read_wrdata, report, sample  # noqa: E402
 
 
 def phase_charges(time, meter_p, meter_n, t0, period, n, meter):
@@ -60,15 +60,13 @@ def main(argv=None):
     parser.add_argument("--meter", type=float, default=10e-12, help="meter capacitance, F")
     parser.add_argument("--first-set", choices=["A", "B"], required=True, help="set delivering in the first phase")
     args = parser.parse_args(argv)
-    try:
+
+    def compute():
         time, (meter_p, meter_n) = read_wrdata(data_path(args.data), 2)
         charges = phase_charges(time, meter_p, meter_n, args.t0, args.phase, args.n, args.meter)
-        figures = bank_figures(charges, args.fin, args.phase, args.first_set)
-    except (MeasureError, ValueError) as error:
-        print(f"bank_charge: error: {error}", file=sys.stderr)
-        return 1
-    emit(figures)
-    return 0
+        return bank_figures(charges, args.fin, args.phase, args.first_set)
+
+    return report("bank_charge", compute)
 
 
 if __name__ == "__main__":

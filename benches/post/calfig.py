@@ -26,7 +26,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from spectrum import MeasureError, data_path, emit, read_wrdata  # noqa: E402
+from spectrum import MeasureError, data_path, read_wrdata, report  # noqa: E402
 
 COLUMNS = ["vdd", "rst_n", "cal_done", "vout", "vbn", "vbp", "vbd", "cm1", "cm2",
            "t15", "t14", "t13", "t12", "t11", "t10", "t25", "t24", "t23", "t22", "t21", "t20"]
@@ -115,14 +115,12 @@ def main(argv=None):
     parser.add_argument("--vbd-tol", type=float, default=0.5e-3)
     args = parser.parse_args(argv)
     path = data_path(args.data)
-    try:
+
+    def compute():
         time, values = read_wrdata(path, len(COLUMNS))
-        figs = figures(time, dict(zip(COLUMNS, values)), args.tclk, args.settle, args.avg, args.final_at, args.bias_tol, args.vbd_tol)
-    except MeasureError as error:
-        print(f"calfig: error: {error}", file=sys.stderr)
-        return 1
-    emit(figs)
-    return 0
+        return figures(time, dict(zip(COLUMNS, values)), args.tclk, args.settle, args.avg, args.final_at, args.bias_tol, args.vbd_tol)
+
+    return report("calfig", compute)
 
 
 if __name__ == "__main__":

@@ -159,6 +159,17 @@ def emit(figures):
         print(f"{name} = {value:.6g}")
 
 
+def report(name, compute):
+    """Print the figures that compute() returns; a measurement error fails the run."""
+    try:
+        figures = compute()
+    except (MeasureError, ValueError) as error:
+        print(f"{name}: error: {error}", file=sys.stderr)
+        return 1
+    emit(figures)
+    return 0
+
+
 FAILING = {"gain_db": -999.0, "thd_dbc": 999.0, "image_dbc": 999.0, "f3db_khz": 0.0}
 
 
