@@ -56,7 +56,7 @@ which netlist of the drawn bank was simulated. "Not run yet" says what is missin
      - Standard-Vt switches and the input pair lose headroom at ss, -40 C, 1.7 V.
      - high
      - Low-Vt switches and input pair.
-     - tone at ss, ``make crossings``: tone at ss (clean-clone sign-off run, bank extracted): THD -82.6 dBc, gain -0.051 dB, image -119.3 dBc. ``make crossings`` (block benches at six crossings of process, supply, temperature and passives; the crossings page): every budget met except clkgen's non-overlap at ss, 85 C, 1.7 V (4.19 ns against 4; listed as clk-crossing, design notes item 25) and the extracted bank's absolute charge, as at tt (listed as bank-charge-extracted). Whole filter at ss, 85 C, 1.7 V: tone gain -0.051 dB, THD -95.8 dBc; cal 0.092 mV. At ff, 85 C, 1.7 V: tone gain -0.059 dB, THD -91.3 dBc; cal 0.181 mV (``make crossings-filter``). cal with 4 mismatch samples: -0.246 to +0.242 mV at ss and +0.041 to +0.296 mV at ff (``make crossings-mc``; schematic, sampbank extracted).
+     - tone at ss, ``make crossings``: tone at ss (clean-clone sign-off run, bank extracted): THD -82.6 dBc, gain -0.051 dB, image -119.3 dBc. ``make crossings`` (block benches at six crossings of process, supply, temperature and passives; the crossings page): every budget met except the extracted bank's absolute charge, as at tt (listed as bank-charge-extracted). clkgen's non-overlap at ss, 85 C, 1.7 V was 4.19 ns against 4 until its delays were re-centred (design notes, item 25); it is now 3.74 ns, and 2.13 to 3.74 ns over the six crossings. Whole filter at ss, 85 C, 1.7 V: tone gain -0.051 dB, THD -96.1 dBc, image -118.3 dBc; cal 0.092 mV. At ff, 85 C, 1.7 V: tone gain -0.059 dB, THD -91.9 dBc; cal 0.182 mV (``make crossings-filter``). cal with 4 mismatch samples: -0.243 to +0.240 mV at ss and +0.042 to +0.297 mV at ff (``make crossings-mc``; schematic, sampbank extracted; all on commit fa48aaf).
    * - R7
      - An unknown comparator answer or a search that never ends fails silently.
      - medium
@@ -109,7 +109,7 @@ which netlist of the drawn bank was simulated. "Not run yet" says what is missin
        the search may miss part of the injection.
      - medium
      - Source cut first; no static dummy was needed.
-     - capture at tt, ss and ff, 8 samples each: capture, 8 samples each, bank extracted: what the search leaves is 0.0036 mV sigma at tt (-0.036 to -0.024 mV), 0.0022 at ss (-0.027 to -0.021), and 0.0498 at ff (-0.132 to +0.013), which misses 0.045 at ff. The spread at ff is in bank 2's search term and comes with temperature: 0.0051 mV sigma at ff, 27 C and 0.0161 at tt, 85 C (design notes, item 24); it comes from OTA2 (0.0054 mV sigma at ff, 85 C with OTA2 replaced by its input capacitance), by a mechanism not run down. cal with 4 mismatch samples at ff trims to +0.041 to +0.296 mV (``make crossings-mc``, bank extracted). Listed as capture-ff in the pending list.
+     - capture at tt, ss and ff, 8 samples each: capture, 8 samples each, bank extracted, commit 963650c: what the search leaves is 0.0036 mV sigma at tt (-0.036 to -0.025 mV), 0.0022 at ss (-0.028 to -0.021) and 0.0051 at ff (-0.046 to -0.029), within 0.045. The bench first averaged over its third microsecond and gave 0.0498 at ff, where the free virtual grounds were still settling from the operating point (0.5 us time constant); it now averages over the sixth, as bank 2 switches 72 cycles before OTA2's first trial in the filter (design notes, item 24). cal with 4 mismatch samples at ff trims to +0.042 to +0.297 mV (``make crossings-mc``, bank extracted).
    * - R12
      - A code found cold cannot hold hot once it carries the injection, which follows the
        switches' overdrive.

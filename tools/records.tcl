@@ -424,7 +424,7 @@ corner, as the design notes record (the extracted MIM units), while its ratios h
         }
     }
     append text "\n## Block benches\n$body"
-    append text "\n## Whole filter\n\ntone and cal of the whole filter take 20 to 50 minutes of one core each, so they run one crossing\nat a time (`make crossings-filter CROSS=ss_085C_1v70`). ss_n40C_1v70 is also a sign-off corner,\nso CI runs it too. They were run at ss_085C_1v70, where clkgen misses its budget and the OTA's\nunity-gain frequency is lowest of the crossings, and at ff_085C_1v70, where the CMFB's common-mode\nerror and its drift under hold are largest; the other crossings were not run.\n$filter"
+    append text "\n## Whole filter\n\ntone and cal of the whole filter take 20 to 50 minutes of one core each, so they run one crossing\nat a time (`make crossings-filter CROSS=ss_085C_1v70`). ss_n40C_1v70 is also a sign-off corner,\nso CI runs it too. They were run at ss_085C_1v70, where clkgen's delays are longest and the OTA's\nunity-gain frequency is lowest of the crossings, and at ff_085C_1v70, where the CMFB's common-mode\nerror and its drift under hold are largest; the other crossings were not run.\n$filter"
 
     set names {crossings}
     foreach crossing $crossings { lappend names filter_$crossing }

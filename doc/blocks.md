@@ -114,7 +114,7 @@ q/Csw. The open-loop OTA integrates Vos + q/Csw, which is exactly the term that 
 output. Both banks switch from the start of the settle state, so bank 2, whose free virtual ground
 settles over a few phases, has switched for 72 cycles before OTA2's first trial. Since no plate
 sits on V1 or V2, neither bank loads an OTA output or couples the other OTA into the search. The
-capture bench (benches/blocks/capture.sp) checks how far this holds. With 8 mismatch samples a corner and the extracted bank, the part of the injection that the search does not see (left_mv) is -0.036 to -0.024 mV at tt (0.0036 mV sigma), -0.027 to -0.021 mV at ss (0.0022) and -0.132 to +0.013 mV at ff (0.0498, more than the review's 0.045; open). Run: `signoff sim signoff/wicfilt.toml capture --corner tt_027C_1v80,ss_n40C_1v70,ff_085C_1v90 --samples 8`. The same samples at ff with `--at temp=27` leave 0.0051 mV sigma (-0.045 to -0.029 mV), and at tt with `--at temp=85` 0.0161 (-0.052 to -0.004 mV): the scatter at ff comes with temperature, in bank 2's search term (wicfilt design notes, item 24; both runs from a copy of the deck that also prints the virtual grounds' common mode). With OTA2 replaced by 300 fF a side at its inputs, ff at 85 C leaves 0.0054 mV sigma, so the current comes from OTA2.
+capture bench (benches/blocks/capture.sp) checks how far this holds. With 8 mismatch samples a corner and the extracted bank, the part of the injection that the search does not see (left_mv) is -0.036 to -0.025 mV at tt (0.0036 mV sigma), -0.028 to -0.021 mV at ss (0.0022) and -0.046 to -0.029 mV at ff (0.0051), against the 0.045 of design review R11 (commit 963650c). Run: `signoff sim signoff/wicfilt.toml capture --corner tt_027C_1v80,ss_n40C_1v70,ff_085C_1v90 --samples 8`. Both configurations are averaged over the sixth microsecond. A free virtual ground starts from a poorly defined operating point (2.2 mV differential at ff, 85 C in sample 2) and settles with a time constant of about 0.5 us, and an earlier window over the third microsecond read 0.0498 mV sigma at ff from that transient alone (wicfilt design notes, item 24). In the filter bank 2 switches for 72 cycles before OTA2's first trial.
 
 Signs: in ota_fc, sinking dI from TRN acts as an input of +dI/gm (blk_ota_os: -1.64 mV per uA
 sunk from TRP at tt). The DAC's IP output (code c sinks c units) goes to TRN, and its IN output
@@ -162,10 +162,12 @@ All at tt unless a corner is named.
   with the 1 pF output load); the virtual grounds move by 0.05 and 0.13 uV peak-to-peak meanwhile
   (LSB/10 is 18 uV).
 - **tgate** (blk_tgate): W=2: Ron 1.74-2.06 kohm over 0.55-1.25 V at tt, 4.0-4.1 kohm at ss.
-- **clkgen** (blk_clk): NOR non-overlap core with delay chains; non-overlap 3.20 ns (ss 3.91, ff
-  2.76), early lead 1.55 ns (ss 1.86, ff 1.34), P1/P2 width difference 0.10 ns (ss 0.23, ff
-  0.03), Z lagging P by 0.27 ns (ss 0.39, ff 0.20); HOLD parks the bank phases while PC1/PC2 run,
-  CAL stops P1/P2 and holds Z1/Z2 while P1E/P2E run (hold_ok and cal_ok at three corners).
+- **clkgen** (blk_clk): NOR non-overlap core with delay chains; non-overlap 2.87 ns (ss 3.52, ff
+  2.45), early lead 1.43 ns (ss 1.73, ff 1.23), P1/P2 width difference 0.10 ns (ss 0.23, ff
+  0.03), Z lagging P by 0.27 ns (ss 0.38, ff 0.19); HOLD parks the bank phases while PC1/PC2 run,
+  CAL stops P1/P2 and holds Z1/Z2 while P1E/P2E run (hold_ok and cal_ok at three corners; blk_clk
+  at tt, ss and ff on commit f04d9e0, schematic). Over the six crossings the non-overlap runs from
+  2.13 to 3.74 ns and the lead from 1.05 to 1.91 ns (make crossings).
 - **sampbank, sampbank2** (blk_bank, bank): signal-side switches are transmission gates W=3
   in bank 1 (2.7 kohm x 0.37 pF = 1.0 ns at ss) and W=2 in bank 2; right-plate switches single
   low-Vt nfets W=2 and W=1, L=0.15 (6.3 kohm at ss -40 C, 1.8 kohm at tt, near VCM). Delivered

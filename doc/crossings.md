@@ -31,12 +31,11 @@ corner, as the design notes record (the extracted MIM units), while its ratios h
 
 These runs missed a budget or a row (details in the tables below):
 
-- blk_clk at ss_085C_1v70: nonoverlap_ns 4.192 (budget 2 to 4); lead_ns 2.042 (budget 1 to 2)
-- blk_bank at ss_n40C_1v70: k_c1 7.409 (budget 7 +-0.5%); k_c3 -7.41 (budget -7 +-0.5%); k_cq -6.35 (budget -6 +-0.5%)
+- blk_bank at ss_n40C_1v70: k_c1 7.405 (budget 7 +-0.5%); k_c3 -7.405 (budget -7 +-0.5%); k_cq -6.347 (budget -6 +-0.5%)
 - blk_bank at ff_085C_1v70: k_c1 7.448 (budget 7 +-0.5%); k_c3 -7.448 (budget -7 +-0.5%); k_cq -6.384 (budget -6 +-0.5%)
-- blk_bank at ss_085C_1v70: k_c1 7.339 (budget 7 +-0.5%); k_c3 -7.339 (budget -7 +-0.5%); k_cq -6.291 (budget -6 +-0.5%)
+- blk_bank at ss_085C_1v70: k_c1 7.338 (budget 7 +-0.5%); k_c3 -7.338 (budget -7 +-0.5%); k_cq -6.29 (budget -6 +-0.5%)
 - blk_bank at ff_n40C_1v90: k_c1 7.448 (budget 7 +-0.5%); k_c3 -7.448 (budget -7 +-0.5%); k_cq -6.384 (budget -6 +-0.5%)
-- blk_bank at ss_n40C_1v70_rclow: k_c1 7.469 (budget 7 +-0.5%); k_c3 -7.469 (budget -7 +-0.5%); k_cq -6.402 (budget -6 +-0.5%)
+- blk_bank at ss_n40C_1v70_rclow: k_c1 7.467 (budget 7 +-0.5%); k_c3 -7.467 (budget -7 +-0.5%); k_cq -6.401 (budget -6 +-0.5%)
 - blk_bank at ff_085C_1v90_rchigh: k_c1 7.332 (budget 7 +-0.5%); k_c3 -7.332 (budget -7 +-0.5%); k_cq -6.285 (budget -6 +-0.5%)
 
 ## Block benches
@@ -138,12 +137,12 @@ The clock generator budget is a non-overlap of 2 to 4 ns, an early lead of 1 to 
 
 | crossing | nonoverlap_ns | lead_ns | width_diff_ns | hold_ok | cal_ok | idd_ua | result | source |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| ss_n40C_1v70 | 3.915 | 1.845 | 0.2268 | 1 | 1 | 17.09 | pass | schematic, sampbank extracted |
-| ff_085C_1v70 | 3.403 | 1.597 | 0.0011 | 1 | 1 | 23.18 | pass | schematic, sampbank extracted |
-| ss_085C_1v70 | 4.192 | 2.042 | 0.0471 | 1 | 1 | 18.44 | FAIL: nonoverlap_ns 4.192 (budget 2 to 4); lead_ns 2.042 (budget 1 to 2) | schematic, sampbank extracted |
-| ff_n40C_1v90 | 2.374 | 1.124 | 0.1625 | 1 | 1 | 20.61 | pass | schematic, sampbank extracted |
-| ss_n40C_1v70_rclow | 3.915 | 1.845 | 0.2268 | 1 | 1 | 17.09 | pass | schematic, sampbank extracted |
-| ff_085C_1v90_rchigh | 2.758 | 1.326 | 0.027 | 1 | 1 | 28.75 | pass | schematic, sampbank extracted |
+| ss_n40C_1v70 | 3.518 | 1.726 | 0.226 | 1 | 1 | 17.04 | pass | schematic, sampbank extracted |
+| ff_085C_1v70 | 3.028 | 1.484 | 0.0014 | 1 | 1 | 23.01 | pass | schematic, sampbank extracted |
+| ss_085C_1v70 | 3.744 | 1.905 | 0.0463 | 1 | 1 | 18.36 | pass | schematic, sampbank extracted |
+| ff_n40C_1v90 | 2.129 | 1.048 | 0.1639 | 1 | 1 | 20.51 | pass | schematic, sampbank extracted |
+| ss_n40C_1v70_rclow | 3.518 | 1.726 | 0.226 | 1 | 1 | 17.04 | pass | schematic, sampbank extracted |
+| ff_085C_1v90_rchigh | 2.454 | 1.234 | 0.0257 | 1 | 1 | 28.48 | pass | schematic, sampbank extracted |
 
 ### blk_bank
 
@@ -151,18 +150,18 @@ The charge of each path must lie within 0.5% of its whole number of units with t
 
 | crossing | k_c1 | k_c3 | k_cq | k_c2 | cu_ff | vos_inj_mv | result | source |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| ss_n40C_1v70 | 7.409 | -7.41 | -6.35 | 4.002 | 61.35 | -0.02613 | FAIL: k_c1 7.409 (budget 7 +-0.5%); k_c3 -7.41 (budget -7 +-0.5%); k_cq -6.35 (budget -6 +-0.5%) | schematic, sampbank extracted |
-| ff_085C_1v70 | 7.448 | -7.448 | -6.384 | 4 | 45.48 | -0.03543 | FAIL: k_c1 7.448 (budget 7 +-0.5%); k_c3 -7.448 (budget -7 +-0.5%); k_cq -6.384 (budget -6 +-0.5%) | schematic, sampbank extracted |
-| ss_085C_1v70 | 7.339 | -7.339 | -6.291 | 4 | 61.35 | -0.02596 | FAIL: k_c1 7.339 (budget 7 +-0.5%); k_c3 -7.339 (budget -7 +-0.5%); k_cq -6.291 (budget -6 +-0.5%) | schematic, sampbank extracted |
-| ff_n40C_1v90 | 7.448 | -7.448 | -6.384 | 4 | 45.48 | -0.03964 | FAIL: k_c1 7.448 (budget 7 +-0.5%); k_c3 -7.448 (budget -7 +-0.5%); k_cq -6.384 (budget -6 +-0.5%) | schematic, sampbank extracted |
-| ss_n40C_1v70_rclow | 7.469 | -7.469 | -6.402 | 4 | 45.48 | -0.0348 | FAIL: k_c1 7.469 (budget 7 +-0.5%); k_c3 -7.469 (budget -7 +-0.5%); k_cq -6.402 (budget -6 +-0.5%) | schematic, sampbank extracted |
-| ff_085C_1v90_rchigh | 7.332 | -7.332 | -6.285 | 4 | 61.35 | -0.02962 | FAIL: k_c1 7.332 (budget 7 +-0.5%); k_c3 -7.332 (budget -7 +-0.5%); k_cq -6.285 (budget -6 +-0.5%) | schematic, sampbank extracted |
+| ss_n40C_1v70 | 7.405 | -7.405 | -6.347 | 4.002 | 61.35 | -0.02606 | FAIL: k_c1 7.405 (budget 7 +-0.5%); k_c3 -7.405 (budget -7 +-0.5%); k_cq -6.347 (budget -6 +-0.5%) | schematic, sampbank extracted |
+| ff_085C_1v70 | 7.448 | -7.448 | -6.384 | 4 | 45.48 | -0.03549 | FAIL: k_c1 7.448 (budget 7 +-0.5%); k_c3 -7.448 (budget -7 +-0.5%); k_cq -6.384 (budget -6 +-0.5%) | schematic, sampbank extracted |
+| ss_085C_1v70 | 7.338 | -7.338 | -6.29 | 4 | 61.35 | -0.02596 | FAIL: k_c1 7.338 (budget 7 +-0.5%); k_c3 -7.338 (budget -7 +-0.5%); k_cq -6.29 (budget -6 +-0.5%) | schematic, sampbank extracted |
+| ff_n40C_1v90 | 7.448 | -7.448 | -6.384 | 4 | 45.48 | -0.03961 | FAIL: k_c1 7.448 (budget 7 +-0.5%); k_c3 -7.448 (budget -7 +-0.5%); k_cq -6.384 (budget -6 +-0.5%) | schematic, sampbank extracted |
+| ss_n40C_1v70_rclow | 7.467 | -7.467 | -6.401 | 4 | 45.48 | -0.0348 | FAIL: k_c1 7.467 (budget 7 +-0.5%); k_c3 -7.467 (budget -7 +-0.5%); k_cq -6.401 (budget -6 +-0.5%) | schematic, sampbank extracted |
+| ff_085C_1v90_rchigh | 7.332 | -7.332 | -6.285 | 4 | 61.35 | -0.02955 | FAIL: k_c1 7.332 (budget 7 +-0.5%); k_c3 -7.332 (budget -7 +-0.5%); k_cq -6.285 (budget -6 +-0.5%) | schematic, sampbank extracted |
 
 ## Whole filter
 
 tone and cal of the whole filter take 20 to 50 minutes of one core each, so they run one crossing
 at a time (`make crossings-filter CROSS=ss_085C_1v70`). ss_n40C_1v70 is also a sign-off corner,
-so CI runs it too. They were run at ss_085C_1v70, where clkgen misses its budget and the OTA's
+so CI runs it too. They were run at ss_085C_1v70, where clkgen's delays are longest and the OTA's
 unity-gain frequency is lowest of the crossings, and at ff_085C_1v70, where the CMFB's common-mode
 error and its drift under hold are largest; the other crossings were not run.
 
@@ -175,8 +174,8 @@ for reference.
 | crossing | gain_db | thd_dbc | image_dbc | power_mw | result | source |
 | --- | --- | --- | --- | --- | --- | --- |
 | ss_n40C_1v70 | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet |
-| ff_085C_1v70 | -0.0586 | -91.29 | -115.9 | 0.5173 | pass | schematic, sampbank extracted |
-| ss_085C_1v70 | -0.05098 | -95.79 | -117.5 | 0.5008 | pass | schematic, sampbank extracted |
+| ff_085C_1v70 | -0.05857 | -91.89 | -115.8 | 0.517 | pass | schematic, sampbank extracted |
+| ss_085C_1v70 | -0.05102 | -96.14 | -118.3 | 0.5006 | pass | schematic, sampbank extracted |
 | ff_n40C_1v90 | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet |
 | ss_n40C_1v70_rclow | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet |
 | ff_085C_1v90_rchigh | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet |
@@ -189,8 +188,8 @@ The power-up trim with the input shorted, against the specification's rows offse
 | crossing | offset_mv | offset_untrimmed_mv | code1 | code2 | cycles | startup_us | result | source |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
 | ss_n40C_1v70 | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet |
-| ff_085C_1v70 | 0.1813 | 0.1815 | 32 | 32 | 125 | 2.382 | pass | schematic, sampbank extracted |
-| ss_085C_1v70 | 0.09231 | 0.09232 | 32 | 32 | 125 | 2.81 | pass | schematic, sampbank extracted |
+| ff_085C_1v70 | 0.1819 | 0.1811 | 32 | 32 | 125 | 2.383 | pass | schematic, sampbank extracted |
+| ss_085C_1v70 | 0.09183 | 0.09179 | 32 | 32 | 125 | 2.81 | pass | schematic, sampbank extracted |
 | ff_n40C_1v90 | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet |
 | ss_n40C_1v70_rclow | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet |
 | ff_085C_1v90_rchigh | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet |
@@ -202,30 +201,30 @@ offset_trimmed_mc (+-1 mV for every sample), at the two sign-off corners that ar
 
 | crossing | offset_mv | offset_untrimmed_mv | code1 | code2 | cycles | startup_us | result | source |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| ss_n40C_1v70, sample nominal | 0.03532 | 0.03546 | 32 | 32 | 125 | 2.311 | pass | schematic, sampbank extracted |
-| ss_n40C_1v70, sample 1 | 0.242 | 1.927 | 29 | 26 | 125 | 2.424 | pass | schematic, sampbank extracted |
-| ss_n40C_1v70, sample 2 | -0.07164 | -1.551 | 36 | 31 | 125 | 2.315 | pass | schematic, sampbank extracted |
-| ss_n40C_1v70, sample 3 | -0.246 | 1.956 | 26 | 32 | 125 | 2.325 | pass | schematic, sampbank extracted |
-| ss_n40C_1v70, sample 4 | -0.2046 | -0.4212 | 34 | 27 | 125 | 2.3 | pass | schematic, sampbank extracted |
-| ff_085C_1v90, sample nominal | 0.229 | 0.2296 | 32 | 32 | 125 | 2.023 | pass | schematic, sampbank extracted |
-| ff_085C_1v90, sample 1 | 0.2291 | 1.69 | 30 | 27 | 125 | 2.074 | pass | schematic, sampbank extracted |
-| ff_085C_1v90, sample 2 | 0.2961 | -1.443 | 36 | 31 | 125 | 2.023 | pass | schematic, sampbank extracted |
-| ff_085C_1v90, sample 3 | 0.1236 | 2.278 | 27 | 32 | 125 | 2.027 | pass | schematic, sampbank extracted |
-| ff_085C_1v90, sample 4 | 0.04057 | -0.3565 | 34 | 28 | 125 | 2.015 | pass | schematic, sampbank extracted |
+| ss_n40C_1v70, sample nominal | 0.0355 | 0.0356 | 32 | 32 | 125 | 2.311 | pass | schematic, sampbank extracted |
+| ss_n40C_1v70, sample 1 | 0.2395 | 1.924 | 29 | 26 | 125 | 2.424 | pass | schematic, sampbank extracted |
+| ss_n40C_1v70, sample 2 | -0.07198 | -1.551 | 36 | 31 | 125 | 2.315 | pass | schematic, sampbank extracted |
+| ss_n40C_1v70, sample 3 | -0.2427 | 1.959 | 26 | 32 | 125 | 2.325 | pass | schematic, sampbank extracted |
+| ss_n40C_1v70, sample 4 | -0.2028 | -0.4194 | 34 | 27 | 125 | 2.3 | pass | schematic, sampbank extracted |
+| ff_085C_1v90, sample nominal | 0.2307 | 0.2305 | 32 | 32 | 125 | 2.023 | pass | schematic, sampbank extracted |
+| ff_085C_1v90, sample 1 | 0.2301 | 1.691 | 30 | 27 | 125 | 2.075 | pass | schematic, sampbank extracted |
+| ff_085C_1v90, sample 2 | 0.2968 | -1.441 | 36 | 31 | 125 | 2.022 | pass | schematic, sampbank extracted |
+| ff_085C_1v90, sample 3 | 0.1239 | 2.277 | 27 | 32 | 125 | 2.027 | pass | schematic, sampbank extracted |
+| ff_085C_1v90, sample 4 | 0.04178 | -0.3546 | 34 | 28 | 125 | 2.015 | pass | schematic, sampbank extracted |
 
 ## Runs
 
 The make targets `crossings`, `crossings-filter CROSS=...` and `crossings-mc` run these; the
 folders are build/records/NAME, and NAME.log beside each holds signoff's own summary.
 
-| run | make target | signoff command | state |
-| --- | --- | --- | --- |
-| crossings | `make crossings` | `signoff sim -j 6 benches/records.toml blk_tgate blk_ota blk_ota_os blk_cmfb blk_bias blk_cmp blk_dac blk_clk blk_bank --corner ss_n40C_1v70,ff_085C_1v70,ss_085C_1v70,ff_n40C_1v90,ss_n40C_1v70_rclow,ff_085C_1v90_rchigh --out build/records/crossings` | run |
-| filter_ss_n40C_1v70 | `make crossings-filter CROSS=ss_n40C_1v70` | `signoff sim -j 2 benches/records.toml tone cal --corner ss_n40C_1v70 --samples 0 --out build/records/filter_ss_n40C_1v70` | not run yet |
-| filter_ff_085C_1v70 | `make crossings-filter CROSS=ff_085C_1v70` | `signoff sim -j 1 benches/records.toml tone cal --corner ff_085C_1v70 --samples 0 --out build/records/filter_ff_085C_1v70` | run |
-| filter_ss_085C_1v70 | `make crossings-filter CROSS=ss_085C_1v70` | `signoff sim -j 2 benches/records.toml tone cal --corner ss_085C_1v70 --samples 0 --out build/records/filter_ss_085C_1v70` | run |
-| filter_ff_n40C_1v90 | `make crossings-filter CROSS=ff_n40C_1v90` | `signoff sim -j 2 benches/records.toml tone cal --corner ff_n40C_1v90 --samples 0 --out build/records/filter_ff_n40C_1v90` | not run yet |
-| filter_ss_n40C_1v70_rclow | `make crossings-filter CROSS=ss_n40C_1v70_rclow` | `signoff sim -j 2 benches/records.toml tone cal --corner ss_n40C_1v70_rclow --samples 0 --out build/records/filter_ss_n40C_1v70_rclow` | not run yet |
-| filter_ff_085C_1v90_rchigh | `make crossings-filter CROSS=ff_085C_1v90_rchigh` | `signoff sim -j 2 benches/records.toml tone cal --corner ff_085C_1v90_rchigh --samples 0 --out build/records/filter_ff_085C_1v90_rchigh` | not run yet |
-| calmc_ss_n40C_1v70 | `make crossings-mc` | `signoff sim -j 5 signoff/wicfilt.toml cal --corner ss_n40C_1v70 --samples 4 --out build/records/calmc_ss_n40C_1v70` | run |
-| calmc_ff_085C_1v90 | `make crossings-mc` | `signoff sim -j 5 signoff/wicfilt.toml cal --corner ff_085C_1v90 --samples 4 --out build/records/calmc_ff_085C_1v90` | run |
+| run | make target | signoff command | commit | state |
+| --- | --- | --- | --- | --- |
+| crossings | `make crossings` | `signoff sim -j 6 benches/records.toml blk_tgate blk_ota blk_ota_os blk_cmfb blk_bias blk_cmp blk_dac blk_clk blk_bank --corner ss_n40C_1v70,ff_085C_1v70,ss_085C_1v70,ff_n40C_1v90,ss_n40C_1v70_rclow,ff_085C_1v90_rchigh --out build/records/crossings` | fa48aaf | run |
+| filter_ss_n40C_1v70 | `make crossings-filter CROSS=ss_n40C_1v70` | `signoff sim -j 2 benches/records.toml tone cal --corner ss_n40C_1v70 --samples 0 --out build/records/filter_ss_n40C_1v70` |  | not run yet |
+| filter_ff_085C_1v70 | `make crossings-filter CROSS=ff_085C_1v70` | `signoff sim -j 2 benches/records.toml tone cal --corner ff_085C_1v70 --samples 0 --out build/records/filter_ff_085C_1v70` | fa48aaf | run |
+| filter_ss_085C_1v70 | `make crossings-filter CROSS=ss_085C_1v70` | `signoff sim -j 2 benches/records.toml tone cal --corner ss_085C_1v70 --samples 0 --out build/records/filter_ss_085C_1v70` | fa48aaf | run |
+| filter_ff_n40C_1v90 | `make crossings-filter CROSS=ff_n40C_1v90` | `signoff sim -j 2 benches/records.toml tone cal --corner ff_n40C_1v90 --samples 0 --out build/records/filter_ff_n40C_1v90` |  | not run yet |
+| filter_ss_n40C_1v70_rclow | `make crossings-filter CROSS=ss_n40C_1v70_rclow` | `signoff sim -j 2 benches/records.toml tone cal --corner ss_n40C_1v70_rclow --samples 0 --out build/records/filter_ss_n40C_1v70_rclow` |  | not run yet |
+| filter_ff_085C_1v90_rchigh | `make crossings-filter CROSS=ff_085C_1v90_rchigh` | `signoff sim -j 2 benches/records.toml tone cal --corner ff_085C_1v90_rchigh --samples 0 --out build/records/filter_ff_085C_1v90_rchigh` |  | not run yet |
+| calmc_ss_n40C_1v70 | `make crossings-mc` | `signoff sim -j 4 signoff/wicfilt.toml cal --corner ss_n40C_1v70 --samples 4 --out build/records/calmc_ss_n40C_1v70` | fa48aaf | run |
+| calmc_ff_085C_1v90 | `make crossings-mc` | `signoff sim -j 4 signoff/wicfilt.toml cal --corner ff_085C_1v90 --samples 4 --out build/records/calmc_ff_085C_1v90` | fa48aaf | run |

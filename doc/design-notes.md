@@ -28,7 +28,7 @@ run that made them and say whether the drawn bank was its schematic or its extra
    doubled. blk_bank at tt, 10 samples, extracted bank: the injection offset is now 0.113 mV sigma at the output (vos_inj_mv -0.188 to +0.176 mV). Then the search was made to see what is
    left: during calibration both banks keep switching with every left plate on VCM, and each
    virtual ground is free, so each OTA integrates its own offset plus the displacement that its
-   bank's injection gives its virtual ground. The capture bench compares the two (8 samples a corner, extracted bank): what the search leaves is 0.0036 mV sigma at tt and 0.0022 at ss, within the review's 0.045 (R11), but 0.0498 at ff, where bank 2's search term scatters with temperature (item 24); that miss is open. With both steps, cal at tt over 8 samples trims to -0.132 to +0.333 mV (clean-clone sign-off run, extracted bank), so offset_trimmed_mc is met.
+   bank's injection gives its virtual ground. The capture bench compares the two (8 samples a corner, extracted bank): what the search leaves is 0.0036 mV sigma at tt, 0.0022 at ss and 0.0051 at ff, within the review's 0.045 (R11), once the bench waits out the free virtual grounds' start transient (item 24). With both steps, cal at tt over 8 samples trims to -0.132 to +0.333 mV (clean-clone sign-off run, extracted bank), so offset_trimmed_mc is met.
 3. **The calibration logic ran at twice the clock rate** (cal at tt: 56 cycles where the search
    has 125; the bypass took 2.5 cycles instead of 4). Cause: the adc_bridge that reads CLK for the
    logic had a band between in_low (0.35 vdd) and in_high (0.65 vdd) in which it reports an unknown
@@ -76,9 +76,8 @@ run that made them and say whether the drawn bank was its schematic or its extra
     about 0.9 mV of common-mode drift at ff, and the differential offset does not follow it: cal
     with no mismatch trims 0.229 mV at ff and 0.109 mV at tt, within 20 uV of the untrimmed
     figures (clean-clone sign-off run, bank extracted). The common-mode error takes 16 mV from the
-    output swing at ff, where tone's THD is -97.7 dBc. The capture bench's miss at ff
-    (design review R11) is in bank 2's search term and grows with temperature (item 24); whether the
-    CMFB's error takes part in it was not run down.
+    output swing at ff, where tone's THD is -97.7 dBc. The capture bench's earlier miss at ff
+    (design review R11) was the bench's own start transient (item 24), not the CMFB.
 13. **strongarm: an SR latch of NAND gates driven directly by the latch nodes gave wrong
     decisions at +-5 mV.** Cause: the latch's input load depends on its held state, so it favoured
     its last result. Fix: inverter buffers and a NOR latch; blk_cmp: all decisions right at the
@@ -109,7 +108,7 @@ run that made them and say whether the drawn bank was its schematic or its extra
 20. **clkgen: non-overlap 4.12 ns at ss after the Z phases were added** (blk_clk, budget 2 to 4
    ns). Cause: the NOR3 that makes Z1 and Z2 loaded the slow delay-chain node D1 with a W 6 pfet.
    Fix: W 3 pfets and W 0.5 nfets in the NOR3; blk_clk: non-overlap 3.20 ns at tt, 3.91 ss, 2.76
-   ff, Z lagging P by at most 0.39 ns (ss), cal_ok and hold_ok at all three corners.
+   ff (before the re-centring of item 25), Z lagging P by at most 0.39 ns (ss), cal_ok and hold_ok at all three corners.
 21. **The extracted bank delivers 5.5 % more charge than its schematic** (blk_bank at tt, extracted
    layout: k_c1 7.384, k_c3 -7.384, k_cq -6.330 against 7.000, -7.000, -6.000). Cause: Magic's
    extraction finds about 2.6 fF between the plates of each generated MIM unit besides the device
@@ -128,31 +127,29 @@ run that made them and say whether the drawn bank was its schematic or its extra
    same short run then gave the reset values (IRST 1.8 V, CAL 0) at 1.5 us, before any clock edge,
    and the settle state at 3.1 us. The logic's reset bench now lowers RST_N with no clock and
    checks every output before the first edge (the old logic gives 25 unknown output bits there).
-24. **What the search leaves of the injection scatters at ff, 85 C** (capture, 8 samples a corner,
-   bank extracted: 0.0498 mV sigma at ff, against 0.0036 at tt and 0.0022 at ss; design review R11
-   allows 0.045). Run down as far as this: the same 8 samples at ff and 27 C leave 0.0051 mV sigma,
-   and at tt and 85 C 0.0161 (the capture deck with `--at temp=27` and `--at temp=85`, in a copy
-   that also prints the virtual grounds' common mode). From 27 to 85 C at ff, the normal-mode terms
-   (inj1, inj2) and bank 1's search term (seen1) move by at most 3 uV at the output in every sample,
-   while bank 2's search term (seen2) moves by -0.055 to +0.101 mV. The common mode of the free
-   virtual grounds stays within 0.2 mV of VCM at both temperatures (8 samples at 27 C, the first 4
-   at 85 C). So a current that grows with
-   temperature and differs between the two sides reaches OTA2's free virtual ground in the search
-   configuration and not the held one in normal mode. It comes from OTA2: with OTA2, its CMFB and
-   its output short replaced by 300 fF a side at its inputs, the same 8 samples at ff, 85 C leave
-   0.0054 mV sigma; with the feedback switches left out instead, 0.067 (further copies of the deck,
-   not kept). Which current of OTA2 it is, and why the held virtual ground does not see it, was not
-   run down.
-   Not mended. It costs no row at the sign-off corners: cal with 4 mismatch samples at ff trims to
-   +0.041 to +0.296 mV (make crossings-mc, bank extracted). Open as capture-ff.
+24. **The capture bench showed a scatter at ff, 85 C that the search does not have** (capture, 8
+   samples a corner, bank extracted: 0.0498 mV sigma at ff against the 0.045 that design review
+   R11 allows, 0.0036 at tt and 0.0022 at ss). Cause: the bench averaged the free virtual grounds
+   over its third microsecond, while they were still settling from the operating point. Behind
+   1 Tohm that starting point is poorly defined, and at ff, 85 C OTA2's inputs start 2.2 mV apart
+   in sample 2 (averaged over 0.5 to 1 us). The difference decays with a time constant of about
+   0.5 us (five phases), so 0.13 mV was left at 2 us. In a copy of the deck run to 8 us, sample 2's
+   seen2 is +0.068 mV over 2 to 3 us, -0.029 over 4 to 5 us and -0.032 over 7 to 8 us, where
+   normal mode gives -0.032. At 27 C the same copy gives -0.032 to -0.033 in all three windows. In the filter bank 2 switches for 72 cycles before OTA2's
+   first trial, so the search never sees this transient. The earlier finding that replacing OTA2 by
+   its input capacitance removed the scatter fits this, since that changes the starting point, but
+   it was not rerun.
+   Fix: the capture bench now averages over the sixth microsecond. What the search leaves is then
+   0.0051 mV sigma at ff (-0.046 to -0.029 mV), 0.0036 at tt and 0.0022 at ss (capture, 8 samples a
+   corner, bank extracted, commit 963650c).
 25. **clkgen: non-overlap 4.19 ns and lead 2.04 ns at ss, 85 C, 1.7 V** (make crossings, blk_clk;
-   budget 2 to 4 ns and 1 to 2 ns). The slow process, the high temperature and the low supply
-   together slow the delay chain more than the sign-off slow corner (3.92 ns at ss, -40 C). Not
-   mended: shortening the chain by the 5 % needed would leave 2.25 ns at ff, -40 C, 1.9 V (2.37 ns
-   now), close to the lower bound. At that crossing the whole filter meets every row it was run
-   against: tone gain -0.051 dB, THD -95.8 dBc, image -117.5 dBc; cal 0.092 mV, 125 cycles,
-   start-up 2.81 us (make crossings-filter CROSS=ss_085C_1v70, bank extracted). Listed as
-   clk-crossing in the pending list.
+   budget 2 to 4 ns and 1 to 2 ns). The chain and feedback delays spread by about 1.8x from ff,
+   -40 C, 1.9 V to ss, 85 C, 1.7 V, and they sat high in the budget, so the slow end missed it.
+   Fix: the chains CH1a..d and CH2a..d went from L 0.6 to 0.57 and the feedback inverters FB1a/b
+   and FB2a/b from L 1.0 to 0.89, alike in both phases, which centres both figures on a ratio
+   scale. Over the crossings the lead now runs from 1.05 to 1.91 ns and the non-overlap from 2.13
+   to 3.74 ns, about 5 % inside each bound, with hold_ok and cal_ok at every one (tt 1.43 and
+   2.87 ns; make crossings, schematic).
 26. **CI took 82 to 94 minutes** (clean-clone .ci/run, 8 cores), against the specification's aim of
    30. Cause: eleven cal runs and the run bench, whole-filter transients of 38 and 45 us with the
    logic in the loop. Step taken: the long decks (cal, run, tone, tones) run at reltol = 1e-3,

@@ -23,14 +23,14 @@ within +-1 mV and the codes should equal those of the normal order at the same c
 | corner | order | code1 | code2 | offset_mv | cycles | startup_us | codes as normal | result | source |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
 | tt_027C_1v80 | normal | 32 | 32 | 0.1101 | 125 | 2.212 | (reference) | pass | schematic, sampbank extracted |
-| tt_027C_1v80 | rst90 | 32 | 32 | 0.1126 | 125.5 | 2.213 | same | pass | schematic, sampbank extracted |
-| tt_027C_1v80 | clklate | 32 | 32 | 0.1126 | 125 | 2.308 | same | pass | schematic, sampbank extracted |
+| tt_027C_1v80 | rst90 | 32 | 32 | 0.1108 | 125.5 | 2.212 | same | pass | schematic, sampbank extracted |
+| tt_027C_1v80 | clklate | 32 | 32 | 0.1108 | 125 | 2.306 | same | pass | schematic, sampbank extracted |
 | ss_n40C_1v70 | normal | 32 | 32 | 0.03555 | 125 | 2.31 | (reference) | pass | schematic, sampbank extracted |
-| ss_n40C_1v70 | rst90 | 32 | 32 | 0.03652 | 125.5 | 2.311 | same | pass | schematic, sampbank extracted |
-| ss_n40C_1v70 | clklate | 32 | 32 | 0.03652 | 125 | 2.248 | same | pass | schematic, sampbank extracted |
+| ss_n40C_1v70 | rst90 | 32 | 32 | 0.03653 | 125.5 | 2.311 | same | pass | schematic, sampbank extracted |
+| ss_n40C_1v70 | clklate | 32 | 32 | 0.03651 | 125 | 2.248 | same | pass | schematic, sampbank extracted |
 | ff_085C_1v90 | normal | 32 | 32 | 0.2325 | 125 | 2.024 | (reference) | pass | schematic, sampbank extracted |
-| ff_085C_1v90 | rst90 | 32 | 32 | 0.2375 | 125.5 | 2.025 | same | pass | schematic, sampbank extracted |
-| ff_085C_1v90 | clklate | 32 | 32 | 0.2374 | 125 | 2.502 | same | pass | schematic, sampbank extracted |
+| ff_085C_1v90 | rst90 | 32 | 32 | 0.2362 | 125.5 | 2.024 | same | pass | schematic, sampbank extracted |
+| ff_085C_1v90 | clklate | 32 | 32 | 0.2361 | 125 | 2.502 | same | pass | schematic, sampbank extracted |
 
 ## Short runs
 
@@ -50,6 +50,6 @@ The variants come from one run, `make powerup` (six cal runs of about 35 minutes
 time, 2 unless set), folder build/records/powerup. The normal order is the cal bench of the last
 sign-off run whose folder is build/signoff/wicfilt (`make test`): the same deck at the same corners.
 
-| run | make target | signoff command | state |
-| --- | --- | --- | --- |
-| powerup | `make powerup` | `signoff sim -j 6 benches/records.toml cal_rst90 cal_clklate --corner tt_027C_1v80,ss_n40C_1v70,ff_085C_1v90 --samples 0 --out build/records/powerup` | run |
+| run | make target | signoff command | commit | state |
+| --- | --- | --- | --- | --- |
+| powerup | `make powerup` | `signoff sim -j 2 benches/records.toml cal_rst90 cal_clklate --corner tt_027C_1v80,ss_n40C_1v70,ff_085C_1v90 --samples 0 --out build/records/powerup` | fa48aaf | run |

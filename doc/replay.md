@@ -62,10 +62,12 @@ at the calibration temperature and with the codes held at the other end of the r
 
 ## Runs
 
-`make replay` runs replay_pick, then replay; hold_tt is the nominal check.
+`make replay` runs replay_pick, then replay; hold_tt is the nominal check. The commit column names
+the tree each run started from, and a later change to a block is not replayed until the target is
+run again.
 
-| run | make target | signoff command | state |
-| --- | --- | --- | --- |
-| hold_tt | `tclsh tools/records.tcl holdcheck` | `signoff sim -j 2 benches/records.toml hold --corner tt_027C_1v80 --out build/records/hold_tt` | not run yet |
-| replay_pick | `make replay` | `signoff sim -j 6 benches/records.toml hold --corner tt_027C_1v80 --samples 8 --out build/records/replay_pick` | run |
-| replay | `make replay` | `signoff sim -j 6 benches/records.toml replay --corner tt_n40C_1v80,tt_085C_1v80 --samples 8 --out build/records/replay` | run |
+| run | make target | signoff command | commit | state |
+| --- | --- | --- | --- | --- |
+| hold_tt | `tclsh tools/records.tcl holdcheck` | `signoff sim -j 2 benches/records.toml hold --corner tt_027C_1v80 --out build/records/hold_tt` |  | not run yet |
+| replay_pick | `make replay` | `signoff sim -j 6 benches/records.toml hold --corner tt_027C_1v80 --samples 8 --out build/records/replay_pick` | ffd335f | run |
+| replay | `make replay` | `signoff sim -j 6 benches/records.toml replay --corner tt_n40C_1v80,tt_085C_1v80 --samples 8 --out build/records/replay` | ffd335f | run |
