@@ -28,13 +28,13 @@ which netlist of the drawn bank was simulated. "Not run yet" says what is missin
      - high
      - Coefficients from the all-delayed equations (``model/coefficients.py``, wicfilt blocks,
        section 1): 500.36 kHz and no peaking for the chosen units.
-     - tones: -3 dB at 501.55 kHz at tt, 501.56 at ss and 501.35 at ff (clean-clone sign-off run, bank extracted); the equations give 500.36 kHz for the schematic units.
+     - tones: -3 dB at 501.56 kHz at tt, 501.55 at ss and 501.35 at ff (clean-clone sign-off run, bank extracted); the equations give 500.36 kHz for the schematic units.
    * - R2
      - Switched capacitors on the OTA under trim collapse its open-loop gain during the search.
      - high
      - Every left plate sits on VCM during calibration, so no switched capacitor loads an OTA
        output. The CMFB refresh is parked during each integration (chold).
-     - blk_calgain at tt (schematic): not run to its end: it exceeded its 30-minute limit on a shared machine. The search's result stands for it: cal at tt, 8 samples (clean-clone sign-off run, bank extracted), trimmed offsets -0.132 to +0.333 mV from untrimmed -1.59 to +2.54 mV.
+     - blk_calgain at tt (schematic): not run to its end: it exceeded its 30-minute limit on a shared machine. The search's result stands for it: cal at tt, 8 samples (clean-clone sign-off run, bank extracted), trimmed offsets -0.132 to +0.332 mV from untrimmed -1.59 to +2.54 mV.
    * - R3
      - A sign-only search truncates, leaving up to 1 LSB.
      - high
@@ -51,12 +51,12 @@ which netlist of the drawn bank was simulated. "Not run yet" says what is missin
      - medium
      - A settle state of 24 cycles (4.8 us), at least twice the measured start-up.
      - cal start-up in the sign-off run; ``make powerup`` (RST_N at supply 90 %, CLK 2 us late,
-       three corners, wicfilt power-up order): RST_N at supply 90 % and CLK 2 us late at tt, ss and ff: the same codes as the normal order (32, 32 with no mismatch), offsets 0.113, 0.037 and 0.237 mV, 125 cycles, start-up at most 2.50 us (the power-up order page; schematic, sampbank extracted). The clock-late case first failed and was mended (design notes, item 23).
+       three corners, wicfilt power-up order): RST_N at supply 90 % and CLK 2 us late at tt, ss and ff: the same codes as the normal order (32, 32 with no mismatch), offsets 0.111, 0.037 and 0.236 mV, 125 cycles, start-up at most 2.50 us (the power-up order page; schematic, sampbank extracted; commit fa48aaf). The clock-late case first failed and was mended (design notes, item 23).
    * - R6
      - Standard-Vt switches and the input pair lose headroom at ss, -40 C, 1.7 V.
      - high
      - Low-Vt switches and input pair.
-     - tone at ss, ``make crossings``: tone at ss (clean-clone sign-off run, bank extracted): THD -82.6 dBc, gain -0.051 dB, image -119.3 dBc. ``make crossings`` (block benches at six crossings of process, supply, temperature and passives; the crossings page): every budget met except the extracted bank's absolute charge, as at tt (listed as bank-charge-extracted). clkgen's non-overlap at ss, 85 C, 1.7 V was 4.19 ns against 4 until its delays were re-centred (design notes, item 25); it is now 3.74 ns, and 2.13 to 3.74 ns over the six crossings. Whole filter at ss, 85 C, 1.7 V: tone gain -0.051 dB, THD -96.1 dBc, image -118.3 dBc; cal 0.092 mV. At ff, 85 C, 1.7 V: tone gain -0.059 dB, THD -91.9 dBc; cal 0.182 mV (``make crossings-filter``). cal with 4 mismatch samples: -0.243 to +0.240 mV at ss and +0.042 to +0.297 mV at ff (``make crossings-mc``; schematic, sampbank extracted; all on commit fa48aaf).
+     - tone at ss, ``make crossings``: tone at ss (clean-clone sign-off run, bank extracted): THD -82.6 dBc, gain -0.051 dB, image -117.0 dBc. ``make crossings`` (block benches at six crossings of process, supply, temperature and passives; the crossings page): every budget met except the extracted bank's absolute charge, as at tt (listed as bank-charge-extracted). clkgen's non-overlap at ss, 85 C, 1.7 V was 4.19 ns against 4 until its delays were re-centred (design notes, item 25); it is now 3.74 ns, and 2.13 to 3.74 ns over the six crossings. Whole filter at ss, 85 C, 1.7 V: tone gain -0.051 dB, THD -96.1 dBc, image -118.3 dBc; cal 0.092 mV. At ff, 85 C, 1.7 V: tone gain -0.059 dB, THD -91.9 dBc; cal 0.182 mV (``make crossings-filter``). cal with 4 mismatch samples: -0.243 to +0.240 mV at ss and +0.042 to +0.297 mV at ff (``make crossings-mc``; schematic, sampbank extracted; all on commit fa48aaf).
    * - R7
      - An unknown comparator answer or a search that never ends fails silently.
      - medium
@@ -73,7 +73,7 @@ which netlist of the drawn bank was simulated. "Not run yet" says what is missin
      - The CMFB is never refreshed before or during the first calibration.
      - high
      - The CMFB has its own hold, parked only from release to strobe.
-     - cal in the sign-off run (first calibration after power-up): cal at tt, ss, ff (clean-clone sign-off run, bank extracted): 125.0 cycles each, trimmed offsets 0.109, 0.035 and 0.229 mV with no mismatch; 8 samples at tt: -0.132 to +0.333 mV.
+     - cal in the sign-off run (first calibration after power-up): cal at tt, ss, ff (clean-clone sign-off run, bank extracted): 125.0 cycles each, trimmed offsets 0.108, 0.035 and 0.231 mV with no mismatch; 8 samples at tt: -0.132 to +0.332 mV.
    * - S2
      - The trim range was computed from the hot LSB, so it is too small cold.
      - medium
@@ -97,7 +97,7 @@ which netlist of the drawn bank was simulated. "Not run yet" says what is missin
      - high
      - Every signal-side plate of both banks sits on the VCM net inside the bank during
        calibration (CAL holds the Z switches closed and the signal switches open).
-     - blk_clk (cal_ok at three corners), offset_trimmed, offset_trimmed_mc: blk_clk: cal_ok = 1 at tt, ss and ff (schematic). offset_trimmed: 0.109, 0.035 and 0.229 mV at tt, ss, ff; offset_trimmed_mc at tt: all 8 samples within -0.132 to +0.333 mV, against +-1 mV (clean-clone sign-off run, bank extracted).
+     - blk_clk (cal_ok at three corners), offset_trimmed, offset_trimmed_mc: blk_clk: cal_ok = 1 at tt, ss and ff (schematic). offset_trimmed: 0.108, 0.035 and 0.231 mV at tt, ss, ff; offset_trimmed_mc at tt: all 8 samples within -0.132 to +0.332 mV, against +-1 mV (clean-clone sign-off run, bank extracted).
    * - R10
      - The trim range no longer covers what OTA2 nulls once q2/C2 is in the code.
      - medium
@@ -130,14 +130,14 @@ which netlist of the drawn bank was simulated. "Not run yet" says what is missin
      - Longer DAC units (0.6/20) give 0.18 LSB sigma, and the LSB is smaller (0.135 mV at tt
        against 0.178). A six-bit binary DAC with 0.06 LSB sigma would need about 35 pF of unit
        gate on VBD, which the start-up row cannot afford, so the tail is accepted and measured.
-     - blk_dac (10 and 30 samples), offset_trimmed_mc, ``make mc`` (not built yet): blk_dac at tt: 31-to-32 step error 0.183 LSB sigma over 10 samples, 0.184 over 30 (schematic); offset_trimmed_mc at worst 0.333 mV (clean-clone sign-off run, bank extracted); ``make mc`` not built yet.
+     - blk_dac (10 and 30 samples), offset_trimmed_mc, ``make mc`` (not built yet): blk_dac at tt: 31-to-32 step error 0.183 LSB sigma over 10 samples, 0.184 over 30 (schematic); offset_trimmed_mc at worst 0.332 mV (clean-clone sign-off run, bank extracted); ``make mc`` not built yet.
    * - N2
      - The start-up figure did not read the DAC's gate line, while the search needs the unit
        current by bit 4 (8.5 us after a release at supply 90 %).
      - medium
      - The cal bench's start-up figure now waits for VBD within 0.5 mV too, and the stronger
        gm-referenced leg settles in about 2 us.
-     - blk_bias, cal start-up, ``make powerup``: blk_bias: start-up 1.97, 2.11, 1.76 us at tt, ss, ff (schematic); cal start-up (VBD included) 2.21, 2.31, 2.02 us with no mismatch and at most 2.29 us over 8 samples at tt (clean-clone sign-off run, bank extracted), against 10 us. ``make powerup``: RST_N at supply 90 % and CLK 2 us late at tt, ss and ff: the same codes as the normal order (32, 32 with no mismatch), offsets 0.113, 0.037 and 0.237 mV, 125 cycles, start-up at most 2.50 us (the power-up order page; schematic, sampbank extracted). The clock-late case first failed and was mended (design notes, item 23).
+     - blk_bias, cal start-up, ``make powerup``: blk_bias: start-up 1.97, 2.11, 1.76 us at tt, ss, ff (schematic); cal start-up (VBD included) 2.21, 2.31, 2.02 us with no mismatch and at most 2.29 us over 8 samples at tt (clean-clone sign-off run, bank extracted), against 10 us. ``make powerup``: RST_N at supply 90 % and CLK 2 us late at tt, ss and ff: the same codes as the normal order (32, 32 with no mismatch), offsets 0.111, 0.037 and 0.236 mV, 125 cycles, start-up at most 2.50 us (the power-up order page; schematic, sampbank extracted; commit fa48aaf). The clock-late case first failed and was mended (design notes, item 23).
    * - N3
      - The right-plate switches are single nfets, where the specification describes the filter as
        built from transmission-gate switches.
@@ -146,4 +146,4 @@ which netlist of the drawn bank was simulated. "Not run yet" says what is missin
        within millivolts of VCM, and the pfet is the larger injection source (its Vt mismatch
        coefficient is twice the nfet's). Every signal switch is still a transmission gate.
      - The reviewer's checks at ss -40 C: 6.3 kohm at 0.85 V, settled within 1 uV in the phase;
-       the whole filter with them: tone THD at worst -82.6 dBc (ss), image at worst -115.7 dBc (ff), offset_trimmed_mc met (clean-clone sign-off run, bank extracted). Open in the pending list as right-plate-switches.
+       the whole filter with them: tone THD at worst -82.6 dBc (ss), image at worst -115.5 dBc (tt), offset_trimmed_mc met (clean-clone sign-off run, bank extracted). Open in the pending list as right-plate-switches.

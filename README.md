@@ -29,33 +29,33 @@ the offset that its bank's switch injection leaves in normal mode (wicfilt block
 
 ## Results
 
-The last .ci/run on a clean clone (commit 9645c26, the long decks at reltol 1e-3; signoff run
+The last .ci/run on a clean clone (commit c5aaf85, the long decks at reltol 1e-3; signoff run
 signoff/wicfilt.toml, SIGNOFF OPEN) gave these figures.
 Every transistor figure is from the whole filter on transistors with the first integrator's banks
 (sampbank) simulated from their extracted layout (Magic, capacitance only); signoff's table calls
 them "on the schematic" because the other cells are schematics. Rows not measured are open in
 signoff/pending. signoff run signoff/sampbank.toml gave SIGNOFF PASS: DRC and LVS clean, and the
-drawn bank's image at -110.1 dBc at tt, -105.4 at ss and -109.9 at ff (extracted layout).
+drawn bank's image at -110.7 dBc at tt, -119.3 at ss and -109.5 at ff (extracted layout).
 
 | Row | Limit | Worst | Unit | Where | Range | Status |
 |---|---|---|---|---|---|---|
-| 100 kHz gain of the whole filter after its own power-up calibration, transistors | at least -0.25, at most 0.25 | -0.053556 | dB | tt_027C_1v80 | -0.053556 to -0.053556 | met |
-| 100 kHz, 1 Vppd passband gain, transistors | at least -0.25, at most 0.25 | -0.057358 | dB | ff_085C_1v90 | -0.057358 to -0.050563 | met |
-| differential output offset after the power-up trim, input shorted, transistors | at least -1, at most 1 | 0.22898 | mV | ff_085C_1v90 | 0.035323 to 0.22898 | met |
-| differential output offset after the power-up trim, every sample of the mismatch run, transistors | at least -1, at most 1 | 0.33257 | mV | tt_027C_1v80 sample 1 | -0.13179 to 0.33257 | met |
-| clock cycles from the start of calibration to its end, transistors | at most 256 | 125.01 | cycles | tt_027C_1v80 | 125.01 to 125.01 | met |
-| supply at 90% to bias currents within 2% and both OTA output common modes within 20 mV of final, transistors | at most 10 | 2.3108 | us | ss_n40C_1v70 | 2.0234 to 2.3108 | met |
-| image at f_clk - f_in for a 100 kHz 1 Vppd input, transistors with the drawn bank extracted | at most -46 | -115.7 | dBc | ff_085C_1v90 | -119.32 to -115.7 | met |
-| image at f_clk - f_in, stretch, transistors with the drawn bank extracted | at most -56 | -115.7 | dBc | ff_085C_1v90 | -119.32 to -115.7 | met (stretch) |
+| 100 kHz gain of the whole filter after its own power-up calibration, transistors | at least -0.25, at most 0.25 | -0.053555 | dB | tt_027C_1v80 | -0.053555 to -0.053555 | met |
+| 100 kHz, 1 Vppd passband gain, transistors | at least -0.25, at most 0.25 | -0.05736 | dB | ff_085C_1v90 | -0.05736 to -0.050596 | met |
+| differential output offset after the power-up trim, input shorted, transistors | at least -1, at most 1 | 0.23072 | mV | ff_085C_1v90 | 0.035497 to 0.23072 | met |
+| differential output offset after the power-up trim, every sample of the mismatch run, transistors | at least -1, at most 1 | 0.33222 | mV | tt_027C_1v80 sample 1 | -0.13191 to 0.33222 | met |
+| clock cycles from the start of calibration to its end, transistors | at most 256 | 125.01 | cycles | ss_n40C_1v70 | 125.01 to 125.01 | met |
+| supply at 90% to bias currents within 2% and both OTA output common modes within 20 mV of final, transistors | at most 10 | 2.3106 | us | ss_n40C_1v70 | 2.0232 to 2.3106 | met |
+| image at f_clk - f_in for a 100 kHz 1 Vppd input, transistors with the drawn bank extracted | at most -46 | -115.54 | dBc | tt_027C_1v80 | -117.76 to -115.54 | met |
+| image at f_clk - f_in, stretch, transistors with the drawn bank extracted | at most -56 | -115.54 | dBc | tt_027C_1v80 | -117.76 to -115.54 | met (stretch) |
 | worst image over 200 model draws of the kit's capacitor matching plus the extracted asymmetry | at most -46 |  | dBc |  |  | not measured |
 | worst image over 200 model draws, stretch | at most -56 |  | dBc |  |  | not measured (stretch) |
-| -3 dB frequency from transient tones, transistors | at least 475, at most 525 | 501.56 | kHz | ss_n40C_1v70 | 501.35 to 501.56 | met |
-| THD at 1 Vppd and 100 kHz, transistors | at most -60 | -82.616 | dBc | ss_n40C_1v70 | -101.18 to -82.616 | met |
+| -3 dB frequency from transient tones, transistors | at least 475, at most 525 | 501.56 | kHz | tt_027C_1v80 | 501.35 to 501.56 | met |
+| THD at 1 Vppd and 100 kHz, transistors | at most -60 | -82.586 | dBc | ss_n40C_1v70 | -100.92 to -82.586 | met |
 | OTA1 differential loop phase margin in its integrator, transistors | at least 60 | 90.223 | deg | ff_085C_1v90 | 90.223 to 96.082 | met |
-| OTA2 differential loop phase margin in its integrator, transistors | at least 60 | 84.323 | deg | ss_n40C_1v70 | 84.323 to 85.839 | met |
+| OTA2 differential loop phase margin in its integrator, transistors | at least 60 | 84.324 | deg | ss_n40C_1v70 | 84.324 to 85.839 | met |
 | OTA1 common-mode feedback loop phase margin, transistors | at least 45 | 82.712 | deg | tt_027C_1v80 | 82.712 to 84.815 | met |
 | OTA2 common-mode feedback loop phase margin, transistors | at least 45 | 80.68 | deg | ss_n40C_1v70 | 80.68 to 84.406 | met |
-| average supply power in normal operation from a transient, transistors | at most 2 | 0.53783 | mW | tt_027C_1v80 | 0.53783 to 0.53783 | met |
+| average supply power in normal operation from a transient, transistors | at most 2 | 0.53766 | mW | tt_027C_1v80 | 0.53766 to 0.53766 | met |
 | \|model - transistors\| / transistors of the -3 dB frequency, at the same corner | at most 3 |  | % |  |  | not measured |
 | integrated differential output noise, an estimate from .noise and kT/C, labelled as such | at most 150 | 240.19 | uVrms | ff_085C_1v90 | 178.83 to 240.19 | missed (stretch) |
 | failed checks of the self-checking calibration bench | at most 0 |  | count |  |  | not measured |

@@ -175,5 +175,5 @@ All at tt unless a corner is named.
   k_c2 = +4.000 (the loop's signs); extracted layout: 7.384, -7.384, -6.330, 4.000 (wicfilt
   design notes, 'The extracted bank delivers 5.5 % more'). Injection offset under mismatch
   (10 samples, schematic): 0.114 mV sigma at the output, from 1.5 mV in the first cut. The drawn
-  bank's image in its own delivered charge (bank, extracted layout): -110.1 dBc at tt, -105.4 ss,
-  -109.9 ff.
+  bank's image in its own delivered charge (bank, extracted layout): -110.7 dBc at tt, -119.3 ss,
+  -109.5 ff (clean-clone sign-off run of c5aaf85).

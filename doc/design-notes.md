@@ -59,7 +59,7 @@ run that made them and say whether the drawn bank was its schematic or its extra
    ample for the steps of this filter, but the architecture's rule "folding current > tail
    current" is not met. Not mended, since it costs no row: with the whole filter on transistors
    and the bank extracted (clean-clone sign-off run), tone's THD for the 100 kHz, 1 Vppd tone is
-   -101.2 dBc at tt, -82.6 at ss and -97.9 at ff against -60, and its gain error at most -0.057 dB
+   -100.9 dBc at tt, -82.6 at ss and -97.7 at ff against -60, and its gain error at most -0.057 dB
    against +-0.25; a slewing OTA would show there first.
 8. **bias: VBN floated** (the IREF diode fed the mirrors directly): a singular matrix. Fix: VBN
    from its own cascoded diode fed from VBP.
@@ -74,7 +74,7 @@ run that made them and say whether the drawn bank was its schematic or its extra
     (schematic, this revision): -7.8, -3.3 and -15.5 mV at tt, ss and ff, and -1.5, +2.3 and
     -9.0 mV over 10 us of HOLD. The search holds the refresh for 5 clock periods (1 us) per bit,
     about 0.9 mV of common-mode drift at ff, and the differential offset does not follow it: cal
-    with no mismatch trims 0.229 mV at ff and 0.109 mV at tt, within 20 uV of the untrimmed
+    with no mismatch trims 0.231 mV at ff and 0.108 mV at tt, within 20 uV of the untrimmed
     figures (clean-clone sign-off run, bank extracted). The common-mode error takes 16 mV from the
     output swing at ff, where tone's THD is -97.7 dBc. The capture bench's earlier miss at ff
     (design review R11) was the bench's own start transient (item 24), not the CMFB.
@@ -118,7 +118,7 @@ run that made them and say whether the drawn bank was its schematic or its extra
    coefficients 5.5 % up: 499.1 kHz against 500.4 kHz).
 22. **The bank image was -84 dBc in the first drawing** (bank at tt, extracted layout). Cause: a
    metal4 strap overlapped a unit's metal3 tab on unequal numbers of C1 units in set A and set B.
-   Fix: the metal3 tab moved aside; bank at tt: -110.1 dBc (ss -105.4, ff -109.9).
+   Fix: the metal3 tab moved aside; bank at tt: -110.1 dBc (ss -105.4, ff -109.9). With clkgen re-centred (item 25) the bank gives -110.7 dBc at tt, -119.3 at ss and -109.5 at ff (clean-clone sign-off run of c5aaf85).
 23. **The logic kept no reset when CLK started after RST_N rose** (power-up order, design review
    R5; a short copy of cal_clklate at tt, 3.2 us, schematic bank). Cause: the reset was
    synchronous, so with no clock edge while RST_N was low the flip-flops kept their unknown power-up
@@ -149,7 +149,8 @@ run that made them and say whether the drawn bank was its schematic or its extra
    and FB2a/b from L 1.0 to 0.89, alike in both phases, which centres both figures on a ratio
    scale. Over the crossings the lead now runs from 1.05 to 1.91 ns and the non-overlap from 2.13
    to 3.74 ns, about 5 % inside each bound, with hold_ok and cal_ok at every one (tt 1.43 and
-   2.87 ns; make crossings, schematic).
+   2.87 ns; make crossings, schematic). The shorter phases at ss also lowered the drawn bank's image
+   there from -105.4 to -119.3 dBc (bank, clean-clone sign-off run of c5aaf85, extracted layout).
 26. **CI took 82 to 94 minutes** (clean-clone .ci/run, 8 cores), against the specification's aim of
    30. Cause: eleven cal runs and the run bench, whole-filter transients of 38 and 45 us with the
    logic in the loop. Step taken: the long decks (cal, run, tone, tones) run at reltol = 1e-3,
@@ -157,4 +158,5 @@ run that made them and say whether the drawn bank was its schematic or its extra
    the same and no figure moves by more than a tenth of its margin (largest: offsets by 3 uV, THD
    by 0.34 dB at tt, image by 2.5 dB at ss at -117 dBc; "wicfilt simulator tolerance"). Their CPU
    time in CI falls from about 640 to 340 CPU-minutes; .ci/run on a clean clone
-   then took 52 and 58 minutes (351 and 400 CPU-minutes) in two runs, which still misses 30 ("wicfilt CI times").
+   then took 52, 58 and 51 minutes (351, 400 and 355 CPU-minutes) in three runs, which still misses
+   30 ("wicfilt CI times").
