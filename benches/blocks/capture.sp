@@ -5,9 +5,10 @@
 * charges a 10 pF meter, and the differential charge per phase over 10 phases is q1 (bank 1), q2
 * (bank 2). Run 2, search configuration: CAL high, the virtual grounds free behind 1 Tohm; the
 * differential virtual-ground voltage averaged over the same window is d1, d2, the term that each
-* OTA's search nulls. The window is the sixth microsecond: a free virtual ground starts from the
-* operating point's leakage balance (2 mV differential at ff, 85 C) and settles with a 0.5 us time
-* constant, and in the filter bank 2 switches for 72 cycles before OTA2's first trial. Output-referred, with G1 = Csw1/C3 = 20/7 and G2 = CQ/C3 = 6/7:
+* OTA's search nulls. The window is the sixth microsecond, because a free virtual ground starts up
+* to 2 mV off (ff, 85 C) and settles with a 0.5 us time constant, while in the filter bank 2
+* switches for 72 cycles before OTA2's first trial. Output-referred, with G1 = Csw1/C3 = 20/7 and
+* G2 = CQ/C3 = 6/7:
 *   inj_mv = G1 q1/Csw1 + G2 q2/C2 (normal mode), seen_mv = G1 d1 + G2 d2 (search),
 *   left_mv = inj_mv - seen_mv, what the trim leaves of the injection.
 * Charge into a virtual ground raises it, so q and d carry the same sign.
