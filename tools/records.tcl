@@ -57,13 +57,22 @@ proc command {name} {
     error "no run named $name"
 }
 
+# The commit checked out, marked when tracked files other than the docs differ from it
+proc tree {} {
+    set commit [exec git rev-parse --short HEAD]
+    if {[catch {exec git diff --quiet HEAD -- . :!doc :!README.md}]} {
+        append commit " with uncommitted changes"
+    }
+    return $commit
+}
+
 proc run {name} {
     global out
     file mkdir $out
     set cmd [command $name]
     puts "+ [join $cmd]"
     spit $out/$name.cmd "[join $cmd]\n"
-    spit $out/$name.commit "[exec git rev-parse --short HEAD]\n"
+    spit $out/$name.commit "[tree]\n"
     # A failed run is recorded in the tables, so the tables are written in any case.
     if {[catch {exec {*}$cmd |& tee $out/$name.log >@stdout 2>@stderr} message]} {
         puts stderr "records: $name: $message"
@@ -329,7 +338,7 @@ proc target {name} {
     }
 }
 
-# The commit checked out when a run started
+# The tree a run started from
 proc commit {name} {
     global out
     if {![ran $name]} {

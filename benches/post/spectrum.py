@@ -197,28 +197,24 @@ def main(argv=None):
     except (KeyError, ValueError):
         print("spectrum: error: no supply voltage (--vdd or SIGNOFF_VDD)", file=sys.stderr)
         return 1
-    try:
+
+    def compute():
         time, (vin, vout, done) = read_wrdata(path, 3)
         t_done = done_time(time, done, vdd)
         if t_done is None or t_done > args.done_by:
             print(f"* CAL_DONE was not high by {args.done_by:g} s: failing figures follow")
             keys = ["gain_db", "thd_dbc", "image_dbc"] if args.what == "tone" else ["f3db_khz"]
-            for key in keys:
-                print(f"{key} = {FAILING[key]:g}")
-            return 0
+            return {key: FAILING[key] for key in keys}
         xin, xout = (sample(time, v, args.t0, args.fs, args.n) for v in (vin, vout))
         if args.what == "tone":
-            figures = tone_figures(xin, xout, args.fin, args.fs)
-        else:
-            tones = [float(word) for word in args.tones.split(",") if word]
-            gains = tone_gains(xin, xout, tones, args.fs)
-            figures = {f"gain_{int(round(f / 1e3))}k_db": g for f, g in gains.items()}
-            figures["f3db_khz"] = f3db(gains) / 1e3
-    except (MeasureError, ValueError) as error:
-        print(f"spectrum: error: {error}", file=sys.stderr)
-        return 1
-    emit(figures)
-    return 0
+            return tone_figures(xin, xout, args.fin, args.fs)
+        tones = [float(word) for word in args.tones.split(",") if word]
+        gains = tone_gains(xin, xout, tones, args.fs)
+        figures = {f"gain_{int(round(f / 1e3))}k_db": g for f, g in gains.items()}
+        figures["f3db_khz"] = f3db(gains) / 1e3
+        return figures
+
+    return report("spectrum", compute)
 
 
 if __name__ == "__main__":
