@@ -54,9 +54,10 @@ test: all layout pytest rtltest
 times:
 	$(PYTHON) tools/bench_times.py build/signoff/wicfilt
 
-# Records outside CI (benches/records.toml), tables in doc/crossings.md, doc/powerup.md, doc/replay.md.
+# Records outside CI (benches/records.toml), tables in doc/crossings.md, doc/powerup.md, doc/replay.md
+# and doc/mismatch.md.
 # crossings runs the block benches at every crossing (minutes); the whole-filter targets take hours.
-.PHONY: crossings crossings-filter crossings-mc powerup replay
+.PHONY: crossings crossings-filter crossings-mc mc powerup replay
 RECORDS      := tclsh tools/records.tcl
 RECORDS_DEPS := all $(if $(wildcard layout/sampbank.tcl),layout)
 
@@ -70,6 +71,10 @@ crossings-filter: $(RECORDS_DEPS)
 
 crossings-mc: $(RECORDS_DEPS)
 	$(RECORDS) calmc
+
+# the mismatch record of the datasheet: cal at tt over 16 samples (doc/mismatch.md)
+mc: $(RECORDS_DEPS)
+	$(RECORDS) mc
 
 powerup: $(RECORDS_DEPS)
 	$(RECORDS) powerup

@@ -9,6 +9,7 @@ set corners {tt_027C_1v80 ss_n40C_1v70 ff_085C_1v90}
 set blocks {blk_tgate blk_ota blk_ota_os blk_cmfb blk_bias blk_cmp blk_dac blk_clk blk_bank}
 set mc_corners {ss_n40C_1v70 ff_085C_1v90}
 set replay_corners {tt_n40C_1v80 tt_085C_1v80}
+set mc_samples 16
 
 # ---- running ----
 
@@ -27,7 +28,7 @@ proc slurp {path} {
 
 # The signoff command of a named run, as it is run and as the tables quote it
 proc command {name} {
-    global config out cores crossings corners blocks mc_corners replay_corners
+    global config out cores crossings corners blocks mc_corners replay_corners mc_samples
     set sim [list signoff sim -j $cores]
     switch -glob -- $name {
         crossings {
@@ -52,6 +53,9 @@ proc command {name} {
         }
         hold_tt {
             return [list {*}$sim $config hold --corner tt_027C_1v80 --out $out/hold_tt]
+        }
+        mc {
+            return [list {*}$sim signoff/wicfilt.toml cal --corner tt_027C_1v80 --samples $mc_samples --out $out/mc]
         }
     }
     error "no run named $name"
@@ -281,8 +285,8 @@ proc header {cells} {
 }
 
 # One table of a bench over some run places: where is a list of {label run-name run-where}
-proc bench_table {bench show checks places} {
-    set lines [list [header [list crossing {*}$show result source]]]
+proc bench_table {bench show checks places {label_head crossing}} {
+    set lines [list [header [list $label_head {*}$show result source]]]
     set failures {}
     foreach place $places {
         lassign $place label name where
@@ -335,6 +339,7 @@ proc target {name} {
         powerup { return "`make powerup`" }
         replay* { return "`make replay`" }
         hold_tt { return "`tclsh tools/records.tcl holdcheck`" }
+        mc { return "`make mc`" }
     }
 }
 
@@ -731,6 +736,36 @@ the offset, which is judged.
 }
 
 # Each table file says that it is generated, under its title
+proc mismatch_doc {} {
+    global mc_samples
+    set text "# Mismatch record
+
+The power-up trim of the whole filter at tt, 27 C, 1.8 V, on transistors with the first
+integrator's banks extracted, over $mc_samples mismatch samples (fixed seeds 1 to $mc_samples) and the part
+with no mismatch. Each row is one cal run: the offset before trim (offset_untrimmed_mv, the bypass with
+mid-scale codes), the offset after the first calibration after power-up (offset_mv), and the codes
+that the search set. The result column holds each run to the specification's offset_trimmed_mc
+(+-1 mV), cal_cycles (256) and startup (10 us). Samples 1 to 8 are the ones that CI runs, so
+their figures should equal CI's for the same commit.
+
+"
+    set places {}
+    for {set k 0} {$k <= $mc_samples} {incr k} {
+        set where [expr {$k == 0 ? "tt_027C_1v80" : "tt_027C_1v80_sample_$k"}]
+        lappend places [list [expr {$k == 0 ? "no mismatch" : "sample $k"}] mc $where]
+    }
+    lassign [bench_table cal {offset_untrimmed_mv offset_mv code1 code2 cycles startup_us} {{offset_mv absmax 1} {cycles max 256} {startup_us max 10}} $places part] table missed
+    append text "$table\n"
+    append text "\n## Misses\n\n"
+    if {$missed eq ""} {
+        append text "No run that has ended missed a row.\n"
+    } else {
+        foreach failure $missed { append text "- $failure\n" }
+    }
+    append text "\n## Runs\n\n`make mc` runs the samples CORES at a time (2 unless set); each takes 20 to 30 minutes of one core.\n\n[runs_table mc]\n"
+    return $text
+}
+
 proc generated {text} {
     set title [string range $text 0 [string first \n $text]]
     set rest [string range $text [expr {[string first \n $text] + 1}] end]
@@ -742,6 +777,7 @@ proc tables {} {
     spit doc/powerup.md [generated [powerup_doc]]
     spit doc/replay.md [generated [replay_doc]]
     spit doc/reltol.md [generated [speed_doc]]
+    spit doc/mismatch.md [generated [mismatch_doc]]
 }
 
 # ---- commands ----
@@ -776,12 +812,18 @@ switch -- $what {
     holdcheck {
         run hold_tt
     }
+    mc {
+        # only this record's page: the other pages read runs that this checkout may not have
+        run mc
+        spit doc/mismatch.md [generated [mismatch_doc]]
+        exit 0
+    }
     pick {
         run replay_pick
     }
     tables {}
     default {
-        puts stderr "usage: tclsh tools/records.tcl crossings | filter CROSSING | calmc | powerup | replay | pick | holdcheck | tables"
+        puts stderr "usage: tclsh tools/records.tcl crossings | filter CROSSING | calmc | mc | powerup | replay | pick | holdcheck | tables"
         exit 2
     }
 }
