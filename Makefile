@@ -8,7 +8,7 @@ CELLS   := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLIST := $(CELLS:%=build/netlist/%.spice)
 PYTHON  ?= python3
 
-.PHONY: all netlist rtl layout layout-png run test pytest rtltest times clean
+.PHONY: all netlist rtl layout layout-png run test pytest rtltest modeltest times datasheet clean
 all: netlist rtl
 
 netlist: $(NETLIST)
@@ -20,9 +20,10 @@ build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sym) tools/netlist.sh
 	@mkdir -p build/netlist build/xhome/.xschem
 	@bash tools/netlist.sh $* $(XRC)
 
-# The calibration logic, compiled for d_cosim (Icarus: simulation="ivlng" loads the .vvp).
+# The calibration logic, compiled for d_cosim (Icarus: simulation="ivlng" loads the .vvp), and its
+# logic bench.
 RTL := rtl/wicfilt_cal.sv rtl/wicfilt_cal_cosim.sv
-rtl: build/rtl/wicfilt_cal.vvp
+rtl: build/rtl/wicfilt_cal.vvp build/rtl/logic_tb.vvp
 build/rtl/wicfilt_cal.vvp: $(RTL)
 	@mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ $(RTL)
@@ -44,7 +45,7 @@ run: all layout
 	signoff sim signoff/wicfilt.toml run --corner tt_027C_1v80
 
 # The project's own tests, then the sign-off run; the open items are printed last.
-test: all layout pytest rtltest
+test: all layout pytest rtltest modeltest
 	signoff run signoff/sampbank.toml
 	signoff run signoff/wicfilt.toml
 	@echo "---- signoff/pending (open items) ----"
@@ -93,5 +94,31 @@ build/rtl/sar_search_tb.vvp: rtl/wicfilt_cal.sv tests/rtl/sar_search_tb.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ $^
 
+# The logic bench (signoff's bench logic, benches/logic/logic.sh): the logic around the model.
+build/rtl/logic_tb.vvp: rtl/wicfilt_cal.sv model/wicfilt_model.sv benches/logic/logic_tb.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -o $@ $^
+
+# The real-number model's known answers; a garbled, an unknown and a missing parameter file must
+# each stop it.
+modeltest: build/model/model_test.vvp
+	vvp -n $< | tee build/model/model_test.log
+	@grep -q '^[0-9]* passed, 0 failed' build/model/model_test.log
+	@for par in model_garbled model_unknown model_missing; do \
+	  if vvp -n $< +params=tests/cases/$$par.par > build/model/$$par.log 2>&1 || ! grep -q FATAL build/model/$$par.log; then \
+	    echo "modeltest: tests/cases/$$par.par did not stop the model" >&2; exit 1; fi; \
+	done; echo "modeltest: garbled, unknown and missing parameter files stop the model"
+
+build/model/model_test.vvp: rtl/wicfilt_cal.sv model/wicfilt_model.sv tests/model/model_test.sv
+	@mkdir -p build/model
+	iverilog -g2012 -o $@ $^
+
 clean:
 	rm -rf build
+
+# The datasheet's generated tables and plots (doc/datasheet.md, doc/datasheet-*.png), from the last
+# sign-off run (make test) and the mismatch record (make mc). Needs matplotlib (requirements-doc.txt).
+DATASHEET_RUN ?= the last sign-off run
+datasheet:
+	$(PYTHON) tools/datasheet.py --signoff build/signoff/wicfilt --values build/signoff/wicfilt/spec/values.csv \
+	  --mc build/records/mc --run "$(DATASHEET_RUN)" --out doc

@@ -12,14 +12,17 @@ Figures:
   image_dbc  the bin at f_clk - f_in = fs/2 - f_in against the fundamental
   f3db_khz   the -3 dB frequency from several tones: each tone's gain against the lowest tone's,
              interpolated quadratically in (log f, dB) through the three tones nearest the crossing
+  settle_ns  (tone) the latest time after a clock edge, over every phase of the window, at which the
+             output still differs from its value at the read instant by more than --band of the
+             output's peak amplitude: the ADC may sample from then until the next edge
 
 Usage (as a bench's post script; SIGNOFF_DIR is the run folder, where the deck wrote its data):
   python3 benches/post/spectrum.py tone  --data FILE --fin 100e3 --t0 T --fs 10e6 --n 100
   python3 benches/post/spectrum.py tones --data FILE --tones 100e3,400e3,500e3,600e3 --t0 T ...
 The data file is ngspice's wrdata output: columns (time, vin_diff, time, vout_diff, time, cal_done).
 CAL_DONE must have risen above vdd/2 (SIGNOFF_VDD, or --vdd) by --done-by seconds; if it has not,
-the calibration never ended and the figures printed are failing ones (gain_db = -999, thd_dbc and
-image_dbc = 999, f3db_khz = 0), never a measurement of a filter still in calibration.
+the calibration never ended and the figures printed are failing ones (gain_db = -999, thd_dbc,
+image_dbc and settle_ns = 999, f3db_khz = 0), never a measurement of a filter still in calibration.
 Any missing, short, garbled or non-finite input is an error (exit 1), never a figure.
 """
 
@@ -148,6 +151,27 @@ def f3db(gains):
     return math.exp(roots[0])
 
 
+def settle_time(time, value, t0, fs, n, band):
+    """Worst settling time after the phase edges (seconds): each phase starts at the edge before its
+    read instant t0 + k/fs and is settled from the last time that |v - v(read)| exceeds band."""
+    period = 1.0 / fs
+    first_edge = math.floor(t0 * fs + 1e-9) * period
+    if not 0 < t0 - first_edge < period or band <= 0:
+        raise MeasureError("the read instant must lie inside a phase and the band must be positive")
+    worst = None
+    for k in range(n):
+        edge, read = first_edge + k * period, t0 + k * period
+        inside = (time >= edge) & (time <= read)
+        if np.count_nonzero(inside) < 4:
+            raise MeasureError(f"the phase at {edge:.6g} s has too few points to show its settling")
+        t, v = time[inside], value[inside]
+        final = float(np.interp(read, time, value))
+        outside = np.nonzero(np.abs(v - final) > band)[0]
+        settled = edge if not len(outside) else float(t[min(outside[-1] + 1, len(t) - 1)])
+        worst = settled - edge if worst is None else max(worst, settled - edge)
+    return worst
+
+
 def data_path(name):
     """A data file's path: as given if absolute, else in the run folder $SIGNOFF_DIR (or here)."""
     return name if os.path.isabs(name) else os.path.join(os.environ.get("SIGNOFF_DIR", "."), name)
@@ -170,7 +194,7 @@ def report(name, compute):
     return 0
 
 
-FAILING = {"gain_db": -999.0, "thd_dbc": 999.0, "image_dbc": 999.0, "f3db_khz": 0.0}
+FAILING = {"gain_db": -999.0, "thd_dbc": 999.0, "image_dbc": 999.0, "f3db_khz": 0.0, "settle_ns": 999.0}
 
 
 def done_time(time, done, vdd):
@@ -190,6 +214,7 @@ def main(argv=None):
     parser.add_argument("--n", type=int, default=100)
     parser.add_argument("--done-by", type=float, required=True, help="CAL_DONE must be high by then, s")
     parser.add_argument("--vdd", type=float, default=None, help="default: $SIGNOFF_VDD")
+    parser.add_argument("--band", type=float, default=1e-3, help="settling band, share of the output's peak")
     args = parser.parse_args(argv)
     path = data_path(args.data)
     try:
@@ -203,11 +228,14 @@ def main(argv=None):
         t_done = done_time(time, done, vdd)
         if t_done is None or t_done > args.done_by:
             print(f"* CAL_DONE was not high by {args.done_by:g} s: failing figures follow")
-            keys = ["gain_db", "thd_dbc", "image_dbc"] if args.what == "tone" else ["f3db_khz"]
+            keys = ["gain_db", "thd_dbc", "image_dbc", "settle_ns"] if args.what == "tone" else ["f3db_khz"]
             return {key: FAILING[key] for key in keys}
         xin, xout = (sample(time, v, args.t0, args.fs, args.n) for v in (vin, vout))
         if args.what == "tone":
-            return tone_figures(xin, xout, args.fin, args.fs)
+            figures = tone_figures(xin, xout, args.fin, args.fs)
+            peak = amplitude(xout, bin_of(args.fin, args.fs, args.n))
+            figures["settle_ns"] = settle_time(time, vout, args.t0, args.fs, args.n, args.band * peak) * 1e9
+            return figures
         tones = [float(word) for word in args.tones.split(",") if word]
         gains = tone_gains(xin, xout, tones, args.fs)
         figures = {f"gain_{int(round(f / 1e3))}k_db": g for f, g in gains.items()}

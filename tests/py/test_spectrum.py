@@ -140,3 +140,37 @@ def test_command_line_prints_failing_figures_when_done_never_rises(tmp_path, cap
     assert spectrum.main(["tone", "--data", str(tmp_path / "d.dat"), "--t0", "5.097e-6", "--done-by", "2e-6", "--vdd", "1.8"]) == 0
     out = capsys.readouterr().out
     assert "gain_db = -999" in out and "thd_dbc = 999" in out
+
+
+def settling_wave(taus, step=0.2, peak=0.5, fs=FS, dt=0.5e-9, read=97e-9):
+    """Phases that each start with a step of step x peak and settle exponentially with their own tau."""
+    period = 1 / fs
+    time = np.arange(0, len(taus) * period + 1e-12, dt)
+    value = np.zeros_like(time)
+    for k, tau in enumerate(taus):
+        inside = (time >= k * period) & (time < (k + 1) * period)
+        final = peak * math.sin(2 * math.pi * k / len(taus))
+        value[inside] = final + step * peak * np.exp(-(time[inside] - k * period) / tau)
+    return time, value, read
+
+
+def test_settle_time_of_a_known_exponential():
+    # A step of a fifth of the peak settles into 0.1 % of the peak after tau ln(200).
+    time, value, read = settling_wave([10e-9] * 4)
+    worst = spectrum.settle_time(time, value, read, FS, 4, 1e-3 * 0.5)
+    assert worst == pytest.approx(10e-9 * math.log(200), abs=1e-9)
+
+
+def test_settle_time_is_the_worst_phase_in_either_order():
+    for taus in ([5e-9, 12e-9, 5e-9], [12e-9, 5e-9, 5e-9]):
+        time, value, read = settling_wave(taus)
+        assert spectrum.settle_time(time, value, read, FS, 3, 0.5e-3) == pytest.approx(12e-9 * math.log(200), abs=1e-9)
+
+
+def test_settle_time_refuses_a_read_on_the_edge_and_sparse_data():
+    time, value, _ = settling_wave([10e-9] * 2)
+    with pytest.raises(spectrum.MeasureError):
+        spectrum.settle_time(time, value, 100e-9, FS, 1, 0.5e-3)
+    sparse = np.arange(0, 200e-9, 50e-9)
+    with pytest.raises(spectrum.MeasureError):
+        spectrum.settle_time(sparse, np.zeros_like(sparse), 97e-9, FS, 2, 0.5e-3)

@@ -1,0 +1,22 @@
+# wicfilt_cal on sky130hd through the stock OpenROAD flow (flow/run.tcl drives it)
+FLOW_DIR := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
+LIB_DIR  := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+
+export DESIGN_NAME     = wicfilt_cal
+export DESIGN_NICKNAME = wicfilt_cal
+export PLATFORM        = sky130hd
+
+export VERILOG_FILES      = $(FLOW_DIR)/../rtl/wicfilt_cal.sv
+export SDC_FILE           = $(FLOW_DIR)/wicfilt_cal.sdc
+export SYNTH_HDL_FRONTEND = slang
+
+# Repair at both ends of the range, not at the platform's typical view alone. The kit has no view
+# inside the filter's range (1.7 to 1.9 V, -40 to 85 C), so the nearest ones outside it are used.
+export CORNERS        = slow fast
+export SLOW_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
+export FAST_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+
+export CORE_UTILIZATION  = 30
+export PLACE_DENSITY     = 0.55
+export HOLD_SLACK_MARGIN = 0.1
+export OR_SEED           = 7

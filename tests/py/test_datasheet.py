@@ -1,0 +1,49 @@
+"""Tests of the datasheet's tables (tools/datasheet.py) on small run files with known answers."""
+
+import os
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "..", "tools"))
+import datasheet  # noqa: E402
+
+
+def write_values(path, rows):
+    path.write_text("row,where,value,unit,netlist\n" + "".join(f"{r},{w},{v},mV,schematic\n" for r, w, v in rows))
+    return path
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_samples_give_their_range_in_either_order(tmp_path, order):
+    rows = [("offset_trimmed_mc", "tt_027C_1v80_sample_1", -0.25), ("offset_trimmed_mc", "tt_027C_1v80_sample_2", 0.5)]
+    found = datasheet.values_by_row(write_values(tmp_path / "v.csv", rows[::order]))
+    assert datasheet.corner_cell(found["offset_trimmed_mc"], "tt_027C_1v80") == "-0.25 to 0.5 (2 samples)"
+
+
+def test_a_corner_figure_and_a_missing_corner(tmp_path):
+    found = datasheet.values_by_row(write_values(tmp_path / "v.csv", [("f3db", "ss_n40C_1v70", 501.55)]))
+    assert datasheet.corner_cell(found["f3db"], "ss_n40C_1v70") == "501.6"
+    assert datasheet.corner_cell(found["f3db"], "ff_085C_1v90") == "not run"
+
+
+def test_limits_read_as_the_specification_gives_them():
+    assert datasheet.limit_text({"min": -1.0, "max": 1.0}) == "-1 to 1"
+    assert datasheet.limit_text({"max": -46}) == "at most -46"
+    assert datasheet.limit_text({"min": 60}) == "at least 60"
+
+
+def test_missing_and_garbled_values_fail(tmp_path):
+    with pytest.raises(datasheet.PlotError):
+        datasheet.values_by_row(tmp_path / "none.csv")
+    (tmp_path / "bad.csv").write_text("this is no table\n1,2\n")
+    with pytest.raises(datasheet.PlotError):
+        datasheet.values_by_row(tmp_path / "bad.csv")
+
+
+def test_a_block_is_replaced_once_and_a_missing_marker_fails():
+    text = "a\n<!-- figures: begin -->\nold\n<!-- figures: end -->\nb\n"
+    new = datasheet.replace_block(text, "figures", "new")
+    assert "old" not in new and "new" in new and new.startswith("a\n") and new.endswith("b\n")
+    with pytest.raises(datasheet.PlotError):
+        datasheet.replace_block("no markers", "figures", "new")

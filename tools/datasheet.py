@@ -1,0 +1,270 @@
+"""The generated parts of the datasheet (doc/datasheet.md), from a sign-off run and the mismatch record:
+
+    python3 tools/datasheet.py --signoff build/signoff/wicfilt --values spec/values.csv \
+        --mc build/records/mc --run "the clean-clone CI run of commit abc1234" --out doc
+
+It rewrites the blocks between the markers "<!-- figures: begin -->" and "<!-- figures: end -->"
+(every row of signoff/wicfilt.limits.toml at each corner, and the output's valid window) and
+between "<!-- offset: begin -->" and "<!-- offset: end -->" (the mismatch record), and writes
+datasheet-response.png (the transistors' tones at each corner over the model's curve),
+datasheet-offset.png (offset before and after trim over the mismatch samples) and
+datasheet-image.png (the image over the model's draws at each corner). A missing run folder, file
+or figure is an error, and then nothing is written.
+"""
+
+import argparse
+import csv
+import math
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+import numpy as np
+
+CORNERS = ["tt_027C_1v80", "ss_n40C_1v70", "ff_085C_1v90"]
+COLOURS = {"tt_027C_1v80": "tab:blue", "ss_n40C_1v70": "tab:green", "ff_085C_1v90": "tab:red"}
+FIGURE = re.compile(r"^([A-Za-z_]\w*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$")
+
+
+class PlotError(Exception):
+    """A run folder cannot give the plot."""
+
+
+def figures(folder):
+    """Figures printed in a run folder (deck, post script or command log), the last value of each."""
+    found = {}
+    logs = [folder / name for name in ("run.log", "post.log", "command.log") if (folder / name).exists()]
+    if not logs:
+        raise PlotError(f"{folder}: no run log")
+    for log in logs:
+        for line in log.read_text(errors="replace").splitlines():
+            match = FIGURE.match(line.strip())
+            if match:
+                found[match.group(1)] = float(match.group(2))
+    return found
+
+
+def need(found, name, where):
+    if name not in found or not math.isfinite(found[name]):
+        raise PlotError(f"{where}: no figure {name}")
+    return found[name]
+
+
+def table(path, columns):
+    """A whitespace-separated numeric file with `columns` columns ('#' starts a comment)."""
+    if not path.exists():
+        raise PlotError(f"{path}: missing")
+    try:
+        data = np.loadtxt(path, ndmin=2, comments="#")
+    except ValueError as error:
+        raise PlotError(f"{path}: {error}") from error
+    if data.shape[1] != columns or not len(data) or not np.all(np.isfinite(data)):
+        raise PlotError(f"{path}: expected rows of {columns} finite numbers")
+    return data
+
+
+def pyplot():
+    """matplotlib, imported only to draw (the tables need numpy alone)."""
+    import matplotlib
+
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    return plt
+
+
+def response_plot(signoff, out):
+    plt = pyplot()
+    fig, ax = plt.subplots(figsize=(6.4, 4.0))
+    for corner in CORNERS:
+        model = table(signoff / "spec" / "model" / corner / "response.dat", 2)
+        ax.plot(model[:, 0] / 1e3, model[:, 1], color=COLOURS[corner], lw=1, label=f"model, {corner}")
+        found = figures(signoff / "spec" / "tones" / corner)
+        tones = sorted((int(m.group(1)), v) for k, v in found.items() if (m := re.fullmatch(r"gain_(\d+)k_db", k)))
+        if len(tones) < 3:
+            raise PlotError(f"tones at {corner}: fewer than three tone gains")
+        ax.plot([f for f, _ in tones], [g for _, g in tones], "o", color=COLOURS[corner], ms=4,
+                label=f"transistors, {corner}")
+    ax.axhline(-3.0103, color="0.6", lw=0.8, ls="--")
+    ax.set_xscale("log")
+    ax.set_xlim(50, 2000)
+    ax.set_ylim(-15, 2)
+    ax.set_xlabel("frequency (kHz)")
+    ax.set_ylabel("gain (dB)")
+    ax.set_title("Magnitude response: transistor tones over the model")
+    ax.grid(True, which="both", lw=0.3)
+    ax.legend(fontsize=7)
+    fig.tight_layout()
+    fig.savefig(out / "datasheet-response.png", dpi=110)
+    plt.close(fig)
+
+
+def offset_plot(mc, out):
+    rows = []
+    for folder in sorted((mc / "spec" / "cal").glob("tt_027C_1v80_sample_*"), key=lambda p: int(p.name.rsplit("_", 1)[1])):
+        found = figures(folder)
+        rows.append((int(folder.name.rsplit("_", 1)[1]), need(found, "offset_untrimmed_mv", folder), need(found, "offset_mv", folder)))
+    if len(rows) < 2:
+        raise PlotError(f"{mc}: fewer than two mismatch samples of cal")
+    samples, before, after = (np.array(c) for c in zip(*rows))
+    plt = pyplot()
+    fig, ax = plt.subplots(figsize=(6.4, 3.6))
+    ax.plot(samples, before, "s", color="tab:orange", label="before trim (mid-scale codes)")
+    ax.plot(samples, after, "o", color="tab:blue", label="after the power-up trim")
+    ax.axhspan(-1, 1, color="tab:blue", alpha=0.08, lw=0)
+    ax.axhline(0, color="0.5", lw=0.6)
+    ax.set_xlabel("mismatch sample (tt, 27 C, 1.8 V)")
+    ax.set_ylabel("differential output offset (mV)")
+    ax.set_xticks(samples)
+    ax.set_title("Output offset over the mismatch record, transistors, bank extracted")
+    ax.grid(True, lw=0.3)
+    ax.legend(fontsize=8)
+    fig.tight_layout()
+    fig.savefig(out / "datasheet-offset.png", dpi=110)
+    plt.close(fig)
+
+
+def image_plot(signoff, out):
+    plt = pyplot()
+    fig, ax = plt.subplots(figsize=(6.4, 3.6))
+    for corner in CORNERS:
+        draws = table(signoff / "spec" / "model" / corner / "draws.dat", 1)[:, 0]
+        ax.hist(draws, bins=30, histtype="step", color=COLOURS[corner], label=f"{corner} ({len(draws)} draws)")
+    ax.axvline(-46, color="k", lw=1, ls="--", label="limit -46 dBc")
+    ax.axvline(-56, color="0.5", lw=1, ls=":", label="stretch -56 dBc")
+    ax.set_xlabel("image at f_clk - f_in (dBc)")
+    ax.set_ylabel("draws")
+    ax.set_title("Image over the model's capacitor-matching draws")
+    ax.grid(True, lw=0.3)
+    ax.legend(fontsize=7)
+    fig.tight_layout()
+    fig.savefig(out / "datasheet-image.png", dpi=110)
+    plt.close(fig)
+
+
+SOURCE = {
+    "model": "model, parameters from block benches (bank extracted)",
+    "logic": "RTL and model (Icarus)",
+    "reset": "RTL (Icarus)",
+    "flow": "routed logic (OpenROAD, sky130hd)",
+    "bank": "extracted layout of the bank alone",
+}
+
+
+def number(value):
+    return f"{value:.4g}"
+
+
+def limit_text(row):
+    low, high = row.get("min"), row.get("max")
+    if low is not None and high is not None:
+        return f"{number(low)} to {number(high)}"
+    return f"at least {number(low)}" if low is not None else f"at most {number(high)}"
+
+
+def values_by_row(path):
+    """{row: {where: value}} from signoff's values.csv (row, where, value, unit, netlist)."""
+    if not path.exists():
+        raise PlotError(f"{path}: missing")
+    found = {}
+    with path.open(newline="") as handle:
+        reader = csv.DictReader(handle)
+        if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
+            raise PlotError(f"{path}: no row, where and value columns")
+        for line in reader:
+            try:
+                value = float(line["value"])
+            except (TypeError, ValueError):
+                continue
+            found.setdefault(line["row"], {})[line["where"]] = value
+    if not found:
+        raise PlotError(f"{path}: no figure")
+    return found
+
+
+def corner_cell(values, corner):
+    """The figure at a corner, or the range of its mismatch samples there."""
+    samples = [v for w, v in values.items() if w.startswith(corner + "_sample_")]
+    if samples:
+        return f"{number(min(samples))} to {number(max(samples))} ({len(samples)} samples)"
+    return number(values[corner]) if corner in values else "not run"
+
+
+def rows_table(limits, values, run):
+    lines = [f"Every row of the specification, from {run}. A stretch row gates nothing, and a dash",
+             "marks a corner at which the row is not held.", "",
+             "| row | about | limit | unit | tt | ss | ff | source |", "|---|---|---|---|---|---|---|---|"]
+    for row in limits["spec"]:
+        bench = row["figure"].split(".", 1)[0]
+        found = values.get(row["name"], {})
+        cells = [corner_cell(found, c) if c in row.get("corners", CORNERS) else "-" for c in CORNERS]
+        name = row["name"] + (" (stretch)" if row.get("stretch") else "")
+        source = SOURCE.get(bench, "transistors, bank extracted")
+        lines.append(f"| {name} | {row['about']} | {limit_text(row)} | {row.get('unit', '')} | " + " | ".join(cells) + f" | {source} |")
+    return "\n".join(lines)
+
+
+def window_table(signoff, run):
+    lines = ["The output changes at every clock edge, as the next set connects, and dips by about a",
+             "fifth of the signal before it settles. The ADC must sample late in the phase, inside",
+             "the window below: from the time at which the output of a 100 kHz, 1 Vppd tone has",
+             "settled to 0.1 % of its peak (the worst of 100 phases, settle_ns of the tone bench) to",
+             f"the next clock edge, 100 ns after the last. From {run}.", "",
+             "| corner | settled after the clock edge (ns) | valid window in each phase (ns after the edge) |",
+             "|---|---|---|"]
+    for corner in CORNERS:
+        settle = need(figures(signoff / "spec" / "tone" / corner), "settle_ns", f"tone at {corner}")
+        lines.append(f"| {corner} | {settle:.1f} | {math.ceil(settle):.0f} to 100 |")
+    return "\n".join(lines)
+
+
+def mc_table(mc):
+    lines = ["| sample | before trim (mV) | after trim (mV) | code of OTA1 | code of OTA2 |", "|---|---|---|---|---|"]
+    for folder in sorted((mc / "spec" / "cal").glob("tt_027C_1v80*"), key=lambda p: int(p.name.rsplit("_", 1)[1]) if "sample" in p.name else 0):
+        found = figures(folder)
+        label = folder.name.rsplit("_", 1)[1] if "sample" in folder.name else "no mismatch"
+        lines.append(f"| {label} | {need(found, 'offset_untrimmed_mv', folder):.3f} | {need(found, 'offset_mv', folder):.3f} | "
+                     f"{need(found, 'code1', folder):.0f} | {need(found, 'code2', folder):.0f} |")
+    return "\n".join(lines)
+
+
+def replace_block(text, name, body):
+    begin, end = f"<!-- {name}: begin -->", f"<!-- {name}: end -->"
+    if text.count(begin) != 1 or text.count(end) != 1 or text.index(begin) > text.index(end):
+        raise PlotError(f"the datasheet has no single {name} block")
+    head, rest = text.split(begin)
+    _, tail = rest.split(end)
+    return f"{head}{begin}\n<!-- generated by tools/datasheet.py: edit the generator, not this block -->\n{body}\n{end}{tail}"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser.add_argument("--signoff", type=Path, default=Path("build/signoff/wicfilt"))
+    parser.add_argument("--mc", type=Path, default=Path("build/records/mc"))
+    parser.add_argument("--values", type=Path, default=Path("spec/values.csv"))
+    parser.add_argument("--limits", type=Path, default=Path("signoff/wicfilt.limits.toml"))
+    parser.add_argument("--run", required=True, help="the sign-off run, as the datasheet names it")
+    parser.add_argument("--mc-run", default="the mismatch record (make mc)", help="the mismatch run, as named")
+    parser.add_argument("--out", type=Path, default=Path("doc"))
+    args = parser.parse_args(argv)
+    try:
+        limits = tomllib.loads(args.limits.read_text())
+        sheet = args.out / "datasheet.md"
+        text = sheet.read_text()
+        text = replace_block(text, "figures", rows_table(limits, values_by_row(args.values), args.run)
+                             + "\n\n" + window_table(args.signoff, args.run))
+        text = replace_block(text, "offset", f"From {args.mc_run}: cal at tt, 27 C, 1.8 V, transistors with the bank extracted.\n\n"
+                             + mc_table(args.mc))
+        response_plot(args.signoff, args.out)
+        offset_plot(args.mc, args.out)
+        image_plot(args.signoff, args.out)
+        sheet.write_text(text)
+    except (PlotError, OSError, KeyError, tomllib.TOMLDecodeError) as error:
+        print(f"datasheet_plots: error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -72,11 +72,13 @@ drawn bank's image at -110.7 dBc at tt, -119.3 at ss and -109.5 at ff (extracted
     make test       # builds, runs the project's own tests and both sign-off configurations,
                     # then prints signoff/pending
     make layout     # draws the bank (build/layout/sampbank.gds); make layout-png redraws its picture
-    make crossings  # records outside CI: make crossings, powerup and replay (doc/ has their tables)
+    make crossings  # records outside CI: make crossings, mc, powerup and replay (doc/ has their tables)
+    make datasheet  # the datasheet's tables and plots from the last sign-off run and make mc
 
 The project needs its sign-off tool, `signoff` (`signoff help`), besides ngspice (with d_cosim and
-its Icarus bridge), xschem, Icarus Verilog, Magic, netgen, KLayout and the SKY130 kit under
-$PDK_ROOT. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off.
+its Icarus bridge), xschem, Icarus Verilog, Magic, netgen, KLayout, OpenROAD with Yosys and the
+OpenROAD flow scripts ($FLOW_HOME), and the SKY130 kit under $PDK_ROOT. The datasheet's plots need
+matplotlib (requirements-doc.txt). The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed is on the pending list (signoff/pending).
 
 ## Layout of the project
@@ -86,13 +88,16 @@ SIGNOFF OPEN means that everything that failed is on the pending list (signoff/p
   core wicfilt_core).
 - layout/: the Magic script that draws sampbank.
 - rtl/: the calibration logic (wicfilt_cal.sv) and its d_cosim wrapper.
-- benches/: the decks of the locked rows (run, tone, tones, cal, stab, noise, bank), their fixtures
-  and measurement scripts (benches/post/), the block benches used for sizing (benches/blocks/),
-  and the records outside CI (benches/records.toml).
-- model/: the coefficient derivation (the real-number model is not built yet).
+- model/: the real-number model (wicfilt_model.sv) and the coefficient derivation.
+- flow/: the logic through the stock OpenROAD flow for sky130hd (run.tcl, config.mk, the SDC).
+- benches/: the decks of the locked rows (run, tone, tones, cal, stab, noise, bank), the model's
+  command bench (benches/model/), the logic benches (benches/logic/), their fixtures and
+  measurement scripts (benches/post/), the block benches used for sizing (benches/blocks/), and
+  the records outside CI (benches/records.toml).
 - signoff/: the two sign-off configurations (wicfilt of kind models, sampbank of kind analog), the
   locked limits (copies) and the pending list.
-- tests/: the project's own tests (measurement code, the search logic) and planted faults.
+- tests/: the project's own tests (measurement code, the search logic, the model's known answers)
+  and planted faults.
 - doc/: blocks.md (derivations, ports, sizing), design-notes.md (failures and fixes),
   design_review.rst (the review findings and what answers each), ci-times.md, and the record
   tables crossings.md, powerup.md and replay.md.

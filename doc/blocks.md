@@ -177,3 +177,245 @@ All at tt unless a corner is named.
   (10 samples, schematic): 0.114 mV sigma at the output, from 1.5 mV in the first cut. The drawn
   bank's image in its own delivered charge (bank, extracted layout): -110.7 dBc at tt, -119.3 ss,
   -109.5 ff (clean-clone sign-off run of c5aaf85).
+
+## 5. Calibration logic: flow and logic bench
+
+### Place and route (bench flow)
+
+flow/run.tcl takes rtl/wicfilt_cal.sv alone through the stock OpenROAD flow scripts at $FLOW_HOME
+for sky130hd (flow/config.mk, flow/wicfilt_cal.sdc). The flow runs in the bench's own folder under
+build/ and starts afresh every time. The script then times the routed block (6_final.odb with the
+flow's extracted 6_final.spef) in one OpenROAD session per Liberty file, so only one corner is
+loaded at a time, and prints the figures of the flow rows.
+
+| setting | value |
+|---|---|
+| front end | SYNTH_HDL_FRONTEND = slang (the RTL uses typedef enum and size casts) |
+| repair corners | CORNERS = slow fast: sky130_fd_sc_hd ss_100C_1v60 and ff_n40C_1v95 |
+| hold margin | HOLD_SLACK_MARGIN = 0.1 ns |
+| floorplan | CORE_UTILIZATION 30 %, PLACE_DENSITY 0.55 |
+| determinism | OR_SEED = 7, NUM_CORES = 2 |
+| clock | clk, 200 ns, uncertainty 0.5 ns setup and 0.1 ns hold |
+| derate | 0.95 early and 1.05 late on cells and nets, in the SDC, so the flow repairs with it too |
+| inputs | cal_en 40 ns after the rising edge; cmp 20 ns after the falling edge (the strobe's edge) |
+| rst_n | at most 20 ns to every register, no hold check |
+| outputs | 40 ns before the rising edge, 20 fF |
+
+The kit has no 1.7 V or 85 C view, so we repair and time at the nearest views outside the filter's
+range (1.60 V and 100 C slow, 1.95 V and -40 C fast). rst_n is asynchronous. Its release passes the
+two-flop synchroniser, and every other register holds its reset value until the synchroniser lets
+go, so only a bound on its delay is kept.
+
+`signoff sim signoff/wicfilt.toml flow --out build/helperB/flow -j 1` (uncommitted tree on dc32287)
+gave:
+
+| figure | slow | fast |
+|---|---|---|
+| worst setup slack, ns | 18.841 | 19.531 |
+| worst hold slack, ns | 0.579 | 0.109 |
+| router violations (final detailed route) | 0 | |
+| antenna violations (check_antennas) | 0 | |
+
+route_violations is the sum of the router's count and check_antennas. The worst setup slack is the
+rst_n bound at both corners. The worst clocked setup path is cstb to its port (57.6 ns slow), and
+the worst hold path is the synchroniser's second flop. The block has 391 cells (45 flip-flops, and
+37 buffers that the flow inserted, one of them for hold) in 3005 um^2, 38 % of a 93 um square die.
+The run took 2 min 51 s of wall time and 171 s of CPU time. Two runs in different folders wrote
+identical databases at every step. The platform's KLayout deck (`make drc` in the same work folder,
+metal and grid rules) found no marker on one hand run, and the bench does not run it because that
+deck sets four threads.
+
+### Logic bench (bench logic)
+
+benches/logic/logic_tb.sv runs rtl/wicfilt_cal.sv in the loop with the real-number model
+(model/wicfilt_model.sv) at the model's typical parameters: LSB 0.135 mV, A_eff 526 and 397, no
+injection, ideal DAC, comparator offset 0. Each case sets one OTA's offset (the other at zero) while
+reset is held, releases reset 3 ns after a rising edge, waits for done and then runs 100 cycles of
+normal mode with the input at zero before it reads the output. The offsets run from -31.5 to
++31.5 LSB in LSB/8 steps for each OTA, 1010 cases. The sweep is made twice. In the second pass the
+comparator has a dead band of +-LSB/16 (referred to OTA2's input) in which it answers x. Only an
+exact tie between two codes falls in that band, so every tie gives one unknown answer at a strobe,
+which the logic must take as 0.
+
+| check | passes when |
+|---|---|
+| residual1, residual2 | each OTA's input-referred residual after done is within LSB/2 |
+| output | the output offset is within (G1 + G2) x LSB/2 = 0.251 mV |
+| referral | the output offset is within 1 % of that bound of G1 r1 + G2 r2 |
+| x_code | in the second pass, the codes equal those of the first |
+| done, cycles | done rises, at most 256 cycles after the reset release |
+| unknown | no output bit is x or z at any clock edge from the last reset cycles to the end of the case |
+
+The bench prints every failing case on its own line and `failures = N`, the number of failed checks.
+`signoff sim signoff/wicfilt.toml logic --out build/helperB/logic -j 1` gave:
+
+| figure | value |
+|---|---|
+| cases | 2020 |
+| cases with an unknown answer at a strobe | 126 (one strobe each) |
+| worst residual | 0.5000 LSB (the ties) |
+| cycles from release to done | 125.98 in every case |
+| failures | 0 |
+
+The count is 125.98 here because the release lands just after a rising edge, and done rises at the
+126th rising edge after it. The cal bench, whose release lands just before an edge, reads 125.0. The
+bench took 19 s of wall and CPU time. A comparator that is unknown at every strobe is not a case of
+this bench, since by design it leaves both codes at 63 (tests/rtl/sar_search_tb.sv checks that). The
+planted fault cal_decision_wrong_bit (tests/faults/cal_decision_wrong_bit.patch) applies each
+decision to the bit under trial instead of the bit strobed, and on a patched copy the bench counted
+5992 failed checks, with every case failing and a worst residual of 31.5 LSB.
+
+## 6. Real-number model
+
+model/wicfilt_model.sv is a real-number model of the filter in SystemVerilog (Icarus, -g2012). It
+takes the outputs of rtl/wicfilt_cal.sv as its inputs and gives back the comparator's answer, so a
+testbench wires the real logic to it and the search runs as it does on transistors. Every clock
+edge ends a phase. A rising edge ends a low phase, in which set A delivered, and a falling edge
+ends a high phase, in which set B delivered. Each set has its own C1, C3, CQ and C2, so a difference
+between the sets puts an image at fs/2 - f_in into the 10 MHz output sequence.
+
+### Normal mode
+
+In the phase that ends at edge n + 1, the set that delivers moves each integrator by the charge
+that it sampled at edge n. With ideal OTAs this is the loop of section 1. For integrator 1, with CA
+and the delivering set's C1, C3 and CQ in units,
+
+    Q(n)    = C1 Vin(n) - C3 V2(n) - CQ V1(n) + q1/Cu
+    V1(n+1) = [(CA (1 + 1/A1) + Cp1/A1) V1(n) + Q(n) + Csw e1] / [CA (1 + 1/A1) + (Csw + Cp1)/A1]
+
+where Csw = C1 + C3 + CQ of that set, e1 is OTA1's input offset with its trim correction, and q1 is
+the charge that the bank's switches inject into the virtual ground per phase. Integrator 2 is the
+same with CB, C2 V1(n) and OTA2's own terms. The right plates sample on VCM, so an offset at the
+virtual ground costs Csw e1 of charge every phase, and that is where G1 = Csw1/C3 and G2 = CQ/C3 of
+section 3 come from. After this step the output settles by a first-order lag,
+exp(-2 pi GBW beta t_settle) with beta = CA/(CA + Csw + Cp1). At 92 MHz and 90 ns the lag is about
+1e-9, so it only matters for a much slower OTA.
+
+The trim correction is LSB x (code - 32 + half_step + sum of err_b (bit_b - 1/2)). A larger code
+moves the output up, the half cell adds half_step (-0.5 LSB) while it is on, and err_b is bit b's
+weight error in LSB, so that the 31-to-32 step is 1 + err_5 - (err_0 + ... + err_4).
+
+### Calibration
+
+With cal high every left plate sits on VCM and the feedback is open, so the model drops the signal
+charge. An OTA whose output short (ores1, ores2) is released integrates its searched offset
+e + q/Csw open loop, with Csw the mean over both sets, as V = A_eff (e + q/Csw) t / t_aeff from the
+release, limited to +-vsat. t_aeff is 900 ns, the interval over which blk_calgain measured A_eff,
+and exactly the time from the release to the rising strobe. At the rising cstb the comparator reads
+the OTA that sel1 or sel2 selects. It answers 1 when that output lies above its trip point cmp_os,
+and x when the output lies within cmp_band of it or when neither or both mux switches are on. irst
+zeroes both outputs and hold parks both banks. The CMFB is not modelled, so chold has no effect.
+
+### Parameters
+
+The module's defaults are the tt figures of this document. A testbench may assign any of the
+variables below hierarchically (model_u.vos1 = 1e-3) after time 0 and before it releases reset, or
+give a file with +params=FILE in lines "name = value". An unknown name or a garbled line stops the
+run. Both OTAs and both DACs get the same figures from the model bench, since they are the same
+cells.
+
+| parameter | default | taken by the model bench at each corner from |
+|---|---|---|
+| c1a c1b, c3a c3b, cqa cqb, c2a c2b | 7, 7, 6, 4 units | benches/blocks/sampbank.sp (blk_bank) on the extracted bank, run twice: as written for set A, and with the clock half a period later, so that set B delivers in its window |
+| ca, cb | 13, 26 units | not measured (whole units of integ1 and integ2, schematics) |
+| cu | 53.0 fF | the same deck's reference unit |
+| q1, q2 | 0 | the same deck's q0_fc and q02_fc, mean of the two sets |
+| a1, a2 | 2400 (67.6 dB) | a0_db of benches/blocks/ota_ac.sp |
+| gbw1, gbw2 | 92 MHz | gbw_mhz of ota_ac.sp (1 pF per side) |
+| cp1, cp2, t_settle | 0 units, 90 ns | not measured |
+| aeff1, aeff2, t_aeff | 526, 397, 900 ns | not measured (blk_calgain at tt takes four whole-filter transients) |
+| lsb1, lsb2 | 0.135 mV | lsb_mv of benches/blocks/lsb.sp |
+| dac1_err0..5, dac2_err0..5 | 0 LSB | bit 5 from step31_lsb of benches/blocks/trimdac.sp, the other bits 0 |
+| half1_step, half2_step | -0.5 LSB | half_lsb of trimdac.sp |
+| cmp_os | 0 V | vos_mv of benches/blocks/strongarm_offset.sp (the nominal part) |
+| vos1, vos2, cmp_band, vsat | 0, 0, 0, 1 V | set by a testbench |
+
+### The model bench
+
+benches/model/model.tcl is the command bench model. At each corner it runs the block decks above
+with the corner's header and netlist, then benches/model/tones.sp on the whole filter, then the
+model (benches/model/model_tb.sv with the real logic, compiled afresh in the run folder). It prints
+these figures, and if any simulation or measurement fails it prints f3db_err_pct = 999 and
+image_dbc = 999 and exits 1.
+
+| figure | meaning |
+|---|---|
+| f3db_err_pct | 100 abs(f3db_model_khz - f3db_tr_khz) / f3db_tr_khz (row model_f3db) |
+| image_dbc | the worst image over 200 draws (rows image_model, image_model_stretch) |
+| f3db_tr_khz | the transistors' -3 dB point against DC |
+| f3db_model_khz | the model's, measured the same way on its own output |
+| f3db_eq_khz | the loop equations with the corner's mean charges and ideal OTAs |
+| image_sets_dbc | the image of the extracted sets alone |
+| image_run | the draw that gave image_dbc |
+| c1_ab_sigma_pct | sigma of the difference between the sets' C1 over the draws (0.0347 %) |
+| c1a to c2b, cu_ff, q1_fc, q2_fc, a0_db, gbw_mhz, lsb_mv, step31_lsb, half_lsb, cmp_os_mv | the parameters |
+| cal_code1, cal_code2, cal_offset_mv | the model's own calibration with +1 mV on OTA1 and -1 mV on OTA2 |
+
+The loop is all-pole, H(z) = b/(z^2 + a1 z + a0), so 1/|H|^2 = c0 + c1 cos w + c2 cos^2 w exactly,
+and three tones fix its magnitude. tones.sp drives 250, 500, 750 and 1000 kHz at 0.1 Vppd each
+(benches/tone_sources.spice, which the tones deck shares) with CAL_EN = 0. benches/post/model_fig.py
+reads the gains in one 40-sample (4 us) window from 4.097 us, fits the three coefficients by least
+squares and solves for the point 3 dB below the fit's DC gain. A misfit above 2 % of 1/|H|^2 is an
+error. A 13.1 us run of the same deck at tt gave 498.38 kHz from a window at 4.1 us, 498.50 at
+5.1 us and 498.51 from 6.1 to 9.1 us, so the bench stops its transient at 8.1 us, within 0.03 % of
+the settled value (the tones deck runs 17.1 us). The deck uses KLU, which took 290 s of CPU for
+those 13.1 us. Note that the tones row's method, gains against the 100 kHz tone interpolated in
+log f, reads 0.65 % high: for the equations with the extracted charges it gives 502.25 kHz, where
+the loop's point is 499.0.
+
+For the draws, model_fig.py draws every unit of both sides of every capacitor on its own, with
+sigma(dC/C) = 0.0047/5.15 = 0.091 % for a 5 x 5 um unit (seed 1). The mean of a path's two sides,
+against its whole number of units, scales the extracted value of that path and set. CA and CB are
+drawn too. Each
+draw is one model run with a 100 kHz, 1 Vppd tone, and its image is read at 4.9 MHz in a 100-sample
+window, as in the tone bench.
+
+Results of `signoff sim signoff/wicfilt.toml model --corner CORNER -j 1`, bank extracted, on the
+uncommitted tree on dc32287, one corner at a time:
+
+| corner | f3db_tr_khz | f3db_model_khz | f3db_eq_khz | f3db_err_pct | image_dbc | image_sets_dbc | CPU |
+|---|---|---|---|---|---|---|---|
+| tt_027C_1v80 | 498.14 | 497.77 | 498.89 | 0.074 | -93.14 | -113.75 | 5.1 min |
+| ss_n40C_1v70 | 498.96 | 497.92 | 499.23 | 0.21 | -92.92 | -115.14 | 4.9 min |
+| ff_085C_1v90 | 497.65 | 497.27 | 498.55 | 0.076 | -93.03 | -112.25 | 4.3 min |
+
+The model sits 0.07 to 0.21 % below the transistors, and the OTAs' finite gain (66.2 to 67.6 dB)
+puts it 0.22 to 0.26 % below its own equations. The worst of the 200 draws (draw 78 at every
+corner, since the seed is the same) lies 47 dB inside the -46 dBc limit and 37 dB inside the
+stretch. The image of the extracted sets alone, -112 to -115 dBc, is close to the tone bench's
+-115.5 dBc on transistors at tt. At tt the two bank decks took 94 s of the CPU time, the other
+block decks 9 s, the transient 202 s and the model 4 s. The model's own calibration gave codes 25
+and 39 at tt and ff (24 and 40 at ss, where the LSB is 0.125 mV).
+
+The planted fault sampbank2_c2b_side_p_on_v1p (tests/faults/sampbank2_c2b_side_p_on_v1p.patch)
+labels the input of set B's C2 switch on side P as V1P, so set B delivers no differential charge.
+On a patched copy at tt the bench measured c2b = -0.0001 units and gave image_dbc = -30.05 dBc and
+f3db_err_pct = 4.64 %, so both model rows fail. A smaller slip would not be caught. In the model one
+missing unit on one side of set B's C2 (c2b = 3.5) gives -53.8 dBc, and one missing unit on both
+sides (c2b = 3) gives -47.2 dBc.
+
+`make modeltest` runs tests/model/model_test.sv and then gives the model a garbled, an unknown and
+a missing parameter file (tests/cases/), each of which must stop it. The checks use ideal OTAs,
+and D(f) is the denominator of H(z) of section 1 at z = exp(j 2 pi f / fs).
+
+| check | expected |
+|---|---|
+| single-sampled LDI coefficients (kQ 0.4425, k2 k3 0.0979), bisection against the DC gain | 637.7 kHz |
+| the chosen units | 500.36 kHz, 0 dB at DC |
+| C1 1 % heavier in set A | (c1a - c1b)/(c1a + c1b) x abs(D(f_in)/D(fs/2 - f_in)) = -77.65 dBc, to 0.5 dB |
+| equal sets | no image |
+| +1 mV on OTA1, +1 mV and -1 mV on OTA2 | 2.857, 0.857 and -0.857 mV at the output |
+| q1 = Csw1 Cu x 1 mV | the same output as 1 mV on OTA1 |
+| the real search, five pairs of offsets of both signs | each code rounds 32 - offset/LSB, output within (G1 + G2) LSB/2 |
+| 1.1 mV on OTA1, then a 100 mV comparator trip point | code 24, then 25 |
+| a comparator that always answers x | codes 63 |
+| 0.3 LSB on OTA1, then bit 5 0.8 LSB heavy | code 32, then 31 |
+| a parameter file | sets the values it names |
+
+tests/py/test_model_fig.py tests the fit, the draws, the choice of the worst image and the readers.
+
+The model leaves out slewing, the CMFB, a difference in injection between the sets, noise and the
+input's source resistance. A_eff, the virtual grounds' parasitic (0) and t_settle (90 ns) are the
+same at every corner. A_eff enters neither model row. With 20 units (1.06 pF) on each virtual ground
+the model's -3 dB point at tt moves by -0.04 %, and with t_settle = 20 ns by +0.07 % (one-off model
+runs with the tt parameters of the bench).
