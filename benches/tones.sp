@@ -1,6 +1,6 @@
 * tones: small-signal multi-tone through the whole filter in normal mode (CAL_EN = 0): 100, 400,
 * 500 and 600 kHz at 0.1 Vppd each, whole periods in one 10 us window. Prints f3db_khz (post
-* script: each tone's gain against the 100 kHz tone, -3 dB crossing interpolated) and the gains.
+* script: the -3 dB point against DC of the second-order fit through the tones) and the gains.
 .include ../spice/wicfilt.spice
 .include fixture.spice
 .include tone_sources.spice

@@ -129,7 +129,7 @@ def image_plot(signoff, out):
     plt = pyplot()
     fig, ax = plt.subplots(figsize=(6.4, 3.6))
     for corner in CORNERS:
-        draws = table(signoff / "spec" / "model" / corner / "draws.dat", 1)[:, 0]
+        draws = table(signoff / "spec" / "model" / corner / "images.dat", 1)[:, 0]
         ax.hist(draws, bins=30, histtype="step", color=COLOURS[corner], label=f"{corner} ({len(draws)} draws)")
     ax.axvline(-46, color="k", lw=1, ls="--", label="limit -46 dBc")
     ax.axvline(-56, color="0.5", lw=1, ls=":", label="stretch -56 dBc")

@@ -88,13 +88,13 @@ proc main {} {
     exec iverilog -g2012 -o [file join $dir model.vvp] rtl/wicfilt_cal.sv model/wicfilt_model.sv benches/model/model_tb.sv 2>@stderr
     set par +params=[file join $dir model.par]
     vvp $par +tones=[join $tones ,] +amp=0.05 +n=400 +settle=20e-6 +out=[file join $dir model_tones.txt]
-    set model [python f3db --data model_tones.txt --tones [join $tones ,]]
+    set model [python f3db --data model_tones.txt --tones [join $tones ,] --curve response.dat]
     set model [dict merge $model [python equations --params model.par]]
     vvp $par +tones=100e3 +amp=0.5 +n=100 +settle=20e-6 +out=[file join $dir model_sets.txt]
     set model [dict merge $model [python image --data model_sets.txt --runs 1 --name image_sets_dbc]]
     set model [dict merge $model [python draws --params model.par --draws $draws --seed $seed --out draws.txt]]
     vvp $par +tones=100e3 +amp=0.5 +n=100 +settle=20e-6 +draws=[file join $dir draws.txt] +out=[file join $dir model_draws.txt]
-    set model [dict merge $model [python image --data model_draws.txt --runs $draws]]
+    set model [dict merge $model [python image --data model_draws.txt --runs $draws --list images.dat]]
     need $model {f3db_model_khz f3db_eq_khz image_sets_dbc image_dbc} "the model"
 
     # the model's own calibration with 1 mV on OTA1 and -1 mV on OTA2, for the log

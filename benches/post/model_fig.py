@@ -1,9 +1,7 @@
 """Figures of the model bench: the -3 dB point from a few tones, capacitor draws, the worst image.
 
-An all-delayed biquad H(z) = b / (z^2 + a1 z + a0) has 1/|H|^2 = c0 + c1 cos(w) + c2 cos(w)^2 on the
-unit circle, so three or more tones fix its magnitude response, and the -3 dB point against DC
-follows from a quadratic in cos(w). The same fit serves the transistors' short transient and the
-model's own output.
+The -3 dB point comes from the second-order fit of spectrum.py (fit_f3db), which serves the
+transistors' short transient, the model's own output and the tones bench alike.
 """
 
 import argparse
@@ -14,8 +12,8 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from spectrum import (MeasureError, bin_of, data_path, done_time, read_wrdata, report, sample,  # noqa: E402
-                      tone_figures, tone_gains)
+from spectrum import (MeasureError, bin_of, data_path, done_time, f3db_of, fit_f3db, magnitude_fit,  # noqa: E402,F401
+                      read_wrdata, report, sample, tone_figures, tone_gains)
 
 FS = 10e6
 
@@ -24,53 +22,6 @@ UNIT_SIGMA = 0.0047 / math.sqrt((5 + 0.15) * (5 + 0.15))
 
 # units per set and side of every capacitor in the model
 UNITS = {"c1": 7, "c3": 7, "cq": 6, "c2": 4, "ca": 13, "cb": 26}
-
-# the largest misfit of a second-order magnitude that a measurement may show, relative to 1/|H|^2
-MISFIT = 0.02
-
-
-def magnitude_fit(freqs, gains, fs=FS):
-    """c0, c1, c2 of 1/|H|^2 = c0 + c1 x + c2 x^2 with x = cos(2 pi f / fs), least squares in the
-    relative error of 1/|H|^2. Gains are linear magnitudes."""
-    freqs = np.asarray(freqs, dtype=float)
-    gains = np.asarray(gains, dtype=float)
-    if len(freqs) < 3 or len(freqs) != len(gains):
-        raise MeasureError("the fit needs at least three tones, each with its gain")
-    if len(set(freqs)) != len(freqs):
-        raise MeasureError("two tones share a frequency")
-    if not np.all(np.isfinite(gains)) or not np.all(gains > 0):
-        raise MeasureError("a gain is zero, negative or not finite")
-    if not np.all((freqs > 0) & (freqs < fs / 2)):
-        raise MeasureError("a tone lies outside 0 .. fs/2")
-    x = np.cos(2 * math.pi * freqs / fs)
-    y = 1 / gains**2
-    basis = np.column_stack([np.ones_like(x), x, x**2]) / y[:, None]
-    coeffs, *_ = np.linalg.lstsq(basis, np.ones_like(y), rcond=None)
-    misfit = np.max(np.abs(basis @ coeffs - 1))
-    if misfit > MISFIT:
-        raise MeasureError(f"the gains are not a second-order response (misfit {misfit:.3g})")
-    return coeffs
-
-
-def f3db_of(coeffs, fs=FS):
-    """The lowest frequency where 1/|H|^2 of the fit is twice its DC value."""
-    c0, c1, c2 = coeffs
-    dc = c0 + c1 + c2
-    if not dc > 0:
-        raise MeasureError("the fit has no positive DC gain")
-    # c2 x^2 + c1 x + (c0 - 2 dc) = 0, x = cos(w) in (-1, 1)
-    roots = np.roots([c2, c1, c0 - 2 * dc]) if abs(c2) > 1e-300 else np.array([(2 * dc - c0) / c1])
-    found = [r.real for r in np.atleast_1d(roots) if abs(r.imag) < 1e-9 * max(1, abs(r.real)) and -1 < r.real < 1]
-    if not found:
-        raise MeasureError("the fit never falls 3 dB below its DC gain")
-    return math.acos(max(found)) * fs / (2 * math.pi)
-
-
-def fit_f3db(freqs, gains, fs=FS):
-    """-3 dB frequency against DC, and the DC gain, of the second-order fit through the tones."""
-    coeffs = magnitude_fit(freqs, gains, fs)
-    return f3db_of(coeffs, fs), 1 / math.sqrt(sum(coeffs))
-
 
 def equations_f3db(k1, k2, k3, kq, fs=FS):
     """-3 dB frequency of V1(n+1) = V1 - kQ V1 - k3 V2 + k1 Vin, V2(n+1) = V2 + k2 V1."""
@@ -150,6 +101,14 @@ def read_runs(path, runs):
     return {run: (np.array(vin), np.array(vout)) for run, (vin, vout) in data.items()}
 
 
+def write_curve(path, coeffs, fs=FS):
+    """The fitted magnitude, frequency and gain in dB, on a log grid from 10 kHz to 2 MHz."""
+    freqs = np.logspace(4, math.log10(2e6), 200)
+    x = np.cos(2 * math.pi * freqs / fs)
+    gains = -10 * np.log10(coeffs[0] + coeffs[1] * x + coeffs[2] * x**2)
+    np.savetxt(path, np.column_stack([freqs, gains]), fmt="%.6g", header="frequency (Hz), gain (dB) of the model's fit")
+
+
 def worst_image(images):
     """The worst (highest) image of {run: dBc}, with its run."""
     if not images:
@@ -181,6 +140,7 @@ def main(argv=None):
     model = sub.add_parser("f3db", help="-3 dB point of the model's multi-tone run")
     model.add_argument("--data", required=True)
     model.add_argument("--tones", required=True)
+    model.add_argument("--curve", default=None, help="write the fit's gain in dB from 10 kHz to 2 MHz here")
     draws = sub.add_parser("draws", help="capacitor draws for the model")
     draws.add_argument("--params", required=True)
     draws.add_argument("--draws", type=int, required=True)
@@ -191,6 +151,7 @@ def main(argv=None):
     image.add_argument("--runs", type=int, required=True)
     image.add_argument("--fin", type=float, default=100e3)
     image.add_argument("--name", default="image_dbc")
+    image.add_argument("--list", default=None, help="write each run's image in dBc here, one a line")
     equations = sub.add_parser("equations", help="-3 dB point of the loop equations from a parameter file")
     equations.add_argument("--params", required=True)
     args = parser.parse_args(argv)
@@ -215,7 +176,10 @@ def main(argv=None):
             freqs = tone_list(args.tones)
             (vin, vout), = read_runs(data_path(args.data), 1).values()
             gains = tone_gains(vin, vout, freqs, FS)
-            f3db, dc = fit_f3db(freqs, [10 ** (gains[f] / 20) for f in freqs])
+            linear = [10 ** (gains[f] / 20) for f in freqs]
+            f3db, dc = fit_f3db(freqs, linear)
+            if args.curve:
+                write_curve(data_path(args.curve), magnitude_fit(freqs, linear))
             return {"f3db_model_khz": f3db / 1e3, "dc_model_db": 20 * math.log10(dc)}
         if args.what == "draws":
             if args.draws < 1:
@@ -230,6 +194,9 @@ def main(argv=None):
             runs = read_runs(data_path(args.data), args.runs)
             images = {run: tone_figures(vin, vout, args.fin, FS)["image_dbc"] for run, (vin, vout) in runs.items()}
             worst, run = worst_image(images)
+            if args.list:
+                with open(data_path(args.list), "w") as stream:
+                    stream.write("".join(f"{images[k]:.6g}\n" for k in sorted(images)))
             return {args.name: worst, args.name.replace("_dbc", "_run"): run}
         params = read_params(data_path(args.params))
         try:

@@ -10,8 +10,10 @@ Figures:
   thd_dbc    harmonics 2..9 of the fundamental against it (harmonic 49 of 100 kHz is the image bin
              at f_clk - f_in = 4.9 MHz, so the sum stops below the image)
   image_dbc  the bin at f_clk - f_in = fs/2 - f_in against the fundamental
-  f3db_khz   the -3 dB frequency from several tones: each tone's gain against the lowest tone's,
-             interpolated quadratically in (log f, dB) through the three tones nearest the crossing
+  f3db_khz   (tones) the -3 dB frequency against DC of the second-order fit through the tones: an
+             all-delayed biquad b / (z^2 + a1 z + a0) has 1/|H|^2 = c0 + c1 cos(w) + c2 cos(w)^2 on
+             the unit circle, so three or more tones fix its magnitude, and the -3 dB point follows
+             from a quadratic in cos(w)
   settle_ns  (tone) the latest time after a clock edge, over every phase of the window, at which the
              output still differs from its value at the read instant by more than --band of the
              output's peak amplitude: the ADC may sample from then until the next edge
@@ -124,31 +126,51 @@ def tone_gains(vin, vout, tones, fs):
     return {f: db(amplitude(vout, b) / amplitude(vin, b)) for f, b in zip(tones, bins)}
 
 
-def f3db(gains):
-    """-3 dB frequency from {frequency: gain_db}: the crossing of (lowest tone's gain - 3.0103 dB),
-    from a quadratic in log f through the three tones around it. The tones may come in any order."""
-    if len(gains) < 3:
-        raise MeasureError("the -3 dB search needs at least three tones")
-    freqs = sorted(gains)
-    levels = np.array([gains[f] for f in freqs]) - gains[freqs[0]] + 10 * math.log10(2)
-    below = [i for i in range(1, len(freqs)) if levels[i] <= 0]
-    if not below:
-        raise MeasureError("no tone lies 3 dB below the lowest one: the crossing is above the highest tone")
-    i = below[0]
-    if levels[i - 1] < 0:
-        raise MeasureError("the lowest tone is already 3 dB down")
-    # Three points around the crossing: (i-1, i) and the next one out on the side with more room.
-    pick = [i - 1, i, i + 1] if i + 1 < len(freqs) else [i - 2, i - 1, i]
-    pick = [p for p in pick if p >= 0]
-    if len(pick) < 3:
-        pick = [0, 1, 2]
-    x = np.log([freqs[p] for p in pick])
-    coeffs = np.polyfit(x, levels[pick], 2)
-    roots = [r.real for r in np.roots(coeffs) if abs(r.imag) < 1e-12 and math.log(freqs[i - 1]) <= r.real <= math.log(freqs[i])]
-    if not roots:  # the quadratic misbehaves: fall back to a straight line between the two tones
-        x0, x1, y0, y1 = math.log(freqs[i - 1]), math.log(freqs[i]), levels[i - 1], levels[i]
-        roots = [x0 + (x1 - x0) * y0 / (y0 - y1)]
-    return math.exp(roots[0])
+# the largest misfit of a second-order magnitude that a measurement may show, relative to 1/|H|^2
+MISFIT = 0.02
+
+
+def magnitude_fit(freqs, gains, fs=10e6):
+    """c0, c1, c2 of 1/|H|^2 = c0 + c1 x + c2 x^2 with x = cos(2 pi f / fs), least squares in the
+    relative error of 1/|H|^2. Gains are linear magnitudes."""
+    freqs = np.asarray(freqs, dtype=float)
+    gains = np.asarray(gains, dtype=float)
+    if len(freqs) < 3 or len(freqs) != len(gains):
+        raise MeasureError("the fit needs at least three tones, each with its gain")
+    if len(set(freqs)) != len(freqs):
+        raise MeasureError("two tones share a frequency")
+    if not np.all(np.isfinite(gains)) or not np.all(gains > 0):
+        raise MeasureError("a gain is zero, negative or not finite")
+    if not np.all((freqs > 0) & (freqs < fs / 2)):
+        raise MeasureError("a tone lies outside 0 .. fs/2")
+    x = np.cos(2 * math.pi * freqs / fs)
+    y = 1 / gains**2
+    basis = np.column_stack([np.ones_like(x), x, x**2]) / y[:, None]
+    coeffs, *_ = np.linalg.lstsq(basis, np.ones_like(y), rcond=None)
+    misfit = np.max(np.abs(basis @ coeffs - 1))
+    if misfit > MISFIT:
+        raise MeasureError(f"the gains are not a second-order response (misfit {misfit:.3g})")
+    return coeffs
+
+
+def f3db_of(coeffs, fs=10e6):
+    """The lowest frequency where 1/|H|^2 of the fit is twice its DC value."""
+    c0, c1, c2 = coeffs
+    dc = c0 + c1 + c2
+    if not dc > 0:
+        raise MeasureError("the fit has no positive DC gain")
+    # c2 x^2 + c1 x + (c0 - 2 dc) = 0, x = cos(w) in (-1, 1)
+    roots = np.roots([c2, c1, c0 - 2 * dc]) if abs(c2) > 1e-300 else np.array([(2 * dc - c0) / c1])
+    found = [r.real for r in np.atleast_1d(roots) if abs(r.imag) < 1e-9 * max(1, abs(r.real)) and -1 < r.real < 1]
+    if not found:
+        raise MeasureError("the fit never falls 3 dB below its DC gain")
+    return math.acos(max(found)) * fs / (2 * math.pi)
+
+
+def fit_f3db(freqs, gains, fs=10e6):
+    """-3 dB frequency against DC, and the DC gain, of the second-order fit through the tones."""
+    coeffs = magnitude_fit(freqs, gains, fs)
+    return f3db_of(coeffs, fs), 1 / math.sqrt(sum(coeffs))
 
 
 def settle_time(time, value, t0, fs, n, band):
@@ -239,7 +261,9 @@ def main(argv=None):
         tones = [float(word) for word in args.tones.split(",") if word]
         gains = tone_gains(xin, xout, tones, args.fs)
         figures = {f"gain_{int(round(f / 1e3))}k_db": g for f, g in gains.items()}
-        figures["f3db_khz"] = f3db(gains) / 1e3
+        f3db, dc = fit_f3db(tones, [10 ** (gains[f] / 20) for f in tones], args.fs)
+        figures["f3db_khz"] = f3db / 1e3
+        figures["dc_db"] = 20 * math.log10(dc)
         return figures
 
     return report("spectrum", compute)

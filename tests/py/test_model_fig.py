@@ -180,3 +180,11 @@ def test_tones_post_reads_the_loop_from_a_transient(tmp_path, monkeypatch, capsy
     figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(figures["f3db_tr_khz"]) == pytest.approx(500.358, rel=1e-5)
     assert float(figures["gain_tr_500k_db"]) == pytest.approx(20 * math.log10(gains[1]), abs=1e-4)
+
+
+def test_written_curve_is_the_fit_and_falls_3_db_at_its_corner(tmp_path):
+    coeffs = model_fig.magnitude_fit(TONES, loop_gain(TONES))
+    model_fig.write_curve(str(tmp_path / "curve.dat"), coeffs)
+    freqs, gains = np.loadtxt(tmp_path / "curve.dat", unpack=True)
+    assert gains[0] == pytest.approx(0.0, abs=1e-3)
+    assert np.interp(500.358e3, freqs, gains) == pytest.approx(-3.0103, abs=0.01)

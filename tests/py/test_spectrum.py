@@ -49,38 +49,50 @@ def test_alternating_gain_makes_the_image():
     assert fig["image_dbc"] == pytest.approx(20 * math.log10(e), abs=0.05)
 
 
-def butterworth_gain_db(f, fc):
-    return -10 * math.log10(1 + (f / fc) ** 4)
+TONES = [100e3, 400e3, 500e3, 600e3]
 
 
-@pytest.mark.parametrize("fc", [475e3, 500e3, 525e3])
-def test_f3db_of_a_butterworth(fc):
-    tones = [100e3, 400e3, 500e3, 600e3]
-    gains = {f: butterworth_gain_db(f, fc) for f in tones}
-    assert spectrum.f3db(gains) == pytest.approx(fc, rel=0.005)
+def loop_gain(f, kq=6 / 13, k2k3=4 / 26 * 7 / 13):
+    """Magnitude of an all-delayed biquad with unity DC gain."""
+    z = np.exp(2j * np.pi * np.asarray(f) / FS)
+    return np.abs(k2k3 / ((z - 1 + kq) * (z - 1) + k2k3))
+
+
+def test_f3db_of_the_chosen_loop_on_the_tones_bench_tones():
+    f3db, dc = spectrum.fit_f3db(TONES, loop_gain(TONES))
+    assert f3db == pytest.approx(500.358e3, rel=1e-5)
+    assert dc == pytest.approx(1.0, rel=1e-9)
+
+
+@pytest.mark.parametrize("scale", [0.9, 1.1])
+def test_f3db_follows_the_loop_and_not_the_gain(scale):
+    # A larger k2 k3 moves the poles up; a factor of 2 in gain moves only the DC gain.
+    k2k3 = 4 / 26 * 7 / 13 * scale
+    up, _ = spectrum.fit_f3db(TONES, loop_gain(TONES, k2k3=k2k3))
+    _, dc = spectrum.fit_f3db(TONES, 2 * loop_gain(TONES, k2k3=k2k3))
+    assert (up > 500.4e3) == (scale > 1) and dc == pytest.approx(2.0, rel=1e-9)
 
 
 def test_f3db_does_not_depend_on_the_order_of_the_tones():
-    tones = [100e3, 400e3, 500e3, 600e3]
-    forward = {f: butterworth_gain_db(f, 510e3) for f in tones}
-    backward = {f: forward[f] for f in reversed(tones)}
-    assert spectrum.f3db(forward) == pytest.approx(spectrum.f3db(backward), rel=1e-12)
+    gains = loop_gain(TONES)
+    forward, _ = spectrum.fit_f3db(TONES, gains)
+    backward, _ = spectrum.fit_f3db(TONES[::-1], gains[::-1])
+    assert forward == pytest.approx(backward, rel=1e-12)
 
 
 def test_f3db_from_sampled_tones():
-    tones = [100e3, 400e3, 500e3, 600e3]
-    fc = 490e3
-    vin = sum(sine(0.05, f, i) for i, f in enumerate(tones))
-    vout = sum(sine(0.05 * 10 ** (butterworth_gain_db(f, fc) / 20), f, i + 0.3) for i, f in enumerate(tones))
-    gains = spectrum.tone_gains(vin, vout, tones, FS)
-    assert spectrum.f3db(gains) == pytest.approx(fc, rel=0.005)
+    vin = sum(sine(0.05, f, i) for i, f in enumerate(TONES))
+    vout = sum(sine(0.05 * loop_gain(f), f, i + 0.3) for i, f in enumerate(TONES))
+    gains = spectrum.tone_gains(vin, vout, TONES, FS)
+    f3db, _ = spectrum.fit_f3db(TONES, [10 ** (gains[f] / 20) for f in TONES])
+    assert f3db == pytest.approx(500.358e3, rel=1e-5)
 
 
-def test_f3db_refuses_a_crossing_outside_the_tones():
+def test_f3db_refuses_too_few_tones_and_a_response_of_another_order():
     with pytest.raises(spectrum.MeasureError):
-        spectrum.f3db({100e3: 0.0, 400e3: -0.5, 500e3: -1.0, 600e3: -2.0})
+        spectrum.fit_f3db(TONES[:2], loop_gain(TONES[:2]))
     with pytest.raises(spectrum.MeasureError):
-        spectrum.f3db({100e3: 0.0, 400e3: -5.0})
+        spectrum.fit_f3db(TONES, [1.0, 0.2, 0.9, 0.1])
 
 
 def test_incoherent_tone_is_refused():
