@@ -130,7 +130,7 @@ which netlist of the drawn bank was simulated. "Not run yet" says what is missin
      - Longer DAC units (0.6/20) give 0.18 LSB sigma, and the LSB is smaller (0.135 mV at tt
        against 0.178). A six-bit binary DAC with 0.06 LSB sigma would need about 35 pF of unit
        gate on VBD, which the start-up row cannot afford, so the tail is accepted and measured.
-     - blk_dac (10 and 30 samples), offset_trimmed_mc, ``make mc`` (not built yet): blk_dac at tt: 31-to-32 step error 0.183 LSB sigma over 10 samples, 0.184 over 30 (schematic); offset_trimmed_mc at worst 0.332 mV (clean-clone sign-off run, bank extracted); ``make mc`` not built yet.
+     - blk_dac (10 and 30 samples), offset_trimmed_mc, ``make mc``: blk_dac at tt: 31-to-32 step error 0.183 LSB sigma over 10 samples, 0.184 over 30 (schematic); offset_trimmed_mc at worst 0.332 mV (clean-clone sign-off run, bank extracted); ``make mc`` (cal at tt, 16 samples, commit dc32287, the mismatch record page): every sample within -0.132 to +0.332 mV after trim, from -2.24 to +3.61 mV before (schematic, sampbank extracted).
    * - N2
      - The start-up figure did not read the DAC's gate line, while the search needs the unit
        current by bit 4 (8.5 us after a release at supply 90 %).

@@ -85,7 +85,13 @@ def response_plot(signoff, out):
         if len(tones) < 3:
             raise PlotError(f"tones at {corner}: fewer than three tone gains")
         ax.plot([f for f, _ in tones], [g for _, g in tones], "o", color=COLOURS[corner], ms=4,
-                label=f"transistors, {corner}")
+                label=f"transistors, tones bench, {corner}")
+        found = figures(signoff / "spec" / "model" / corner)
+        short = sorted((int(m.group(1)), v) for k, v in found.items() if (m := re.fullmatch(r"gain_tr_(\d+)k_db", k)))
+        if len(short) < 3:
+            raise PlotError(f"model at {corner}: fewer than three transistor tone gains")
+        ax.plot([f for f, _ in short], [g for _, g in short], "^", color=COLOURS[corner], ms=4, mfc="none",
+                label=f"transistors, model bench, {corner}")
     ax.axhline(-3.0103, color="0.6", lw=0.8, ls="--")
     ax.set_xscale("log")
     ax.set_xlim(50, 2000)
@@ -191,17 +197,23 @@ def corner_cell(values, corner):
     return number(values[corner]) if corner in values else "not run"
 
 
-def rows_table(limits, values, run):
-    lines = [f"Every row of the specification, from {run}. A stretch row gates nothing, and a dash",
-             "marks a corner at which the row is not held.", "",
+WHOLE = ("Every row of the specification, from {run}. A stretch row gates nothing, and a dash\n"
+         "marks a corner at which the row is not held.")
+BANK = ("The drawn bank is also signed off alone, on its extracted layout, with zero DRC errors and an\n"
+        "LVS match ({run}).")
+
+
+def rows_table(limits, values, run, intro):
+    lines = [intro.format(run=run), "",
              "| row | about | limit | unit | tt | ss | ff | source |", "|---|---|---|---|---|---|---|---|"]
     for row in limits["spec"]:
         bench = row["figure"].split(".", 1)[0]
         found = values.get(row["name"], {})
         cells = [corner_cell(found, c) if c in row.get("corners", CORNERS) else "-" for c in CORNERS]
         name = row["name"] + (" (stretch)" if row.get("stretch") else "")
-        source = SOURCE.get(bench, "transistors, bank extracted")
-        lines.append(f"| {name} | {row['about']} | {limit_text(row)} | {row.get('unit', '')} | " + " | ".join(cells) + f" | {source} |")
+        source = SOURCE.get(bench, "transistors: schematics, the bank's extracted layout")
+        about = row["about"].replace("|", "\\|")
+        lines.append(f"| {name} | {about} | {limit_text(row)} | {row.get('unit', '')} | " + " | ".join(cells) + f" | {source} |")
     return "\n".join(lines)
 
 
@@ -244,6 +256,8 @@ def main(argv=None):
     parser.add_argument("--mc", type=Path, default=Path("build/records/mc"))
     parser.add_argument("--values", type=Path, default=Path("spec/values.csv"))
     parser.add_argument("--limits", type=Path, default=Path("signoff/wicfilt.limits.toml"))
+    parser.add_argument("--bank-values", type=Path, default=Path("build/signoff/sampbank/spec/values.csv"))
+    parser.add_argument("--bank-limits", type=Path, default=Path("signoff/sampbank.limits.toml"))
     parser.add_argument("--run", required=True, help="the sign-off run, as the datasheet names it")
     parser.add_argument("--mc-run", default="the mismatch record (make mc)", help="the mismatch run, as named")
     parser.add_argument("--out", type=Path, default=Path("doc"))
@@ -252,7 +266,9 @@ def main(argv=None):
         limits = tomllib.loads(args.limits.read_text())
         sheet = args.out / "datasheet.md"
         text = sheet.read_text()
-        text = replace_block(text, "figures", rows_table(limits, values_by_row(args.values), args.run)
+        bank = tomllib.loads(args.bank_limits.read_text())
+        text = replace_block(text, "figures", rows_table(limits, values_by_row(args.values), args.run, WHOLE)
+                             + "\n\n" + rows_table(bank, values_by_row(args.bank_values), args.run, BANK)
                              + "\n\n" + window_table(args.signoff, args.run))
         text = replace_block(text, "offset", f"From {args.mc_run}: cal at tt, 27 C, 1.8 V, transistors with the bank extracted.\n\n"
                              + mc_table(args.mc))

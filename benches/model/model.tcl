@@ -110,6 +110,9 @@ proc main {} {
     dict set out image_dbc [dict get $model image_dbc]
     dict set out f3db_model_khz $f_model
     dict set out f3db_tr_khz $f_tr
+    dict for {name value} $transistors {
+        if {[string match gain_tr_* $name] || $name eq "dc_tr_db"} { dict set out $name $value }
+    }
     dict set out f3db_eq_khz [dict get $model f3db_eq_khz]
     dict set out image_sets_dbc [dict get $model image_sets_dbc]
     dict set out image_run [dict get $model image_run]

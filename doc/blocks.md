@@ -359,9 +359,9 @@ squares and solves for the point 3 dB below the fit's DC gain. A misfit above 2 
 error. A 13.1 us run of the same deck at tt gave 498.38 kHz from a window at 4.1 us, 498.50 at
 5.1 us and 498.51 from 6.1 to 9.1 us, so the bench stops its transient at 8.1 us, within 0.03 % of
 the settled value (the tones deck runs 17.1 us). The deck uses KLU, which took 290 s of CPU for
-those 13.1 us. Note that the tones row's method, gains against the 100 kHz tone interpolated in
-log f, reads 0.65 % high: for the equations with the extracted charges it gives 502.25 kHz, where
-the loop's point is 499.0.
+those 13.1 us. The tones row's earlier method, gains against the 100 kHz tone interpolated in
+log f, read 0.65 % high (502.25 kHz for the equations with the extracted charges, where the loop's
+point is 499.0), so the tones bench now uses this fit too (wicfilt design notes, item 27).
 
 For the draws, model_fig.py draws every unit of both sides of every capacitor on its own, with
 sigma(dC/C) = 0.0047/5.15 = 0.091 % for a 5 x 5 um unit (seed 1). The mean of a path's two sides,

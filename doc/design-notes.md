@@ -160,3 +160,12 @@ run that made them and say whether the drawn bank was its schematic or its extra
    time in CI falls from about 640 to 340 CPU-minutes; .ci/run on a clean clone
    then took 52, 58 and 51 minutes (351, 400 and 355 CPU-minutes) in three runs, which still misses
    30 ("wicfilt CI times").
+27. **The tones bench read the -3 dB point 0.35 to 0.7 % high.** Its post script took each tone's
+   gain against the 100 kHz tone and interpolated the crossing quadratically in (log f, dB)
+   through 400, 500 and 600 kHz. On the loop's own equations with the chosen units that gives
+   502.1 kHz where the loop's point is 500.36, and at tt the tones row read 501.56 kHz where the
+   model bench's transistor transient reads 498.14 (model at tt, bank extracted). Cause: the
+   quadratic in log f is not the shape of the response, and the test allowed 0.5 % on a
+   continuous-time Butterworth. Fix: the loop is all-pole, so 1/|H|^2 is exactly a quadratic in
+   cos w and three or more tones fix it. The tones post now uses that fit, the same one that the
+   model bench uses, and its tests check it to 1e-5 on the loop's own response.
