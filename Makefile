@@ -121,4 +121,4 @@ clean:
 DATASHEET_RUN ?= the last sign-off run
 datasheet:
 	$(PYTHON) tools/datasheet.py --signoff build/signoff/wicfilt --values build/signoff/wicfilt/spec/values.csv \
-	  --mc build/records/mc --run "$(DATASHEET_RUN)" --out doc
+	  --bank-values build/signoff/sampbank/spec/values.csv --mc build/records/mc --run "$(DATASHEET_RUN)" --out doc

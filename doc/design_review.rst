@@ -28,7 +28,7 @@ which netlist of the drawn bank was simulated. "Not run yet" says what is missin
      - high
      - Coefficients from the all-delayed equations (``model/coefficients.py``, wicfilt blocks,
        section 1): 500.36 kHz and no peaking for the chosen units.
-     - tones: -3 dB at 501.56 kHz at tt, 501.55 at ss and 501.35 at ff (clean-clone sign-off run, bank extracted); the equations give 500.36 kHz for the schematic units.
+     - tones, ``make modeltest`` and model_f3db: tones (the second-order fit of wicfilt design notes, item 27) gives 498.2 kHz at tt, 498.5 at ss and 497.8 at ff (clean-clone CI run of d7e75ef, bank extracted); the model's known answers give 637.70 kHz for the single-sampled coefficients and 500.36 kHz for the chosen units; the model lies 0.074, 0.21 and 0.076 % from the transistors at tt, ss and ff (model_f3db, same run).
    * - R2
      - Switched capacitors on the OTA under trim collapse its open-loop gain during the search.
      - high
@@ -39,7 +39,7 @@ which netlist of the drawn bank was simulated. "Not run yet" says what is missin
      - A sign-only search truncates, leaving up to 1 LSB.
      - high
      - Half-LSB cell during the search, so the search rounds.
-     - ``tests/rtl/sar_search_tb.sv``: 507 passed, 0 failed (offsets over the range, both signs), at most 127 cycles.
+     - ``tests/rtl/sar_search_tb.sv`` and logic_bench: 507 passed, 0 failed (offsets over the range, both signs), at most 127 cycles; the logic bench around the model (each OTA's offset from -31.5 to +31.5 LSB in LSB/8 steps, 2020 cases): 0 failures, worst residual 0.5000 LSB (exact ties), 125.98 cycles (clean-clone CI run of d7e75ef).
    * - R4
      - The ports could not build the damping path or the calibration mode, and a crossed
        comparator tap gives positive feedback.
@@ -62,7 +62,7 @@ which netlist of the drawn bank was simulated. "Not run yet" says what is missin
      - medium
      - The logic decides on ``cmp === 1``; the benches print failing figures when CAL_DONE never
        rises.
-     - ``tests/rtl/sar_search_tb.sv`` and tests/py: 507 passed, 0 failed, including the unknown comparator answer; tests/py: 38 passed (calfig prints failing figures when CAL_DONE never rises, and fails on missing input).
+     - ``tests/rtl/sar_search_tb.sv``, tests/py and logic_bench: 507 passed, 0 failed, including the unknown comparator answer; tests/py: 65 passed (calfig prints failing figures when CAL_DONE never rises, and fails on missing input); the logic bench gives 126 of its cases one unknown comparator answer at a strobe, and every one ends with the same codes as with a clean answer and no unknown output (0 failures, clean-clone CI run of d7e75ef). The planted fault cal_decision_wrong_bit is caught by logic_bench.
    * - R8
      - CI time has no budget, and cal dominates it.
      - medium

@@ -191,7 +191,7 @@ def values_by_row(path):
 
 def corner_cell(values, corner):
     """The figure at a corner, or the range of its mismatch samples there."""
-    samples = [v for w, v in values.items() if w.startswith(corner + "_sample_")]
+    samples = [v for w, v in values.items() if re.fullmatch(re.escape(corner) + r"[ _]sample[ _]\d+", w)]
     if samples:
         return f"{number(min(samples))} to {number(max(samples))} ({len(samples)} samples)"
     return number(values[corner]) if corner in values else "not run"
@@ -209,7 +209,9 @@ def rows_table(limits, values, run, intro):
     for row in limits["spec"]:
         bench = row["figure"].split(".", 1)[0]
         found = values.get(row["name"], {})
-        cells = [corner_cell(found, c) if c in row.get("corners", CORNERS) else "-" for c in CORNERS]
+        # a mismatch row with no corners runs its samples at the typical corner only
+        held = row.get("corners", CORNERS[:1] if "samples" in row else CORNERS)
+        cells = [corner_cell(found, c) if c in held else "-" for c in CORNERS]
         name = row["name"] + (" (stretch)" if row.get("stretch") else "")
         source = SOURCE.get(bench, "transistors: schematics, the bank's extracted layout")
         about = row["about"].replace("|", "\\|")

@@ -16,7 +16,7 @@ def write_values(path, rows):
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_samples_give_their_range_in_either_order(tmp_path, order):
-    rows = [("offset_trimmed_mc", "tt_027C_1v80_sample_1", -0.25), ("offset_trimmed_mc", "tt_027C_1v80_sample_2", 0.5)]
+    rows = [("offset_trimmed_mc", "tt_027C_1v80 sample 1", -0.25), ("offset_trimmed_mc", "tt_027C_1v80 sample 2", 0.5)]
     found = datasheet.values_by_row(write_values(tmp_path / "v.csv", rows[::order]))
     assert datasheet.corner_cell(found["offset_trimmed_mc"], "tt_027C_1v80") == "-0.25 to 0.5 (2 samples)"
 

@@ -37,7 +37,9 @@ loop, are G1 = 1 + (C1 + CQ)/C3 = 2.86 and G2 = CQ/C3 = 0.86 (G1 + G2 = 3.71, ag
 plan). This split was chosen among the candidates for the smallest G1 + G2 with few units (140 in
 all).
 
-Checked on transistors (signoff run, tones): f3db 500.74 kHz at tt, 500.64 at ss, 500.50 at ff.
+Checked on transistors (tones, clean-clone CI run of d7e75ef, bank extracted): f3db 498.2 kHz at
+tt, 498.5 at ss, 497.8 at ff, from the second-order fit (section 6). The extracted bank's charges
+put the equations at 498.9 kHz (section 6), and the OTAs' finite gain takes off a little more.
 
 ## 2. Ports
 
