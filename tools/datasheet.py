@@ -74,6 +74,17 @@ def pyplot():
     return plt
 
 
+def finish(plt, fig, ax, path, title, xlabel, ylabel, legend_size):
+    ax.set_xlabel(xlabel)
+    ax.set_ylabel(ylabel)
+    ax.set_title(title)
+    ax.grid(True, which="both", lw=0.3)
+    ax.legend(fontsize=legend_size)
+    fig.tight_layout()
+    fig.savefig(path, dpi=110)
+    plt.close(fig)
+
+
 def response_plot(signoff, out):
     plt = pyplot()
     fig, ax = plt.subplots(figsize=(6.4, 4.0))
@@ -96,14 +107,8 @@ def response_plot(signoff, out):
     ax.set_xscale("log")
     ax.set_xlim(50, 2000)
     ax.set_ylim(-15, 2)
-    ax.set_xlabel("frequency (kHz)")
-    ax.set_ylabel("gain (dB)")
-    ax.set_title("Magnitude response: transistor tones over the model")
-    ax.grid(True, which="both", lw=0.3)
-    ax.legend(fontsize=7)
-    fig.tight_layout()
-    fig.savefig(out / "datasheet-response.png", dpi=110)
-    plt.close(fig)
+    finish(plt, fig, ax, out / "datasheet-response.png", "Magnitude response: transistor tones over the model",
+           "frequency (kHz)", "gain (dB)", 7)
 
 
 def offset_plot(mc, out):
@@ -120,15 +125,9 @@ def offset_plot(mc, out):
     ax.plot(samples, after, "o", color="tab:blue", label="after the power-up trim")
     ax.axhspan(-1, 1, color="tab:blue", alpha=0.08, lw=0)
     ax.axhline(0, color="0.5", lw=0.6)
-    ax.set_xlabel("mismatch sample (tt, 27 C, 1.8 V)")
-    ax.set_ylabel("differential output offset (mV)")
     ax.set_xticks(samples)
-    ax.set_title("Output offset over the mismatch record, transistors, bank extracted")
-    ax.grid(True, lw=0.3)
-    ax.legend(fontsize=8)
-    fig.tight_layout()
-    fig.savefig(out / "datasheet-offset.png", dpi=110)
-    plt.close(fig)
+    finish(plt, fig, ax, out / "datasheet-offset.png", "Output offset over the mismatch record, transistors, bank extracted",
+           "mismatch sample (tt, 27 C, 1.8 V)", "differential output offset (mV)", 8)
 
 
 def image_plot(signoff, out):
@@ -139,14 +138,8 @@ def image_plot(signoff, out):
         ax.hist(draws, bins=30, histtype="step", color=COLOURS[corner], label=f"{corner} ({len(draws)} draws)")
     ax.axvline(-46, color="k", lw=1, ls="--", label="limit -46 dBc")
     ax.axvline(-56, color="0.5", lw=1, ls=":", label="stretch -56 dBc")
-    ax.set_xlabel("image at f_clk - f_in (dBc)")
-    ax.set_ylabel("draws")
-    ax.set_title("Image over the model's capacitor-matching draws")
-    ax.grid(True, lw=0.3)
-    ax.legend(fontsize=7)
-    fig.tight_layout()
-    fig.savefig(out / "datasheet-image.png", dpi=110)
-    plt.close(fig)
+    finish(plt, fig, ax, out / "datasheet-image.png", "Image over the model's capacitor-matching draws",
+           "image at f_clk - f_in (dBc)", "draws", 7)
 
 
 SOURCE = {

@@ -13,18 +13,7 @@ set mc_samples 16
 
 # ---- running ----
 
-proc spit {path text} {
-    set f [open $path w]
-    puts -nonewline $f $text
-    close $f
-}
-
-proc slurp {path} {
-    set f [open $path]
-    set text [read $f]
-    close $f
-    return $text
-}
+source [file join [file dirname [file normalize [info script]]] files.tcl]
 
 # The signoff command of a named run, as it is run and as the tables quote it
 proc command {name} {

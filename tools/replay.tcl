@@ -1,6 +1,7 @@
 # Trim replay of one mismatch sample, the command bench replay of benches/records.toml
 
 set root [pwd]
+source [file join [file dirname [file normalize [info script]]] files.tcl]
 set dir $env(SIGNOFF_DIR)
 set seed [expr {[info exists env(SIGNOFF_SEED)] && $env(SIGNOFF_SEED) ne "" ? $env(SIGNOFF_SEED) : "none"}]
 set cal_temp $env(SIGNOFF_TEMP)
@@ -13,19 +14,6 @@ if {[info exists env(REPLAY_SAMPLES)] && $env(REPLAY_SAMPLES) ne ""} {
     }
 }
 set hold_temp $env(SIGNOFF_HOLD_TEMP)
-
-proc slurp {path} {
-    set f [open $path]
-    set text [read $f]
-    close $f
-    return $text
-}
-
-proc spit {path text} {
-    set f [open $path w]
-    puts -nonewline $f $text
-    close $f
-}
 
 # A deck with its own .include files put in place and $ROOT filled in, as signoff serves a deck
 proc inlined {path} {

@@ -1,17 +1,6 @@
 # Decks of the model bench: assembled from the corner's header and netlist, run one at a time
 
-proc slurp {path} {
-    set f [open $path]
-    set text [read $f]
-    close $f
-    return $text
-}
-
-proc spit {path text} {
-    set f [open $path w]
-    puts -nonewline $f $text
-    close $f
-}
+source [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] tools files.tcl]
 
 # A deck with its own .include files put in place and $ROOT filled in, as signoff serves a deck.
 # The cells come from $SIGNOFF_NETLIST, so an include of a built cell netlist is dropped.

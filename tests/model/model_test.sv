@@ -41,6 +41,13 @@ module model_test;
     wait (done === 1'b1);
   endtask
 
+  // a fresh run settled for 30 us, then n samples of it
+  task automatic settled(input logic with_cal, input int n);
+    restart(with_cal);
+    #30000;
+    capture(n);
+  endtask
+
   task automatic capture(input int n);
     for (int k = 0; k < n; k++) begin
       @(posedge clk or negedge clk);
@@ -70,18 +77,14 @@ module model_test;
     level = 0.0;
     amp = 0.01;
     freq = f;
-    restart(0);
-    #30000;
-    capture(1000);
+    settled(0, 1000);
     gain = amplitude(f, 1000) / amp;
   endtask
 
   task automatic dc_gain(output real gain);
     level = 0.01;
     amp = 0.0;
-    restart(0);
-    #30000;
-    capture(1);
+    settled(0, 1);
     gain = xout[0] / level;
     level = 0.0;
   endtask
@@ -141,9 +144,7 @@ module model_test;
     level = 0.0;
     amp = 0.5;
     freq = 100e3;
-    restart(0);
-    #30000;
-    capture(100);
+    settled(0, 100);
     g = amplitude(100e3, 100);
     g_image = amplitude(FS / 2 - 100e3, 100);
     measured = 20.0 * $log10(g_image / g);
@@ -153,37 +154,27 @@ module model_test;
     $display("1 %% C1 mismatch: image %.2f dBc, equations %.2f dBc", measured, expected);
     check("the image of a 1 % C1 mismatch matches the equations to 0.5 dB", measured - expected < 0.5 && expected - measured < 0.5);
     model_u.c1a = 7.0;
-    restart(0);
-    #30000;
-    capture(100);
+    settled(0, 100);
     check("no image with equal sets", amplitude(FS / 2 - 100e3, 100) < 1e-9 * amplitude(100e3, 100));
 
     // offsets and injection reach the output with G1 = (C1 + C3 + CQ)/C3 and G2 = CQ/C3
     amp = 0.0;
     units(13, 7, 7, 6, 26, 4);
     model_u.vos1 = 1e-3;
-    restart(0);
-    #30000;
-    capture(1);
+    settled(0, 1);
     $display("vos1 = 1 mV: %.5f mV at the output", xout[0] * 1e3);
     check("OTA1's offset reaches the output with G1 = 2.857", xout[0] > 2.8567e-3 && xout[0] < 2.8576e-3);
     model_u.vos1 = 0.0;
     model_u.vos2 = 1e-3;
-    restart(0);
-    #30000;
-    capture(1);
+    settled(0, 1);
     $display("vos2 = 1 mV: %.5f mV at the output", xout[0] * 1e3);
     check("OTA2's offset reaches the output with G2 = 0.857", xout[0] > 0.8569e-3 && xout[0] < 0.8574e-3);
     model_u.vos2 = -1e-3;
-    restart(0);
-    #30000;
-    capture(1);
+    settled(0, 1);
     check("a negative offset on OTA2 gives -G2", xout[0] < -0.8569e-3 && xout[0] > -0.8574e-3);
     model_u.vos2 = 0.0;
     model_u.q1 = 20 * model_u.cu * 1e-3;
-    restart(0);
-    #30000;
-    capture(1);
+    settled(0, 1);
     check("injection q1 = Csw1 x 1 mV acts as 1 mV on OTA1", xout[0] > 2.8567e-3 && xout[0] < 2.8576e-3);
     model_u.q1 = 0.0;
 
@@ -196,9 +187,7 @@ module model_test;
       model_u.vos2 = -offsets[4 - i];
       code1 = $rtoi(32.0 - offsets[i] / model_u.lsb1 + 0.5);
       code2 = $rtoi(32.0 + offsets[4 - i] / model_u.lsb2 + 0.5);
-      restart(1);
-      #30000;
-      capture(1);
+      settled(1, 1);
       $display("vos1 %.3f mV, vos2 %.3f mV: codes %0d %0d (expected %0d %0d), output %.4f mV",
                offsets[i] * 1e3, -offsets[4 - i] * 1e3, trim1, trim2, code1, code2, xout[0] * 1e3);
       check("the search rounds OTA1's code", trim1 == code1);
