@@ -55,10 +55,10 @@ test: all layout pytest rtltest modeltest
 times:
 	$(PYTHON) tools/bench_times.py build/signoff/wicfilt
 
-# Records outside CI (benches/records.toml), tables in doc/crossings.md, doc/powerup.md, doc/replay.md
-# and doc/mismatch.md.
+# Records outside CI (benches/records.toml), tables in doc/crossings.md, doc/powerup.md, doc/replay.md,
+# doc/mismatch.md and doc/search.md.
 # crossings runs the block benches at every crossing (minutes); the whole-filter targets take hours.
-.PHONY: crossings crossings-filter crossings-mc mc powerup replay
+.PHONY: crossings crossings-filter crossings-mc mc powerup replay calgain
 RECORDS      := tclsh tools/records.tcl
 RECORDS_DEPS := all $(if $(wildcard layout/sampbank.tcl),layout)
 
@@ -79,6 +79,10 @@ mc: $(RECORDS_DEPS)
 
 powerup: $(RECORDS_DEPS)
 	$(RECORDS) powerup
+
+# the search's integration gain and edge decision at the sign-off corners (doc/search.md)
+calgain: $(RECORDS_DEPS)
+	$(RECORDS) calgain
 
 replay: $(RECORDS_DEPS)
 	$(RECORDS) replay

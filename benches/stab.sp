@@ -18,25 +18,40 @@ cr2n R2N 0 0.5p
 
 .control
 set num_threads=1
-* 1: P1 frozen, 2: P2 frozen, 3: calibration, 4: calibration with the outputs shorted
-foreach n 1 2 3 4
+* 1: P1 frozen, 2: P2 frozen, 3: calibration, 4: calibration with the outputs shorted; then all
+* four again with the ADC's caps cut to 3 um a side, since an idle ADC may leave little load on
+* the outputs while the filter calibrates
+foreach n 1 2 3 4 5 6 7 8
   if $n = 2
     alterparam clkv = 0
     reset
   end
-  if $n = 3
+  if $n = 5
+    alterparam adc_side = 3
+    alterparam clkv = 1
+    alterparam calv = 0
+    alterparam fbv = 1
+    alterparam choldv = 0
+    alterparam oresv = 0
+    reset
+  end
+  if $n = 6
+    alterparam clkv = 0
+    reset
+  end
+  if $n = 3 | $n = 7
     alterparam clkv = 1
     alterparam calv = 1
     alterparam fbv = 0
     alterparam choldv = 1
     reset
   end
-  if $n = 4
+  if $n = 4 | $n = 8
     alterparam oresv = 1
     reset
   end
 
-  if $n < 3
+  if $n = 1 | $n = 2 | $n = 5 | $n = 6
     * OTA1 differential
     alter @v1p[acmag] = 0.5
     alter @v1n[acmag] = 0.5

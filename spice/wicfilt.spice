@@ -24,11 +24,21 @@ xdone DONE CAL_DONE VDD VSS obuf
 * the analog core: every logic input enters through an inverter inside its receiving cell
 .subckt wicfilt_core VDD VSS INP INN OUTP OUTN VCM IREF CLK COP T15 T14 T13 T12 T11 T10 T25 T24 T23 T22 T21 T20
 + H1 H2 CAL FBEN HOLD CHOLD SEL1 SEL2 O1 O2 IRST CSTB
+xloops VDD VSS INP INN OUTP OUTN VCM IREF CLK COP T15 T14 T13 T12 T11 T10 T25 T24 T23 T22 T21 T20
++ H1 H2 CAL FBEN HOLD CHOLD SEL1 SEL2 O1 O2 IRST CSTB
++ G1P G1N G1P G1N CM1 CM1 G2P G2N G2P G2N CM2 CM2 V1P V1N VBN VBNC VBP VBPC VBCM VBD wicfilt_loops
+.ends wicfilt_core
+
+* The same core with its loops cut open at ports, for the open-loop benches. Each virtual ground G
+* and its OTA's inputs O, and each CMFB output CMO and its OTA's CM input CMI, are separate ports.
+.subckt wicfilt_loops VDD VSS INP INN OUTP OUTN VCM IREF CLK COP T15 T14 T13 T12 T11 T10 T25 T24 T23 T22 T21 T20
++ H1 H2 CAL FBEN HOLD CHOLD SEL1 SEL2 O1 O2 IRST CSTB
++ G1P G1N O1P O1N CM1O CM1I G2P G2N O2P O2N CM2O CM2I V1P V1N VBN VBNC VBP VBPC VBCM VBD
 xbias VDD VSS IREF VBN VBNC VBP VBPC VBCM VBD bias
 xclk VDD VSS CLK HOLD CAL P1 P1B P2 P2B Z1 Z1B Z2 Z2B P1E P2E PC1 PC1B PC2 PC2B clkgen
-xi1 VDD VSS INP INN OUTP OUTN V1P V1N G1P G1N G1P G1N CM1 CM1 VCM VBN VBNC VBP VBPC VBCM VBD
+xi1 VDD VSS INP INN OUTP OUTN V1P V1N G1P G1N O1P O1N CM1O CM1I VCM VBN VBNC VBP VBPC VBCM VBD
 + P1 P1B P2 P2B Z1 Z1B Z2 Z2B P1E P2E PC1 PC1B PC2 PC2B T15 T14 T13 T12 T11 T10 H1 CAL FBEN CHOLD O1 IRST integ1
-xi2 VDD VSS V1P V1N OUTP OUTN G2P G2N G2P G2N CM2 CM2 VCM VBN VBNC VBP VBPC VBCM VBD
+xi2 VDD VSS V1P V1N OUTP OUTN G2P G2N O2P O2N CM2O CM2I VCM VBN VBNC VBP VBPC VBCM VBD
 + P1 P1B P2 P2B Z1 Z1B Z2 Z2B P1E P2E PC1 PC1B PC2 PC2B T25 T24 T23 T22 T21 T20 H2 FBEN CHOLD O2 IRST integ2
 
 * comparator mux, each OTA's own outputs uncrossed: cmp = 1 means the trial code overshoots
@@ -40,4 +50,4 @@ cwcp CMPP VSS 10f
 cwcn CMPN VSS 10f
 xcmp VDD VSS CMPP CMPN CSTB COP CON strongarm
 
-.ends wicfilt_core
+.ends wicfilt_loops

@@ -46,6 +46,9 @@ proc command {name} {
         mc {
             return [list {*}$sim signoff/wicfilt.toml cal --corner tt_027C_1v80 --samples $mc_samples --out $out/mc]
         }
+        calgain {
+            return [list {*}$sim signoff/wicfilt.toml blk_calgain blk_strobe --corner [join $corners ,] --out $out/calgain]
+        }
     }
     error "no run named $name"
 }
@@ -216,9 +219,9 @@ set budget(blk_tgate) {
     checks {{tau_ns max 2.5}}
 }
 set budget(blk_ota) {
-    text "The OTA budget is at most 350 uA, A0 >= 60 dB and A_eff >= 400 into the calibration load. The loop phase margin must be at least 60 deg at OTA1's (0.37) and OTA2's (0.8) feedback factors, which estimates the specification's stability rows, and the CM loop margin at least 45 deg with the normal and with the calibration load."
-    show {idd_ua a0_db gbw_mhz pm_b037_deg pm_b08_deg pmcm_deg pmcm_cal_deg a_eff}
-    checks {{idd_ua max 350} {a0_db min 60} {pm_b037_deg min 60} {pm_b08_deg min 60} {pmcm_deg min 45} {pmcm_cal_deg min 45} {a_eff min 400}}
+    text "The OTA budget is at most 350 uA and A0 >= 60 dB. The loop phase margin must be at least 60 deg at OTA1's (0.37) and OTA2's (0.8) feedback factors, which estimates the specification's stability rows, and the CM loop margin at least 45 deg with the normal and with the calibration load. The integration gain in calibration (A_eff >= 400) is judged at its real load by blk_calgain, on the page \"Calibration search\"."
+    show {idd_ua a0_db gbw_mhz pm_b037_deg pm_b08_deg pmcm_deg pmcm_cal_deg}
+    checks {{idd_ua max 350} {a0_db min 60} {pm_b037_deg min 60} {pm_b08_deg min 60} {pmcm_deg min 45} {pmcm_cal_deg min 45}}
 }
 set budget(blk_ota_os) {
     text "With no mismatch vos_mv is the systematic offset only. The trim sign must hold, so sinking current from TRP must move the input-referred offset down (dvos_trp_mv < 0, as in wicfilt blocks, 'Calibration: sequence, signs and budget')."
@@ -256,9 +259,14 @@ set budget(blk_bank) {
     checks {{k_c1 near 7 0.5} {k_c3 near -7 0.5} {k_cq near -6 0.5} {k_c2 near 4 0.5}}
 }
 set budget(blk_calgain) {
-    text "The budget of the integration gain in the calibration configuration is A_eff >= 400 for each OTA. vin1_uv and vin2_uv show how far the virtual grounds move meanwhile."
+    text "The budget of the integration gain in the calibration configuration is A_eff >= 400 for each OTA, at the real load: the whole filter with both loops open, the banks switching with their left plates on VCM, and 900 ns of open-loop integration from the release of the output short to the strobe. vin1_uv and vin2_uv show how far the virtual grounds move meanwhile."
     show {a_eff1 a_eff2 vin1_uv vin2_uv}
     checks {{a_eff1 min 400} {a_eff2 min 400}}
+}
+set budget(blk_strobe) {
+    text "The strobe rises on the falling clock edge, where the banks switch. Each OTA's residual is set 31 uV (a quarter of the smallest LSB) above and below its trip point, and the comparator is strobed on the edge and 50 ns later, mid-phase. strobe_ok is 1 if all eight decisions are right, and vcmp shows the comparator's input at each strobe."
+    show {trip_uv1 trip_uv2 vcmp1_edge_above_mv vcmp1_mid_above_mv vcmp1_edge_below_mv vcmp1_mid_below_mv vcmp2_edge_above_mv vcmp2_mid_above_mv vcmp2_edge_below_mv vcmp2_mid_below_mv strobe_ok}
+    checks {{strobe_ok equal 1}}
 }
 
 # ---- tables ----
@@ -329,6 +337,7 @@ proc target {name} {
         replay* { return "`make replay`" }
         hold_tt { return "`tclsh tools/records.tcl holdcheck`" }
         mc { return "`make mc`" }
+        calgain { return "`make calgain`" }
     }
 }
 
@@ -375,8 +384,9 @@ never runs them. Every figure names its source: "schematic" means the xschem net
 named as extracted was simulated from its drawn layout (Magic, C only), as the sign-off
 configuration lists it. blk_ota_os and blk_cmp_os are mismatch benches. blk_ota_os is kept for its
 nominal trim-sign figure, and blk_cmp_os, whose only figure is the mismatch offset, is left out.
-blk_calgain, the search's integration gain on the whole open-loop filter (a whole-filter transient
-for each point), is left out too; the cal runs of the whole filter at a crossing stand for it. blk_bank's
+blk_calgain (the search's integration gain on the whole open-loop filter) and blk_strobe (its
+decision on the clock edge) run at the sign-off corners only, on the page "Calibration search".
+blk_bank's
 budget is on the absolute charge of each path, so the extracted bank misses it by 5.5 % at every
 corner, as the design notes record (the extracted MIM units), while its ratios hold.
 }
@@ -427,12 +437,48 @@ corner, as the design notes record (the extracted MIM units), while its ratios h
         }
     }
     append text "\n## Block benches\n$body"
+
     append text "\n## Whole filter\n\ntone and cal of the whole filter take 20 to 50 minutes of one core each, so they run one crossing\nat a time (`make crossings-filter CROSS=ss_085C_1v70`). ss_n40C_1v70 is also a sign-off corner,\nso CI runs it too. They were run at ss_085C_1v70, where clkgen's delays are longest and the OTA's\nunity-gain frequency is lowest of the crossings, and at ff_085C_1v70, where the CMFB's common-mode\nerror and its drift under hold are largest; the other crossings were not run.\n$filter"
 
     set names {crossings}
     foreach crossing $crossings { lappend names filter_$crossing }
     foreach corner $mc_corners { lappend names calmc_$corner }
     append text "\n## Runs\n\nThe make targets `crossings`, `crossings-filter CROSS=...` and `crossings-mc` run these; the\nfolders are build/records/NAME, and NAME.log beside each holds signoff's own summary.\n\n[runs_table $names]\n"
+    return $text
+}
+
+proc search_doc {} {
+    global corners budget
+    set text {# Calibration search
+
+The search trims each OTA in turn. The OTA under trial is released from its output short and
+integrates its residual offset open loop for 900 ns, and the comparator reads its outputs on the
+strobe, which rises with the falling clock edge. Two benches check this step on the whole filter
+with both loops open, the banks switching with their left plates on VCM as in calibration, at the
+three sign-off corners. blk_calgain gives the integration gain (A_eff, from +-0.2 mV in series with
+the OTA's inputs), and blk_strobe checks that the decision 31 uV either side of the trip point is
+the same on the bank edge and mid-phase. Each run is a 4 us transient, four of blk_calgain and
+twelve of blk_strobe at each corner, so neither bench is in CI.
+}
+    set places {}
+    foreach corner $corners { lappend places [list $corner calgain $corner] }
+    set search {}
+    set failures {}
+    foreach bench {blk_calgain blk_strobe} {
+        array set spec $budget($bench)
+        lassign [bench_table $bench $spec(show) $spec(checks) $places corner] table missed
+        lappend failures {*}$missed
+        append search "\n### $bench\n\n$spec(text)\n\n$table\n"
+    }
+
+    append text "\n## Misses\n\n"
+    if {$failures eq ""} {
+        append text "No run that has ended missed its budget.\n"
+    } else {
+        foreach failure $failures { append text "- $failure\n" }
+    }
+    append text $search
+    append text "\n## Runs\n\n[runs_table calgain]\n"
     return $text
 }
 
@@ -767,6 +813,7 @@ proc tables {} {
     spit doc/replay.md [generated [replay_doc]]
     spit doc/reltol.md [generated [speed_doc]]
     spit doc/mismatch.md [generated [mismatch_doc]]
+    spit doc/search.md [generated [search_doc]]
 }
 
 # ---- commands ----
@@ -801,6 +848,12 @@ switch -- $what {
     holdcheck {
         run hold_tt
     }
+    calgain {
+        # only this record's page, as for mc
+        run calgain
+        spit doc/search.md [generated [search_doc]]
+        exit 0
+    }
     mc {
         # only this record's page: the other pages read runs that this checkout may not have
         run mc
@@ -812,7 +865,7 @@ switch -- $what {
     }
     tables {}
     default {
-        puts stderr "usage: tclsh tools/records.tcl crossings | filter CROSSING | calmc | mc | powerup | replay | pick | holdcheck | tables"
+        puts stderr "usage: tclsh tools/records.tcl crossings | filter CROSSING | calmc | calgain | mc | powerup | replay | pick | holdcheck | tables"
         exit 2
     }
 }

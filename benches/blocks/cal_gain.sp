@@ -7,6 +7,8 @@
 .include ../../spice/wicfilt.spice
 .include ../openloop.spice
 .param vos=0.2m s1=1 s2=-1 t0=3u
+* four long transients of the whole filter, so KLU as in the bench fixture
+.options klu
 vdd VDD 0 {vdd}
 vvcm VCMS 0 {vdd/2}
 rvcm VCMS VCM 100

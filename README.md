@@ -90,7 +90,8 @@ SIGNOFF OPEN means that everything that failed is on the pending list (signoff/p
 
 - xschem/: the leaf cells (schematics and symbols), netlisted by the Makefile to build/netlist/.
 - spice/: the levels above them, hand-written: integ1, integ2, wicfilt (the top, with its analog
-  core wicfilt_core).
+  core wicfilt_core). The core's netlist is wicfilt_loops, whose loop break nodes are ports:
+  wicfilt_core joins them, and the open-loop benches (benches/openloop.spice) cut them.
 - layout/: the Magic script that draws sampbank.
 - rtl/: the calibration logic (wicfilt_cal.sv) and its d_cosim wrapper.
 - model/: the real-number model (wicfilt_model.sv) and the coefficient derivation.

@@ -59,10 +59,14 @@ put the equations at 498.9 kHz (section 6), and the OTAs' finite gain takes off 
 | integ1 | SPICE level | VDD VSS INP INN V2P V2N V1P V1N VGP VGN OIP OIN CMO CMI VCM VBN VBNC VBP VBPC VBCM VBD P1 P1B P2 P2B Z1 Z1B Z2 Z2B P1E P2E PC1 PC1B PC2 PC2B D5..D0 HALF CAL FBEN CHOLD ORES IRST |
 | integ2 | SPICE level | VDD VSS V1P V1N V2P V2N VGP VGN OIP OIN CMO CMI VCM (biases, phases as integ1) D5..D0 HALF FBEN CHOLD ORES IRST |
 | wicfilt_core | SPICE level | VDD VSS INP INN OUTP OUTN VCM IREF CLK COP T15..T10 T25..T20 H1 H2 CAL FBEN HOLD CHOLD SEL1 SEL2 O1 O2 IRST CSTB |
+| wicfilt_loops | SPICE level | the ports of wicfilt_core, then G1P G1N O1P O1N CM1O CM1I G2P G2N O2P O2N CM2O CM2I V1P V1N VBN VBNC VBP VBPC VBCM VBD |
 | wicfilt | SPICE top | VDD VSS INP INN OUTP OUTN VCM IREF CLK RST_N CAL_EN CAL_DONE |
 | wicfilt_cal | SystemVerilog | clk rst_n cal_en cmp -> trim1[5:0] trim2[5:0] half1 half2 cal fben hold chold sel1 sel2 ores1 ores2 irst cstb done |
 
 Changes against the architecture's port lists, with their reasons:
+- wicfilt_loops is the core's one netlist, with each loop's break nodes, V1P V1N and the bias
+  lines as ports. wicfilt_core joins the break nodes, and the open-loop benches (stab, noise,
+  blk_calgain, blk_strobe) cut them, so a change to the core reaches every bench.
 - clkgen gains PC1 PC1B PC2 PC2B: the same phases not stopped by HOLD. The CMFB must keep
   refreshing while the banks are parked (second review, case 1), so it needs phases that HOLD does
   not park.
