@@ -5,8 +5,8 @@
 * series with each input of that OTA sets its residual. Two runs at +-0.2 mV find the residual at
 * which the integrated output is zero mid-phase (trip); four more strobe at trip +- 31 uV (a quarter
 * of the smallest LSB, 0.125 mV at ss) at the edge and mid-phase. Prints, per OTA, trip_uv, the
-* comparator input at each strobe (vcmp_*_mv) and strobe_ok = 1 if every decision is the
-* expected one (1 above the trip, 0 below) at both instants.
+* comparator input 2 ns after each strobe rises (vcmp_*_mv), its answer 40 ns after (cop_*), and
+* strobe_ok = 1 if every answer is the expected one (1 above the trip, 0 below) at both instants.
 .include ../../spice/wicfilt.spice
 .param vos=0.2m s1=1 s2=-1 t0=3u tstb=3.9u
 * four long transients of the whole filter, so KLU as in the bench fixture
@@ -69,10 +69,12 @@ foreach k 1 2
     if $at = 0
       set where = edge
       alterparam tstb = 3.9u
+      set tdecide = 3.902e-6
       set tread = 3.94e-6
     else
       set where = mid
       alterparam tstb = 3.95u
+      set tdecide = 3.952e-6
       set tread = 3.99e-6
     end
     foreach want 1 0
@@ -87,7 +89,7 @@ foreach k 1 2
       reset
       run
       let d = v(V{$k}P) - v(V{$k}N)
-      meas tran vs find d at=$tread
+      meas tran vs find d at=$tdecide
       meas tran vc find v(COP) at=$tread
       meas tran vh find v(VDD) at=$tread
       let cop{$k}_{$where}_{$side} = vc gt vh/2
