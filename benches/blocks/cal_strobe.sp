@@ -39,6 +39,7 @@ set num_threads=1
 save V1P V1N V2P V2N COP CSTB VDD
 * Vectors live in the plot of their run, so figures that later runs need are kept as variables
 set ok = 1
+set checked = 0
 foreach k 1 2
   if $k = 2
     alterparam s1 = -1
@@ -92,16 +93,20 @@ foreach k 1 2
       meas tran vs find d at=$tdecide
       meas tran vc find v(COP) at=$tread
       meas tran vh find v(VDD) at=$tread
-      let cop{$k}_{$where}_{$side} = vc gt vh/2
+      let answer = vc gt vh/2
+      let cop{$k}_{$where}_{$side} = answer
       let vcmp{$k}_{$where}_{$side}_mv = 1e3 * vs
       print vcmp{$k}_{$where}_{$side}_mv cop{$k}_{$where}_{$side}
-      if cop{$k}_{$where}_{$side} ne $want
+      if answer ne $want
         set ok = 0
       end
+      let count = $checked + 1
+      set checked = "$&count"
     end
   end
 end
-let strobe_ok = $ok
+* every one of the eight answers must have been read
+let strobe_ok = $ok * ($checked = 8)
 print strobe_ok
 .endc
 .end
