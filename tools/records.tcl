@@ -8,16 +8,24 @@ set crossings {ss_n40C_1v70 ff_085C_1v70 ss_085C_1v70 ff_n40C_1v90 ss_n40C_1v70_
 set corners {tt_027C_1v80 ss_n40C_1v70 ff_085C_1v90}
 set blocks {blk_tgate blk_ota blk_ota_os blk_cmfb blk_bias blk_cmp blk_dac blk_clk blk_bank}
 set mc_corners {ss_n40C_1v70 ff_085C_1v90}
-set replay_corners {tt_n40C_1v80 tt_085C_1v80}
+# replay corner: calibrated at, held at
+set replay_ends {
+    tt_n40C_1v80 {{-40 C, 1.8 V} {85 C, 1.8 V}}
+    tt_085C_1v80 {{85 C, 1.8 V} {-40 C, 1.8 V}}
+    tt_027C_1v70 {{27 C, 1.7 V} {27 C, 1.9 V}}
+    tt_027C_1v90 {{27 C, 1.9 V} {27 C, 1.7 V}}
+}
+set replay_count 2
 set mc_samples 16
 
 # ---- running ----
 
 source [file join [file dirname [file normalize [info script]]] files.tcl]
+source [file join [file dirname [file normalize [info script]]] parts.tcl]
 
 # The signoff command of a named run, as it is run and as the tables quote it
 proc command {name} {
-    global config out cores crossings corners blocks mc_corners replay_corners mc_samples
+    global config out cores crossings corners blocks mc_corners replay_ends mc_samples replay_point
     set sim [list signoff sim -j $cores]
     switch -glob -- $name {
         crossings {
@@ -34,11 +42,19 @@ proc command {name} {
         powerup {
             return [list {*}$sim $config cal_rst90 cal_clklate --corner [join $corners ,] --samples 0 --out $out/powerup]
         }
-        replay_pick {
-            return [list {*}$sim $config hold --corner tt_027C_1v80 --samples 8 --out $out/replay_pick]
-        }
         replay {
-            return [list {*}$sim $config replay --corner [join $replay_corners ,] --samples 8 --out $out/replay]
+            # one point of the replay, in the same folder as the whole
+            if {[info exists replay_point]} {
+                lassign $replay_point corner part
+                return [list {*}$sim $config replay --corner $corner --samples 0 --at part=$part --out $out/replay]
+            }
+            return [list {*}$sim $config replay --corner [join [dict keys $replay_ends] ,] --samples 0 --at part=[join [replay_parts] ,] --out $out/replay]
+        }
+        part_check {
+            return [list {*}$sim $config hold_part --corner tt_027C_1v80 --samples 0 --at part=[lindex [replay_parts] 0] --out $out/part_check]
+        }
+        sample_check {
+            return [list {*}$sim $config hold --corner tt_027C_1v80 --samples [lindex [replay_parts] 0] --out $out/sample_check]
         }
         hold_tt {
             return [list {*}$sim $config hold --corner tt_027C_1v80 --out $out/hold_tt]
@@ -315,9 +331,16 @@ proc bench_table {bench show checks places {label_head crossing}} {
 proc quoted {name} {
     global out
     if {[file exists $out/$name.cmd]} {
-        return "`[string trim [slurp $out/$name.cmd]]`"
+        set cmd [string trim [slurp $out/$name.cmd]]
+        if {[regexp {\s--out\s+(\S+)} $cmd -> folder] && $folder ne "$out/$name"} {
+            return "`$cmd` (moved to $out/$name)"
+        }
+        return "`$cmd`"
     }
-    return "`[join [command $name]]`"
+    if {[catch {command $name} cmd]} {
+        return "no command: $cmd"
+    }
+    return "`[join $cmd]`"
 }
 
 proc target {name} {
@@ -326,7 +349,8 @@ proc target {name} {
         filter_* { return "`make crossings-filter CROSS=[string range $name 7 end]`" }
         calmc_* { return "`make crossings-mc`" }
         powerup { return "`make powerup`" }
-        replay* { return "`make replay`" }
+        replay { return "`make replay`" }
+        part_check - sample_check { return "`tclsh tools/records.tcl partcheck`" }
         hold_tt { return "`tclsh tools/records.tcl holdcheck`" }
         mc { return "`make mc`" }
     }
@@ -517,54 +541,176 @@ at 3.1 us (the settle state).
     return $text
 }
 
-# Samples ranked by the untrimmed offset at tt, 27 C (mid-scale codes, hold deck)
-proc replay_ranking {} {
-    set ranked {}
-    for {set k 1} {$k <= 8} {incr k} {
-        set got [result replay_pick hold tt_027C_1v80_sample_$k]
-        if {[dict get $got state] eq "done" && [dict exists [dict get $got figures] offset_mv]} {
-            lappend ranked [list $k [dict get [dict get $got figures] offset_mv]]
+# The codes of every sample of the mismatch record, as {part code1 code2}
+proc record_codes {} {
+    global mc_samples
+    set parts {}
+    for {set k 1} {$k <= $mc_samples} {incr k} {
+        set got [result mc cal tt_027C_1v80_sample_$k]
+        if {[dict get $got state] ne "done"} {
+            error "the mismatch record (run mc) has no figures for sample $k"
         }
+        set found [printed [slurp [file join [runroot mc] spec cal tt_027C_1v80_sample_$k post.log]]]
+        set codes {}
+        foreach code {code1 code2} {
+            lappend codes [need $found $code "sample $k of the mismatch record (run mc)"]
+        }
+        lappend parts [list $k {*}$codes]
     }
-    set keyed [lmap entry $ranked {list {*}$entry [expr {abs([lindex $entry 1])}]}]
-    return [lmap entry [lsort -real -decreasing -index 2 $keyed] {lrange $entry 0 1}]
+    return $parts
 }
 
-# The samples replayed: the three of largest untrimmed offset. signoff runs samples 1 to 8, and
-# the replay bench skips the others (REPLAY_SAMPLES).
-proc replay_samples {} {
-    set ranked [replay_ranking]
-    if {[llength $ranked] != 8} {
-        error "the selection run (replay_pick) has no offset for every one of the 8 samples"
+proc replay_parts {} {
+    global replay_count
+    return [farthest_parts [record_codes] $replay_count]
+}
+
+# The run folder of a part at a corner (signoff names it CORNER_part_K.0)
+proc part_where {name bench corner part} {
+    set prefix ${corner}_part_
+    foreach folder [glob -nocomplain -tails -directory [file join [runroot $name] spec $bench] $prefix*] {
+        set value [string range $folder [string length $prefix] end]
+        if {[string is double -strict $value] && $value == $part} {
+            return $folder
+        }
     }
-    return [lmap entry [lrange $ranked 0 2] {lindex $entry 0}]
+    return $prefix$part
 }
 
 proc replay_doc {} {
-    global replay_corners
-    set text {# Trim replay over temperature
+    global replay_ends replay_count mc_samples
+    set text {# Trim replay over temperature and supply
 
-The power-up calibration finds each OTA's trim code at whatever temperature the part starts at, and
-the codes are then held while the part warms or cools. The trim current must track the input
-pair's gm for a code found cold to hold hot. Here a part at tt, 1.8 V is calibrated at -40 C and
-its codes are held at 85 C, and the reverse.
+The power-up calibration finds each OTA's trim code at whatever temperature and supply the part
+starts at, and the codes are then held while the part warms or cools and its supply moves. The trim
+DAC's unit current is the input pair's gm times a step of VDD/61, so a correction found at 1.7 V is
+11.8 % larger at 1.9 V, and the part whose code sits farthest from mid-scale (32) carries the most
+correction with it. We therefore replay the parts with the largest code distance at tt. Each is
+calibrated at -40 C and held at 85 C, and the reverse, at 1.8 V, and calibrated at 1.7 V and held at
+1.9 V, and the reverse, at 27 C. Every offset after calibration and with the codes held must stay
+within +-1 mV, the specification's offset_trimmed_mc.
+
+## Holding the codes
 
 The codes are held without the logic. benches/hold.sp instantiates the analog core (wicfilt_core)
 with DC logic levels for normal mode and the codes as parameters (code1, code2), the input shorted
 (INP = INN = VCM through 200 ohm), and prints offset_mv, the differential output averaged over two
-clock periods from 5.6 us. A mismatch sample draws the same devices in hold.sp as in cal.sp,
-because the core, the CAL_DONE driver and the loads are instantiated in the same order, so sample k
-of either deck is the same part. This was checked once at tt, 27 C with mid-scale codes against the
-whole filter with its logic in bypass (CAL_EN = 0, IRST falling at the same instant), in a short
-deck that is not kept. Sample 1 gave 1.6688 mV in hold.sp against 1.6713 mV, sample 2 gave -1.4998
-against -1.4978 mV, and the part with no mismatch 0.1090 against 0.1104 mV. The column "hold deck
-at cal temp" repeats the check for every replayed sample, since the hold deck with the codes that
-cal found, at the calibration temperature, should give cal's own offset.
+clock periods from 5.6 us. It instantiates the core, the CAL_DONE driver and the loads in the same
+order as the whole filter, so a mismatch sample draws the same devices in hold.sp as in cal.sp. This
+was checked once at tt, 27 C with mid-scale codes against the whole filter with its logic in bypass
+(CAL_EN = 0, IRST falling at the same instant), in a short deck that is not kept. Sample 1 gave
+1.6688 mV in hold.sp against 1.6713 mV, sample 2 gave -1.4998 against -1.4978 mV, and the part with
+no mismatch 0.1090 against 0.1104 mV.
 
-The replay command bench (tools/replay.tcl) runs, for one sample and one corner, cal at the corner's
-temperature, then the hold deck with the codes found at the other end of the range (hold_temp) and
-again at the calibration temperature.
+The replay command bench (tools/replay.tcl) takes one part at one corner. It runs the hold deck with
+mid-scale codes for the untrimmed offset, then cal at the corner, then the hold deck with cal's codes
+at the other end of the range (the corner's hold_temp and hold_vdd), and again at the calibration
+point. The last run should give cal's own offset, so it checks the hold deck on every point.
 }
+
+    append text "
+## Choice of parts
+
+The parts come from the mismatch record (run mc, cal at tt, 27 C, 1.8 V over samples 1 to
+$mc_samples). A part's distance is the larger of |code1 - 32| and |code2 - 32|, and a tie goes to
+the larger sum of the two, then to the lower sample number. The $replay_count farthest parts are
+replayed.
+
+"
+    set lines [list [header {sample code1 code2 {larger step} {sum of steps} rank replayed source}]]
+    if {[catch {rank_parts [record_codes]} ranked]} {
+        append text "No choice: $ranked.\n"
+    } else {
+        set rank 0
+        foreach entry $ranked {
+            lassign $entry k code1 code2 larger sum
+            incr rank
+            lappend lines [row [list $k $code1 $code2 $larger $sum $rank [expr {$rank <= $replay_count ? "yes" : "no"}] [source mc cal tt_027C_1v80_sample_$k]]]
+        }
+        append text "[join $lines \n]\n"
+    }
+    set chosen [expr {[catch {replay_parts} picked] ? {} : $picked}]
+
+    append text {
+## One part in a run
+
+signoff numbers the samples of a run from 1 and gives sample K the seed K, so sample K of a run is
+the same part whatever the number of samples. It cannot run one chosen sample alone. `--samples 1`
+is refused, and `--seed S` is another draw, not a choice of sample (`--seed 7 --samples 2` ran the
+seeds 70001 and 70002). The replay therefore runs with `--samples 0`, which serves the nominal
+header, and picks the part with `--at part=K`. replay.tcl switches mismatch on in that header
+(MC_MM_SWITCH = 1) and sets the seed to K, and fails if either line is not found exactly once. The
+table compares the untrimmed offset of the first chosen part at tt, 27 C, 1.8 V, drawn that way
+(hold_part), with the same part as signoff's own sample K of the hold deck, and with cal's bypass
+in the mismatch record.
+
+}
+    set lines [list [header {part {replay header, hold deck (mV)} {signoff sample, hold deck (mV)} {mismatch record, cal bypass (mV)} source}]]
+    if {$chosen eq ""} {
+        append text "No part chosen yet.\n"
+    } else {
+        set k [lindex $chosen 0]
+        set cells [list $k]
+        foreach {name bench where figure} [list part_check hold_part [part_where part_check hold_part tt_027C_1v80 $k] offset_untrimmed_mv \
+                sample_check hold tt_027C_1v80_sample_$k offset_mv mc cal tt_027C_1v80_sample_$k offset_untrimmed_mv] {
+            set got [result $name $bench $where]
+            lappend cells [switch -- [dict get $got state] {
+                none {string cat "not run yet (run $name)"}
+                failed {string cat "FAIL: [dict get $got why] (run $name)"}
+                done {expr {[dict exists [dict get $got figures] $figure] ? "[number [dict get [dict get $got figures] $figure]] (run $name)" : "no figure (run $name)"}}
+            }]
+        }
+        lappend cells [source part_check hold_part [part_where part_check hold_part tt_027C_1v80 $k]]
+        append text "[join [list {*}$lines [row $cells]] \n]\n"
+    }
+
+    append text "
+## Replay
+
+Each row is one chosen part at one corner of the replay. The untrimmed offset is the hold deck's
+with mid-scale codes at the calibration point. The result column holds the offset after cal and the
+held offset to +-1 mV.
+
+"
+    set lines [list [header {part {calibrated at} {held at} {untrimmed (mV)} code1 code2 {after cal (mV)} {hold deck at the calibration point (mV)} {held (mV)} result source}]]
+    set misses {}
+    foreach k $chosen {
+        dict for {corner ends} $replay_ends {
+            set where [part_where replay replay $corner $k]
+            set got [result replay replay $where]
+            set cells [list $k {*}$ends]
+            switch -- [dict get $got state] {
+                none {
+                    lappend cells {*}[lrepeat 8 "not run yet"]
+                }
+                failed {
+                    lappend cells {*}[lrepeat 6 "no figure"] "FAIL: [dict get $got why]" [source replay replay $where]
+                    lappend misses "part $k at $corner: [dict get $got why]"
+                }
+                done {
+                    set found [dict get $got figures]
+                    foreach figure {offset_untrimmed_mv code1 code2 offset_cal_mv offset_check_mv offset_held_mv} {
+                        lappend cells [expr {[dict exists $found $figure] ? [number [dict get $found $figure]] : "no figure"}]
+                    }
+                    set failed [judge $found {{offset_cal_mv absmax 1} {offset_held_mv absmax 1}}]
+                    if {$failed eq ""} {
+                        lappend cells pass
+                    } else {
+                        lappend cells "FAIL: [join $failed {; }]"
+                        lappend misses "part $k at $corner: [join $failed {; }]"
+                    }
+                    lappend cells [source replay replay $where]
+                }
+            }
+            lappend lines [row $cells]
+        }
+    }
+    append text "[join $lines \n]\n"
+    if {$misses ne ""} {
+        append text "\nThese points missed:\n\n"
+        foreach miss $misses { append text "- $miss\n" }
+    }
+
     append text "\n## Nominal check of the hold deck\n\n"
     set got [result hold_tt hold tt_027C_1v80]
     if {[dict get $got state] eq "done"} {
@@ -574,63 +720,8 @@ again at the calibration temperature.
         append text "Not run yet (run hold_tt).\n"
     }
 
-    append text "\n## Choice of samples\n\nThe table gives the untrimmed offset of the 8 mismatch samples at tt, 27 C (fixed seeds 1 to 8)\nfrom the hold deck with mid-scale codes. It is the same figure as cal's offset_untrimmed_mv for\nthat sample. The sample with the largest offset is replayed with the next two. signoff runs samples 1 to\n8, and the replay bench skips the others (it prints replayed = 0 for them).\n\n"
-    set ranked [replay_ranking]
-    set lines [list [header {sample {untrimmed offset at tt, 27 C (mV)} rank source run}]]
-    if {$ranked eq ""} {
-        for {set k 1} {$k <= 8} {incr k} {
-            lappend lines [row [list $k "not run yet" "not run yet" "not run yet" replay_pick]]
-        }
-    } else {
-        set rank 0
-        foreach entry [lsort -integer -index 0 $ranked] {
-            lassign $entry k v
-            set rank [expr {[lsearch -exact -index 0 $ranked $k] + 1}]
-            lappend lines [row [list $k [number $v] $rank [source replay_pick hold tt_027C_1v80_sample_$k] replay_pick]]
-        }
-    }
-    append text "[join $lines \n]\n"
-
-    append text "\n## Replay\n\nEach row is one sample calibrated at one temperature. The offset after trim must stay within +-1 mV\nat the calibration temperature and with the codes held at the other end of the range.\n\n"
-    set lines [list [header {sample {untrimmed at 27 C (mV)} {cal temp} code1 code2 {offset after cal (mV)} {hold deck at cal temp (mV)} {held at} {offset held (mV)} result source}]]
-    set untrimmed [dict create]
-    foreach entry $ranked {
-        dict set untrimmed [lindex $entry 0] [number [lindex $entry 1]]
-    }
-    if {$ranked ne ""} {
-        dict append untrimmed [lindex $ranked 0 0] " (largest)"
-    }
-    set chosen [expr {[catch {replay_samples} picked] ? {} : $picked}]
-    foreach corner $replay_corners {
-        set cal_temp [expr {$corner eq "tt_n40C_1v80" ? "-40 C" : "85 C"}]
-        set hold_temp [expr {$corner eq "tt_n40C_1v80" ? "85 C" : "-40 C"}]
-        foreach k $chosen {
-            set got [result replay replay ${corner}_sample_$k]
-            set cells [list $k [expr {[dict exists $untrimmed $k] ? [dict get $untrimmed $k] : "not run yet"}] $cal_temp]
-            switch -- [dict get $got state] {
-                none {
-                    lappend cells "not run yet" "not run yet" "not run yet" "not run yet" $hold_temp "not run yet" "not run yet" "not run yet"
-                }
-                failed {
-                    lappend cells "no figure" "no figure" "no figure" "no figure" $hold_temp "no figure" "FAIL: [dict get $got why]" [source replay replay ${corner}_sample_$k]
-                }
-                done {
-                    set found [dict get $got figures]
-                    foreach figure {code1 code2 offset_cal_mv offset_check_mv} {
-                        lappend cells [expr {[dict exists $found $figure] ? [number [dict get $found $figure]] : "no figure"}]
-                    }
-                    lappend cells $hold_temp
-                    lappend cells [expr {[dict exists $found offset_held_mv] ? [number [dict get $found offset_held_mv]] : "no figure"}]
-                    set misses [judge $found {{offset_cal_mv absmax 1} {offset_held_mv absmax 1}}]
-                    lappend cells [expr {$misses eq "" ? "pass" : "FAIL: [join $misses {; }]"}] [source replay replay ${corner}_sample_$k]
-                }
-            }
-            lappend lines [row $cells]
-        }
-    }
-    append text "[join $lines \n]\n"
-    set table [runs_table {hold_tt replay_pick replay}]
-    append text "\n## Runs\n\n`make replay` runs replay_pick, then replay; hold_tt is the nominal check. The commit column names\nthe tree each run started from, and a later change to a block is not replayed until the target is\nrun again.\n\n$table\n"
+    set table [runs_table {hold_tt sample_check part_check replay}]
+    append text "\n## Runs\n\n`make replay` runs every corner of the replay for the chosen parts, a cal run of about 15\nCPU-minutes and three hold runs of about 2.5 each per point, CORES at a time (2 unless set).\n`tclsh tools/records.tcl replay CORNER PART` runs one point into the same folder, and\n`tclsh tools/records.tcl partcheck` runs the two checks of the part's draw. The commit column names\nthe tree each run started from, and a later change to a block is not replayed until the target is\nrun again.\n\n$table\n"
     return $text
 }
 
@@ -791,12 +882,41 @@ switch -- $what {
         run powerup
     }
     replay {
-        run replay_pick
-        if {[catch {set env(REPLAY_SAMPLES) [replay_samples]; run replay} message]} {
-            puts stderr "records: replay: $message"
-            tables
-            exit 1
+        # only this record's page, as for mc
+        if {[llength $argv] == 3} {
+            lassign $argv - corner part
+            if {![dict exists $replay_ends $corner] || [lsearch -exact [replay_parts] $part] < 0} {
+                puts stderr "records: name a corner of: [dict keys $replay_ends], and a part of: [replay_parts]"
+                exit 2
+            }
+            set replay_point [list $corner $part]
+        } elseif {[llength $argv] != 1} {
+            puts stderr "records: replay takes no argument, or a corner and a part"
+            exit 2
         }
+        run replay
+        spit doc/replay.md [generated [replay_doc]]
+        exit 0
+    }
+    partcheck {
+        # both checks, or the one named
+        set names [lrange $argv 1 end]
+        if {$names eq ""} {
+            set names {part_check sample_check}
+        }
+        foreach name $names {
+            if {$name ni {part_check sample_check}} {
+                puts stderr "records: partcheck runs part_check, sample_check or both"
+                exit 2
+            }
+            run $name
+        }
+        spit doc/replay.md [generated [replay_doc]]
+        exit 0
+    }
+    replaydoc {
+        spit doc/replay.md [generated [replay_doc]]
+        exit 0
     }
     holdcheck {
         run hold_tt
@@ -807,12 +927,9 @@ switch -- $what {
         spit doc/mismatch.md [generated [mismatch_doc]]
         exit 0
     }
-    pick {
-        run replay_pick
-    }
     tables {}
     default {
-        puts stderr "usage: tclsh tools/records.tcl crossings | filter CROSSING | calmc | mc | powerup | replay | pick | holdcheck | tables"
+        puts stderr "usage: tclsh tools/records.tcl crossings | filter CROSSING | calmc | mc | powerup | replay ?CORNER PART? | partcheck ?RUN? | replaydoc | holdcheck | tables"
         exit 2
     }
 }

@@ -1,19 +1,11 @@
-# Trim replay of one mismatch sample, the command bench replay of benches/records.toml
+# Trim replay of one mismatch part, the command benches replay and hold_part of benches/records.toml
 
 set root [pwd]
-source [file join [file dirname [file normalize [info script]]] files.tcl]
+set tools [file dirname [file normalize [info script]]]
+source [file join $tools files.tcl]
+source [file join $tools parts.tcl]
 set dir $env(SIGNOFF_DIR)
-set seed [expr {[info exists env(SIGNOFF_SEED)] && $env(SIGNOFF_SEED) ne "" ? $env(SIGNOFF_SEED) : "none"}]
-set cal_temp $env(SIGNOFF_TEMP)
-
-# Only the samples in REPLAY_SAMPLES (if set) are replayed; the others print replayed = 0.
-if {[info exists env(REPLAY_SAMPLES)] && $env(REPLAY_SAMPLES) ne ""} {
-    if {![regexp {_sample_([0-9]+)$} [file tail $dir] -> sample] || [lsearch -exact $env(REPLAY_SAMPLES) $sample] < 0} {
-        puts "replayed = 0"
-        exit 0
-    }
-}
-set hold_temp $env(SIGNOFF_HOLD_TEMP)
+set only_untrimmed [expr {[lindex $argv 0] eq "untrimmed"}]
 
 # A deck with its own .include files put in place and $ROOT filled in, as signoff serves a deck
 proc inlined {path} {
@@ -29,17 +21,13 @@ proc inlined {path} {
     return [join $lines \n]
 }
 
-# Simulate deck at temp in dir/name with extra .param lines; returns the figures it printed
-proc simulate {name deck temp params} {
-    global dir seed env
+# Simulate deck for the part at temp and vdd in dir/name with extra .param lines; returns the
+# figures it printed
+proc simulate {name deck temp vdd params} {
+    global dir part env
     set work [file join $dir $name]
     file mkdir $work
-
-    set header [slurp $env(SIGNOFF_HEADER)]
-    if {[regsub -all -line {^\.temp .*$} $header ".temp $temp" header] != 1} {
-        error "the header does not set the temperature exactly once"
-    }
-    spit [file join $work header.spice] $header
+    spit [file join $work header.spice] [part_header [slurp $env(SIGNOFF_HEADER)] $part $temp $vdd]
 
     set body [inlined $deck]
     set overrides [join [lmap {key value} $params {string cat ".param $key=$value"}] \n]
@@ -49,7 +37,7 @@ proc simulate {name deck temp params} {
         set body "[string range $body 0 $at]$overrides[string range $body $at end]"
     }
     spit [file join $work run.sp] [join [list \
-        "* replay $name, sample $seed, $temp C" \
+        "* replay $name, sample $part, $temp C, $vdd V" \
         ".include [file join $work header.spice]" \
         ".include $env(SIGNOFF_NETLIST)" \
         $body] \n]\n
@@ -59,57 +47,75 @@ proc simulate {name deck temp params} {
         puts stderr [exec tail -20 $log]
         error "ngspice failed on $name"
     }
-    return [figures [slurp $log]]
+    return [printed [slurp $log]]
 }
 
-proc figures {text} {
-    set found [dict create]
-    foreach line [split $text \n] {
-        if {[regexp {^([A-Za-z_]\w*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)} $line -> key value]} {
-            dict set found $key $value
-        }
+proc setting {name} {
+    global env
+    set key SIGNOFF_[string toupper $name]
+    if {![info exists env($key)] || ![string is double -strict $env($key)]} {
+        error "no number in $key (set $name for the corner, or with --at)"
     }
-    return $found
+    return $env($key)
 }
 
-# calibration at the corner's temperature, measured by cal's own post script
-if {![regexp {name = "cal"\s*\ndeck = "benches/cal.sp"\s*\npost = "([^"]+)"} [slurp signoff/wicfilt.toml] -> post]} {
-    error "no post script of the bench cal in signoff/wicfilt.toml"
-}
-set cal [simulate cal_$cal_temp benches/cal.sp $cal_temp {}]
-if {[catch {exec env SIGNOFF_DIR=[file join $dir cal_$cal_temp] sh -c $post 2>@stderr} text]} {
-    puts stderr $text
-    exit 1
-}
-set cal [dict merge $cal [figures $text]]
+proc replay {} {
+    global env dir part only_untrimmed out
 
+    # one chosen part, never signoff's own samples
+    if {[info exists env(SIGNOFF_SEED)] && $env(SIGNOFF_SEED) ne ""} {
+        error "run with --samples 0 and choose the part with --at part=K (this run has seed $env(SIGNOFF_SEED))"
+    }
+    set value [setting part]
+    if {$value != int($value) || $value < 1} {
+        error "part $value is not a mismatch sample"
+    }
+    set part [expr {int($value)}]
+    set cal_temp [setting temp]
+    set cal_vdd [setting vdd]
+
+    set untrimmed [simulate untrimmed benches/hold.sp $cal_temp $cal_vdd {code1 32 code2 32}]
+    dict set out offset_untrimmed_mv [need $untrimmed offset_mv "the hold deck at mid-scale"]
+    if {$only_untrimmed} {
+        return
+    }
+    set hold_temp [setting hold_temp]
+    set hold_vdd [setting hold_vdd]
+
+    # calibration at the corner, measured by cal's own post script
+    if {![regexp {name = "cal"\s*\ndeck = "benches/cal.sp"\s*\npost = "([^"]+)"} [slurp signoff/wicfilt.toml] -> post]} {
+        error "no post script of the bench cal in signoff/wicfilt.toml"
+    }
+    set cal [simulate cal benches/cal.sp $cal_temp $cal_vdd {}]
+    if {[catch {exec env SIGNOFF_DIR=[file join $dir cal] sh -c $post 2>@stderr} text]} {
+        puts stderr $text
+        error "cal's post script failed"
+    }
+    set cal [dict merge $cal [printed $text]]
+    dict set out cycles [need $cal cycles cal]
+    dict set out offset_cal_mv [need $cal offset_mv cal]
+    if {![dict exists $cal code1] || ![dict exists $cal code2]} {
+        error "cal printed no codes (the calibration never ended)"
+    }
+    set codes [list code1 [need $cal code1 cal] code2 [need $cal code2 cal]]
+    dict set out code1 [dict get $codes code1]
+    dict set out code2 [dict get $codes code2]
+
+    # the codes held at the other end, and at the calibration point as a check of the hold deck
+    set held [simulate held benches/hold.sp $hold_temp $hold_vdd $codes]
+    dict set out offset_held_mv [need $held offset_mv "the hold deck"]
+    dict set out settle_held_uv [need $held settle_uv "the hold deck"]
+    set check [simulate check benches/hold.sp $cal_temp $cal_vdd $codes]
+    dict set out offset_check_mv [need $check offset_mv "the hold deck"]
+}
+
+# Figures found before a failure are printed too, and the run exits non-zero.
 set out [dict create]
-foreach key {cycles offset_untrimmed_mv} {
-    dict set out $key [dict get $cal $key]
-}
-dict set out offset_cal_mv [dict get $cal offset_mv]
-
-# The codes held at the other end of the range, and at the calibration temperature as a check
-# that the hold deck reproduces the calibrated offset of this sample.
-if {[dict exists $cal code1] && [dict exists $cal code2]} {
-    set codes [list code1 [dict get $cal code1] code2 [dict get $cal code2]]
-    set held [simulate held_$hold_temp benches/hold.sp $hold_temp $codes]
-    set check [simulate check_$cal_temp benches/hold.sp $cal_temp $codes]
-    dict set out code1 [dict get $cal code1]
-    dict set out code2 [dict get $cal code2]
-    dict set out offset_held_mv [dict get $held offset_mv]
-    dict set out settle_held_uv [dict get $held settle_uv]
-    dict set out offset_check_mv [dict get $check offset_mv]
-} else {
-    # the calibration never ended: failing figures, never old ones
-    dict set out code1 -1
-    dict set out code2 -1
-    dict set out offset_held_mv 999
-    dict set out settle_held_uv 999
-    dict set out offset_check_mv 999
-}
-
-dict set out replayed 1
+set failed [catch replay message]
 dict for {key value} $out {
     puts "$key = $value"
+}
+if {$failed} {
+    puts stderr "replay: error: $message"
+    exit 1
 }
