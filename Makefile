@@ -80,6 +80,8 @@ mc: $(RECORDS_DEPS)
 powerup: $(RECORDS_DEPS)
 	$(RECORDS) powerup
 
+# the trim replay of the two parts farthest from mid-scale, every corner (doc/replay.md); one point
+# alone is tclsh tools/records.tcl replay CORNER PART
 replay: $(RECORDS_DEPS)
 	$(RECORDS) replay
 

@@ -641,24 +641,36 @@ seeds 70001 and 70002). The replay therefore runs with `--samples 0`, which serv
 header, and picks the part with `--at part=K`. replay.tcl switches mismatch on in that header
 (MC_MM_SWITCH = 1) and sets the seed to K, and fails if either line is not found exactly once. The
 table compares the untrimmed offset of the first chosen part at tt, 27 C, 1.8 V, drawn that way
-(hold_part), with the same part as signoff's own sample K of the hold deck, and with cal's bypass
-in the mismatch record.
+(hold_part), with signoff's own sample K of the hold deck. The two must agree to every printed
+digit. Cal's bypass in the mismatch record runs the whole filter, so it differs by a few uV, as in
+the check of the hold deck above.
 
 }
-    set lines [list [header {part {replay header, hold deck (mV)} {signoff sample, hold deck (mV)} {mismatch record, cal bypass (mV)} source}]]
+    set lines [list [header {part {replay header, hold deck (mV)} {signoff sample, hold deck (mV)} {mismatch record, cal bypass (mV)} {same part} source}]]
     if {$chosen eq ""} {
         append text "No part chosen yet.\n"
     } else {
         set k [lindex $chosen 0]
         set cells [list $k]
+        set values {}
         foreach {name bench where figure} [list part_check hold_part [part_where part_check hold_part tt_027C_1v80 $k] offset_untrimmed_mv \
                 sample_check hold tt_027C_1v80_sample_$k offset_mv mc cal tt_027C_1v80_sample_$k offset_untrimmed_mv] {
             set got [result $name $bench $where]
+            set found [dict get $got figures]
+            lappend values [expr {[dict exists $found $figure] ? [dict get $found $figure] : ""}]
             lappend cells [switch -- [dict get $got state] {
                 none {string cat "not run yet (run $name)"}
                 failed {string cat "FAIL: [dict get $got why] (run $name)"}
-                done {expr {[dict exists [dict get $got figures] $figure] ? "[number [dict get [dict get $got figures] $figure]] (run $name)" : "no figure (run $name)"}}
+                done {expr {[dict exists $found $figure] ? "[number [dict get $found $figure]] (run $name)" : "no figure (run $name)"}}
             }]
+        }
+        lassign $values drawn served
+        if {![string is double -strict $drawn] || ![string is double -strict $served]} {
+            lappend cells "not compared"
+        } elseif {$drawn == $served} {
+            lappend cells "yes, to every printed digit"
+        } else {
+            lappend cells "NO ([number [expr {$drawn - $served}]] mV apart)"
         }
         lappend cells [source part_check hold_part [part_where part_check hold_part tt_027C_1v80 $k]]
         append text "[join [list {*}$lines [row $cells]] \n]\n"

@@ -29,14 +29,7 @@ corner, as the design notes record (the extracted MIM units), while its ratios h
 
 ## Missed budgets and rows
 
-These runs missed a budget or a row (details in the tables below):
-
-- blk_bank at ss_n40C_1v70: k_c1 7.405 (budget 7 +-0.5%); k_c3 -7.405 (budget -7 +-0.5%); k_cq -6.347 (budget -6 +-0.5%)
-- blk_bank at ff_085C_1v70: k_c1 7.448 (budget 7 +-0.5%); k_c3 -7.448 (budget -7 +-0.5%); k_cq -6.384 (budget -6 +-0.5%)
-- blk_bank at ss_085C_1v70: k_c1 7.338 (budget 7 +-0.5%); k_c3 -7.338 (budget -7 +-0.5%); k_cq -6.29 (budget -6 +-0.5%)
-- blk_bank at ff_n40C_1v90: k_c1 7.448 (budget 7 +-0.5%); k_c3 -7.448 (budget -7 +-0.5%); k_cq -6.384 (budget -6 +-0.5%)
-- blk_bank at ss_n40C_1v70_rclow: k_c1 7.467 (budget 7 +-0.5%); k_c3 -7.467 (budget -7 +-0.5%); k_cq -6.401 (budget -6 +-0.5%)
-- blk_bank at ff_085C_1v90_rchigh: k_c1 7.332 (budget 7 +-0.5%); k_c3 -7.332 (budget -7 +-0.5%); k_cq -6.285 (budget -6 +-0.5%)
+Nothing that has run missed its budget or row.
 
 ## Block benches
 
@@ -46,12 +39,12 @@ The tgate budget is Ron x Cs <= T/40 = 2.5 ns over VCM +-0.35 V. tau_ns is ron_m
 
 | crossing | ron_max | ron_mid | tau_ns | result | source |
 | --- | --- | --- | --- | --- | --- |
-| ss_n40C_1v70 | 4088 | 3976 | 1.513 | pass | schematic |
-| ff_085C_1v70 | 2008 | 1816 | 0.7428 | pass | schematic |
-| ss_085C_1v70 | 2994 | 2831 | 1.108 | pass | schematic |
-| ff_n40C_1v90 | 1400 | 1047 | 0.518 | pass | schematic |
-| ss_n40C_1v70_rclow | 4088 | 3976 | 1.513 | pass | schematic |
-| ff_085C_1v90_rchigh | 1586 | 1304 | 0.5867 | pass | schematic |
+| ss_n40C_1v70 | not run yet | not run yet | not run yet | not run yet | not run yet |
+| ff_085C_1v70 | not run yet | not run yet | not run yet | not run yet | not run yet |
+| ss_085C_1v70 | not run yet | not run yet | not run yet | not run yet | not run yet |
+| ff_n40C_1v90 | not run yet | not run yet | not run yet | not run yet | not run yet |
+| ss_n40C_1v70_rclow | not run yet | not run yet | not run yet | not run yet | not run yet |
+| ff_085C_1v90_rchigh | not run yet | not run yet | not run yet | not run yet | not run yet |
 
 ### blk_ota
 
@@ -59,12 +52,12 @@ The OTA budget is at most 350 uA, A0 >= 60 dB and A_eff >= 400 into the calibrat
 
 | crossing | idd_ua | a0_db | gbw_mhz | pm_b037_deg | pm_b08_deg | pmcm_deg | pmcm_cal_deg | a_eff | result | source |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| ss_n40C_1v70 | 104.9 | 66.2 | 93.51 | 72.82 | 65.45 | 80.93 | 58.01 | 869.7 | pass | schematic |
-| ff_085C_1v70 | 108.8 | 64.84 | 84.48 | 77.3 | 71.57 | 81.5 | 59.96 | 911.3 | pass | schematic |
-| ss_085C_1v70 | 108 | 67.31 | 82.76 | 76.58 | 70.58 | 81.89 | 61.47 | 930 | pass | schematic |
-| ff_n40C_1v90 | 109.6 | 66.75 | 103.4 | 74.18 | 67.26 | 80.53 | 56.23 | 1010 | pass | schematic |
-| ss_n40C_1v70_rclow | 104.9 | 66.2 | 93.51 | 72.82 | 65.45 | 80.93 | 58.01 | 869.7 | pass | schematic |
-| ff_085C_1v90_rchigh | 111.7 | 66.47 | 87.57 | 77.35 | 71.65 | 81.54 | 60.12 | 996.1 | pass | schematic |
+| ss_n40C_1v70 | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet |
+| ff_085C_1v70 | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet |
+| ss_085C_1v70 | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet |
+| ff_n40C_1v90 | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet |
+| ss_n40C_1v70_rclow | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet |
+| ff_085C_1v90_rchigh | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet |
 
 ### blk_ota_os
 
@@ -72,12 +65,12 @@ With no mismatch vos_mv is the systematic offset only. The trim sign must hold, 
 
 | crossing | vos_mv | cm_mv | dvos_trp_mv | result | source |
 | --- | --- | --- | --- | --- | --- |
-| ss_n40C_1v70 | 5.912e-10 | -1.001 | -1.48 | pass | schematic |
-| ff_085C_1v70 | -1.862e-10 | 3.646 | -1.828 | pass | schematic |
-| ss_085C_1v70 | 2.218e-10 | -5.801 | -1.837 | pass | schematic |
-| ff_n40C_1v90 | -2.086e-10 | 2.284 | -1.413 | pass | schematic |
-| ss_n40C_1v70_rclow | 1.907e-10 | -1.001 | -1.48 | pass | schematic |
-| ff_085C_1v90_rchigh | -1.414e-10 | -1.504 | -1.77 | pass | schematic |
+| ss_n40C_1v70 | not run yet | not run yet | not run yet | not run yet | not run yet |
+| ff_085C_1v70 | not run yet | not run yet | not run yet | not run yet | not run yet |
+| ss_085C_1v70 | not run yet | not run yet | not run yet | not run yet | not run yet |
+| ff_n40C_1v90 | not run yet | not run yet | not run yet | not run yet | not run yet |
+| ss_n40C_1v70_rclow | not run yet | not run yet | not run yet | not run yet | not run yet |
+| ff_085C_1v90_rchigh | not run yet | not run yet | not run yet | not run yet | not run yet |
 
 ### blk_cmfb
 
@@ -85,12 +78,12 @@ The output common mode must settle well inside the filter's start-up time of 10 
 
 | crossing | cm_err_mv | settle_us | drift_mv | result | source |
 | --- | --- | --- | --- | --- | --- |
-| ss_n40C_1v70 | -3.295 | 1.141 | 2.33 | pass | schematic |
-| ff_085C_1v70 | -13.41 | 1.317 | -10.31 | pass | schematic |
-| ss_085C_1v70 | -10.71 | 1.143 | -2.607 | pass | schematic |
-| ff_n40C_1v90 | -5.102 | 1.154 | 0.3822 | pass | schematic |
-| ss_n40C_1v70_rclow | -4.291 | 1.318 | 3.006 | pass | schematic |
-| ff_085C_1v90_rchigh | -12.02 | 1.039 | -6.565 | pass | schematic |
+| ss_n40C_1v70 | not run yet | not run yet | not run yet | not run yet | not run yet |
+| ff_085C_1v70 | not run yet | not run yet | not run yet | not run yet | not run yet |
+| ss_085C_1v70 | not run yet | not run yet | not run yet | not run yet | not run yet |
+| ff_n40C_1v90 | not run yet | not run yet | not run yet | not run yet | not run yet |
+| ss_n40C_1v70_rclow | not run yet | not run yet | not run yet | not run yet | not run yet |
+| ff_085C_1v90_rchigh | not run yet | not run yet | not run yet | not run yet | not run yet |
 
 ### blk_bias
 
@@ -98,12 +91,12 @@ The bias budget is at most 80 uA with IREF, and the network must start within th
 
 | crossing | ibias_ua | startup_us | itail_ua | itop_ua | iu_na | ivbd_ua | result | source |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| ss_n40C_1v70 | 64.21 | 2.11 | 60.53 | 52.6 | 41.89 | not printed | pass | schematic |
-| ff_085C_1v70 | 66.89 | 2.098 | 62.48 | 54.46 | 34.4 | not printed | pass | schematic |
-| ss_085C_1v70 | 65.43 | 2.488 | 62.94 | 54.06 | 33.25 | not printed | pass | schematic |
-| ff_n40C_1v90 | 68.73 | 1.545 | 62.97 | 54.91 | 50.53 | not printed | pass | schematic |
-| ss_n40C_1v70_rclow | 64.8 | 2.053 | 60.53 | 52.6 | 41.95 | not printed | pass | schematic |
-| ff_085C_1v90_rchigh | 68.66 | 1.867 | 64.73 | 55.88 | 40.16 | not printed | pass | schematic |
+| ss_n40C_1v70 | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet |
+| ff_085C_1v70 | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet |
+| ss_085C_1v70 | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet |
+| ff_n40C_1v90 | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet |
+| ss_n40C_1v70_rclow | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet |
+| ff_085C_1v90_rchigh | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet |
 
 ### blk_cmp
 
@@ -111,12 +104,12 @@ The comparator budget is a decision on +-5 mV within 20 ns at input CM 0.6, 0.9 
 
 | crossing | tdec_ns | ok | iavg_ua | iidle_na | result | source |
 | --- | --- | --- | --- | --- | --- | --- |
-| ss_n40C_1v70 | 7.083 | 1 | 1.347 | 0.02346 | pass | schematic |
-| ff_085C_1v70 | 3.624 | 1 | 1.812 | 152.6 | pass | schematic |
-| ss_085C_1v70 | 5.386 | 1 | 1.53 | 4.935 | pass | schematic |
-| ff_n40C_1v90 | 3.991 | 1 | 1.524 | 0.272 | pass | schematic |
-| ss_n40C_1v70_rclow | 7.083 | 1 | 1.347 | 0.02346 | pass | schematic |
-| ff_085C_1v90_rchigh | 3.511 | 1 | 2.104 | 223.9 | pass | schematic |
+| ss_n40C_1v70 | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet |
+| ff_085C_1v70 | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet |
+| ss_085C_1v70 | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet |
+| ff_n40C_1v90 | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet |
+| ss_n40C_1v70_rclow | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet |
+| ff_085C_1v90_rchigh | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet |
 
 ### blk_dac
 
@@ -124,12 +117,12 @@ The trim DAC budget is an error of the 31-to-32 step within 0.25 LSB and at most
 
 | crossing | i_u_na | step31_lsb | half_lsb | itot_ua | ok_codes | result | source |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| ss_n40C_1v70 | 42.11 | 0.005486 | -0.4998 | 2.737 | 1 | pass | schematic |
-| ff_085C_1v70 | 34.82 | 0.001222 | -0.5003 | 2.421 | 1 | pass | schematic |
-| ss_085C_1v70 | 33.5 | 0.003334 | -0.4999 | 2.183 | 1 | pass | schematic |
-| ff_n40C_1v90 | 51.25 | 0.003032 | -0.5003 | 3.332 | 1 | pass | schematic |
-| ss_n40C_1v70_rclow | 42.17 | 0.005484 | -0.4998 | 2.741 | 1 | pass | schematic |
-| ff_085C_1v90_rchigh | 40.78 | 0.0008169 | -0.5003 | 2.875 | 1 | pass | schematic |
+| ss_n40C_1v70 | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet |
+| ff_085C_1v70 | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet |
+| ss_085C_1v70 | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet |
+| ff_n40C_1v90 | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet |
+| ss_n40C_1v70_rclow | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet |
+| ff_085C_1v90_rchigh | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet |
 
 ### blk_clk
 
@@ -137,12 +130,12 @@ The clock generator budget is a non-overlap of 2 to 4 ns, an early lead of 1 to 
 
 | crossing | nonoverlap_ns | lead_ns | width_diff_ns | hold_ok | cal_ok | idd_ua | result | source |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| ss_n40C_1v70 | 3.518 | 1.726 | 0.226 | 1 | 1 | 17.04 | pass | schematic, sampbank extracted |
-| ff_085C_1v70 | 3.028 | 1.484 | 0.0014 | 1 | 1 | 23.01 | pass | schematic, sampbank extracted |
-| ss_085C_1v70 | 3.744 | 1.905 | 0.0463 | 1 | 1 | 18.36 | pass | schematic, sampbank extracted |
-| ff_n40C_1v90 | 2.129 | 1.048 | 0.1639 | 1 | 1 | 20.51 | pass | schematic, sampbank extracted |
-| ss_n40C_1v70_rclow | 3.518 | 1.726 | 0.226 | 1 | 1 | 17.04 | pass | schematic, sampbank extracted |
-| ff_085C_1v90_rchigh | 2.454 | 1.234 | 0.0257 | 1 | 1 | 28.48 | pass | schematic, sampbank extracted |
+| ss_n40C_1v70 | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet |
+| ff_085C_1v70 | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet |
+| ss_085C_1v70 | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet |
+| ff_n40C_1v90 | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet |
+| ss_n40C_1v70_rclow | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet |
+| ff_085C_1v90_rchigh | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet |
 
 ### blk_bank
 
@@ -150,12 +143,12 @@ The charge of each path must lie within 0.5% of its whole number of units with t
 
 | crossing | k_c1 | k_c3 | k_cq | k_c2 | cu_ff | vos_inj_mv | result | source |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| ss_n40C_1v70 | 7.405 | -7.405 | -6.347 | 4.002 | 61.35 | -0.02606 | FAIL: k_c1 7.405 (budget 7 +-0.5%); k_c3 -7.405 (budget -7 +-0.5%); k_cq -6.347 (budget -6 +-0.5%) | schematic, sampbank extracted |
-| ff_085C_1v70 | 7.448 | -7.448 | -6.384 | 4 | 45.48 | -0.03549 | FAIL: k_c1 7.448 (budget 7 +-0.5%); k_c3 -7.448 (budget -7 +-0.5%); k_cq -6.384 (budget -6 +-0.5%) | schematic, sampbank extracted |
-| ss_085C_1v70 | 7.338 | -7.338 | -6.29 | 4 | 61.35 | -0.02596 | FAIL: k_c1 7.338 (budget 7 +-0.5%); k_c3 -7.338 (budget -7 +-0.5%); k_cq -6.29 (budget -6 +-0.5%) | schematic, sampbank extracted |
-| ff_n40C_1v90 | 7.448 | -7.448 | -6.384 | 4 | 45.48 | -0.03961 | FAIL: k_c1 7.448 (budget 7 +-0.5%); k_c3 -7.448 (budget -7 +-0.5%); k_cq -6.384 (budget -6 +-0.5%) | schematic, sampbank extracted |
-| ss_n40C_1v70_rclow | 7.467 | -7.467 | -6.401 | 4 | 45.48 | -0.0348 | FAIL: k_c1 7.467 (budget 7 +-0.5%); k_c3 -7.467 (budget -7 +-0.5%); k_cq -6.401 (budget -6 +-0.5%) | schematic, sampbank extracted |
-| ff_085C_1v90_rchigh | 7.332 | -7.332 | -6.285 | 4 | 61.35 | -0.02955 | FAIL: k_c1 7.332 (budget 7 +-0.5%); k_c3 -7.332 (budget -7 +-0.5%); k_cq -6.285 (budget -6 +-0.5%) | schematic, sampbank extracted |
+| ss_n40C_1v70 | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet |
+| ff_085C_1v70 | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet |
+| ss_085C_1v70 | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet |
+| ff_n40C_1v90 | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet |
+| ss_n40C_1v70_rclow | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet |
+| ff_085C_1v90_rchigh | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet |
 
 ## Whole filter
 
@@ -174,8 +167,8 @@ for reference.
 | crossing | gain_db | thd_dbc | image_dbc | power_mw | result | source |
 | --- | --- | --- | --- | --- | --- | --- |
 | ss_n40C_1v70 | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet |
-| ff_085C_1v70 | -0.05857 | -91.89 | -115.8 | 0.517 | pass | schematic, sampbank extracted |
-| ss_085C_1v70 | -0.05102 | -96.14 | -118.3 | 0.5006 | pass | schematic, sampbank extracted |
+| ff_085C_1v70 | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet |
+| ss_085C_1v70 | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet |
 | ff_n40C_1v90 | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet |
 | ss_n40C_1v70_rclow | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet |
 | ff_085C_1v90_rchigh | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet |
@@ -188,8 +181,8 @@ The power-up trim with the input shorted, against the specification's rows offse
 | crossing | offset_mv | offset_untrimmed_mv | code1 | code2 | cycles | startup_us | result | source |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
 | ss_n40C_1v70 | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet |
-| ff_085C_1v70 | 0.1819 | 0.1811 | 32 | 32 | 125 | 2.383 | pass | schematic, sampbank extracted |
-| ss_085C_1v70 | 0.09183 | 0.09179 | 32 | 32 | 125 | 2.81 | pass | schematic, sampbank extracted |
+| ff_085C_1v70 | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet |
+| ss_085C_1v70 | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet |
 | ff_n40C_1v90 | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet |
 | ss_n40C_1v70_rclow | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet |
 | ff_085C_1v90_rchigh | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet |
@@ -201,16 +194,16 @@ offset_trimmed_mc (+-1 mV for every sample), at the two sign-off corners that ar
 
 | crossing | offset_mv | offset_untrimmed_mv | code1 | code2 | cycles | startup_us | result | source |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| ss_n40C_1v70, sample nominal | 0.0355 | 0.0356 | 32 | 32 | 125 | 2.311 | pass | schematic, sampbank extracted |
-| ss_n40C_1v70, sample 1 | 0.2395 | 1.924 | 29 | 26 | 125 | 2.424 | pass | schematic, sampbank extracted |
-| ss_n40C_1v70, sample 2 | -0.07198 | -1.551 | 36 | 31 | 125 | 2.315 | pass | schematic, sampbank extracted |
-| ss_n40C_1v70, sample 3 | -0.2427 | 1.959 | 26 | 32 | 125 | 2.325 | pass | schematic, sampbank extracted |
-| ss_n40C_1v70, sample 4 | -0.2028 | -0.4194 | 34 | 27 | 125 | 2.3 | pass | schematic, sampbank extracted |
-| ff_085C_1v90, sample nominal | 0.2307 | 0.2305 | 32 | 32 | 125 | 2.023 | pass | schematic, sampbank extracted |
-| ff_085C_1v90, sample 1 | 0.2301 | 1.691 | 30 | 27 | 125 | 2.075 | pass | schematic, sampbank extracted |
-| ff_085C_1v90, sample 2 | 0.2968 | -1.441 | 36 | 31 | 125 | 2.022 | pass | schematic, sampbank extracted |
-| ff_085C_1v90, sample 3 | 0.1239 | 2.277 | 27 | 32 | 125 | 2.027 | pass | schematic, sampbank extracted |
-| ff_085C_1v90, sample 4 | 0.04178 | -0.3546 | 34 | 28 | 125 | 2.015 | pass | schematic, sampbank extracted |
+| ss_n40C_1v70, sample nominal | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet |
+| ss_n40C_1v70, sample 1 | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet |
+| ss_n40C_1v70, sample 2 | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet |
+| ss_n40C_1v70, sample 3 | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet |
+| ss_n40C_1v70, sample 4 | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet |
+| ff_085C_1v90, sample nominal | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet |
+| ff_085C_1v90, sample 1 | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet |
+| ff_085C_1v90, sample 2 | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet |
+| ff_085C_1v90, sample 3 | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet |
+| ff_085C_1v90, sample 4 | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet |
 
 ## Runs
 
@@ -219,12 +212,12 @@ folders are build/records/NAME, and NAME.log beside each holds signoff's own sum
 
 | run | make target | signoff command | commit | state |
 | --- | --- | --- | --- | --- |
-| crossings | `make crossings` | `signoff sim -j 6 benches/records.toml blk_tgate blk_ota blk_ota_os blk_cmfb blk_bias blk_cmp blk_dac blk_clk blk_bank --corner ss_n40C_1v70,ff_085C_1v70,ss_085C_1v70,ff_n40C_1v90,ss_n40C_1v70_rclow,ff_085C_1v90_rchigh --out build/records/crossings` | fa48aaf | run |
-| filter_ss_n40C_1v70 | `make crossings-filter CROSS=ss_n40C_1v70` | `signoff sim -j 2 benches/records.toml tone cal --corner ss_n40C_1v70 --samples 0 --out build/records/filter_ss_n40C_1v70` |  | not run yet |
-| filter_ff_085C_1v70 | `make crossings-filter CROSS=ff_085C_1v70` | `signoff sim -j 2 benches/records.toml tone cal --corner ff_085C_1v70 --samples 0 --out build/records/filter_ff_085C_1v70` | fa48aaf | run |
-| filter_ss_085C_1v70 | `make crossings-filter CROSS=ss_085C_1v70` | `signoff sim -j 2 benches/records.toml tone cal --corner ss_085C_1v70 --samples 0 --out build/records/filter_ss_085C_1v70` | fa48aaf | run |
-| filter_ff_n40C_1v90 | `make crossings-filter CROSS=ff_n40C_1v90` | `signoff sim -j 2 benches/records.toml tone cal --corner ff_n40C_1v90 --samples 0 --out build/records/filter_ff_n40C_1v90` |  | not run yet |
-| filter_ss_n40C_1v70_rclow | `make crossings-filter CROSS=ss_n40C_1v70_rclow` | `signoff sim -j 2 benches/records.toml tone cal --corner ss_n40C_1v70_rclow --samples 0 --out build/records/filter_ss_n40C_1v70_rclow` |  | not run yet |
-| filter_ff_085C_1v90_rchigh | `make crossings-filter CROSS=ff_085C_1v90_rchigh` | `signoff sim -j 2 benches/records.toml tone cal --corner ff_085C_1v90_rchigh --samples 0 --out build/records/filter_ff_085C_1v90_rchigh` |  | not run yet |
-| calmc_ss_n40C_1v70 | `make crossings-mc` | `signoff sim -j 4 signoff/wicfilt.toml cal --corner ss_n40C_1v70 --samples 4 --out build/records/calmc_ss_n40C_1v70` | fa48aaf | run |
-| calmc_ff_085C_1v90 | `make crossings-mc` | `signoff sim -j 4 signoff/wicfilt.toml cal --corner ff_085C_1v90 --samples 4 --out build/records/calmc_ff_085C_1v90` | fa48aaf | run |
+| crossings | `make crossings` | `signoff sim -j 1 benches/records.toml blk_tgate blk_ota blk_ota_os blk_cmfb blk_bias blk_cmp blk_dac blk_clk blk_bank --corner ss_n40C_1v70,ff_085C_1v70,ss_085C_1v70,ff_n40C_1v90,ss_n40C_1v70_rclow,ff_085C_1v90_rchigh --out build/records/crossings` |  | not run yet |
+| filter_ss_n40C_1v70 | `make crossings-filter CROSS=ss_n40C_1v70` | `signoff sim -j 1 benches/records.toml tone cal --corner ss_n40C_1v70 --samples 0 --out build/records/filter_ss_n40C_1v70` |  | not run yet |
+| filter_ff_085C_1v70 | `make crossings-filter CROSS=ff_085C_1v70` | `signoff sim -j 1 benches/records.toml tone cal --corner ff_085C_1v70 --samples 0 --out build/records/filter_ff_085C_1v70` |  | not run yet |
+| filter_ss_085C_1v70 | `make crossings-filter CROSS=ss_085C_1v70` | `signoff sim -j 1 benches/records.toml tone cal --corner ss_085C_1v70 --samples 0 --out build/records/filter_ss_085C_1v70` |  | not run yet |
+| filter_ff_n40C_1v90 | `make crossings-filter CROSS=ff_n40C_1v90` | `signoff sim -j 1 benches/records.toml tone cal --corner ff_n40C_1v90 --samples 0 --out build/records/filter_ff_n40C_1v90` |  | not run yet |
+| filter_ss_n40C_1v70_rclow | `make crossings-filter CROSS=ss_n40C_1v70_rclow` | `signoff sim -j 1 benches/records.toml tone cal --corner ss_n40C_1v70_rclow --samples 0 --out build/records/filter_ss_n40C_1v70_rclow` |  | not run yet |
+| filter_ff_085C_1v90_rchigh | `make crossings-filter CROSS=ff_085C_1v90_rchigh` | `signoff sim -j 1 benches/records.toml tone cal --corner ff_085C_1v90_rchigh --samples 0 --out build/records/filter_ff_085C_1v90_rchigh` |  | not run yet |
+| calmc_ss_n40C_1v70 | `make crossings-mc` | `signoff sim -j 1 signoff/wicfilt.toml cal --corner ss_n40C_1v70 --samples 4 --out build/records/calmc_ss_n40C_1v70` |  | not run yet |
+| calmc_ff_085C_1v90 | `make crossings-mc` | `signoff sim -j 1 signoff/wicfilt.toml cal --corner ff_085C_1v90 --samples 4 --out build/records/calmc_ff_085C_1v90` |  | not run yet |

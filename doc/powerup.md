@@ -22,15 +22,15 @@ within +-1 mV and the codes should equal those of the normal order at the same c
 
 | corner | order | code1 | code2 | offset_mv | cycles | startup_us | codes as normal | result | source |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt_027C_1v80 | normal | 32 | 32 | 0.1084 | 125 | 2.211 | (reference) | pass | schematic, sampbank extracted |
-| tt_027C_1v80 | rst90 | 32 | 32 | 0.1108 | 125.5 | 2.212 | same | pass | schematic, sampbank extracted |
-| tt_027C_1v80 | clklate | 32 | 32 | 0.1108 | 125 | 2.306 | same | pass | schematic, sampbank extracted |
-| ss_n40C_1v70 | normal | 32 | 32 | 0.0355 | 125 | 2.311 | (reference) | pass | schematic, sampbank extracted |
-| ss_n40C_1v70 | rst90 | 32 | 32 | 0.03653 | 125.5 | 2.311 | same | pass | schematic, sampbank extracted |
-| ss_n40C_1v70 | clklate | 32 | 32 | 0.03651 | 125 | 2.248 | same | pass | schematic, sampbank extracted |
-| ff_085C_1v90 | normal | 32 | 32 | 0.2307 | 125 | 2.023 | (reference) | pass | schematic, sampbank extracted |
-| ff_085C_1v90 | rst90 | 32 | 32 | 0.2362 | 125.5 | 2.024 | same | pass | schematic, sampbank extracted |
-| ff_085C_1v90 | clklate | 32 | 32 | 0.2361 | 125 | 2.502 | same | pass | schematic, sampbank extracted |
+| tt_027C_1v80 | normal | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet |
+| tt_027C_1v80 | rst90 | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet |
+| tt_027C_1v80 | clklate | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet |
+| ss_n40C_1v70 | normal | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet |
+| ss_n40C_1v70 | rst90 | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet |
+| ss_n40C_1v70 | clklate | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet |
+| ff_085C_1v90 | normal | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet |
+| ff_085C_1v90 | rst90 | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet |
+| ff_085C_1v90 | clklate | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet |
 
 ## Short runs
 
@@ -52,4 +52,4 @@ sign-off run whose folder is build/signoff/wicfilt (`make test`): the same deck 
 
 | run | make target | signoff command | commit | state |
 | --- | --- | --- | --- | --- |
-| powerup | `make powerup` | `signoff sim -j 2 benches/records.toml cal_rst90 cal_clklate --corner tt_027C_1v80,ss_n40C_1v70,ff_085C_1v90 --samples 0 --out build/records/powerup` | fa48aaf | run |
+| powerup | `make powerup` | `signoff sim -j 1 benches/records.toml cal_rst90 cal_clklate --corner tt_027C_1v80,ss_n40C_1v70,ff_085C_1v90 --samples 0 --out build/records/powerup` |  | not run yet |

@@ -15,94 +15,178 @@ the offset, which is judged.
 
 ## Verdict
 
-No figure moved by more than a tenth of its margin: the setting is taken.
+The setting is not taken: these figures moved by more than a tenth of their margin, or were not
+compared (a run missing or with no figure):
+
+- cal tt_027C_1v80 offset_mv: not compared
+- cal tt_027C_1v80 offset_untrimmed_mv: not compared
+- cal tt_027C_1v80 code1: not compared
+- cal tt_027C_1v80 code2: not compared
+- cal tt_027C_1v80 cycles: not compared
+- cal tt_027C_1v80 startup_us: not compared
+- cal tt_027C_1v80_sample_1 offset_mv: not compared
+- cal tt_027C_1v80_sample_1 offset_untrimmed_mv: not compared
+- cal tt_027C_1v80_sample_1 code1: not compared
+- cal tt_027C_1v80_sample_1 code2: not compared
+- cal tt_027C_1v80_sample_1 cycles: not compared
+- cal tt_027C_1v80_sample_1 startup_us: not compared
+- cal tt_027C_1v80_sample_2 offset_mv: not compared
+- cal tt_027C_1v80_sample_2 offset_untrimmed_mv: not compared
+- cal tt_027C_1v80_sample_2 code1: not compared
+- cal tt_027C_1v80_sample_2 code2: not compared
+- cal tt_027C_1v80_sample_2 cycles: not compared
+- cal tt_027C_1v80_sample_2 startup_us: not compared
+- cal tt_027C_1v80_sample_3 offset_mv: not compared
+- cal tt_027C_1v80_sample_3 offset_untrimmed_mv: not compared
+- cal tt_027C_1v80_sample_3 code1: not compared
+- cal tt_027C_1v80_sample_3 code2: not compared
+- cal tt_027C_1v80_sample_3 cycles: not compared
+- cal tt_027C_1v80_sample_3 startup_us: not compared
+- cal tt_027C_1v80_sample_4 offset_mv: not compared
+- cal tt_027C_1v80_sample_4 offset_untrimmed_mv: not compared
+- cal tt_027C_1v80_sample_4 code1: not compared
+- cal tt_027C_1v80_sample_4 code2: not compared
+- cal tt_027C_1v80_sample_4 cycles: not compared
+- cal tt_027C_1v80_sample_4 startup_us: not compared
+- cal tt_027C_1v80_sample_5 offset_mv: not compared
+- cal tt_027C_1v80_sample_5 offset_untrimmed_mv: not compared
+- cal tt_027C_1v80_sample_5 code1: not compared
+- cal tt_027C_1v80_sample_5 code2: not compared
+- cal tt_027C_1v80_sample_5 cycles: not compared
+- cal tt_027C_1v80_sample_5 startup_us: not compared
+- cal tt_027C_1v80_sample_6 offset_mv: not compared
+- cal tt_027C_1v80_sample_6 offset_untrimmed_mv: not compared
+- cal tt_027C_1v80_sample_6 code1: not compared
+- cal tt_027C_1v80_sample_6 code2: not compared
+- cal tt_027C_1v80_sample_6 cycles: not compared
+- cal tt_027C_1v80_sample_6 startup_us: not compared
+- cal tt_027C_1v80_sample_7 offset_mv: not compared
+- cal tt_027C_1v80_sample_7 offset_untrimmed_mv: not compared
+- cal tt_027C_1v80_sample_7 code1: not compared
+- cal tt_027C_1v80_sample_7 code2: not compared
+- cal tt_027C_1v80_sample_7 cycles: not compared
+- cal tt_027C_1v80_sample_7 startup_us: not compared
+- cal tt_027C_1v80_sample_8 offset_mv: not compared
+- cal tt_027C_1v80_sample_8 offset_untrimmed_mv: not compared
+- cal tt_027C_1v80_sample_8 code1: not compared
+- cal tt_027C_1v80_sample_8 code2: not compared
+- cal tt_027C_1v80_sample_8 cycles: not compared
+- cal tt_027C_1v80_sample_8 startup_us: not compared
+- cal ss_n40C_1v70 offset_mv: not compared
+- cal ss_n40C_1v70 offset_untrimmed_mv: not compared
+- cal ss_n40C_1v70 code1: not compared
+- cal ss_n40C_1v70 code2: not compared
+- cal ss_n40C_1v70 cycles: not compared
+- cal ss_n40C_1v70 startup_us: not compared
+- cal ff_085C_1v90 offset_mv: not compared
+- cal ff_085C_1v90 offset_untrimmed_mv: not compared
+- cal ff_085C_1v90 code1: not compared
+- cal ff_085C_1v90 code2: not compared
+- cal ff_085C_1v90 cycles: not compared
+- cal ff_085C_1v90 startup_us: not compared
+- tone tt_027C_1v80 gain_db: not compared
+- tone tt_027C_1v80 thd_dbc: not compared
+- tone tt_027C_1v80 image_dbc: not compared
+- tone tt_027C_1v80 power_mw: not compared
+- tone ss_n40C_1v70 gain_db: not compared
+- tone ss_n40C_1v70 thd_dbc: not compared
+- tone ss_n40C_1v70 image_dbc: not compared
+- tone ss_n40C_1v70 power_mw: not compared
+- tone ff_085C_1v90 gain_db: not compared
+- tone ff_085C_1v90 thd_dbc: not compared
+- tone ff_085C_1v90 image_dbc: not compared
+- tone ff_085C_1v90 power_mw: not compared
+- tones tt_027C_1v80 f3db_khz: not compared
+- tones ss_n40C_1v70 f3db_khz: not compared
+- tones ff_085C_1v90 f3db_khz: not compared
+- run tt_027C_1v80 gain_db: not compared
 
 ## Figures
 
 | bench | point | figure | reltol 1e-4 | reltol 1e-3 | move | allowed move | result |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| cal | tt_027C_1v80 | offset_mv | 0.1101 | 0.1089 | -0.001193 | 0.08899 | pass |
-| cal | tt_027C_1v80 | offset_untrimmed_mv | 0.1101 | 0.1089 | -0.001266 | no row | listed |
-| cal | tt_027C_1v80 | code1 | 32 | 32 | 0 | no row | listed |
-| cal | tt_027C_1v80 | code2 | 32 | 32 | 0 | no row | listed |
-| cal | tt_027C_1v80 | cycles | 125 | 125 | 0 | 13.1 | pass |
-| cal | tt_027C_1v80 | startup_us | 2.212 | 2.212 | 0.00043 | 0.7788 | pass |
-| cal | tt_027C_1v80_sample_1 | offset_mv | 0.3345 | 0.3326 | -0.001936 | 0.06655 | pass |
-| cal | tt_027C_1v80_sample_1 | offset_untrimmed_mv | 1.672 | 1.669 | -0.00278 | no row | listed |
-| cal | tt_027C_1v80_sample_1 | code1 | 30 | 30 | 0 | no row | listed |
-| cal | tt_027C_1v80_sample_1 | code2 | 27 | 27 | 0 | no row | listed |
-| cal | tt_027C_1v80_sample_1 | cycles | 125 | 125 | 0 | 13.1 | pass |
-| cal | tt_027C_1v80_sample_1 | startup_us | 2.29 | 2.289 | -0.00018 | 0.771 | pass |
-| cal | tt_027C_1v80_sample_2 | offset_mv | 0.1047 | 0.1025 | -0.002258 | 0.08953 | pass |
-| cal | tt_027C_1v80_sample_2 | offset_untrimmed_mv | -1.498 | -1.5 | -0.00218 | no row | listed |
-| cal | tt_027C_1v80_sample_2 | code1 | 36 | 36 | 0 | no row | listed |
-| cal | tt_027C_1v80_sample_2 | code2 | 31 | 31 | 0 | no row | listed |
-| cal | tt_027C_1v80_sample_2 | cycles | 125 | 125 | 0 | 13.1 | pass |
-| cal | tt_027C_1v80_sample_2 | startup_us | 2.211 | 2.211 | 0.00051 | 0.7789 | pass |
-| cal | tt_027C_1v80_sample_3 | offset_mv | 0.1814 | 0.1789 | -0.002462 | 0.08186 | pass |
-| cal | tt_027C_1v80_sample_3 | offset_untrimmed_mv | 2.153 | 2.151 | -0.00213 | no row | listed |
-| cal | tt_027C_1v80_sample_3 | code1 | 27 | 27 | 0 | no row | listed |
-| cal | tt_027C_1v80_sample_3 | code2 | 32 | 32 | 0 | no row | listed |
-| cal | tt_027C_1v80_sample_3 | cycles | 125 | 125 | 0 | 13.1 | pass |
-| cal | tt_027C_1v80_sample_3 | startup_us | 2.216 | 2.216 | 0.00041 | 0.7784 | pass |
-| cal | tt_027C_1v80_sample_4 | offset_mv | 0.3099 | 0.3082 | -0.001618 | 0.06901 | pass |
-| cal | tt_027C_1v80_sample_4 | offset_untrimmed_mv | -0.4708 | -0.473 | -0.002172 | no row | listed |
-| cal | tt_027C_1v80_sample_4 | code1 | 35 | 35 | 0 | no row | listed |
-| cal | tt_027C_1v80_sample_4 | code2 | 28 | 28 | 0 | no row | listed |
-| cal | tt_027C_1v80_sample_4 | cycles | 125 | 125 | 0 | 13.1 | pass |
-| cal | tt_027C_1v80_sample_4 | startup_us | 2.201 | 2.201 | -1e-05 | 0.7799 | pass |
-| cal | tt_027C_1v80_sample_5 | offset_mv | 0.1506 | 0.1485 | -0.002037 | 0.08494 | pass |
-| cal | tt_027C_1v80_sample_5 | offset_untrimmed_mv | 0.2769 | 0.2747 | -0.002141 | no row | listed |
-| cal | tt_027C_1v80_sample_5 | code1 | 32 | 32 | 0 | no row | listed |
-| cal | tt_027C_1v80_sample_5 | code2 | 31 | 31 | 0 | no row | listed |
-| cal | tt_027C_1v80_sample_5 | cycles | 125 | 125 | 0 | 13.1 | pass |
-| cal | tt_027C_1v80_sample_5 | startup_us | 2.135 | 2.135 | 0 | 0.7865 | pass |
-| cal | tt_027C_1v80_sample_6 | offset_mv | -0.1289 | -0.1318 | -0.002848 | 0.08711 | pass |
-| cal | tt_027C_1v80_sample_6 | offset_untrimmed_mv | -1.587 | -1.59 | -0.00309 | no row | listed |
-| cal | tt_027C_1v80_sample_6 | code1 | 38 | 38 | 0 | no row | listed |
-| cal | tt_027C_1v80_sample_6 | code2 | 23 | 23 | 0 | no row | listed |
-| cal | tt_027C_1v80_sample_6 | cycles | 125 | 125 | 0 | 13.1 | pass |
-| cal | tt_027C_1v80_sample_6 | startup_us | 2.261 | 2.261 | 0.00033 | 0.7739 | pass |
-| cal | tt_027C_1v80_sample_7 | offset_mv | 0.09837 | 0.09621 | -0.002156 | 0.09016 | pass |
-| cal | tt_027C_1v80_sample_7 | offset_untrimmed_mv | 0.05679 | 0.05432 | -0.002474 | no row | listed |
-| cal | tt_027C_1v80_sample_7 | code1 | 35 | 35 | 0 | no row | listed |
-| cal | tt_027C_1v80_sample_7 | code2 | 22 | 22 | 0 | no row | listed |
-| cal | tt_027C_1v80_sample_7 | cycles | 125 | 125 | 0 | 13.1 | pass |
-| cal | tt_027C_1v80_sample_7 | startup_us | 2.188 | 2.188 | 0.00035 | 0.7812 | pass |
-| cal | tt_027C_1v80_sample_8 | offset_mv | 0.1585 | 0.1557 | -0.002852 | 0.08415 | pass |
-| cal | tt_027C_1v80_sample_8 | offset_untrimmed_mv | 2.541 | 2.538 | -0.00232 | no row | listed |
-| cal | tt_027C_1v80_sample_8 | code1 | 25 | 25 | 0 | no row | listed |
-| cal | tt_027C_1v80_sample_8 | code2 | 36 | 36 | 0 | no row | listed |
-| cal | tt_027C_1v80_sample_8 | cycles | 125 | 125 | 0 | 13.1 | pass |
-| cal | tt_027C_1v80_sample_8 | startup_us | 2.24 | 2.241 | 0.00036 | 0.776 | pass |
-| cal | ss_n40C_1v70 | offset_mv | 0.03555 | 0.03532 | -0.0002269 | 0.09645 | pass |
-| cal | ss_n40C_1v70 | offset_untrimmed_mv | 0.03554 | 0.03546 | -8.62e-05 | no row | listed |
-| cal | ss_n40C_1v70 | code1 | 32 | 32 | 0 | no row | listed |
-| cal | ss_n40C_1v70 | code2 | 32 | 32 | 0 | no row | listed |
-| cal | ss_n40C_1v70 | cycles | 125 | 125 | 0 | 13.1 | pass |
-| cal | ss_n40C_1v70 | startup_us | 2.31 | 2.311 | 0.0007 | 0.769 | pass |
-| cal | ff_085C_1v90 | offset_mv | 0.2325 | 0.229 | -0.00348 | 0.07675 | pass |
-| cal | ff_085C_1v90 | offset_untrimmed_mv | 0.2324 | 0.2296 | -0.002808 | no row | listed |
-| cal | ff_085C_1v90 | code1 | 32 | 32 | 0 | no row | listed |
-| cal | ff_085C_1v90 | code2 | 32 | 32 | 0 | no row | listed |
-| cal | ff_085C_1v90 | cycles | 125 | 125 | 0 | 13.1 | pass |
-| cal | ff_085C_1v90 | startup_us | 2.024 | 2.023 | -0.00042 | 0.7976 | pass |
-| tone | tt_027C_1v80 | gain_db | -0.05356 | -0.05355 | 6e-06 | 0.01964 | pass |
-| tone | tt_027C_1v80 | thd_dbc | -100.8 | -101.2 | -0.342 | 4.083 | pass |
-| tone | tt_027C_1v80 | image_dbc | -115.6 | -116.2 | -0.545 | 6.964 | pass |
-| tone | tt_027C_1v80 | power_mw | 0.5377 | 0.5378 | 0.0001188 | 0.1462 | pass |
-| tone | ss_n40C_1v70 | gain_db | -0.05056 | -0.05056 | -7.4e-06 | 0.01994 | pass |
-| tone | ss_n40C_1v70 | thd_dbc | -82.65 | -82.62 | 0.0368 | 2.265 | pass |
-| tone | ss_n40C_1v70 | image_dbc | -116.8 | -119.3 | -2.528 | 7.079 | pass |
-| tone | ss_n40C_1v70 | power_mw | 0.4857 | 0.4858 | 1.258e-05 | 0.1514 | pass |
-| tone | ff_085C_1v90 | gain_db | -0.05737 | -0.05736 | 1.13e-05 | 0.01926 | pass |
-| tone | ff_085C_1v90 | thd_dbc | -97.69 | -97.9 | -0.2099 | 3.769 | pass |
-| tone | ff_085C_1v90 | image_dbc | -115.4 | -115.7 | -0.296 | 6.941 | pass |
-| tone | ff_085C_1v90 | power_mw | 0.6042 | 0.6045 | 0.0003076 | 0.1396 | pass |
-| tones | tt_027C_1v80 | f3db_khz | 501.6 | 501.6 | -0.002 | 2.344 | pass |
-| tones | ss_n40C_1v70 | f3db_khz | 501.6 | 501.6 | -0.002 | 2.344 | pass |
-| tones | ff_085C_1v90 | f3db_khz | 501.4 | 501.4 | 0 | 2.365 | pass |
-| run | tt_027C_1v80 | gain_db | -0.05356 | -0.05356 | 4e-06 | 0.01964 | pass |
+| cal | tt_027C_1v80 | offset_mv | none | none | no figure |  | FAIL: not compared |
+| cal | tt_027C_1v80 | offset_untrimmed_mv | none | none | no figure |  | FAIL: not compared |
+| cal | tt_027C_1v80 | code1 | none | none | no figure |  | FAIL: not compared |
+| cal | tt_027C_1v80 | code2 | none | none | no figure |  | FAIL: not compared |
+| cal | tt_027C_1v80 | cycles | none | none | no figure |  | FAIL: not compared |
+| cal | tt_027C_1v80 | startup_us | none | none | no figure |  | FAIL: not compared |
+| cal | tt_027C_1v80_sample_1 | offset_mv | none | none | no figure |  | FAIL: not compared |
+| cal | tt_027C_1v80_sample_1 | offset_untrimmed_mv | none | none | no figure |  | FAIL: not compared |
+| cal | tt_027C_1v80_sample_1 | code1 | none | none | no figure |  | FAIL: not compared |
+| cal | tt_027C_1v80_sample_1 | code2 | none | none | no figure |  | FAIL: not compared |
+| cal | tt_027C_1v80_sample_1 | cycles | none | none | no figure |  | FAIL: not compared |
+| cal | tt_027C_1v80_sample_1 | startup_us | none | none | no figure |  | FAIL: not compared |
+| cal | tt_027C_1v80_sample_2 | offset_mv | none | none | no figure |  | FAIL: not compared |
+| cal | tt_027C_1v80_sample_2 | offset_untrimmed_mv | none | none | no figure |  | FAIL: not compared |
+| cal | tt_027C_1v80_sample_2 | code1 | none | none | no figure |  | FAIL: not compared |
+| cal | tt_027C_1v80_sample_2 | code2 | none | none | no figure |  | FAIL: not compared |
+| cal | tt_027C_1v80_sample_2 | cycles | none | none | no figure |  | FAIL: not compared |
+| cal | tt_027C_1v80_sample_2 | startup_us | none | none | no figure |  | FAIL: not compared |
+| cal | tt_027C_1v80_sample_3 | offset_mv | none | none | no figure |  | FAIL: not compared |
+| cal | tt_027C_1v80_sample_3 | offset_untrimmed_mv | none | none | no figure |  | FAIL: not compared |
+| cal | tt_027C_1v80_sample_3 | code1 | none | none | no figure |  | FAIL: not compared |
+| cal | tt_027C_1v80_sample_3 | code2 | none | none | no figure |  | FAIL: not compared |
+| cal | tt_027C_1v80_sample_3 | cycles | none | none | no figure |  | FAIL: not compared |
+| cal | tt_027C_1v80_sample_3 | startup_us | none | none | no figure |  | FAIL: not compared |
+| cal | tt_027C_1v80_sample_4 | offset_mv | none | none | no figure |  | FAIL: not compared |
+| cal | tt_027C_1v80_sample_4 | offset_untrimmed_mv | none | none | no figure |  | FAIL: not compared |
+| cal | tt_027C_1v80_sample_4 | code1 | none | none | no figure |  | FAIL: not compared |
+| cal | tt_027C_1v80_sample_4 | code2 | none | none | no figure |  | FAIL: not compared |
+| cal | tt_027C_1v80_sample_4 | cycles | none | none | no figure |  | FAIL: not compared |
+| cal | tt_027C_1v80_sample_4 | startup_us | none | none | no figure |  | FAIL: not compared |
+| cal | tt_027C_1v80_sample_5 | offset_mv | none | none | no figure |  | FAIL: not compared |
+| cal | tt_027C_1v80_sample_5 | offset_untrimmed_mv | none | none | no figure |  | FAIL: not compared |
+| cal | tt_027C_1v80_sample_5 | code1 | none | none | no figure |  | FAIL: not compared |
+| cal | tt_027C_1v80_sample_5 | code2 | none | none | no figure |  | FAIL: not compared |
+| cal | tt_027C_1v80_sample_5 | cycles | none | none | no figure |  | FAIL: not compared |
+| cal | tt_027C_1v80_sample_5 | startup_us | none | none | no figure |  | FAIL: not compared |
+| cal | tt_027C_1v80_sample_6 | offset_mv | none | none | no figure |  | FAIL: not compared |
+| cal | tt_027C_1v80_sample_6 | offset_untrimmed_mv | none | none | no figure |  | FAIL: not compared |
+| cal | tt_027C_1v80_sample_6 | code1 | none | none | no figure |  | FAIL: not compared |
+| cal | tt_027C_1v80_sample_6 | code2 | none | none | no figure |  | FAIL: not compared |
+| cal | tt_027C_1v80_sample_6 | cycles | none | none | no figure |  | FAIL: not compared |
+| cal | tt_027C_1v80_sample_6 | startup_us | none | none | no figure |  | FAIL: not compared |
+| cal | tt_027C_1v80_sample_7 | offset_mv | none | none | no figure |  | FAIL: not compared |
+| cal | tt_027C_1v80_sample_7 | offset_untrimmed_mv | none | none | no figure |  | FAIL: not compared |
+| cal | tt_027C_1v80_sample_7 | code1 | none | none | no figure |  | FAIL: not compared |
+| cal | tt_027C_1v80_sample_7 | code2 | none | none | no figure |  | FAIL: not compared |
+| cal | tt_027C_1v80_sample_7 | cycles | none | none | no figure |  | FAIL: not compared |
+| cal | tt_027C_1v80_sample_7 | startup_us | none | none | no figure |  | FAIL: not compared |
+| cal | tt_027C_1v80_sample_8 | offset_mv | none | none | no figure |  | FAIL: not compared |
+| cal | tt_027C_1v80_sample_8 | offset_untrimmed_mv | none | none | no figure |  | FAIL: not compared |
+| cal | tt_027C_1v80_sample_8 | code1 | none | none | no figure |  | FAIL: not compared |
+| cal | tt_027C_1v80_sample_8 | code2 | none | none | no figure |  | FAIL: not compared |
+| cal | tt_027C_1v80_sample_8 | cycles | none | none | no figure |  | FAIL: not compared |
+| cal | tt_027C_1v80_sample_8 | startup_us | none | none | no figure |  | FAIL: not compared |
+| cal | ss_n40C_1v70 | offset_mv | none | none | no figure |  | FAIL: not compared |
+| cal | ss_n40C_1v70 | offset_untrimmed_mv | none | none | no figure |  | FAIL: not compared |
+| cal | ss_n40C_1v70 | code1 | none | none | no figure |  | FAIL: not compared |
+| cal | ss_n40C_1v70 | code2 | none | none | no figure |  | FAIL: not compared |
+| cal | ss_n40C_1v70 | cycles | none | none | no figure |  | FAIL: not compared |
+| cal | ss_n40C_1v70 | startup_us | none | none | no figure |  | FAIL: not compared |
+| cal | ff_085C_1v90 | offset_mv | none | none | no figure |  | FAIL: not compared |
+| cal | ff_085C_1v90 | offset_untrimmed_mv | none | none | no figure |  | FAIL: not compared |
+| cal | ff_085C_1v90 | code1 | none | none | no figure |  | FAIL: not compared |
+| cal | ff_085C_1v90 | code2 | none | none | no figure |  | FAIL: not compared |
+| cal | ff_085C_1v90 | cycles | none | none | no figure |  | FAIL: not compared |
+| cal | ff_085C_1v90 | startup_us | none | none | no figure |  | FAIL: not compared |
+| tone | tt_027C_1v80 | gain_db | none | none | no figure |  | FAIL: not compared |
+| tone | tt_027C_1v80 | thd_dbc | none | none | no figure |  | FAIL: not compared |
+| tone | tt_027C_1v80 | image_dbc | none | none | no figure |  | FAIL: not compared |
+| tone | tt_027C_1v80 | power_mw | none | none | no figure |  | FAIL: not compared |
+| tone | ss_n40C_1v70 | gain_db | none | none | no figure |  | FAIL: not compared |
+| tone | ss_n40C_1v70 | thd_dbc | none | none | no figure |  | FAIL: not compared |
+| tone | ss_n40C_1v70 | image_dbc | none | none | no figure |  | FAIL: not compared |
+| tone | ss_n40C_1v70 | power_mw | none | none | no figure |  | FAIL: not compared |
+| tone | ff_085C_1v90 | gain_db | none | none | no figure |  | FAIL: not compared |
+| tone | ff_085C_1v90 | thd_dbc | none | none | no figure |  | FAIL: not compared |
+| tone | ff_085C_1v90 | image_dbc | none | none | no figure |  | FAIL: not compared |
+| tone | ff_085C_1v90 | power_mw | none | none | no figure |  | FAIL: not compared |
+| tones | tt_027C_1v80 | f3db_khz | none | none | no figure |  | FAIL: not compared |
+| tones | ss_n40C_1v70 | f3db_khz | none | none | no figure |  | FAIL: not compared |
+| tones | ff_085C_1v90 | f3db_khz | none | none | no figure |  | FAIL: not compared |
+| run | tt_027C_1v80 | gain_db | none | none | no figure |  | FAIL: not compared |
 
 ## Time
 
@@ -115,5 +199,5 @@ build/records/speed_1e-4 holds the logs of the cal, run, tone and tones runs of 
 command ran inside make test); build/records/speed_1e-3 is the run with the decks at reltol = 1e-3,
 moved there from its --out folder. The command of each is in NAME.cmd beside it.
 
-- speed_1e-4: `signoff run signoff/wicfilt.toml`
-- speed_1e-3: `signoff sim -j 8 signoff/wicfilt.toml cal tone tones run --out build/speed`
+- speed_1e-4: not run yet
+- speed_1e-3: not run yet

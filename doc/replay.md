@@ -64,12 +64,13 @@ seeds 70001 and 70002). The replay therefore runs with `--samples 0`, which serv
 header, and picks the part with `--at part=K`. replay.tcl switches mismatch on in that header
 (MC_MM_SWITCH = 1) and sets the seed to K, and fails if either line is not found exactly once. The
 table compares the untrimmed offset of the first chosen part at tt, 27 C, 1.8 V, drawn that way
-(hold_part), with the same part as signoff's own sample K of the hold deck, and with cal's bypass
-in the mismatch record.
+(hold_part), with signoff's own sample K of the hold deck. The two must agree to every printed
+digit. Cal's bypass in the mismatch record runs the whole filter, so it differs by a few uV, as in
+the check of the hold deck above.
 
-| part | replay header, hold deck (mV) | signoff sample, hold deck (mV) | mismatch record, cal bypass (mV) | source |
-| --- | --- | --- | --- | --- |
-| 7 | not run yet (run part_check) | not run yet (run sample_check) | 0.05409 (run mc) | not run yet |
+| part | replay header, hold deck (mV) | signoff sample, hold deck (mV) | mismatch record, cal bypass (mV) | same part | source |
+| --- | --- | --- | --- | --- | --- |
+| 7 | 0.05385 (run part_check) | 0.05385 (run sample_check) | 0.05409 (run mc) | yes, to every printed digit | schematic, sampbank extracted |
 
 ## Replay
 
@@ -81,16 +82,22 @@ held offset to +-1 mV.
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
 | 7 | -40 C, 1.8 V | 85 C, 1.8 V | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet |
 | 7 | 85 C, 1.8 V | -40 C, 1.8 V | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet |
-| 7 | 27 C, 1.7 V | 27 C, 1.9 V | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet |
+| 7 | 27 C, 1.7 V | 27 C, 1.9 V | no figure | no figure | no figure | no figure | no figure | no figure | FAIL: the run printed no figure | schematic, sampbank extracted |
 | 7 | 27 C, 1.9 V | 27 C, 1.7 V | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet |
 | 6 | -40 C, 1.8 V | 85 C, 1.8 V | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet |
 | 6 | 85 C, 1.8 V | -40 C, 1.8 V | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet |
 | 6 | 27 C, 1.7 V | 27 C, 1.9 V | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet |
 | 6 | 27 C, 1.9 V | 27 C, 1.7 V | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet |
 
+These points missed:
+
+- part 7 at tt_027C_1v70: the run printed no figure
+
 ## Nominal check of the hold deck
 
-Not run yet (run hold_tt).
+At tt, 27 C, with no mismatch and mid-scale codes (100000, 100000), hold.sp gives an offset of
+0.1077 mV, which moves by -1.407 uV over its last 0.8 us (settle_uv). Source
+schematic, sampbank extracted, run hold_tt.
 
 ## Runs
 
@@ -103,7 +110,7 @@ run again.
 
 | run | make target | signoff command | commit | state |
 | --- | --- | --- | --- | --- |
-| hold_tt | `tclsh tools/records.tcl holdcheck` | `signoff sim -j 2 benches/records.toml hold --corner tt_027C_1v80 --out build/records/hold_tt` |  | not run yet |
-| sample_check | `tclsh tools/records.tcl partcheck` | `signoff sim -j 2 benches/records.toml hold --corner tt_027C_1v80 --samples 7 --out build/records/sample_check` |  | not run yet |
-| part_check | `tclsh tools/records.tcl partcheck` | `signoff sim -j 2 benches/records.toml hold_part --corner tt_027C_1v80 --samples 0 --at part=7 --out build/records/part_check` |  | not run yet |
-| replay | `make replay` | `signoff sim -j 2 benches/records.toml replay --corner tt_n40C_1v80,tt_085C_1v80,tt_027C_1v70,tt_027C_1v90 --samples 0 --at part=7,6 --out build/records/replay` |  | not run yet |
+| hold_tt | `tclsh tools/records.tcl holdcheck` | `signoff sim -j 1 benches/records.toml hold --corner tt_027C_1v80 --out build/records/hold_tt` | 05930d6 | run |
+| sample_check | `tclsh tools/records.tcl partcheck` | `signoff sim -j 2 benches/records.toml hold --corner tt_027C_1v80 --samples 7 --out build/hold7` (moved to build/records/sample_check) | 125d896 | run |
+| part_check | `tclsh tools/records.tcl partcheck` | `signoff sim -j 1 benches/records.toml hold_part --corner tt_027C_1v80 --samples 0 --at part=7 --out build/records/part_check` | 05930d6 | run |
+| replay | `make replay` | `signoff sim -j 2 benches/records.toml replay --corner tt_027C_1v70 --samples 0 --at part=7 --out build/records/replay` | 05930d6 | run |
