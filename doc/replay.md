@@ -82,16 +82,12 @@ held offset to +-1 mV.
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
 | 7 | -40 C, 1.8 V | 85 C, 1.8 V | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet |
 | 7 | 85 C, 1.8 V | -40 C, 1.8 V | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet |
-| 7 | 27 C, 1.7 V | 27 C, 1.9 V | no figure | no figure | no figure | no figure | no figure | no figure | FAIL: the run printed no figure | schematic, sampbank extracted |
+| 7 | 27 C, 1.7 V | 27 C, 1.9 V | 0.05012 | 35 | 22 | 0.08704 | 0.08902 | 0.09807 | pass | schematic, sampbank extracted |
 | 7 | 27 C, 1.9 V | 27 C, 1.7 V | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet |
 | 6 | -40 C, 1.8 V | 85 C, 1.8 V | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet |
 | 6 | 85 C, 1.8 V | -40 C, 1.8 V | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet |
 | 6 | 27 C, 1.7 V | 27 C, 1.9 V | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet |
 | 6 | 27 C, 1.9 V | 27 C, 1.7 V | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet |
-
-These points missed:
-
-- part 7 at tt_027C_1v70: the run printed no figure
 
 ## Nominal check of the hold deck
 
