@@ -84,6 +84,8 @@ powerup: $(RECORDS_DEPS)
 calgain: $(RECORDS_DEPS)
 	$(RECORDS) calgain
 
+# the trim replay of the two parts farthest from mid-scale, every corner (doc/replay.md); one point
+# alone is tclsh tools/records.tcl replay CORNER PART
 replay: $(RECORDS_DEPS)
 	$(RECORDS) replay
 
