@@ -169,3 +169,15 @@ run that made them and say whether the drawn bank was its schematic or its extra
    continuous-time Butterworth. Fix: the loop is all-pole, so 1/|H|^2 is exactly a quadratic in
    cos w and three or more tones fix it. The tones post now uses that fit, the same one that the
    model bench uses, and its tests check it to 1e-5 on the loop's own response.
+28. **OTA2's integration gain in calibration is below its budget** (make calgain on 9cadd15,
+   blk_calgain at the sign-off corners, bank extracted). The architecture asks for A_eff >= 400
+   at every corner, so that a 4.5-sigma comparator offset stays under 0.2 LSB. Run to its end
+   on the whole open-loop filter, blk_calgain gives 385, 368 and 395 for OTA2 at tt, ss and ff
+   (511, 477 and 532 for OTA1). The formula A0 (1 - exp(-w_u t / A0)) into 0.3 pF had given 870
+   to 1010. Cause: OTA2 integrates into the 1 pF ADC load and the switching banks, so its unity
+   gain frequency at that load is near 70 MHz and 900 ns of integration stays close to w_u t.
+   With the comparator's measured offset sigma of 2.37 mV, the 4.5-sigma term is 29 uV at ss, or
+   0.23 LSB, against the budget's 0.2. The trimmed offset is still well inside its row (the
+   mismatch record's worst is +0.332 mV). Not mended yet: one more integration cycle (N_I = 5,
+   12 more cycles of calibration) would give about 440 at ss by the same formula, and it is on the
+   pending list.
