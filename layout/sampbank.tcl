@@ -8,14 +8,26 @@ drc off
 snap internal
 load sampbank
 
+# Side P fills the lower half and side N is drawn as its mirror image about the horizontal centre
+# line, so each crossing, strap and feed of one side has its twin on the other. The switches and
+# columns of set B are the mirror image of set A's about the vertical centre line. Every shape goes
+# through the mirrors in force while it is drawn.
+set mid 36.9
+set axis 69.1
+set flip_x 0
+set flip_y 0
+proc tx {x} { expr {$::flip_x ? 2 * $::mid - $x : $x} }
+proc ty {y} { expr {$::flip_y ? 2 * $::axis - $y : $y} }
+
 # drawing helpers (um)
 proc internal {v} { expr {int(round($v * 200))} }
+proc spot {x y} { box [internal $x] [internal $y] [internal $x] [internal $y] }
 proc rect {layer x0 y0 x1 y1} {
+    lassign [list [tx $x0] [ty $y0] [tx $x1] [ty $y1]] x0 y0 x1 y1
     box [internal [expr {min($x0, $x1)}]] [internal [expr {min($y0, $y1)}]] \
         [internal [expr {max($x0, $x1)}]] [internal [expr {max($y0, $y1)}]]
     paint $layer
 }
-proc corner {x y} { box [internal $x] [internal $y] [internal $x] [internal $y] }
 proc pad {layer x y w {h ""}} {
     if {$h eq ""} { set h $w }
     rect $layer [expr {$x - $w / 2.}] [expr {$y - $h / 2.}] [expr {$x + $w / 2.}] [expr {$y + $h / 2.}]
@@ -30,256 +42,272 @@ proc via {n x y} {
     }
 }
 proc stack {from to x y} { for {set n [expr {$from + 1}]} {$n <= $to} {incr n} { via $n $x $y } }
-proc tag {name layer x y} { pad $layer $x $y 0.3; label $name c $layer }
+
+# port labels: the mirror of set A swaps the phases, the mirror of side P the side letter
+proc net {name} {
+    if {$::flip_x} { set name [string map {P1 P2 P2 P1 Z1 Z2 Z2 Z1} $name] }
+    if {$::flip_y} { set name [string map {INN INP FBP FBN V1P V1N VGP VGN} $name] }
+    return $name
+}
+proc tag {name layer x y} { pad $layer $x $y 0.3; label [net $name] c $layer }
 
 # Devices are placed by their own origin (a MIM unit: the centre of its top plate). gencell puts
-# the corner of the device's boundary at the box, so each kind has its offset.
+# the corner of the device's boundary at the box, so each kind has its offset. The generator's
+# transistor with its contacts swapped is its exact mirror image top to bottom, and a MIM unit is
+# symmetric top to bottom.
 set count 0
 array set devices {
-    cap {cap_mim_m3_1 2.7 2.7 {w 5 l 5}}
     gate_n {nfet_01v8_lvt 0.89 2.13 {w 3 l 0.35 topc 0 botc 1}}
     gate_p {pfet_01v8_lvt 0.89 3.655 {w 6 l 0.35 topc 1 botc 0}}
     plate_n {nfet_01v8_lvt 0.79 1.63 {w 2 l 0.15 topc 0 botc 1}}
 }
 proc device {kind x y} {
     lassign $::devices($kind) model dx dy parameters
-    corner [expr {$x - $dx}] [expr {$y - $dy}]
+    if {$::flip_y} { set parameters [string map {"topc 0 botc 1" "topc 1 botc 0" "topc 1 botc 0" "topc 0 botc 1"} $parameters] }
+    spot [expr {[tx $x] - $dx}] [expr {[ty $y] - $dy}]
     magic::gencell sky130::sky130_fd_pr__$model D[incr ::count] {*}$parameters
 }
 proc unit {x y flip} {
     # a flipped unit has its bottom-plate strip on the left
-    if {$flip} {
-        corner [expr {$x - 4.16}] [expr {$y - 2.7}]
+    set x [tx $x]
+    set y [ty $y]
+    if {$flip != $::flip_x} {
+        spot [expr {$x - 4.16}] [expr {$y - 2.7}]
         magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 D[incr ::count] w 5 l 5
         select cell D$::count
         sideways
         select clear
     } else {
-        device cap $x $y
+        spot [expr {$x - 2.7}] [expr {$y - 2.7}]
+        magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 D[incr ::count] w 5 l 5
     }
 }
 
-# array geometry
+# array geometry: rows 0 to 3 of side P from the centre line down, then the dummy row
 set pitch_x 8.2
 set pitch_y 10.4
-set mid 36.9
 proc X {c} { expr {$::pitch_x * $c} }
-proc Y {r} { expr {22.3 + (8 - $r) * $::pitch_y} }
+proc Y {r} { expr {$::axis - 5.2 - $r * $::pitch_y} }
 proc mirror {x} { expr {2 * $::mid - $x} }
 
-# Rows of the left half (the right half holds the other set of the same side). Each group sits in
-# four half-rows that pair up under a half turn about the array centre, and set B is the mirror image
-# of set A, so both sets share one centroid. C1 and C3 have 7 units: their odd units sit next to the
-# centre line, one row off the centroid (rows 5 and 4, 2 and 3).
-set groups {AP AN BP BN AN AP BN BP}
+# Groups of the left half by row (the right half holds the other set), and the unit kinds of the
+# left half from the outside in (the right half is its mirror image). Each set has two half-rows on
+# each half of the array, and the rows of set B on the left share one pattern, so the long tracks
+# and straps of those rows cross alike. C1 and C3 have 7 units: the odd one sits next to the centre
+# line, which puts each set's C1 and C3 centroids 0.59 um off the array's centre.
+set groups {AP BP AP BP}
 set patterns {
-    {1 Q 3 Q 1 1 Q 3 Q 1}
-    {1 Q 3 Q 1 1 Q 3 Q 1}
-    {3 1 Q 3 3 3 3 Q 1 3}
-    {3 1 Q 3 3 3 3 Q 1 3}
-    {3 1 Q 3 1 1 3 Q 1 3}
-    {3 1 Q 3 1 1 3 Q 1 3}
-    {1 Q 3 Q 1 1 Q 3 Q 1}
-    {1 Q 3 Q 1 1 Q 3 Q 1}
+    {1 3 3 Q Q}
+    {1 3 Q 3 1}
+    {1 3 Q 1 Q}
+    {1 3 Q 3 1}
 }
 # per row: left-plate track slots of set A and set B, and the top-plate strap offsets
-set slotsA {{0 2 4} {0 2 4} {0 2 4} {0 2 4} {0 2 4} {0 2 4} {1 3 5} {1 3 5}}
-set slotsB {{0 2 4} {0 2 4} {1 3 5} {1 3 5} {0 2 4} {0 2 4} {0 2 4} {0 2 4}}
-set strapA {3.2 3.2 3.2 3.2 3.2 3.2 -3.2 -3.2}
-set strapB {3.2 3.2 -3.2 -3.2 3.2 3.2 3.2 3.2}
+set slotsA {{0 2 4} {1 3 5} {0 2 4} {0 2 4}}
+set slotsB {{0 2 4} {0 2 4} {0 2 4} {1 3 5}}
+set strapA {3.2 -3.2 3.2 3.2}
+set strapB {3.2 3.2 3.2 -3.2}
 proc other {g} { string map {A B B A} $g }
 proc slot {r k} { expr {[Y $r] - 3.2 - 0.6 * $k} }
 
-# join columns of set A beyond the left dummies, and its feed tracks above the switches (set B:
+# join columns of set A beyond the left dummies, and their feed tracks above the switches (set B:
 # mirror image)
-array set column {LC1AP -13.2 LC3AP -14.0 LCQAP -14.8 LC1AN -15.6 LC3AN -16.4 LCQAN -17.2 RAP -19.0 RAN -21.0}
-array set feed {RAP 13.6 RAN 14.2 LC1AP 14.8 LC3AP 15.4 LCQAP 16.0 LC1AN 16.6 LC3AN 17.2 LCQAN 17.8}
+array set column {LC1AP -13.2 LC3AP -14.0 LCQAP -14.8 RAP -16.6}
+array set feed {RAP 13.6 LC1AP 14.2 LC3AP 14.8 LCQAP 15.4}
 proc column_x {net} {
-    set a [string map {BP AP BN AN} $net]
-    expr {[string match *B? $net] ? [mirror $::column($a)] : $::column($a)}
+    set a [string map {BP AP} $net]
+    expr {[string match *BP $net] ? [mirror $::column($a)] : $::column($a)}
 }
-proc feed_y {net} { set ::feed([string map {BP AP BN AN} $net]) }
 
 # Active units: a metal3 tab from the bottom plate down to its track, and a metal4 tab from the top
 # plate to its strap. Magic refuses via4 over the plate's own contact, so the via sits beside the
 # plate. The metal3 tab stays clear of a metal4 tab that points down, which would add to that unit.
-foreach net [array names column] { set top($net) 0; set top([string map {A B} $net]) 0 }
-for {set r 0} {$r < 8} {incr r} {
-    set left [lindex $groups $r]
-    foreach half {0 1} {
-        set group [expr {$half ? [other $left] : $left}]
-        set letter [string index $group 0]
-        set slots [lindex [set slots$letter] $r]
-        set dy [lindex [set strap$letter] $r]
-        set xs {}
-        set tabs {}
-        for {set c [expr {5 * $half}]} {$c < 5 * $half + 5} {incr c} {
-            set x [X $c]
-            set y [Y $r]
-            unit $x $y [expr {!$half}]
-            set kind [lindex $patterns $r $c]
-            set k [lindex $slots [lsearch {1 3 Q} $kind]]
-            set xt [expr {$half ? $x + 1.6 : $x - 1.6}]
-            rect metal3 [expr {$xt - 0.2}] [expr {[slot $r $k] - 0.2}] [expr {$xt + 0.2}] [expr {$y - 2.6}]
-            via 2 $xt [slot $r $k]
-            rect metal4 [expr {$x - 0.65}] [expr {$y + $dy * 0.7}] [expr {$x + 0.65}] [expr {$y + $dy * 1.2}]
-            via 4 $x [expr {$y + $dy}]
-            lappend xs $x
-            lappend tabs $xt
+proc array_side {} {
+    global groups patterns slotsA slotsB strapA strapB top
+    for {set r 0} {$r < 4} {incr r} {
+        set left [lindex $groups $r]
+        foreach half {0 1} {
+            set group [expr {$half ? [other $left] : $left}]
+            set letter [string index $group 0]
+            set slots [lindex [set slots$letter] $r]
+            set dy [lindex [set strap$letter] $r]
+            set xs {}
+            set tabs {}
+            for {set c [expr {5 * $half}]} {$c < 5 * $half + 5} {incr c} {
+                set x [X $c]
+                set y [Y $r]
+                unit $x $y [expr {!$half}]
+                set kind [lindex $patterns $r [expr {min($c, 9 - $c)}]]
+                set k [lindex $slots [lsearch {1 3 Q} $kind]]
+                set xt [expr {$half ? $x + 1.6 : $x - 1.6}]
+                rect metal3 [expr {$xt - 0.2}] [expr {[slot $r $k] - 0.2}] [expr {$xt + 0.2}] [expr {$y - 2.6}]
+                via 2 $xt [slot $r $k]
+                rect metal4 [expr {$x - 0.65}] [expr {$y + $dy * 0.7}] [expr {$x + 0.65}] [expr {$y + $dy * 1.2}]
+                via 4 $x [expr {$y + $dy}]
+                lappend xs $x
+                lappend tabs $xt
+            }
+            # tracks run to the set's own side: A to the left, B to the right
+            set step [expr {$letter eq "A" ? 1 : -1}]
+            set end [expr {$step * max($step * [lindex $tabs 0], $step * [lindex $tabs end])}]
+            foreach kind {1 3 Q} k $slots {
+                set net LC$kind$group
+                set y [slot $r $k]
+                rect metal2 [expr {$end + 0.2 * $step}] [expr {$y - 0.15}] [column_x $net] [expr {$y + 0.15}]
+                via 2 [column_x $net] $y
+                set top(LC$kind) [expr {max($top(LC$kind), $y)}]
+            }
+            set y [expr {[Y $r] + $dy}]
+            set end [expr {$step * max($step * [lindex $xs 0], $step * [lindex $xs end])}]
+            rect metal5 [expr {$end + 0.8 * $step}] [expr {$y - 0.8}] [column_x R$group] [expr {$y + 0.8}]
+            via 4 [column_x R$group] $y
+            set top(R) [expr {max($top(R), $y)}]
         }
-        # tracks run to the set's own side: A to the left, B to the right
-        set step [expr {$letter eq "A" ? 1 : -1}]
-        set end [expr {$step * max($step * [lindex $tabs 0], $step * [lindex $tabs end])}]
-        foreach kind {1 3 Q} k $slots {
-            set net LC$kind$group
-            set y [slot $r $k]
-            rect metal2 [expr {$end + 0.2 * $step}] [expr {$y - 0.15}] [column_x $net] [expr {$y + 0.15}]
-            via 2 [column_x $net] $y
-            set top($net) [expr {max($top($net), $y)}]
-        }
-        set y [expr {[Y $r] + $dy}]
-        set end [expr {$step * max($step * [lindex $xs 0], $step * [lindex $xs end])}]
-        rect metal5 [expr {$end + 0.8 * $step}] [expr {$y - 0.8}] [column_x R$group] [expr {$y + 0.8}]
-        via 4 [column_x R$group] $y
-        set top(R$group) [expr {max($top(R$group), $y)}]
     }
 }
 
-# dummy ring: both plates tied, strapped together on metal4 and taken to VSS
-for {set r -1} {$r <= 8} {incr r} {
-    for {set c -1} {$c <= 10} {incr c} {
-        if {$r >= 0 && $r <= 7 && $c >= 0 && $c <= 9} continue
-        set x [X $c]
-        set y [Y $r]
-        set flip [expr {$c <= 4}]
-        unit $x $y $flip
-        set side [expr {$flip ? -1 : 1}]
-        rect metal4 [expr {$x + $side * 2.0}] [expr {$y - 2.3}] [expr {$x + $side * 4.14}] [expr {$y + 2.3}]
+# Dummy ring: both plates tied, strapped together on metal4 and taken to VSS. Each side draws its
+# half of the ring.
+proc dummies {} {
+    for {set r 0} {$r <= 4} {incr r} {
+        for {set c -1} {$c <= 10} {incr c} {
+            if {$r < 4 && $c >= 0 && $c <= 9} continue
+            set x [X $c]
+            set y [Y $r]
+            set flip [expr {$c <= 4}]
+            unit $x $y $flip
+            set side [expr {$flip ? -1 : 1}]
+            rect metal4 [expr {$x + $side * 2.0}] [expr {$y - 2.3}] [expr {$x + $side * 4.14}] [expr {$y + 2.3}]
+        }
     }
-}
-foreach r {-1 8} { rect metal4 [expr {[X -1] - 1}] [expr {[Y $r] - 0.5}] [expr {[X 10] + 1}] [expr {[Y $r] + 0.5}] }
-foreach c {-1 10} {
-    rect metal4 [expr {[X $c] - 0.5}] [Y 8] [expr {[X $c] + 0.5}] [Y -1]
-    rect metal4 [expr {[X $c] - 0.5}] -5.6 [expr {[X $c] + 0.5}] [Y 8]
-    stack 0 3 [X $c] -5.6
+    rect metal4 [expr {[X -1] - 1}] [expr {[Y 4] - 0.5}] [expr {[X 10] + 1}] [expr {[Y 4] + 0.5}]
+    foreach c {-1 10} {
+        rect metal4 [expr {[X $c] - 0.5}] -5.6 [expr {[X $c] + 0.5}] $::axis
+        stack 0 3 [X $c] -5.6
+    }
 }
 
 # switch rows: bus slots over the transistors' metal1 strips
-set bus {INN 0 FBP 0.9 V1P 1.8 INP 2.7 FBN 3.6 V1N 4.5 VCM 5.4 VGP 6.3 VGN 7.2}
+set bus {INN 0 FBP 1.2 V1P 2.4 VCM 3.6 VGP 5.4}
 set link 8.1
 set gate {0 -2.9 1 -3.5 2 -4.1 3 -4.7}
-set sources {INN FBP V1P INP FBN V1N}
 
-proc half {set} {
-    global link sources
+# Nets that both sides share rise to the centre line beyond the columns, the highest bus innermost
+# so that no feed to a riser crosses another riser.
+set risers {VDD Z2B P1B VCM P1 Z2 P1E P2E VSS}
+proc riser_x {name} { expr {-18.6 - 0.8 * [lsearch $::risers $name]} }
+
+# Switches and columns of set A on one side: right-plate switches to VCM (early sampling phase) and
+# to the virtual ground, then the transmission gates, abutted: pair j is the signal switch then the
+# VCM switch of one left plate.
+proc switches {} {
+    global link top
     array set bus $::bus
     array set gate $::gate
-    if {$set eq "A"} {
-        proc side_x {x} { return $x }
-        set signal_gates {P1 P1B}
-        set vcm_gates {Z2 Z2B}
-    } else {
-        proc side_x {x} { mirror $x }
-        set signal_gates {P2 P2B}
-        set vcm_gates {Z1 Z1B}
+    set x0 -10.0
+    set xr [expr {$x0 + 2.2}]
+    foreach x [list $x0 $xr] g {2 3} far {VCM VGP} near {0.22 -0.22} {
+        device plate_n $x 0
+        foreach s {-0.22 0.22} { rect metal1 [expr {$x + $s - 0.115}] 1.0 [expr {$x + $s + 0.115}] 9.58 }
+        via 1 [expr {$x - $near}] $bus($far)
+        via 1 [expr {$x + $near}] $link
+        rect metal1 [expr {$x - 0.115}] -1.1 [expr {$x + 0.115}] $gate($g)
+        via 1 $x $gate($g)
+        rect li [expr {$x - 0.875}] -5.75 [expr {$x - 0.705}] -1.6
+        via 0 [expr {$x - 0.79}] -5.6
     }
+    set xm [expr {($x0 + $xr) / 2.}]
+    rect metal2 [expr {$x0 + 0.22}] [expr {$link - 0.15}] [expr {$xr - 0.22}] [expr {$link + 0.15}]
+    via 2 $xm $link
+    rect metal3 [expr {$xm - 0.2}] $link [expr {$xm + 0.2}] $::feed(RAP)
+    via 2 $xm $::feed(RAP)
+    rect metal2 $xm [expr {$::feed(RAP) - 0.15}] [column_x RAP] [expr {$::feed(RAP) + 0.15}]
+    stack 1 3 [column_x RAP] $::feed(RAP)
+    rect metal4 [expr {[column_x RAP] - 0.7}] $::feed(RAP) [expr {[column_x RAP] + 0.7}] $top(R)
 
-    # right-plate switches: to VCM (early sampling phase) and to the virtual ground
-    foreach side {P N} x0 {-10.0 -5.6} vg {VGP VGN} {
-        set net R$set$side
-        set xr [expr {$x0 + 2.2}]
-        foreach x [list $x0 $xr] g {2 3} far [list VCM $vg] near {0.22 -0.22} {
-            device plate_n [side_x $x] 0
-            foreach s {-0.22 0.22} { rect metal1 [side_x [expr {$x + $s - 0.115}]] 1.0 [side_x [expr {$x + $s + 0.115}]] 9.58 }
-            via 1 [side_x [expr {$x - $near}]] $bus($far)
-            via 1 [side_x [expr {$x + $near}]] $link
-            rect metal1 [side_x [expr {$x - 0.115}]] -1.1 [side_x [expr {$x + 0.115}]] $gate($g)
-            via 1 [side_x $x] $gate($g)
-            rect li [side_x [expr {$x - 0.875}]] -5.75 [side_x [expr {$x - 0.705}]] -1.6
-            via 0 [side_x [expr {$x - 0.79}]] -5.6
-        }
-        set xm [expr {($x0 + $xr) / 2.}]
-        rect metal2 [side_x [expr {$x0 + 0.22}]] [expr {$link - 0.15}] [side_x [expr {$xr - 0.22}]] [expr {$link + 0.15}]
-        via 2 [side_x $xm] $link
-        rect metal3 [side_x [expr {$xm - 0.2}]] $link [side_x [expr {$xm + 0.2}]] [feed_y $net]
-        via 2 [side_x $xm] [feed_y $net]
-        rect metal2 [side_x $xm] [expr {[feed_y $net] - 0.15}] [column_x $net] [expr {[feed_y $net] + 0.15}]
-        stack 1 3 [column_x $net] [feed_y $net]
-        rect metal4 [expr {[column_x $net] - 0.7}] [feed_y $net] [expr {[column_x $net] + 0.7}] $::top($net)
-    }
-
-    # transmission gates, abutted: pair j is the signal switch then the VCM switch of one left plate
     set j 0
-    foreach side {P P P N N N} cap {1 3 Q 1 3 Q} {
-        set net LC$cap$set$side
+    foreach cap {1 3 Q} source {INN FBP V1P} {
+        set net LC${cap}AP
         set xs [expr {3.56 * $j}]
         set xz [expr {$xs + 1.78}]
         foreach x [list $xs $xz] row {0 1} {
-            device gate_n [side_x $x] 0
-            device gate_p [side_x $x] 6.76
-            foreach s {-0.32 0.32} { rect metal1 [side_x [expr {$x + $s - 0.115}]] 1.5 [side_x [expr {$x + $s + 0.115}]] 3.7 }
-            rect metal1 [side_x [expr {$x - 0.115}]] -1.6 [side_x [expr {$x + 0.115}]] $gate($row)
-            via 1 [side_x $x] $gate($row)
-            rect metal1 [side_x [expr {$x - 0.115}]] 9.9 [side_x [expr {$x + 0.115}]] [expr {11.2 + 0.6 * $row}]
-            via 1 [side_x $x] [expr {11.2 + 0.6 * $row}]
-            rect li [side_x [expr {$x - 0.975}]] -5.75 [side_x [expr {$x - 0.805}]] -2.1
-            via 0 [side_x [expr {$x - 0.89}]] -5.6
-            rect li [side_x [expr {$x - 0.975}]] 10.4 [side_x [expr {$x - 0.805}]] 12.75
-            via 0 [side_x [expr {$x - 0.89}]] 12.6
+            device gate_n $x 0
+            device gate_p $x 6.76
+            foreach s {-0.32 0.32} { rect metal1 [expr {$x + $s - 0.115}] 1.5 [expr {$x + $s + 0.115}] 3.7 }
+            rect metal1 [expr {$x - 0.115}] -1.6 [expr {$x + 0.115}] $gate($row)
+            via 1 $x $gate($row)
+            rect metal1 [expr {$x - 0.115}] 9.9 [expr {$x + 0.115}] [expr {11.2 + 0.6 * $row}]
+            via 1 $x [expr {11.2 + 0.6 * $row}]
+            rect li [expr {$x - 0.975}] -5.75 [expr {$x - 0.805}] -2.1
+            via 0 [expr {$x - 0.89}] -5.6
+            rect li [expr {$x - 0.975}] 10.4 [expr {$x - 0.805}] 12.75
+            via 0 [expr {$x - 0.89}] 12.6
         }
-        via 1 [side_x [expr {$xs - 0.32}]] $bus([lindex $sources $j])
-        via 1 [side_x [expr {$xz + 0.32}]] $bus(VCM)
-        via 1 [side_x [expr {$xs + 0.32}]] $link
-        via 1 [side_x [expr {$xz - 0.32}]] $link
-        rect metal2 [side_x [expr {$xs + 0.32}]] [expr {$link - 0.15}] [side_x [expr {$xz - 0.32}]] [expr {$link + 0.15}]
+        via 1 [expr {$xs - 0.32}] $bus($source)
+        via 1 [expr {$xz + 0.32}] $bus(VCM)
+        via 1 [expr {$xs + 0.32}] $link
+        via 1 [expr {$xz - 0.32}] $link
+        rect metal2 [expr {$xs + 0.32}] [expr {$link - 0.15}] [expr {$xz - 0.32}] [expr {$link + 0.15}]
         set xm [expr {$xs + 0.89}]
-        via 2 [side_x $xm] $link
-        rect metal3 [side_x [expr {$xm - 0.2}]] $link [side_x [expr {$xm + 0.2}]] [feed_y $net]
-        via 2 [side_x $xm] [feed_y $net]
-        rect metal2 [side_x $xm] [expr {[feed_y $net] - 0.15}] [column_x $net] [expr {[feed_y $net] + 0.15}]
-        via 2 [column_x $net] [feed_y $net]
-        rect metal3 [expr {[column_x $net] - 0.2}] [feed_y $net] [expr {[column_x $net] + 0.2}] $::top($net)
+        via 2 $xm $link
+        rect metal3 [expr {$xm - 0.2}] $link [expr {$xm + 0.2}] $::feed($net)
+        via 2 $xm $::feed($net)
+        rect metal2 $xm [expr {$::feed($net) - 0.15}] [column_x $net] [expr {$::feed($net) + 0.15}]
+        via 2 [column_x $net] $::feed($net)
+        rect metal3 [expr {[column_x $net] - 0.2}] $::feed($net) [expr {[column_x $net] + 0.2}] $top(LC$cap)
         incr j
     }
 
-    # gate buses of this set
-    set x1 [expr {3.56 * 5 + 1.78 + 0.5}]
-    foreach name [list [lindex $signal_gates 0] [lindex $vcm_gates 0]] y [list $gate(0) $gate(1)] {
-        rect metal2 [side_x -0.5] [expr {$y - 0.15}] [side_x $x1] [expr {$y + 0.15}]
-        tag $name metal2 [side_x 10] $y
+    # gate buses from the risers over the transmission gates
+    set x1 [expr {3.56 * 2 + 1.78 + 0.5}]
+    foreach name {P1 Z2 P1B Z2B} y [list $gate(0) $gate(1) 11.2 11.8] {
+        rect metal2 [riser_x $name] [expr {$y - 0.15}] $x1 [expr {$y + 0.15}]
+        tag $name metal2 5 $y
     }
-    foreach name [list [lindex $signal_gates 1] [lindex $vcm_gates 1]] y {11.2 11.8} {
-        rect metal2 [side_x -0.5] [expr {$y - 0.15}] [side_x $x1] [expr {$y + 0.15}]
-        tag $name metal2 [side_x 10] $y
-    }
-}
-half A
-half B
 
-# shared buses and rails; P1E and P2E swap tracks at the centre line so that each set's right-plate
-# switches see the same gate wiring
-foreach {name y} $bus {
-    rect metal2 -11 [expr {$y - 0.15}] [mirror -11] [expr {$y + 0.15}]
-    tag $name metal2 $mid $y
+    # shared buses and rails to the centre line
+    foreach {name y} $::bus {
+        rect metal2 [expr {$name eq "VCM" ? [riser_x VCM] : -11}] [expr {$y - 0.15}] $::mid [expr {$y + 0.15}]
+        tag $name metal2 20 $y
+    }
+    foreach name {P1E P2E} y [list $gate(2) $gate(3)] {
+        rect metal2 [riser_x $name] [expr {$y - 0.15}] [expr {$::mid - 0.6}] [expr {$y + 0.15}]
+        tag $name metal2 0 $y
+    }
+    foreach name {VSS VDD} y {-5.6 12.6} {
+        rect metal1 [riser_x $name] [expr {$y - 0.3}] $::mid [expr {$y + 0.3}]
+        tag $name metal1 20 $y
+    }
+
+    foreach name $::risers y [list 12.6 11.8 11.2 $bus(VCM) $gate(0) $gate(1) $gate(2) $gate(3) -5.6] {
+        set x [riser_x $name]
+        stack [expr {$name in {VDD VSS} ? 0 : 1}] 2 $x $y
+        rect metal3 [expr {$x - 0.2}] $y [expr {$x + 0.2}] $::axis
+    }
 }
-foreach {y0 y1} {-4.1 -4.7 -4.7 -4.1} {
-    rect metal2 -10.5 [expr {$y0 - 0.15}] [expr {$mid - 0.6}] [expr {$y0 + 0.15}]
-    rect metal2 [expr {$mid + 0.6}] [expr {$y1 - 0.15}] [mirror -10.5] [expr {$y1 + 0.15}]
+
+# P1E and P2E swap tracks at the centre line so that each set's right-plate switches see the same
+# gate wiring
+proc crossover {} {
+    global mid
+    via 2 [expr {$mid - 0.6}] -4.1
+    rect metal3 [expr {$mid - 0.8}] -4.3 [expr {$mid + 0.8}] -3.9
+    rect metal3 [expr {$mid + 0.4}] -4.9 [expr {$mid + 0.8}] -3.9
+    via 2 [expr {$mid + 0.6}] -4.7
+    via 1 [expr {$mid - 0.6}] -4.7
+    rect metal1 [expr {$mid - 0.715}] -4.7 [expr {$mid - 0.485}] -4.1
+    rect metal1 [expr {$mid - 0.715}] -4.215 [expr {$mid + 0.715}] -3.985
+    via 1 [expr {$mid + 0.6}] -4.1
 }
-via 2 [expr {$mid - 0.6}] -4.1
-rect metal3 [expr {$mid - 0.8}] -4.3 [expr {$mid + 0.8}] -3.9
-rect metal3 [expr {$mid + 0.4}] -4.9 [expr {$mid + 0.8}] -3.9
-via 2 [expr {$mid + 0.6}] -4.7
-via 1 [expr {$mid - 0.6}] -4.7
-rect metal1 [expr {$mid - 0.715}] -4.7 [expr {$mid - 0.485}] -4.1
-rect metal1 [expr {$mid - 0.715}] -4.215 [expr {$mid + 0.715}] -3.985
-via 1 [expr {$mid + 0.6}] -4.1
-tag P1E metal2 0 -4.1
-tag P2E metal2 0 -4.7
-rect metal1 -11 -5.9 [mirror -11] -5.3
-rect metal1 -11 12.3 [mirror -11] 12.9
-tag VSS metal1 $mid -5.6
-tag VDD metal1 $mid 12.6
+
+array set top {LC1 -1e9 LC3 -1e9 LCQ -1e9 R -1e9}
+foreach flip_y {0 1} {
+    set flip_x 0
+    array_side
+    dummies
+    crossover
+    foreach flip_x {0 1} { switches }
+}
 
 select top cell
 writeall force

@@ -1,8 +1,11 @@
-"""Image of the per-phase charge that the two capacitor sets of a double-sampled bank deliver."""
+"""Image of the per-phase charge that the two capacitor sets of a double-sampled bank deliver, the
+charge that the bank delivers with no input, and the largest difference between the extracted
+capacitances of side P and their mirror images on side N."""
 
 import argparse
 import math
 import os
+import re
 import sys
 
 import numpy as np
@@ -50,6 +53,105 @@ def bank_figures(charges, fin, period, first_set):
     }
 
 
+def zero_charge(charges):
+    """Mean differential charge per phase with the input at VCM, in fC."""
+    if len(charges) < 2 or len(charges) % 2:
+        raise MeasureError(f"{len(charges)} phases: the zero-input window needs an even number, both sets alike")
+    return float(np.mean(charges)) * 1e15
+
+
+SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
+
+
+def spice_number(word):
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?[a-z]*", word.lower())
+    if not match:
+        raise MeasureError(f"{word!r} is not a number")
+    return float(match[1]) * SUFFIXES.get(match[2], 1.0)
+
+
+def mirror_net(name):
+    """The net's twin on the other side: the last letter P and N swap; other nets are shared."""
+    swap = {"P": "N", "N": "P", "p": "n", "n": "p"}
+    return name[:-1] + swap[name[-1]] if name[-1:] in swap else name
+
+
+# The kit's MIM capacitance per um^2 and its edge growth at the nominal corner
+MIM_AREA, MIM_GROWTH = 2e-15, 0.15
+
+
+def cell_capacitors(text, cell):
+    """Capacitance between each pair of nets of one subcircuit: C elements and MIM units, in F."""
+    lines = []
+    for line in text.split("\n"):
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    body = None
+    for number, line in enumerate(lines):
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == cell.lower():
+            body = []
+            for line in lines[number + 1:]:
+                if line.split()[:1] == [".ends"]:
+                    break
+                body.append(line)
+            else:
+                raise MeasureError(f"subcircuit {cell} has no .ends")
+            break
+    if body is None:
+        raise MeasureError(f"the netlist has no subcircuit {cell}")
+
+    pairs = {}
+    for line in body:
+        words = line.split("$")[0].split()
+        if not words or words[0].startswith("*"):
+            continue
+        kind = words[0][0].lower()
+        if kind == "c":
+            if len(words) < 4:
+                raise MeasureError(f"capacitor line too short: {line.strip()[:60]}")
+            nets, value = words[1:3], spice_number(words[3].removeprefix("c="))
+        elif kind == "x" and re.search(r"cap_mim_m3_[12]", line):
+            fixed = [word for word in words[1:] if "=" not in word]
+            settings = {key.lower(): val for key, val in (word.split("=", 1) for word in words if "=" in word)}
+            if len(fixed) != 3 or "w" not in settings or "l" not in settings:
+                raise MeasureError(f"MIM unit without two nets, w and l: {line.strip()[:60]}")
+            nets = fixed[:2]
+            width, length = spice_number(settings["w"]), spice_number(settings["l"])
+            value = MIM_AREA * (width + MIM_GROWTH) * (length + MIM_GROWTH) * spice_number(settings.get("m", "1"))
+        else:
+            continue
+        if not math.isfinite(value) or value < 0:
+            raise MeasureError(f"capacitance {value} in {line.strip()[:60]}")
+        if nets[0] != nets[1]:
+            key = frozenset(nets)
+            pairs[key] = pairs.get(key, 0.0) + value
+    if not pairs:
+        raise MeasureError(f"subcircuit {cell} holds no capacitor")
+    return pairs
+
+
+def side_difference(pairs):
+    """Largest |C(a, b) - C(mirror a, mirror b)| over every pair of nets, in fF, with the pair and its mirror.
+
+    Every side net must have its mirror in the netlist, so a misnamed net fails instead of
+    pairing with nothing.
+    """
+    nets = set().union(*pairs)
+    orphans = sorted(net for net in nets if mirror_net(net) not in nets)
+    if orphans:
+        raise MeasureError(f"nets with no mirror on the other side: {' '.join(orphans[:5])}")
+    worst = (-1.0, None, None)
+    for key, value in pairs.items():
+        twin = frozenset(mirror_net(net) for net in key)
+        difference = abs(value - pairs.get(twin, 0.0)) * 1e15
+        if difference > worst[0]:
+            worst = (difference, key, twin)
+    return worst
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("--data", required=True, help="wrdata file of the two meters; relative to $SIGNOFF_DIR if set")
@@ -59,12 +161,26 @@ def main(argv=None):
     parser.add_argument("--fin", type=float, default=100e3)
     parser.add_argument("--meter", type=float, default=10e-12, help="meter capacitance, F")
     parser.add_argument("--first-set", choices=["A", "B"], required=True, help="set delivering in the first phase")
+    parser.add_argument("--zero-t0", type=float, required=True, help="first read of the window with the input at VCM, s")
+    parser.add_argument("--zero-n", type=int, default=20, help="phases in that window")
+    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"), help="netlist of the bank (default $SIGNOFF_NETLIST)")
+    parser.add_argument("--cell", default="sampbank")
     args = parser.parse_args(argv)
 
     def compute():
         time, (meter_p, meter_n) = read_wrdata(data_path(args.data), 2)
         charges = phase_charges(time, meter_p, meter_n, args.t0, args.phase, args.n, args.meter)
-        return bank_figures(charges, args.fin, args.phase, args.first_set)
+        figures = bank_figures(charges, args.fin, args.phase, args.first_set)
+        zero = phase_charges(time, meter_p, meter_n, args.zero_t0, args.phase, args.zero_n, args.meter)
+        figures["q_zero_diff_fc"] = zero_charge(zero)
+
+        if not args.netlist or not os.path.isfile(args.netlist):
+            raise MeasureError(f"no netlist {args.netlist} to read the capacitances from")
+        with open(args.netlist) as stream:
+            difference, pair, twin = side_difference(cell_capacitors(stream.read(), args.cell))
+        print(f"largest side difference: {'-'.join(sorted(pair))} against {'-'.join(sorted(twin))}")
+        figures["side_cap_diff_ff"] = difference
+        return figures
 
     return report("bank_charge", compute)
 
