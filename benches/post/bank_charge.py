@@ -80,31 +80,28 @@ def mirror_net(name):
 MIM_AREA, MIM_GROWTH = 2e-15, 0.15
 
 
-def cell_capacitors(text, cell):
-    """Capacitance between each pair of nets of one subcircuit: C elements and MIM units, in F."""
+def subcircuit(text, cell):
+    """The element lines of one subcircuit, with continuation lines joined."""
     lines = []
     for line in text.split("\n"):
         if line.startswith("+") and lines:
             lines[-1] += " " + line[1:]
         else:
             lines.append(line)
-    body = None
-    for number, line in enumerate(lines):
-        words = line.split()
-        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == cell.lower():
-            body = []
-            for line in lines[number + 1:]:
-                if line.split()[:1] == [".ends"]:
-                    break
-                body.append(line)
-            else:
-                raise MeasureError(f"subcircuit {cell} has no .ends")
-            break
-    if body is None:
+    heads = [i for i, line in enumerate(lines) if line.lower().split()[:2] == [".subckt", cell.lower()]]
+    if not heads:
         raise MeasureError(f"the netlist has no subcircuit {cell}")
+    body = lines[heads[0] + 1:]
+    ends = [i for i, line in enumerate(body) if line.lower().split()[:1] == [".ends"]]
+    if not ends:
+        raise MeasureError(f"subcircuit {cell} has no .ends")
+    return body[:ends[0]]
 
+
+def cell_capacitors(text, cell):
+    """Capacitance between each pair of nets of one subcircuit: C elements and MIM units, in F."""
     pairs = {}
-    for line in body:
+    for line in subcircuit(text, cell):
         words = line.split("$")[0].split()
         if not words or words[0].startswith("*"):
             continue

@@ -1,4 +1,5 @@
-"""Tests of the per-phase charge image (benches/post/bank_charge.py) on sequences with known answers."""
+"""Tests of the bank bench's figures (benches/post/bank_charge.py) on sequences and netlists with known
+answers."""
 
 import math
 import os
@@ -70,31 +71,128 @@ def write_meters(path, sequence, t0=2e-6, meter=10e-12, common=0.3):
             stream.write(f" {t:.12e} {p:.12e} {t:.12e} {n:.12e}\n")
 
 
+# 20 phases with the input at VCM from 2 us: set B delivers 0.5 fC, set A 0.1 fC
+ZERO = np.tile([0.5e-15, 0.1e-15], 10)
+
+NETLIST = """* two sides of a small bank
+.subckt sampbank INP INN VGP VGN VCM VSS
+X0 rap lc1ap sky130_fd_pr__cap_mim_m3_1 l=5 w=5
+X1 ran lc1an sky130_fd_pr__cap_mim_m3_1
++ l=5 w=5
+C0 lcqbp lc1bn 10.2f
+C1 lcqbn lc1bp 0.8f
+C2 rap VSS 3.21e-14
+C3 ran VSS 2.54e-14
+C4 VCM VGP 1f
+C5 VGN VCM 1e-15
+C6 lc1ap lc1an 5f
+C7 rbp rbn 2f
+C8 INP INN 0.1f
+C9 VSS VSS 4f
+.ends
+"""
+
+
+def run_main(tmp_path, netlist=NETLIST, data=True, extra=()):
+    if data:
+        write_meters(tmp_path / "bank.dat", np.concatenate([ZERO, charges(0.01)]))
+    (tmp_path / "bank.spice").write_text(netlist)
+    return bank_charge.main(["--data", str(tmp_path / "bank.dat"), "--t0", "4e-6", "--zero-t0", "2e-6",
+                             "--first-set", "A", "--netlist", str(tmp_path / "bank.spice"), *extra])
+
+
 def test_whole_script_reads_the_meters_at_each_phase(tmp_path, capsys):
-    write_meters(tmp_path / "bank.dat", charges(0.01))
-    assert bank_charge.main(["--data", str(tmp_path / "bank.dat"), "--t0", "2e-6", "--first-set", "A"]) == 0
+    assert run_main(tmp_path) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.split("\n") if " = " in line)
     assert float(printed["image_dbc"]) == pytest.approx(-46.02, abs=0.02)
     assert float(printed["tone_fc"]) == pytest.approx(186.0, rel=1e-3)
     assert float(printed["mismatch_pct"]) == pytest.approx(1.0, abs=0.01)
+    assert float(printed["q_zero_diff_fc"]) == pytest.approx(0.3, abs=1e-3)
+    assert float(printed["side_cap_diff_ff"]) == pytest.approx(9.4, abs=1e-6)
+
+
+def test_zero_input_charge_is_the_mean_of_both_sets_with_its_sign():
+    assert bank_charge.zero_charge(ZERO) == pytest.approx(0.3, rel=1e-9)
+    assert bank_charge.zero_charge(-ZERO[::-1]) == pytest.approx(-0.3, rel=1e-9)
+
+
+def test_a_zero_window_of_one_set_alone_fails():
+    with pytest.raises(MeasureError):
+        bank_charge.zero_charge(ZERO[:5])
+
+
+def capacitors(text):
+    return bank_charge.cell_capacitors(text, "sampbank")
+
+
+def test_largest_side_difference_and_its_pair():
+    difference, pair, twin = bank_charge.side_difference(capacitors(NETLIST))
+    assert difference == pytest.approx(9.4, abs=1e-9)
+    assert {pair, twin} == {frozenset({"lcqbp", "lc1bn"}), frozenset({"lcqbn", "lc1bp"})}
+
+
+def test_the_worst_pair_wins_in_either_order():
+    # rap-VSS 32.1 fF against ran-VSS 25.4 (6.7) and VCM-VGP against VCM-VGN, larger on either side
+    for first, second in ((32.1, 25.4), (25.4, 32.1)):
+        for gp, gn in ((8.0, 1.0), (1.0, 8.0)):
+            text = (f".subckt sampbank VCM VGP VGN VSS\nC0 rap VSS {first}f\nC1 ran VSS {second}f\n"
+                    f"C2 VCM VGP {gp}f\nC3 VCM VGN {gn}f\n.ends\n")
+            assert bank_charge.side_difference(capacitors(text))[0] == pytest.approx(7.0, abs=1e-9)
+            text = text.replace(f"{gp}f", "3.3f").replace(f"{gn}f", "3.3f")
+            assert bank_charge.side_difference(capacitors(text))[0] == pytest.approx(6.7, abs=1e-9)
+
+
+def test_a_mim_unit_more_on_one_side_counts_its_whole_value():
+    text = NETLIST.replace("C0 ", "X9 rap lc1ap sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1 m=1\nC0 ")
+    # 2 fF/um^2 x 5.15 um x 5.15 um
+    assert bank_charge.side_difference(capacitors(text))[0] == pytest.approx(53.045, abs=1e-6)
+
+
+def test_parallel_capacitors_add_and_shared_pairs_match_themselves():
+    pairs = capacitors(NETLIST + ".subckt other a b\nC0 a b 1p\n.ends\n")
+    assert pairs[frozenset({"lc1ap", "lc1an"})] == pytest.approx(5e-15)
+    assert frozenset({"VSS"}) not in pairs
+    assert bank_charge.mirror_net("INP") == "INN" and bank_charge.mirror_net("rbn") == "rbp"
+    assert bank_charge.mirror_net("VCM") == "VCM" and bank_charge.mirror_net("P1E") == "P1E"
+
+
+@pytest.mark.parametrize("text", [
+    NETLIST.replace("10.2f", "ten"),
+    NETLIST.replace("C0 lcqbp lc1bn 10.2f", "C0 lcqbp lc1bn"),
+    NETLIST.replace(".subckt sampbank", ".subckt sampbank2"),
+    NETLIST.replace(".ends", ""),
+    NETLIST.replace("lc1an", "lc1ax"),
+    NETLIST.replace("l=5 w=5", "l=5"),
+    ".subckt sampbank a b\nR0 a b 1k\n.ends\n",
+])
+def test_a_garbled_netlist_fails(tmp_path, text):
+    assert run_main(tmp_path, text) == 1
+
+
+def test_a_missing_netlist_fails(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    write_meters(tmp_path / "bank.dat", np.concatenate([ZERO, charges(0.01)]))
+    assert bank_charge.main(["--data", str(tmp_path / "bank.dat"), "--t0", "4e-6", "--zero-t0", "2e-6",
+                             "--first-set", "A"]) == 1
+    assert run_main(tmp_path, extra=["--netlist", str(tmp_path / "none.spice")]) == 1
 
 
 def test_a_missing_file_fails(tmp_path):
-    assert bank_charge.main(["--data", str(tmp_path / "none.dat"), "--t0", "2e-6", "--first-set", "B"]) == 1
+    assert run_main(tmp_path, data=False) == 1
 
 
 def test_a_garbled_file_fails(tmp_path):
     path = tmp_path / "bank.dat"
-    write_meters(path, charges(0.01))
+    write_meters(path, np.concatenate([ZERO, charges(0.01)]))
     text = path.read_text().split("\n")
     text[500] = "nan-ish garbage 1 2"
     path.write_text("\n".join(text))
-    assert bank_charge.main(["--data", str(path), "--t0", "2e-6", "--first-set", "B"]) == 1
+    assert run_main(tmp_path, data=False) == 1
 
 
 def test_a_window_past_the_data_fails(tmp_path):
-    write_meters(tmp_path / "bank.dat", charges(0.01)[:40])
-    assert bank_charge.main(["--data", str(tmp_path / "bank.dat"), "--t0", "2e-6", "--first-set", "B"]) == 1
+    write_meters(tmp_path / "bank.dat", np.concatenate([ZERO, charges(0.01)[:40]]))
+    assert run_main(tmp_path, data=False) == 1
 
 
 def test_a_tone_off_its_bin_fails():
