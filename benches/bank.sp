@@ -1,7 +1,7 @@
 * bank: image at f_clk - f_in in the charge that the two sets of sampbank deliver, 100 kHz 1 Vppd
-* The input sits at VCM until 4 us, so the post script reads the charge delivered with no input over
-* 2 to 4 us and the tone over 10 us from 4 us, 90 ns after each clock edge. Both windows start on
-* P1, in which set B delivers.
+* The post script reads the charge meters 90 ns after each clock edge over 10 us from 2 us, so its
+* first phase is P1, in which set B delivers. A second run with the input at VCM gives the charge
+* that the bank delivers with no input, read over 2 to 4 us.
 .param vcm={vdd/2}
 vdd vdd 0 {vdd}
 vcm vcm 0 {vcm}
@@ -19,8 +19,8 @@ cpc2 pc2 0 0.2p
 cpc2b pc2b 0 0.2p
 
 * 1 Vppd differential input through 200 ohm per side; the other left-plate sources on VCM
-vinp inps vcm sin(0 0.25 100k 4u 0 0)
-vinn inns vcm sin(0 -0.25 100k 4u 0 0)
+vinp inps vcm sin(0 0.25 100k 0 0 0)
+vinn inns vcm sin(0 -0.25 100k 0 0 0)
 rinp inps inp 200
 rinn inns inn 200
 vfbp fbp 0 {vcm}
@@ -40,11 +40,15 @@ rgn ogn 0 1g
 
 xb inp inn fbp fbn v1p v1n vgp vgn vcm p1 p1b p2 p2b z1 z1b z2 z2b p1e p2e vdd 0 sampbank
 
-.tran 0.1n 14.02u 0 1n
+.tran 0.1n 12.02u 0 1n
 .control
 set num_threads=1
 save v(ogp) v(ogn)
 run
 wrdata bank.dat v(ogp) v(ogn)
+alter @vinp[sin] = [ 0 0 100k 0 0 0 ]
+alter @vinn[sin] = [ 0 0 100k 0 0 0 ]
+tran 0.1n 4.02u 0 1n
+wrdata zero.dat v(ogp) v(ogn)
 .endc
 .end

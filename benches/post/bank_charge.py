@@ -158,7 +158,8 @@ def main(argv=None):
     parser.add_argument("--fin", type=float, default=100e3)
     parser.add_argument("--meter", type=float, default=10e-12, help="meter capacitance, F")
     parser.add_argument("--first-set", choices=["A", "B"], required=True, help="set delivering in the first phase")
-    parser.add_argument("--zero-t0", type=float, required=True, help="first read of the window with the input at VCM, s")
+    parser.add_argument("--zero-data", required=True, help="wrdata file of the meters with the input at VCM")
+    parser.add_argument("--zero-t0", type=float, required=True, help="first read of that run's window, s")
     parser.add_argument("--zero-n", type=int, default=20, help="phases in that window")
     parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"), help="netlist of the bank (default $SIGNOFF_NETLIST)")
     parser.add_argument("--cell", default="sampbank")
@@ -168,6 +169,7 @@ def main(argv=None):
         time, (meter_p, meter_n) = read_wrdata(data_path(args.data), 2)
         charges = phase_charges(time, meter_p, meter_n, args.t0, args.phase, args.n, args.meter)
         figures = bank_figures(charges, args.fin, args.phase, args.first_set)
+        time, (meter_p, meter_n) = read_wrdata(data_path(args.zero_data), 2)
         zero = phase_charges(time, meter_p, meter_n, args.zero_t0, args.phase, args.zero_n, args.meter)
         figures["q_zero_diff_fc"] = zero_charge(zero)
 

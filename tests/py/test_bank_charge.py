@@ -71,7 +71,7 @@ def write_meters(path, sequence, t0=2e-6, meter=10e-12, common=0.3):
             stream.write(f" {t:.12e} {p:.12e} {t:.12e} {n:.12e}\n")
 
 
-# 20 phases with the input at VCM from 2 us: set B delivers 0.5 fC, set A 0.1 fC
+# 20 phases with the input at VCM from 2 us: set A delivers 0.5 fC, set B 0.1 fC
 ZERO = np.tile([0.5e-15, 0.1e-15], 10)
 
 NETLIST = """* two sides of a small bank
@@ -93,12 +93,17 @@ C9 VSS VSS 4f
 """
 
 
+def arguments(tmp_path):
+    return ["--data", str(tmp_path / "bank.dat"), "--t0", "2e-6", "--zero-data", str(tmp_path / "zero.dat"),
+            "--zero-t0", "2e-6", "--first-set", "A"]
+
+
 def run_main(tmp_path, netlist=NETLIST, data=True, extra=()):
     if data:
-        write_meters(tmp_path / "bank.dat", np.concatenate([ZERO, charges(0.01)]))
+        write_meters(tmp_path / "bank.dat", charges(0.01))
+        write_meters(tmp_path / "zero.dat", ZERO)
     (tmp_path / "bank.spice").write_text(netlist)
-    return bank_charge.main(["--data", str(tmp_path / "bank.dat"), "--t0", "4e-6", "--zero-t0", "2e-6",
-                             "--first-set", "A", "--netlist", str(tmp_path / "bank.spice"), *extra])
+    return bank_charge.main([*arguments(tmp_path), "--netlist", str(tmp_path / "bank.spice"), *extra])
 
 
 def test_whole_script_reads_the_meters_at_each_phase(tmp_path, capsys):
@@ -171,27 +176,34 @@ def test_a_garbled_netlist_fails(tmp_path, text):
 
 def test_a_missing_netlist_fails(tmp_path, monkeypatch):
     monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
-    write_meters(tmp_path / "bank.dat", np.concatenate([ZERO, charges(0.01)]))
-    assert bank_charge.main(["--data", str(tmp_path / "bank.dat"), "--t0", "4e-6", "--zero-t0", "2e-6",
-                             "--first-set", "A"]) == 1
+    write_meters(tmp_path / "bank.dat", charges(0.01))
+    write_meters(tmp_path / "zero.dat", ZERO)
+    assert bank_charge.main(arguments(tmp_path)) == 1
     assert run_main(tmp_path, extra=["--netlist", str(tmp_path / "none.spice")]) == 1
 
 
-def test_a_missing_file_fails(tmp_path):
+@pytest.mark.parametrize("name", ["bank.dat", "zero.dat"])
+def test_a_missing_file_fails(tmp_path, name):
+    write_meters(tmp_path / "bank.dat", charges(0.01))
+    write_meters(tmp_path / "zero.dat", ZERO)
+    (tmp_path / name).unlink()
     assert run_main(tmp_path, data=False) == 1
 
 
-def test_a_garbled_file_fails(tmp_path):
-    path = tmp_path / "bank.dat"
-    write_meters(path, np.concatenate([ZERO, charges(0.01)]))
-    text = path.read_text().split("\n")
+@pytest.mark.parametrize("name", ["bank.dat", "zero.dat"])
+def test_a_garbled_file_fails(tmp_path, name):
+    write_meters(tmp_path / "bank.dat", charges(0.01))
+    write_meters(tmp_path / "zero.dat", ZERO)
+    text = (tmp_path / name).read_text().split("\n")
     text[500] = "nan-ish garbage 1 2"
-    path.write_text("\n".join(text))
+    (tmp_path / name).write_text("\n".join(text))
     assert run_main(tmp_path, data=False) == 1
 
 
-def test_a_window_past_the_data_fails(tmp_path):
-    write_meters(tmp_path / "bank.dat", np.concatenate([ZERO, charges(0.01)[:40]]))
+@pytest.mark.parametrize("tone, zero", [(40, 20), (100, 12)])
+def test_a_window_past_the_data_fails(tmp_path, tone, zero):
+    write_meters(tmp_path / "bank.dat", charges(0.01)[:tone])
+    write_meters(tmp_path / "zero.dat", ZERO[:zero])
     assert run_main(tmp_path, data=False) == 1
 
 
