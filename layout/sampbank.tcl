@@ -92,9 +92,10 @@ proc mirror {x} { expr {2 * $::mid - $x} }
 
 # Groups of the left half by row (the right half holds the other set), and the unit kinds of the
 # left half from the outside in (the right half is its mirror image). Each set has two half-rows on
-# each half of the array, and the rows of set B on the left share one pattern, so the long tracks
-# and straps of those rows cross alike. C1 and C3 have 7 units: the odd one sits next to the centre
-# line, which puts each set's C1 and C3 centroids 0.59 um off the array's centre.
+# each half of the array. In the rows of set B on the left, the tracks and straps of both sets cross
+# the whole array, so those two rows share one pattern and swap track slots and strap sides between
+# them. C1 and C3 have 7 units: the odd one sits next to the centre line, which puts each set's C1
+# and C3 centroids 0.59 um to the side of the array's centre.
 set groups {AP BP AP BP}
 set patterns {
     {1 3 3 Q Q}

@@ -176,9 +176,18 @@ All at tt unless a corner is named.
   charge per path in units, schematic at tt: k_c1 = +7.000, k_c3 = -6.999, k_cq = -6.000,
   k_c2 = +4.000 (the loop's signs); extracted layout: 7.384, -7.384, -6.330, 4.000 (wicfilt
   design notes, 'The extracted bank delivers 5.5 % more'). Injection offset under mismatch
-  (10 samples, schematic): 0.114 mV sigma at the output, from 1.5 mV in the first cut. The drawn
-  bank's image in its own delivered charge (bank, extracted layout): -110.7 dBc at tt, -119.3 ss,
-  -109.5 ff (clean-clone sign-off run of c5aaf85).
+  (10 samples, schematic): 0.114 mV sigma at the output, from 1.5 mV in the first cut.
+  The drawn bank (layout/sampbank.tcl) holds side P in the lower half of the array with its switch
+  row below it, and side N is its mirror image about the horizontal centre line with its switch
+  row on top. Within a side, the switches and columns of set B are the mirror image of set A's,
+  and in the two rows where both sets' tracks cross the whole array the sets swap track slots and
+  straps from one row to the other. The nets that both sides share (VCM, VDD, VSS and the phases)
+  rise beyond the columns to the centre line. Each set's C1 and C3 centroids sit 0.59 um to the
+  side of the array's centre, since 7 units cannot be split evenly. On the extracted netlist no
+  capacitance differs from its mirror on the other side (side_cap_diff_ff = 0 fF), and with the
+  input at VCM the bank delivers at most 7e-10 fC of differential charge per phase. Its image in
+  its own delivered charge is -90.9 dBc at tt, -91.3 ss and -89.6 ff (bank, extracted layout,
+  `signoff run signoff/sampbank.toml` on commit 480cb52).
 
 ## 5. Calibration logic: flow and logic bench
 

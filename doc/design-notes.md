@@ -169,3 +169,24 @@ run that made them and say whether the drawn bank was its schematic or its extra
    continuous-time Butterworth. Fix: the loop is all-pole, so 1/|H|^2 is exactly a quadratic in
    cos w and three or more tones fix it. The tones post now uses that fit, the same one that the
    model bench uses, and its tests check it to 1e-5 on the loop's own response.
+28. **The drawn bank left an offset that the trim never saw** (design review, third round, T1).
+   With no mismatch, cal trimmed the extracted bank to 0.108 mV at tt, 0.035 at ss and 0.231 at ff
+   with codes 32/32, against 0.0001 mV with the schematic bank. Cause: the array was
+   common-centroid between sets A and B, but sides P and N were not mirror images. Side N's columns
+   lay outside side P's, so its tracks and feeds crossed side P's columns and not the reverse, and
+   the dummy ring's drop to VSS passed over side P's right-plate switches only. The extracted
+   netlist had 10.2 fF between LCQBP and LC1BN against 0.8 fF for its mirror, and 32.1 fF from RAP
+   to VSS against 25.4 fF from RAN. Fix: side P now fills the lower half of the array with its own
+   switch row, and side N is drawn as its mirror image about the horizontal centre line, so every
+   crossing, strap and feed has its twin. The nets that both sides share (VCM, the supplies and the
+   phases) rise to the centre line beyond the columns. The bank bench now prints the largest
+   side-to-side difference of the extracted capacitances and the differential charge delivered with
+   the input at VCM. On the first drawing (the layout of commit 125d896, same bench) these read
+   9.4 fF and -0.012 fC per phase at tt (-0.011 ss, -0.012 ff), and on the new one 0 fF and at most 7e-10 fC at the three corners (bank,
+   extracted layout, `signoff run signoff/sampbank.toml` on commit 480cb52, SIGNOFF PASS). Cal with
+   no mismatch on the extracted bank now gives 0.0008 mV at tt, 0.0014 at ss and 0.0001 at ff, codes
+   32/32 at every corner (`signoff sim signoff/wicfilt.toml cal --corner
+   tt_027C_1v80,ss_n40C_1v70,ff_085C_1v90 --samples 0 -j 3` on commit 480cb52). The cost is in
+   the two rows where both sets' tracks cross the whole array. These are balanced between sets A
+   and B row against row, not mirrored, so the bank image rose from -110.7 to -90.9 dBc at tt (-91.3
+   ss, -89.6 ff, 34 dB inside the stretch limit), and the drawing grew from 14,600 to 18,630 um^2.
