@@ -1,6 +1,7 @@
 * bank: image at f_clk - f_in in the charge that the two sets of sampbank deliver, 100 kHz 1 Vppd
 * The post script reads the charge meters 90 ns after each clock edge over 10 us from 2 us, so its
-* first phase is P1, in which set B delivers.
+* first phase is P1, in which set B delivers. A second run with the input at VCM gives the charge
+* that the bank delivers with no input, read over 2 to 4 us.
 .param vcm={vdd/2}
 vdd vdd 0 {vdd}
 vcm vcm 0 {vcm}
@@ -45,5 +46,9 @@ set num_threads=1
 save v(ogp) v(ogn)
 run
 wrdata bank.dat v(ogp) v(ogn)
+alter @vinp[sin] = [ 0 0 100k 0 0 0 ]
+alter @vinn[sin] = [ 0 0 100k 0 0 0 ]
+tran 0.1n 4.02u 0 1n
+wrdata zero.dat v(ogp) v(ogn)
 .endc
 .end
