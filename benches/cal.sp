@@ -1,19 +1,21 @@
 * cal: power-up offset calibration with the input shorted (INP = INN = VCM through 200 ohm).
 * The supply ramps in 1 us; RST_N rises at trst (2 us) with CAL_EN = 1, so the trimmed offset is
-* that of the first calibration after power-up, from a cold start. At 33 us RST_N falls and rises
-* again at 33.5 us with CAL_EN = 0 (bypass, mid-scale codes) to show the untrimmed offset.
-* Prints (post script): cycles, offset_mv, offset_untrimmed_mv, startup_us, code1, code2.
+* that of the first calibration after power-up, from a cold start.
+* Prints (post script): cycles, offset_mv, startup_us, code1, code2.
+* CAL_DONE rises about 125 clock periods after the release (27 us), and the post script averages
+* the offset from 3 us to 3.4 us after it, so the run ends at 31 us. The untrimmed offset comes
+* from the hold deck with mid-scale codes, which draws the same devices for a mismatch sample.
 * cal_rst90.sp and cal_clklate.sp are copies of this deck with other trst and tclk0, so edit them alike.
 .include ../spice/wicfilt.spice
 .include fixture.spice
 .param tramp=1u trst=2u tclk0=0
 .csparam vclk_high={vdd}
 .csparam tclk0={tclk0}
-vrst RST_N 0 pwl(0 0 {trst} 0 {trst+1n} {vdd} 33u {vdd} 33.001u 0 33.5u 0 33.501u {vdd})
-vcal CAL_EN 0 pwl(0 {vdd} 33.2u {vdd} 33.201u 0)
+vrst RST_N 0 pwl(0 0 {trst} 0 {trst+1n} {vdd})
+vcal CAL_EN 0 {vdd}
 vinp INPS VCM 0
 vinn INNS VCM 0
-.tran 1n 38u 0 1n
+.tran 1n 31u 0 1n
 .control
 set num_threads=1
 

@@ -5,11 +5,11 @@
 .param tramp=1u trst=2u tclk0=2u
 .csparam vclk_high={vdd}
 .csparam tclk0={tclk0}
-vrst RST_N 0 pwl(0 0 {trst} 0 {trst+1n} {vdd} 33u {vdd} 33.001u 0 33.5u 0 33.501u {vdd})
-vcal CAL_EN 0 pwl(0 {vdd} 33.2u {vdd} 33.201u 0)
+vrst RST_N 0 pwl(0 0 {trst} 0 {trst+1n} {vdd})
+vcal CAL_EN 0 {vdd}
 vinp INPS VCM 0
 vinn INNS VCM 0
-.tran 1n 38u 0 1n
+.tran 1n 31u 0 1n
 .control
 set num_threads=1
 

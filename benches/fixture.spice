@@ -3,7 +3,10 @@
 * Every deck that includes it is a long whole-filter transient, so reltol is 1e-3 here in place of
 * the configuration's 1e-4: about half the CPU time, and the figures it moves, against 1e-4 at the
 * same corners and samples, are in "wicfilt simulator tolerance".
+* These decks also use KLU in place of Sparse, about a quarter less CPU ("wicfilt solver and cal
+* length"). KLU breaks .noise, so it must stay out of the configuration's options.
 .options reltol=1e-3
+.options klu
 .param tramp=1u
 vdd VDD 0 pwl(0 0 {tramp} {vdd})
 vvcm VCMS 0 pwl(0 0 {tramp} {vdd/2})

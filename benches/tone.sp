@@ -4,18 +4,18 @@
 * source over the same window, IREF included).
 .include ../spice/wicfilt.spice
 .include fixture.spice
-.param tramp=10n trel=0.5u t0=7u
+.param tramp=10n trel=0.5u t0=5u
 vrst RST_N 0 pwl(0 0 {trel} 0 {trel+1n} {vdd})
 vcal CAL_EN 0 0
 * 1 Vppd differential: 0.25 V peak on each side about VCM.
 vinp INPS VCM sin(0 0.25 100k 0 0 0)
 vinn INNS VCM sin(0 -0.25 100k 0 0 0)
-.tran 1n 17.1u 0 1n
+.tran 1n 15.1u 0 1n
 .control
 set num_threads=1
 save v(INPS) v(INNS) v(OUTP) v(OUTN) v(CAL_DONE) v(VDD) i(vdd)
 run
-meas tran idd avg i(vdd) from=7u to=17u
+meas tran idd avg i(vdd) from=5u to=15u
 let power_mw = -idd * v(VDD)[length(v(VDD))-1] * 1e3
 print power_mw
 wrdata tone.dat v(INPS)-v(INNS) v(OUTP)-v(OUTN) v(CAL_DONE)

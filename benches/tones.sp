@@ -8,7 +8,7 @@
 .param tramp=10n trel=0.5u a=0.025 f1=100k f2=400k f3=500k f4=600k
 vrst RST_N 0 pwl(0 0 {trel} 0 {trel+1n} {vdd})
 vcal CAL_EN 0 0
-.tran 1n 17.1u 0 1n
+.tran 1n 15.1u 0 1n
 .control
 set num_threads=1
 save v(INPS) v(INNS) v(OUTP) v(OUTN) v(CAL_DONE)

@@ -6,8 +6,6 @@
 .param tramp=10n trel=0.5u a=0.025 f1=250k f2=500k f3=750k f4=1000k
 vrst RST_N 0 pwl(0 0 {trel} 0 {trel+1n} {vdd})
 vcal CAL_EN 0 0
-* KLU: about a quarter less CPU than Sparse in this transient, same figures (no .noise here)
-.options klu
 .tran 1n 8.1u 0 1n
 .control
 set num_threads=1

@@ -1,22 +1,21 @@
 """Figures of the cal bench, read from the waveforms that its deck writes (ngspice wrdata).
 
-The deck powers the filter up with its input shorted (INP = INN = VCM), releases RST_N with
-CAL_EN = 1 (the first calibration after power-up), and later resets it once more with CAL_EN = 0
-(the bypass: mid-scale codes) to see the untrimmed offset. Columns, each as (time, value):
+The deck powers the filter up with its input shorted (INP = INN = VCM) and releases RST_N with
+CAL_EN = 1 (the first calibration after power-up). Columns, each as (time, value):
   vdd rst_n cal_done vout_diff vbn vbp vbd cm1 cm2 t15 t14 t13 t12 t11 t10 t25 t24 t23 t22 t21 t20
 
 Figures:
-  cycles               clock periods (--tclk) from the first rising RST_N to the first rising CAL_DONE
-  offset_mv            differential output, mean over --avg seconds starting --settle after that
-  offset_untrimmed_mv  the same after the second release (the bypass, mid-scale codes)
-  startup_us           from the supply at 90% of its final value until vbn and vbp stay within
-                       --bias-tol volts, the trim DACs' gate line vbd within --vbd-tol volts, and
-                       both OTA output common modes within 20 mV of their values at --final-at
-                       (the end of the settle state, before the search)
-  code1, code2         the trim codes at the end of the first calibration
-If CAL_DONE never rises after the first release, the calibration never ended: cycles = 1e9 and
+  cycles        clock periods (--tclk) from the first rising RST_N to the first rising CAL_DONE
+  offset_mv     differential output, mean over --avg seconds starting --settle after that
+  startup_us    from the supply at 90% of its final value until vbn and vbp stay within
+                --bias-tol volts, the trim DACs' gate line vbd within --vbd-tol volts, and both
+                OTA output common modes within 20 mV of their values at --final-at (the end of
+                the settle state, before the search)
+  code1, code2  the trim codes at the end of the calibration
+If CAL_DONE never rises after the release, the calibration never ended: cycles = 1e9 and
 offset_mv = 999 are printed (failing figures), never an old value. Any missing, garbled or short
-input, or a window outside the data, is an error (exit 1).
+input, or a window outside the data, is an error (exit 1). The deck ends soon after the averaging
+window, so a calibration that ends late is such an error.
 """
 
 import argparse
@@ -89,18 +88,13 @@ def figures(time, col, tclk, settle, avg, final_at, bias_tol, vbd_tol=0.5e-3):
     if release is None:
         raise MeasureError("RST_N never rises")
     done = rising(time, col["cal_done"], half, release)
-    second = rising(time, col["rst_n"], half, release + 2 * tclk)
-    if done is None or (second is not None and done > second):
+    if done is None:
         figs.update(cycles=1e9, offset_mv=999.0)
-    else:
-        figs["cycles"] = (done - release) / tclk
-        figs["offset_mv"] = 1e3 * mean_over(time, col["vout"], done + settle, avg)
-        figs["code1"] = code_at(time, [col[f"t1{k}"] for k in range(5, -1, -1)], done + settle, vdd)
-        figs["code2"] = code_at(time, [col[f"t2{k}"] for k in range(5, -1, -1)], done + settle, vdd)
-    if second is None:
-        raise MeasureError("RST_N is never released a second time (the untrimmed run)")
-    done2 = rising(time, col["cal_done"], half, second)
-    figs["offset_untrimmed_mv"] = 999.0 if done2 is None else 1e3 * mean_over(time, col["vout"], done2 + settle, avg)
+        return figs
+    figs["cycles"] = (done - release) / tclk
+    figs["offset_mv"] = 1e3 * mean_over(time, col["vout"], done + settle, avg)
+    figs["code1"] = code_at(time, [col[f"t1{k}"] for k in range(5, -1, -1)], done + settle, vdd)
+    figs["code2"] = code_at(time, [col[f"t2{k}"] for k in range(5, -1, -1)], done + settle, vdd)
     return figs
 
 
