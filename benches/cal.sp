@@ -5,6 +5,8 @@
 * CAL_DONE rises about 125 clock periods after the release (27 us), and the post script averages
 * the offset from 3 us to 3.4 us after it, so the run ends at 31 us. The untrimmed offset comes
 * from the hold deck with mid-scale codes, which draws the same devices for a mismatch sample.
+* The step is capped at 2 ns here and in run.sp, 1 ns in tone and tones: with the logic searching,
+* the wider cap takes about a fifth less CPU, where in the tone decks it saves almost nothing.
 * cal_rst90.sp and cal_clklate.sp are copies of this deck with other trst and tclk0, so edit them alike.
 .include ../spice/wicfilt.spice
 .include fixture.spice
@@ -15,7 +17,7 @@ vrst RST_N 0 pwl(0 0 {trst} 0 {trst+1n} {vdd})
 vcal CAL_EN 0 {vdd}
 vinp INPS VCM 0
 vinn INNS VCM 0
-.tran 1n 31u 0 1n
+.tran 1n 31u 0 2n
 .control
 set num_threads=1
 

@@ -9,7 +9,7 @@ vrst RST_N 0 pwl(0 0 2u 0 2.001u {vdd})
 vcal CAL_EN 0 {vdd}
 vinp INPS VCM sin(0 0.25 100k 0 0 0)
 vinn INNS VCM sin(0 -0.25 100k 0 0 0)
-.tran 1n 42.1u 0 1n
+.tran 1n 42.1u 0 2n
 .control
 set num_threads=1
 save v(INPS) v(INNS) v(OUTP) v(OUTN) v(CAL_DONE)
