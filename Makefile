@@ -73,7 +73,8 @@ crossings-filter: $(RECORDS_DEPS)
 crossings-mc: $(RECORDS_DEPS)
 	$(RECORDS) calmc
 
-# the mismatch record of the datasheet: cal at tt over 16 samples (doc/mismatch.md)
+# the mismatch record of the datasheet: cal at tt over 16 samples, then the hold deck over the same
+# samples for the offset before trim (doc/mismatch.md)
 mc: $(RECORDS_DEPS)
 	$(RECORDS) mc
 
@@ -121,4 +122,5 @@ clean:
 DATASHEET_RUN ?= the last sign-off run
 datasheet:
 	$(PYTHON) tools/datasheet.py --signoff build/signoff/wicfilt --values build/signoff/wicfilt/spec/values.csv \
-	  --bank-values build/signoff/sampbank/spec/values.csv --mc build/records/mc --run "$(DATASHEET_RUN)" --out doc
+	  --bank-values build/signoff/sampbank/spec/values.csv --mc build/records/mc --hold build/records/mc_hold \
+	  --hold-nominal build/records/mc_hold_nominal --run "$(DATASHEET_RUN)" --out doc

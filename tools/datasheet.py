@@ -1,7 +1,8 @@
 """The generated parts of the datasheet (doc/datasheet.md), from a sign-off run and the mismatch record:
 
     python3 tools/datasheet.py --signoff build/signoff/wicfilt --values spec/values.csv \
-        --mc build/records/mc --run "the clean-clone CI run of commit abc1234" --out doc
+        --mc build/records/mc --hold build/records/mc_hold --hold-nominal build/records/mc_hold_nominal \
+        --run "the clean-clone CI run of commit abc1234" --out doc
 
 It rewrites the blocks between the markers "<!-- figures: begin -->" and "<!-- figures: end -->"
 (every row of signoff/wicfilt.limits.toml at each corner, and the output's valid window) and
@@ -111,11 +112,17 @@ def response_plot(signoff, out):
            "frequency (kHz)", "gain (dB)", 7)
 
 
-def offset_plot(mc, out):
+def untrimmed(hold, nominal, folder):
+    """The offset before trim of the part of a cal run folder, from the hold deck with mid-scale codes."""
+    source = (hold if "sample" in folder.name else nominal) / "spec" / "hold" / folder.name
+    return need(figures(source), "offset_mv", source)
+
+
+def offset_plot(mc, hold, out):
     rows = []
     for folder in sorted((mc / "spec" / "cal").glob("tt_027C_1v80_sample_*"), key=lambda p: int(p.name.rsplit("_", 1)[1])):
         found = figures(folder)
-        rows.append((int(folder.name.rsplit("_", 1)[1]), need(found, "offset_untrimmed_mv", folder), need(found, "offset_mv", folder)))
+        rows.append((int(folder.name.rsplit("_", 1)[1]), untrimmed(hold, None, folder), need(found, "offset_mv", folder)))
     if len(rows) < 2:
         raise PlotError(f"{mc}: fewer than two mismatch samples of cal")
     samples, before, after = (np.array(c) for c in zip(*rows))
@@ -226,12 +233,12 @@ def window_table(signoff, run):
     return "\n".join(lines)
 
 
-def mc_table(mc):
+def mc_table(mc, hold, nominal):
     lines = ["| sample | before trim (mV) | after trim (mV) | code of OTA1 | code of OTA2 |", "|---|---|---|---|---|"]
     for folder in sorted((mc / "spec" / "cal").glob("tt_027C_1v80*"), key=lambda p: int(p.name.rsplit("_", 1)[1]) if "sample" in p.name else 0):
         found = figures(folder)
         label = folder.name.rsplit("_", 1)[1] if "sample" in folder.name else "no mismatch"
-        lines.append(f"| {label} | {need(found, 'offset_untrimmed_mv', folder):.3f} | {need(found, 'offset_mv', folder):.3f} | "
+        lines.append(f"| {label} | {untrimmed(hold, nominal, folder):.3f} | {need(found, 'offset_mv', folder):.3f} | "
                      f"{need(found, 'code1', folder):.0f} | {need(found, 'code2', folder):.0f} |")
     return "\n".join(lines)
 
@@ -249,6 +256,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("--signoff", type=Path, default=Path("build/signoff/wicfilt"))
     parser.add_argument("--mc", type=Path, default=Path("build/records/mc"))
+    parser.add_argument("--hold", type=Path, default=Path("build/records/mc_hold"), help="the hold deck over the samples")
+    parser.add_argument("--hold-nominal", type=Path, default=Path("build/records/mc_hold_nominal"))
     parser.add_argument("--values", type=Path, default=Path("spec/values.csv"))
     parser.add_argument("--limits", type=Path, default=Path("signoff/wicfilt.limits.toml"))
     parser.add_argument("--bank-values", type=Path, default=Path("build/signoff/sampbank/spec/values.csv"))
@@ -265,10 +274,11 @@ def main(argv=None):
         text = replace_block(text, "figures", rows_table(limits, values_by_row(args.values), args.run, WHOLE)
                              + "\n\n" + rows_table(bank, values_by_row(args.bank_values), args.run, BANK)
                              + "\n\n" + window_table(args.signoff, args.run))
-        text = replace_block(text, "offset", f"From {args.mc_run}: cal at tt, 27 C, 1.8 V, transistors with the bank extracted.\n\n"
-                             + mc_table(args.mc))
+        text = replace_block(text, "offset", f"From {args.mc_run}: cal at tt, 27 C, 1.8 V, transistors with the bank extracted, "
+                             "and the offset before trim from the hold deck with mid-scale codes.\n\n"
+                             + mc_table(args.mc, args.hold, args.hold_nominal))
         response_plot(args.signoff, args.out)
-        offset_plot(args.mc, args.out)
+        offset_plot(args.mc, args.hold, args.out)
         image_plot(args.signoff, args.out)
         sheet.write_text(text)
     except (PlotError, OSError, KeyError, tomllib.TOMLDecodeError) as error:

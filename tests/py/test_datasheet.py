@@ -47,3 +47,32 @@ def test_a_block_is_replaced_once_and_a_missing_marker_fails():
     assert "old" not in new and "new" in new and new.startswith("a\n") and new.endswith("b\n")
     with pytest.raises(datasheet.PlotError):
         datasheet.replace_block("no markers", "figures", "new")
+
+
+def write_run(folder, text):
+    folder.mkdir(parents=True)
+    (folder / "run.log").write_text(text)
+
+
+def mismatch_runs(tmp_path):
+    mc, hold, nominal = tmp_path / "mc", tmp_path / "hold", tmp_path / "nominal"
+    write_run(mc / "spec" / "cal" / "tt_027C_1v80", "offset_mv = 0.108\ncode1 = 32\ncode2 = 32\n")
+    write_run(mc / "spec" / "cal" / "tt_027C_1v80_sample_1", "offset_mv = -0.332\ncode1 = 30\ncode2 = 27\n")
+    write_run(hold / "spec" / "hold" / "tt_027C_1v80_sample_1", "offset_mv = 1.669\nsettle_uv = -0.1\n")
+    write_run(nominal / "spec" / "hold" / "tt_027C_1v80", "offset_mv = 0.109\nsettle_uv = 0.2\n")
+    return mc, hold, nominal
+
+
+def test_mismatch_table_takes_the_untrimmed_offset_from_the_hold_runs(tmp_path):
+    lines = datasheet.mc_table(*mismatch_runs(tmp_path)).splitlines()
+    assert lines[2] == "| no mismatch | 0.109 | 0.108 | 32 | 32 |"
+    assert lines[3] == "| 1 | 1.669 | -0.332 | 30 | 27 |"
+
+
+def test_mismatch_table_fails_without_its_hold_run_or_figure(tmp_path):
+    mc, hold, nominal = mismatch_runs(tmp_path)
+    with pytest.raises(datasheet.PlotError):
+        datasheet.mc_table(mc, tmp_path / "none", nominal)
+    (hold / "spec" / "hold" / "tt_027C_1v80_sample_1" / "run.log").write_text("offset_mv = garbled\n")
+    with pytest.raises(datasheet.PlotError):
+        datasheet.mc_table(mc, hold, nominal)
