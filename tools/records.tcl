@@ -46,6 +46,12 @@ proc command {name} {
         mc {
             return [list {*}$sim signoff/wicfilt.toml cal --corner tt_027C_1v80 --samples $mc_samples --out $out/mc]
         }
+        mc_hold {
+            return [list {*}$sim $config hold --corner tt_027C_1v80 --samples $mc_samples --out $out/mc_hold]
+        }
+        mc_hold_nominal {
+            return [list {*}$sim $config hold --corner tt_027C_1v80 --out $out/mc_hold_nominal]
+        }
     }
     error "no run named $name"
 }
@@ -329,6 +335,7 @@ proc target {name} {
         replay* { return "`make replay`" }
         hold_tt { return "`tclsh tools/records.tcl holdcheck`" }
         mc { return "`make mc`" }
+        mc_hold* { return "`make mc`, or `tclsh tools/records.tcl mchold` alone" }
     }
 }
 
@@ -634,14 +641,25 @@ again at the calibration temperature.
     return $text
 }
 
-# ---- the reltol comparison: a speed-up is taken only with a same-corner comparison ----
+# ---- speed comparisons: a speed setting is taken only with a same-corner comparison ----
 
-# Each compared figure: bench figure kind limits, as in judge; kind none has no row and is listed only
+# Each compared figure: bench figure kind limits, as in judge; kind none has no row and is listed
+# only, kind dropped is a figure that the change removes
 set compared {
     {cal offset_mv absmax 1} {cal offset_untrimmed_mv none} {cal code1 none} {cal code2 none}
     {cal cycles max 256} {cal startup_us max 10}
     {tone gain_db absmax 0.25} {tone thd_dbc max -60} {tone image_dbc max -46} {tone power_mw max 2}
     {tones f3db_khz range 475 525} {run gain_db absmax 0.25}
+}
+# every figure that the decks print, the image against its stretch row
+set compared_speed {
+    {cal offset_mv absmax 1} {cal offset_untrimmed_mv dropped} {cal code1 none} {cal code2 none}
+    {cal cycles max 256} {cal startup_us max 10}
+    {tone gain_db absmax 0.25} {tone thd_dbc max -60} {tone image_dbc max -56} {tone power_mw max 2}
+    {tone settle_ns none}
+    {tones f3db_khz range 475 525} {tones dc_db none} {tones gain_100k_db none} {tones gain_400k_db none}
+    {tones gain_500k_db none} {tones gain_600k_db none}
+    {run gain_db absmax 0.25} {run thd_dbc max -60} {run image_dbc max -56} {run settle_ns none}
 }
 # Where they are compared: the sign-off corners, and cal's 8 mismatch samples at tt
 set speed_places {{cal tt_027C_1v80}}
@@ -652,45 +670,44 @@ foreach bench {tone tones} {
 }
 lappend speed_places {run tt_027C_1v80}
 
-# A setting is taken only if no figure moves by more than a tenth of its margin to its row
-proc speed_doc {} {
-    global compared speed_places
-    set text {# wicfilt simulator tolerance
-
-The long whole-filter benches (cal, run, tone and tones) run at reltol = 1e-3, set in the bench
-fixture that they include, in place of the sign-off configuration's 1e-4. The setting is taken
-only if no figure that it touches moves by more than a tenth of its margin to its row; each line
-below compares one figure at one corner and sample, the same deck and seeds with the two settings.
-The 1e-3 run was made while the setting stood in each of the six decks; it now stands once in the
-fixture, which only those decks include. Margin is the distance of the 1e-4
-figure from the nearest bound of its row, so the allowed move is a tenth of that. A figure with
-no row (the untrimmed offset, the codes) is listed and not judged; a code that changes shows in
-the offset, which is judged.
-}
-    set lines [list [header {bench point figure {reltol 1e-4} {reltol 1e-3} move {allowed move} result}]]
+# The figures of run before against run after at every place, each move judged against a tenth of
+# the before figure's margin to its row. Returns the table and the misses.
+proc comparison {before after checks labels} {
+    global speed_places
+    set lines [list [header [list bench point figure {*}$labels move {allowed move} result]]]
     set misses {}
     foreach place $speed_places {
         lassign $place bench where
-        set before [result speed_1e-4 $bench $where]
-        set after [result speed_1e-3 $bench $where]
-        foreach check $compared {
+        set old [result $before $bench $where]
+        set new [result $after $bench $where]
+        foreach check $checks {
             lassign $check cbench figure kind a b
             if {$cbench ne $bench} continue
             set cells [list $bench $where $figure]
+            if {$kind eq "dropped"} {
+                set v0 [expr {[dict get $old state] eq "done" && [dict exists [dict get $old figures] $figure] ? [number [dict get [dict get $old figures] $figure]] : "no figure"}]
+                set gone [expr {[dict get $new state] eq "done" && ![dict exists [dict get $new figures] $figure]}]
+                lappend cells $v0 [expr {$gone ? "dropped" : "[dict get $new state]"}] "" "no row" [expr {$gone ? "dropped" : "FAIL: still printed or not run"}]
+                if {!$gone} {
+                    lappend misses "$bench $where $figure: not dropped"
+                }
+                lappend lines [row $cells]
+                continue
+            }
             set ok 1
-            foreach got [list $before $after] {
+            foreach got [list $old $new] {
                 if {[dict get $got state] ne "done" || ![dict exists [dict get $got figures] $figure]} {
                     set ok 0
                 }
             }
             if {!$ok} {
-                lappend cells "[dict get $before state]" "[dict get $after state]" "no figure" "" "FAIL: not compared"
+                lappend cells "[dict get $old state]" "[dict get $new state]" "no figure" "" "FAIL: not compared"
                 lappend misses "$bench $where $figure: not compared"
                 lappend lines [row $cells]
                 continue
             }
-            set v0 [dict get [dict get $before figures] $figure]
-            set v1 [dict get [dict get $after figures] $figure]
+            set v0 [dict get [dict get $old figures] $figure]
+            set v1 [dict get [dict get $new figures] $figure]
             set move [expr {$v1 - $v0}]
             lappend cells [number $v0] [number $v1] [number $move]
             if {$kind eq "none"} {
@@ -708,14 +725,35 @@ the offset, which is judged.
             lappend lines [row $cells]
         }
     }
-    append text "\n## Verdict\n\n"
+    return [list [join $lines \n] $misses]
+}
+
+proc verdict {misses} {
     if {$misses eq ""} {
-        append text "No figure moved by more than a tenth of its margin: the setting is taken.\n"
-    } else {
-        append text "The setting is not taken: these figures moved by more than a tenth of their margin, or were not\ncompared (a run missing or with no figure):\n\n"
-        foreach miss $misses { append text "- $miss\n" }
+        return "No figure moved by more than a tenth of its margin: the setting is taken.\n"
     }
-    append text "\n## Figures\n\n[join $lines \n]\n"
+    set text "The setting is not taken: these figures moved by more than a tenth of their margin, or were not\ncompared (a run missing or with no figure):\n\n"
+    foreach miss $misses { append text "- $miss\n" }
+    return $text
+}
+
+proc speed_doc {} {
+    global compared
+    set text {# wicfilt simulator tolerance
+
+The long whole-filter benches (cal, run, tone and tones) run at reltol = 1e-3, set in the bench
+fixture that they include, in place of the sign-off configuration's 1e-4. The setting is taken
+only if no figure that it touches moves by more than a tenth of its margin to its row; each line
+below compares one figure at one corner and sample, the same deck and seeds with the two settings.
+The 1e-3 run was made while the setting stood in each of the six decks; it now stands once in the
+fixture, which only those decks include. Margin is the distance of the 1e-4
+figure from the nearest bound of its row, so the allowed move is a tenth of that. A figure with
+no row (the untrimmed offset, the codes) is listed and not judged; a code that changes shows in
+the offset, which is judged.
+}
+    lassign [comparison speed_1e-4 speed_1e-3 $compared {{reltol 1e-4} {reltol 1e-3}}] table misses
+    append text "\n## Verdict\n\n[verdict $misses]"
+    append text "\n## Figures\n\n$table\n"
     append text "\n## Time\n\nThe time of each run, with and without the setting, is on the page \"wicfilt CI times\".\n"
     append text "\n## Runs\n\nbuild/records/speed_1e-4 holds the logs of the cal, run, tone and tones runs of the clean-clone\n.ci/run on commit ffd335f, the last before the decks set reltol, copied with their file times (its\ncommand ran inside make test); build/records/speed_1e-3 is the run with the decks at reltol = 1e-3,\nmoved there from its --out folder. The command of each is in NAME.cmd beside it.\n\n"
     foreach name {speed_1e-4 speed_1e-3} {
@@ -724,18 +762,74 @@ the offset, which is judged.
     return $text
 }
 
-# Each table file says that it is generated, under its title
+proc solver_doc {} {
+    global compared_speed
+    set text {# wicfilt solver and cal length
+
+The long whole-filter benches (cal, run, tone and tones) solve their matrices with KLU in place of
+ngspice's default Sparse 1.3. The option stands in the bench fixture, which only those decks and the
+model bench's short tones deck include, because KLU breaks .noise. The other changes are to the
+decks' lengths and time step:
+
+- The cal deck ends at 31 us. It used to reset the filter at 33 us and release it again with
+  CAL_EN = 0 to read the untrimmed offset, which took 5 of its 38 us. CAL_DONE rises 125 clock
+  periods after the release at 2 us, near 27 us, and the trimmed offset is averaged from 3 us to
+  3.4 us after that, so the run ends about 0.6 us after the window. The mismatch record takes the
+  untrimmed offset from the hold deck with mid-scale codes instead, which draws the same devices
+  for a sample.
+- The tone and tones decks start their 10 us window at 5.097 us in place of 7.097 us, and the run
+  deck at 32.097 us in place of 35.097 us (about 5 us after CAL_DONE).
+- The cal decks and the run deck cap the time step at 2 ns in place of 1 ns. The tone and tones
+  decks keep 1 ns, because there the wider cap saved only a few percent.
+
+As for the tolerance ("wicfilt simulator tolerance"), a setting is taken only if no figure that it
+touches moves by more than a tenth of its margin to its row. Each line below compares one figure at
+one corner and sample, the same seeds before and after the change. Every figure and code that the
+decks print is compared. The image is held to its stretch row (-56 dBc), the tighter one. A figure
+with no row is listed and not judged, and the untrimmed offset, which cal no longer prints, is
+listed as dropped.
+}
+    lassign [comparison speed_d7e75ef speed_klu $compared_speed {before after}] table misses
+    append text "\n## Verdict\n\n[verdict $misses]"
+    append text "\n## Figures\n\n$table\n"
+    append text "\n## Time\n\nThe CPU time of each run before and after the change, and the estimated CI total, are on the page\n\"wicfilt CI times\".\n"
+    append text "\n## Runs\n\nbuild/records/speed_d7e75ef holds the logs and commands of the cal, run, tone and tones runs of the\nclean-clone .ci/run on commit d7e75ef (Sparse, cal to 38 us), copied from its run folders without\nthe waveforms. Its command ran inside make test. build/records/speed_klu is the run with the changed\ndecks, made with --out in that folder. Both simulate transistors with the first integrator's bank\nextracted.\n\n"
+    foreach name {speed_d7e75ef speed_klu} {
+        append text "- $name: [expr {[ran $name] ? "[quoted $name], commit [commit $name]" : "not run yet"}]\n"
+    }
+    return $text
+}
+
+# The untrimmed offset of part k (0: no mismatch), from the hold deck with mid-scale codes
+proc untrimmed {k} {
+    if {$k == 0} {
+        set got [result mc_hold_nominal hold tt_027C_1v80]
+    } else {
+        set got [result mc_hold hold tt_027C_1v80_sample_$k]
+    }
+    switch -- [dict get $got state] {
+        none { return [list "not run yet" ""] }
+        failed { return [list "FAIL: [dict get $got why]" [dict get $got why]] }
+    }
+    set found [dict get $got figures]
+    if {![dict exists $found offset_mv]} {
+        return [list "no figure" "the hold run printed no offset_mv"]
+    }
+    return [list [number [dict get $found offset_mv]] ""]
+}
+
 proc mismatch_doc {} {
     global mc_samples
     set text "# Mismatch record
 
 The power-up trim of the whole filter at tt, 27 C, 1.8 V, on transistors with the first
 integrator's banks extracted, over $mc_samples mismatch samples (fixed seeds 1 to $mc_samples) and the part
-with no mismatch. Each row is one cal run: the offset before trim (offset_untrimmed_mv, the bypass with
-mid-scale codes), the offset after the first calibration after power-up (offset_mv), and the codes
-that the search set. The result column holds each run to the specification's offset_trimmed_mc
-(+-1 mV), cal_cycles (256) and startup (10 us). Samples 1 to 8 are the ones that CI runs, so
-their figures should equal CI's for the same commit.
+with no mismatch. Each row is one part: the offset before trim (untrimmed_mv, from the hold deck
+with mid-scale codes, which draws the same devices as cal for a sample), then, from its cal run,
+the offset after the first calibration after power-up (offset_mv) and the codes that the search
+set. The result column holds each cal run to the specification's offset_trimmed_mc (+-1 mV),
+cal_cycles (256) and startup (10 us). Samples 1 to 8 are the ones that CI runs, so their cal
+figures should equal CI's for the same commit.
 
 "
     set places {}
@@ -743,18 +837,30 @@ their figures should equal CI's for the same commit.
         set where [expr {$k == 0 ? "tt_027C_1v80" : "tt_027C_1v80_sample_$k"}]
         lappend places [list [expr {$k == 0 ? "no mismatch" : "sample $k"}] mc $where]
     }
-    lassign [bench_table cal {offset_untrimmed_mv offset_mv code1 code2 cycles startup_us} {{offset_mv absmax 1} {cycles max 256} {startup_us max 10}} $places part] table missed
-    append text "$table\n"
+    lassign [bench_table cal {offset_mv code1 code2 cycles startup_us} {{offset_mv absmax 1} {cycles max 256} {startup_us max 10}} $places part] table missed
+
+    # the untrimmed offset goes in as the second column
+    set lines [split $table \n]
+    set rows [list [regsub {^\| part \|} [lindex $lines 0] {| part | untrimmed_mv |}] "[lindex $lines 1] --- |"]
+    for {set k 0} {$k <= $mc_samples} {incr k} {
+        lassign [untrimmed $k] cell why
+        if {$why ne ""} {
+            lappend missed "hold at [lindex $places $k 0]: $why"
+        }
+        lappend rows [regsub {^(\| [^|]+ \|)} [lindex $lines [expr {$k + 2}]] "\\1 $cell |"]
+    }
+    append text "[join $rows \n]\n"
     append text "\n## Misses\n\n"
     if {$missed eq ""} {
         append text "No run that has ended missed a row.\n"
     } else {
         foreach failure $missed { append text "- $failure\n" }
     }
-    append text "\n## Runs\n\n`make mc` runs the samples CORES at a time (2 unless set); each takes 20 to 30 minutes of one core.\n\n[runs_table mc]\n"
+    append text "\n## Runs\n\n`make mc` runs the cal samples CORES at a time (2 unless set), each taking 20 to 30 minutes of one\ncore, then the hold deck over the same samples and the part with no mismatch, a few minutes each.\n\n[runs_table {mc mc_hold mc_hold_nominal}]\n"
     return $text
 }
 
+# Each table file says that it is generated, under its title
 proc generated {text} {
     set title [string range $text 0 [string first \n $text]]
     set rest [string range $text [expr {[string first \n $text] + 1}] end]
@@ -766,6 +872,7 @@ proc tables {} {
     spit doc/powerup.md [generated [powerup_doc]]
     spit doc/replay.md [generated [replay_doc]]
     spit doc/reltol.md [generated [speed_doc]]
+    spit doc/speed.md [generated [solver_doc]]
     spit doc/mismatch.md [generated [mismatch_doc]]
 }
 
@@ -804,6 +911,14 @@ switch -- $what {
     mc {
         # only this record's page: the other pages read runs that this checkout may not have
         run mc
+        run mc_hold
+        run mc_hold_nominal
+        spit doc/mismatch.md [generated [mismatch_doc]]
+        exit 0
+    }
+    mchold {
+        run mc_hold
+        run mc_hold_nominal
         spit doc/mismatch.md [generated [mismatch_doc]]
         exit 0
     }
@@ -812,7 +927,7 @@ switch -- $what {
     }
     tables {}
     default {
-        puts stderr "usage: tclsh tools/records.tcl crossings | filter CROSSING | calmc | mc | powerup | replay | pick | holdcheck | tables"
+        puts stderr "usage: tclsh tools/records.tcl crossings | filter CROSSING | calmc | mc | mchold | powerup | replay | pick | holdcheck | tables"
         exit 2
     }
 }
