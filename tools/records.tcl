@@ -1107,9 +1107,14 @@ switch -- $what {
         spit doc/mismatch.md [generated [mismatch_doc]]
         exit 0
     }
+    one {
+        # one named run alone, no page: tclsh tools/records.tcl one NAME
+        run [lindex $argv 1]
+        exit 0
+    }
     tables {}
     default {
-        puts stderr "usage: tclsh tools/records.tcl crossings | filter CROSSING | calmc | calgain | mc | mchold | powerup | replay ?CORNER PART? | partcheck ?RUN? | replaydoc | holdcheck | tables"
+        puts stderr "usage: tclsh tools/records.tcl crossings | filter CROSSING | calmc | calgain | mc | mchold | powerup | replay ?CORNER PART? | partcheck ?RUN? | replaydoc | holdcheck | one NAME | tables"
         exit 2
     }
 }
