@@ -55,16 +55,16 @@ The tgate budget is Ron x Cs <= T/40 = 2.5 ns over VCM +-0.35 V. tau_ns is ron_m
 
 ### blk_ota
 
-The OTA budget is at most 350 uA, A0 >= 60 dB and A_eff >= 400 into the calibration load. The loop phase margin must be at least 60 deg at OTA1's (0.37) and OTA2's (0.8) feedback factors, which estimates the specification's stability rows, and the CM loop margin at least 45 deg with the normal and with the calibration load.
+The OTA budget is at most 350 uA and A0 >= 60 dB. The loop phase margin must be at least 60 deg at OTA1's (0.37) and OTA2's (0.8) feedback factors, which estimates the specification's stability rows, and the CM loop margin at least 45 deg with the normal and with the calibration load. The integration gain in calibration (A_eff >= 400) is judged at its real load by blk_calgain, on the page "Calibration search".
 
-| crossing | idd_ua | a0_db | gbw_mhz | pm_b037_deg | pm_b08_deg | pmcm_deg | pmcm_cal_deg | a_eff | result | source |
-| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| ss_n40C_1v70 | 104.9 | 66.2 | 93.51 | 72.82 | 65.45 | 80.93 | 58.01 | 869.7 | pass | schematic |
-| ff_085C_1v70 | 108.8 | 64.84 | 84.48 | 77.3 | 71.57 | 81.5 | 59.96 | 911.3 | pass | schematic |
-| ss_085C_1v70 | 108 | 67.31 | 82.76 | 76.58 | 70.58 | 81.89 | 61.47 | 930 | pass | schematic |
-| ff_n40C_1v90 | 109.6 | 66.75 | 103.4 | 74.18 | 67.26 | 80.53 | 56.23 | 1010 | pass | schematic |
-| ss_n40C_1v70_rclow | 104.9 | 66.2 | 93.51 | 72.82 | 65.45 | 80.93 | 58.01 | 869.7 | pass | schematic |
-| ff_085C_1v90_rchigh | 111.7 | 66.47 | 87.57 | 77.35 | 71.65 | 81.54 | 60.12 | 996.1 | pass | schematic |
+| crossing | idd_ua | a0_db | gbw_mhz | pm_b037_deg | pm_b08_deg | pmcm_deg | pmcm_cal_deg | result | source |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| ss_n40C_1v70 | 104.9 | 66.2 | 93.51 | 72.82 | 65.45 | 80.93 | 58.01 | pass | schematic |
+| ff_085C_1v70 | 108.8 | 64.84 | 84.48 | 77.3 | 71.57 | 81.5 | 59.96 | pass | schematic |
+| ss_085C_1v70 | 108 | 67.31 | 82.76 | 76.58 | 70.58 | 81.89 | 61.47 | pass | schematic |
+| ff_n40C_1v90 | 109.6 | 66.75 | 103.4 | 74.18 | 67.26 | 80.53 | 56.23 | pass | schematic |
+| ss_n40C_1v70_rclow | 104.9 | 66.2 | 93.51 | 72.82 | 65.45 | 80.93 | 58.01 | pass | schematic |
+| ff_085C_1v90_rchigh | 111.7 | 66.47 | 87.57 | 77.35 | 71.65 | 81.54 | 60.12 | pass | schematic |
 
 ### blk_ota_os
 

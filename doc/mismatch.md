@@ -5,31 +5,32 @@ this file.
 
 The power-up trim of the whole filter at tt, 27 C, 1.8 V, on transistors with the first
 integrator's banks extracted, over 16 mismatch samples (fixed seeds 1 to 16) and the part
-with no mismatch. Each row is one cal run: the offset before trim (offset_untrimmed_mv, the bypass with
-mid-scale codes), the offset after the first calibration after power-up (offset_mv), and the codes
-that the search set. The result column holds each run to the specification's offset_trimmed_mc
-(+-1 mV), cal_cycles (256) and startup (10 us). Samples 1 to 8 are the ones that CI runs, so
-their figures should equal CI's for the same commit.
+with no mismatch. Each row is one part: the offset before trim (untrimmed_mv, from the hold deck
+with mid-scale codes, which draws the same devices as cal for a sample), then, from its cal run,
+the offset after the first calibration after power-up (offset_mv) and the codes that the search
+set. The result column holds each cal run to the specification's offset_trimmed_mc (+-1 mV),
+cal_cycles (256) and startup (10 us). Samples 1 to 8 are the ones that CI runs, so their cal
+figures should equal CI's for the same commit.
 
-| part | offset_untrimmed_mv | offset_mv | code1 | code2 | cycles | startup_us | result | source |
+| part | untrimmed_mv | offset_mv | code1 | code2 | cycles | startup_us | result | source |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| no mismatch | 0.1087 | 0.1084 | 32 | 32 | 125 | 2.211 | pass | schematic, sampbank extracted |
-| sample 1 | 1.668 | 0.3322 | 30 | 27 | 125 | 2.289 | pass | schematic, sampbank extracted |
-| sample 2 | -1.499 | 0.1027 | 36 | 31 | 125 | 2.211 | pass | schematic, sampbank extracted |
-| sample 3 | 2.151 | 0.1795 | 27 | 32 | 125 | 2.216 | pass | schematic, sampbank extracted |
-| sample 4 | -0.4734 | 0.3067 | 35 | 28 | 125 | 2.201 | pass | schematic, sampbank extracted |
-| sample 5 | 0.2742 | 0.1476 | 32 | 31 | 125 | 2.135 | pass | schematic, sampbank extracted |
-| sample 6 | -1.589 | -0.1319 | 38 | 23 | 125 | 2.261 | pass | schematic, sampbank extracted |
-| sample 7 | 0.05409 | 0.0961 | 35 | 22 | 125 | 2.188 | pass | schematic, sampbank extracted |
-| sample 8 | 2.538 | 0.1571 | 25 | 36 | 125 | 2.241 | pass | schematic, sampbank extracted |
-| sample 9 | -2.243 | 0.02209 | 39 | 28 | 125 | 2.323 | pass | schematic, sampbank extracted |
-| sample 10 | -1.032 | 0.0555 | 33 | 38 | 125 | 2.195 | pass | schematic, sampbank extracted |
-| sample 11 | 2.67 | 0.273 | 26 | 32 | 125 | 2.345 | pass | schematic, sampbank extracted |
-| sample 12 | -0.1647 | 0.3137 | 32 | 36 | 125 | 2.199 | pass | schematic, sampbank extracted |
-| sample 13 | 2.756 | 0.2364 | 25 | 35 | 125 | 2.27 | pass | schematic, sampbank extracted |
-| sample 14 | 3.608 | 0.04162 | 25 | 27 | 125 | 2.136 | pass | schematic, sampbank extracted |
-| sample 15 | 2.845 | 0.03067 | 25 | 34 | 125 | 2.049 | pass | schematic, sampbank extracted |
-| sample 16 | 2.529 | 0.2305 | 27 | 31 | 125 | 2.228 | pass | schematic, sampbank extracted |
+| no mismatch | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet |
+| sample 1 | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet |
+| sample 2 | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet |
+| sample 3 | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet |
+| sample 4 | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet |
+| sample 5 | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet |
+| sample 6 | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet |
+| sample 7 | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet |
+| sample 8 | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet |
+| sample 9 | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet |
+| sample 10 | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet |
+| sample 11 | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet |
+| sample 12 | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet |
+| sample 13 | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet |
+| sample 14 | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet |
+| sample 15 | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet |
+| sample 16 | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet |
 
 ## Misses
 
@@ -37,8 +38,11 @@ No run that has ended missed a row.
 
 ## Runs
 
-`make mc` runs the samples CORES at a time (2 unless set); each takes 20 to 30 minutes of one core.
+`make mc` runs the cal samples CORES at a time (2 unless set), each taking 20 to 30 minutes of one
+core, then the hold deck over the same samples and the part with no mismatch, a few minutes each.
 
 | run | make target | signoff command | commit | state |
 | --- | --- | --- | --- | --- |
-| mc | `make mc` | `signoff sim -j 6 signoff/wicfilt.toml cal --corner tt_027C_1v80 --samples 16 --out build/records/mc` | dc32287 | run |
+| mc | `make mc` | `signoff sim -j 5 signoff/wicfilt.toml cal --corner tt_027C_1v80 --samples 16 --out build/records/mc` | c149328 | run |
+| mc_hold | `make mc`, or `tclsh tools/records.tcl mchold` alone | `signoff sim -j 2 benches/records.toml hold --corner tt_027C_1v80 --samples 16 --out build/records/mc_hold` | c149328 | run |
+| mc_hold_nominal | `make mc`, or `tclsh tools/records.tcl mchold` alone | `signoff sim -j 2 benches/records.toml hold --corner tt_027C_1v80 --out build/records/mc_hold_nominal` | c149328 | run |
