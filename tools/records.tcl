@@ -65,6 +65,12 @@ proc command {name} {
         calgain {
             return [list {*}$sim signoff/wicfilt.toml blk_calgain blk_strobe --corner [join $corners ,] --out $out/calgain]
         }
+        stepcap_2n {
+            return [list {*}$sim signoff/wicfilt.toml cal --corner ss_n40C_1v70,ff_085C_1v90 --samples 0 --out $out/stepcap_2n]
+        }
+        stepcap_2n_run {
+            return [list {*}$sim signoff/wicfilt.toml run --corner tt_027C_1v80 --out $out/stepcap_2n_run]
+        }
         mc_hold {
             return [list {*}$sim $config hold --corner tt_027C_1v80 --samples $mc_samples --out $out/mc_hold]
         }
@@ -369,6 +375,8 @@ proc target {name} {
         mc { return "`make mc`" }
         calgain { return "`make calgain`" }
         mc_hold* { return "`make mc`, or `tclsh tools/records.tcl mchold` alone" }
+        stepcap_1n { return "none: the command from a copy of the tree with stepcap_1n.diff applied" }
+        stepcap_2n* { return "`tclsh tools/records.tcl stepcap`" }
     }
 }
 
@@ -821,14 +829,30 @@ lappend speed_places {run tt_027C_1v80}
 
 # The figures of run before against run after at every place, each move judged against a tenth of
 # the before figure's margin to its row. Returns the table and the misses.
-proc comparison {before after checks labels} {
+# before and after are each a run name, or pairs of a pattern of "bench point" and the run to read there
+proc pick_run {spec bench where} {
+    if {[llength $spec] == 1} {
+        return $spec
+    }
+    foreach {pattern name} $spec {
+        if {[string match $pattern "$bench $where"]} {
+            return $name
+        }
+    }
+    error "no run named for $bench $where"
+}
+
+proc comparison {before after checks labels {places ""}} {
     global speed_places
+    if {$places eq ""} {
+        set places $speed_places
+    }
     set lines [list [header [list bench point figure {*}$labels move {allowed move} result]]]
     set misses {}
-    foreach place $speed_places {
+    foreach place $places {
         lassign $place bench where
-        set old [result $before $bench $where]
-        set new [result $after $bench $where]
+        set old [result [pick_run $before $bench $where] $bench $where]
+        set new [result [pick_run $after $bench $where] $bench $where]
         foreach check $checks {
             lassign $check cbench figure kind a b
             if {$cbench ne $bench} continue
@@ -928,8 +952,9 @@ decks' lengths and time step:
   for a sample.
 - The tone and tones decks start their 10 us window at 5.097 us in place of 7.097 us, and the run
   deck at 32.097 us in place of 35.097 us (about 5 us after CAL_DONE).
-- The cal decks and the run deck cap the time step at 2 ns in place of 1 ns. The tone and tones
-  decks keep 1 ns, because there the wider cap saved only a few percent.
+
+The cal decks and the run deck later took a time step cap of 2 ns in place of 1 ns; that change
+has a comparison of its own, on the page "wicfilt time step cap", and is not part of the runs below.
 
 As for the tolerance ("wicfilt simulator tolerance"), a setting is taken only if no figure that it
 touches moves by more than a tenth of its margin to its row. Each line below compares one figure at
@@ -946,6 +971,40 @@ listed as dropped.
     foreach name {speed_d7e75ef speed_klu} {
         append text "- $name: [expr {[ran $name] ? "[quoted $name], commit [commit $name]" : "not run yet"}]\n"
     }
+    return $text
+}
+
+# The cal and run figures compared for the step cap: every figure that the two decks print
+set compared_cap {
+    {cal offset_mv absmax 1} {cal code1 none} {cal code2 none} {cal cycles max 256} {cal startup_us max 10}
+    {run gain_db absmax 0.25} {run thd_dbc max -60} {run image_dbc max -56} {run settle_ns none}
+}
+set cap_places {{cal tt_027C_1v80}}
+for {set k 1} {$k <= 8} {incr k} { lappend cap_places [list cal tt_027C_1v80_sample_$k] }
+lappend cap_places {cal ss_n40C_1v70} {cal ff_085C_1v90} {run tt_027C_1v80}
+
+proc stepcap_doc {} {
+    global compared_cap cap_places
+    set text {# wicfilt time step cap
+
+The cal decks (cal, cal_rst90 and cal_clklate) and the run deck cap ngspice's time step at 2 ns in
+place of 1 ns. The tone and tones decks keep 1 ns, where the wider cap saved only a few percent.
+As for the tolerance ("wicfilt simulator tolerance") and the solver ("wicfilt solver and cal
+length"), the setting is taken only if no figure that it touches moves by more than a tenth of its
+margin to its row. Each line below compares one figure of cal or run at one corner and sample, with
+the same seeds, the same circuit (sampbank extracted) and the same decks but for the cap: the 1 ns
+runs are of the tree in stepcap_1n.diff beside them, which sets the cap back to 1 ns in cal.sp and
+run.sp and changes nothing else. The 2 ns figures at tt come from the mismatch record (cal over
+16 samples, of which samples 1 to 8 are CI's), those at ss and ff and of run from their own runs.
+A figure with no row is listed and not judged. cal_rst90 and cal_clklate, which only the power-up
+order page runs, were not compared.
+}
+    set after {{cal tt_027C_1v80*} mc {cal *} stepcap_2n {run *} stepcap_2n_run}
+    lassign [comparison stepcap_1n $after $compared_cap {{cap 1 ns} {cap 2 ns}} $cap_places] table misses
+    append text "\n## Verdict\n\n[verdict $misses]"
+    append text "\n## Figures\n\n$table\n"
+    append text "\n## Time\n\nThe CPU time of the runs before and after, and CI's total, are on the page \"wicfilt CI times\".\n"
+    append text "\n## Runs\n\n[runs_table {stepcap_1n mc stepcap_2n stepcap_2n_run}]\n"
     return $text
 }
 
@@ -1022,6 +1081,7 @@ proc tables {} {
     spit doc/replay.md [generated [replay_doc]]
     spit doc/reltol.md [generated [speed_doc]]
     spit doc/speed.md [generated [solver_doc]]
+    spit doc/stepcap.md [generated [stepcap_doc]]
     spit doc/mismatch.md [generated [mismatch_doc]]
     spit doc/search.md [generated [search_doc]]
 }
@@ -1107,6 +1167,17 @@ switch -- $what {
         spit doc/mismatch.md [generated [mismatch_doc]]
         exit 0
     }
+    stepcap {
+        # the 2 ns side of the step cap comparison at ss, ff and of run; tt is the mismatch record's
+        run stepcap_2n
+        run stepcap_2n_run
+        spit doc/stepcap.md [generated [stepcap_doc]]
+        exit 0
+    }
+    stepcapdoc {
+        spit doc/stepcap.md [generated [stepcap_doc]]
+        exit 0
+    }
     one {
         # one named run alone, no page: tclsh tools/records.tcl one NAME
         run [lindex $argv 1]
@@ -1114,7 +1185,7 @@ switch -- $what {
     }
     tables {}
     default {
-        puts stderr "usage: tclsh tools/records.tcl crossings | filter CROSSING | calmc | calgain | mc | mchold | powerup | replay ?CORNER PART? | partcheck ?RUN? | replaydoc | holdcheck | one NAME | tables"
+        puts stderr "usage: tclsh tools/records.tcl crossings | filter CROSSING | calmc | calgain | mc | mchold | powerup | replay ?CORNER PART? | partcheck ?RUN? | replaydoc | holdcheck | stepcap | stepcapdoc | one NAME | tables"
         exit 2
     }
 }

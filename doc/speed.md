@@ -5,20 +5,27 @@ this file.
 
 The long whole-filter benches (cal, run, tone and tones) solve their matrices with KLU in place of
 ngspice's default Sparse 1.3. The option stands in the bench fixture, which only those decks and the
-model bench's short tones deck include, because KLU breaks .noise. The cal deck also ends at 31 us.
-It used to reset the filter at 33 us and release it again with CAL_EN = 0 to read the untrimmed
-offset, which took 5 of its 38 us. CAL_DONE rises about 125 clock periods after the release at
-2 us, near 27 us, and the trimmed offset is averaged from 3 us to 3.4 us after that, so the run
-ends about 0.6 us after the window. The mismatch record now takes the untrimmed offset from the
-hold deck with mid-scale codes, which draws the same devices for a sample. The tone and tones
-decks start their 10 us window 2 us earlier (5.097 us), and the run deck 3 us earlier (32.097 us,
-about 5 us after CAL_DONE).
+model bench's short tones deck include, because KLU breaks .noise. The other changes are to the
+decks' lengths and time step:
+
+- The cal deck ends at 31 us. It used to reset the filter at 33 us and release it again with
+  CAL_EN = 0 to read the untrimmed offset, which took 5 of its 38 us. CAL_DONE rises 125 clock
+  periods after the release at 2 us, near 27 us, and the trimmed offset is averaged from 3 us to
+  3.4 us after that, so the run ends about 0.6 us after the window. The mismatch record takes the
+  untrimmed offset from the hold deck with mid-scale codes instead, which draws the same devices
+  for a sample.
+- The tone and tones decks start their 10 us window at 5.097 us in place of 7.097 us, and the run
+  deck at 32.097 us in place of 35.097 us (about 5 us after CAL_DONE).
+
+The cal decks and the run deck later took a time step cap of 2 ns in place of 1 ns; that change
+has a comparison of its own, on the page "wicfilt time step cap", and is not part of the runs below.
 
 As for the tolerance ("wicfilt simulator tolerance"), a setting is taken only if no figure that it
 touches moves by more than a tenth of its margin to its row. Each line below compares one figure at
 one corner and sample, the same seeds before and after the change. Every figure and code that the
-decks print is compared. A figure with no row is listed and not judged, and the untrimmed offset,
-which cal no longer prints, is listed as dropped.
+decks print is compared. The image is held to its stretch row (-56 dBc), the tighter one. A figure
+with no row is listed and not judged, and the untrimmed offset, which cal no longer prints, is
+listed as dropped.
 
 ## Verdict
 
