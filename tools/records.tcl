@@ -1064,7 +1064,7 @@ figures should equal CI's for the same commit.
     } else {
         foreach failure $missed { append text "- $failure\n" }
     }
-    append text "\n## Runs\n\n`make mc` runs the cal samples CORES at a time (2 unless set), each taking 20 to 30 minutes of one\ncore, then the hold deck over the same samples and the part with no mismatch, a few minutes each.\n\n[runs_table {mc mc_hold mc_hold_nominal}]\n"
+    append text "\n## Runs\n\n`make mc` runs the cal samples CORES at a time (2 unless set), each taking 13 to 15 minutes of one\ncore (make mc on c149328), then the hold deck over the same samples and the part with no mismatch,\n4 to 6 minutes each.\n\n[runs_table {mc mc_hold mc_hold_nominal}]\n"
     return $text
 }
 
@@ -1167,6 +1167,10 @@ switch -- $what {
         spit doc/mismatch.md [generated [mismatch_doc]]
         exit 0
     }
+    mcdoc {
+        spit doc/mismatch.md [generated [mismatch_doc]]
+        exit 0
+    }
     stepcap {
         # the 2 ns side of the step cap comparison at ss, ff and of run; tt is the mismatch record's
         run stepcap_2n
@@ -1185,7 +1189,7 @@ switch -- $what {
     }
     tables {}
     default {
-        puts stderr "usage: tclsh tools/records.tcl crossings | filter CROSSING | calmc | calgain | mc | mchold | powerup | replay ?CORNER PART? | partcheck ?RUN? | replaydoc | holdcheck | stepcap | stepcapdoc | one NAME | tables"
+        puts stderr "usage: tclsh tools/records.tcl crossings | filter CROSSING | calmc | calgain | mc | mchold | mcdoc | powerup | replay ?CORNER PART? | partcheck ?RUN? | replaydoc | holdcheck | stepcap | stepcapdoc | one NAME | tables"
         exit 2
     }
 }

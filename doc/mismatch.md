@@ -14,23 +14,23 @@ figures should equal CI's for the same commit.
 
 | part | untrimmed_mv | offset_mv | code1 | code2 | cycles | startup_us | result | source |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| no mismatch | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet |
-| sample 1 | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet |
-| sample 2 | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet |
-| sample 3 | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet |
-| sample 4 | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet |
-| sample 5 | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet |
-| sample 6 | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet |
-| sample 7 | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet |
-| sample 8 | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet |
-| sample 9 | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet |
-| sample 10 | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet |
-| sample 11 | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet |
-| sample 12 | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet |
-| sample 13 | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet |
-| sample 14 | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet |
-| sample 15 | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet |
-| sample 16 | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet |
+| no mismatch | 0.0007944 | 0.0007938 | 32 | 32 | 125 | 2.212 | pass | schematic, sampbank extracted |
+| sample 1 | 1.543 | 0.214 | 30 | 27 | 125 | 2.289 | pass | schematic, sampbank extracted |
+| sample 2 | -1.591 | -0.01091 | 36 | 31 | 125 | 2.212 | pass | schematic, sampbank extracted |
+| sample 3 | 2.088 | 0.1411 | 27 | 32 | 125 | 2.217 | pass | schematic, sampbank extracted |
+| sample 4 | -0.5249 | -0.175 | 34 | 28 | 125 | 2.201 | pass | schematic, sampbank extracted |
+| sample 5 | 0.06208 | -0.06463 | 32 | 31 | 125 | 2.136 | pass | schematic, sampbank extracted |
+| sample 6 | -1.592 | -0.1686 | 38 | 23 | 125 | 2.262 | pass | schematic, sampbank extracted |
+| sample 7 | -0.02724 | -0.00392 | 35 | 22 | 125 | 2.188 | pass | schematic, sampbank extracted |
+| sample 8 | 2.39 | -0.07559 | 25 | 35 | 125 | 2.242 | pass | schematic, sampbank extracted |
+| sample 9 | -2.277 | -0.04607 | 39 | 28 | 125 | 2.323 | pass | schematic, sampbank extracted |
+| sample 10 | -1.226 | -0.1427 | 33 | 38 | 125 | 2.195 | pass | schematic, sampbank extracted |
+| sample 11 | 2.525 | 0.1575 | 26 | 32 | 125 | 2.345 | pass | schematic, sampbank extracted |
+| sample 12 | -0.2334 | -0.1311 | 31 | 36 | 125 | 2.2 | pass | schematic, sampbank extracted |
+| sample 13 | 2.649 | 0.166 | 25 | 35 | 125 | 2.272 | pass | schematic, sampbank extracted |
+| sample 14 | 3.553 | 0.0201 | 25 | 27 | 125 | 2.137 | pass | schematic, sampbank extracted |
+| sample 15 | 2.689 | -0.08716 | 25 | 34 | 125 | 2.049 | pass | schematic, sampbank extracted |
+| sample 16 | 2.449 | 0.1778 | 27 | 31 | 125 | 2.228 | pass | schematic, sampbank extracted |
 
 ## Misses
 
@@ -38,11 +38,12 @@ No run that has ended missed a row.
 
 ## Runs
 
-`make mc` runs the cal samples CORES at a time (2 unless set), each taking 20 to 30 minutes of one
-core, then the hold deck over the same samples and the part with no mismatch, a few minutes each.
+`make mc` runs the cal samples CORES at a time (2 unless set), each taking 13 to 15 minutes of one
+core (make mc on c149328), then the hold deck over the same samples and the part with no mismatch,
+4 to 6 minutes each.
 
 | run | make target | signoff command | commit | state |
 | --- | --- | --- | --- | --- |
 | mc | `make mc` | `signoff sim -j 5 signoff/wicfilt.toml cal --corner tt_027C_1v80 --samples 16 --out build/records/mc` | c149328 | run |
 | mc_hold | `make mc`, or `tclsh tools/records.tcl mchold` alone | `signoff sim -j 2 benches/records.toml hold --corner tt_027C_1v80 --samples 16 --out build/records/mc_hold` | c149328 | run |
-| mc_hold_nominal | `make mc`, or `tclsh tools/records.tcl mchold` alone | `signoff sim -j 2 benches/records.toml hold --corner tt_027C_1v80 --out build/records/mc_hold_nominal` | c149328 | run |
+| mc_hold_nominal | `make mc`, or `tclsh tools/records.tcl mchold` alone | `signoff sim -j 2 benches/records.toml hold --corner tt_027C_1v80 --out build/records/mc_hold_nominal` | 46c323a | run |
