@@ -1089,6 +1089,26 @@ proc tables {} {
 # ---- commands ----
 
 set what [lindex $argv 0]
+
+# Commands that make some runs, then only their own page (PAGE.md from PAGE_doc): the other pages
+# read runs that this checkout may not have. stepcap's 2 ns side at tt is the mismatch record's.
+set page_commands {
+    calgain {runs {calgain} page search}
+    mc {runs {mc mc_hold mc_hold_nominal} page mismatch}
+    mchold {runs {mc_hold mc_hold_nominal} page mismatch}
+    mcdoc {runs {} page mismatch}
+    stepcap {runs {stepcap_2n stepcap_2n_run} page stepcap}
+    stepcapdoc {runs {} page stepcap}
+    replaydoc {runs {} page replay}
+}
+if {[dict exists $page_commands $what]} {
+    foreach name [dict get $page_commands $what runs] {
+        run $name
+    }
+    set page [dict get $page_commands $what page]
+    spit doc/$page.md [generated [${page}_doc]]
+    exit 0
+}
 switch -- $what {
     crossings {
         run crossings
@@ -1140,47 +1160,8 @@ switch -- $what {
         spit doc/replay.md [generated [replay_doc]]
         exit 0
     }
-    replaydoc {
-        spit doc/replay.md [generated [replay_doc]]
-        exit 0
-    }
     holdcheck {
         run hold_tt
-    }
-    calgain {
-        # only this record's page, as for mc
-        run calgain
-        spit doc/search.md [generated [search_doc]]
-        exit 0
-    }
-    mc {
-        # only this record's page: the other pages read runs that this checkout may not have
-        run mc
-        run mc_hold
-        run mc_hold_nominal
-        spit doc/mismatch.md [generated [mismatch_doc]]
-        exit 0
-    }
-    mchold {
-        run mc_hold
-        run mc_hold_nominal
-        spit doc/mismatch.md [generated [mismatch_doc]]
-        exit 0
-    }
-    mcdoc {
-        spit doc/mismatch.md [generated [mismatch_doc]]
-        exit 0
-    }
-    stepcap {
-        # the 2 ns side of the step cap comparison at ss, ff and of run; tt is the mismatch record's
-        run stepcap_2n
-        run stepcap_2n_run
-        spit doc/stepcap.md [generated [stepcap_doc]]
-        exit 0
-    }
-    stepcapdoc {
-        spit doc/stepcap.md [generated [stepcap_doc]]
-        exit 0
     }
     one {
         # one named run alone, no page: tclsh tools/records.tcl one NAME
