@@ -6,7 +6,8 @@
 * the offset from 3 us to 3.4 us after it, so the run ends at 31 us. The untrimmed offset comes
 * from the hold deck with mid-scale codes, which draws the same devices for a mismatch sample.
 * The step is capped at 2 ns here and in run.sp, 1 ns in tone and tones: with the logic searching,
-* the wider cap takes about a fifth less CPU, where in the tone decks it saves almost nothing.
+* the wider cap took about a fifth less CPU for the same figures (wicfilt time step cap); the tone
+* decks were not run with it.
 * cal_rst90.sp and cal_clklate.sp are copies of this deck with other trst and tclk0, so edit them alike.
 .include ../spice/wicfilt.spice
 .include fixture.spice

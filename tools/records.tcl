@@ -375,7 +375,7 @@ proc target {name} {
         mc { return "`make mc`" }
         calgain { return "`make calgain`" }
         mc_hold* { return "`make mc`, or `tclsh tools/records.tcl mchold` alone" }
-        stepcap_1n { return "none: the command from a copy of the tree with stepcap_1n.diff applied" }
+        stepcap_1n { return "none: run from a copy of the tree whose cal.sp and run.sp cap the step at 1 ns, into this folder" }
         stepcap_2n* { return "`tclsh tools/records.tcl stepcap`" }
     }
 }
@@ -988,14 +988,15 @@ proc stepcap_doc {} {
     set text {# wicfilt time step cap
 
 The cal decks (cal, cal_rst90 and cal_clklate) and the run deck cap ngspice's time step at 2 ns in
-place of 1 ns. The tone and tones decks keep 1 ns, where the wider cap saved only a few percent.
+place of 1 ns. The tone and tones decks keep 1 ns: they were not run with the wider cap.
 As for the tolerance ("wicfilt simulator tolerance") and the solver ("wicfilt solver and cal
 length"), the setting is taken only if no figure that it touches moves by more than a tenth of its
 margin to its row. Each line below compares one figure of cal or run at one corner and sample, with
 the same seeds, the same circuit (sampbank extracted) and the same decks but for the cap: the 1 ns
-runs are of the tree in stepcap_1n.diff beside them, which sets the cap back to 1 ns in cal.sp and
-run.sp and changes nothing else. The 2 ns figures at tt come from the mismatch record (cal over
-16 samples, of which samples 1 to 8 are CI's), those at ss and ff and of run from their own runs.
+runs are of a copy of the tree that differs only in the last field of the `.tran` line of cal.sp
+and run.sp (`.tran 1n 31u 0 1n` and `.tran 1n 42.1u 0 1n` in place of `... 0 2n`). The 2 ns
+figures at tt come from the mismatch record (cal over 16 samples, of which samples 1 to 8 are
+CI's), those at ss and ff and of run from their own runs.
 A figure with no row is listed and not judged. cal_rst90 and cal_clklate, which only the power-up
 order page runs, were not compared.
 }

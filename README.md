@@ -6,8 +6,8 @@ trims its own OTA offsets at power-up, so that its differential output offset is
 It is the anti-alias and channel filter between a bridge front end and an ADC, and it runs from
 1.7 to 1.9 V and from -40 to 85 C. Every analog block is on transistors, the calibration logic
 runs in the loop, and the first integrator's capacitor banks are drawn, extracted and simulated in
-place. The real-number model, the logic's own bench and flow, and the datasheet are still open
-(signoff/pending lists each).
+place. A real-number model of the filter, the logic's own bench and its flow through OpenROAD,
+and a datasheet (doc/datasheet.md) complete it; what is still open is on signoff/pending.
 
 ```
           CLK 5 MHz --> clkgen --> P1 P2 (signal plates), Z1 Z2 (VCM plates), P1E P2E (right plates),

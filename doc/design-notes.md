@@ -199,6 +199,6 @@ run that made them and say whether the drawn bank was its schematic or its extra
    gain frequency at that load is near 70 MHz and 900 ns of integration stays close to w_u t.
    With the comparator's measured offset sigma of 2.37 mV, the 4.5-sigma term is 29 uV at ss, or
    0.23 LSB, against the budget's 0.2. The trimmed offset is still well inside its row (the
-   mismatch record's worst is +0.332 mV). Not mended yet: one more integration cycle (N_I = 5,
-   12 more cycles of calibration) would give about 440 at ss by the same formula, and it is on the
-   pending list.
+   mismatch record's worst is +0.214 mV, make mc on c149328, bank extracted). Not mended yet:
+   one more integration cycle (N_I = 5, 12 more cycles of calibration) would give about 440 at ss
+   by the same formula, and it is on the pending list.
