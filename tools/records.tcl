@@ -1101,6 +1101,9 @@ set page_commands {
     stepcap {runs {stepcap_2n stepcap_2n_run} page stepcap}
     stepcapdoc {runs {} page stepcap}
     replaydoc {runs {} page replay}
+    powerup {runs {powerup} page powerup}
+    powerupdoc {runs {} page powerup}
+    crossingsdoc {runs {} page crossings}
 }
 if {[dict exists $page_commands $what]} {
     foreach name [dict get $page_commands $what runs] {
@@ -1113,6 +1116,8 @@ if {[dict exists $page_commands $what]} {
 switch -- $what {
     crossings {
         run crossings
+        spit doc/crossings.md [generated [crossings_doc]]
+        exit 0
     }
     filter {
         set crossing [lindex $argv 1]
@@ -1121,12 +1126,13 @@ switch -- $what {
             exit 2
         }
         run filter_$crossing
+        spit doc/crossings.md [generated [crossings_doc]]
+        exit 0
     }
     calmc {
         foreach corner $mc_corners { run calmc_$corner }
-    }
-    powerup {
-        run powerup
+        spit doc/crossings.md [generated [crossings_doc]]
+        exit 0
     }
     replay {
         # only this record's page, as for mc
@@ -1163,6 +1169,8 @@ switch -- $what {
     }
     holdcheck {
         run hold_tt
+        spit doc/replay.md [generated [replay_doc]]
+        exit 0
     }
     one {
         # one named run alone, no page: tclsh tools/records.tcl one NAME
@@ -1171,7 +1179,7 @@ switch -- $what {
     }
     tables {}
     default {
-        puts stderr "usage: tclsh tools/records.tcl crossings | filter CROSSING | calmc | calgain | mc | mchold | mcdoc | powerup | replay ?CORNER PART? | partcheck ?RUN? | replaydoc | holdcheck | stepcap | stepcapdoc | one NAME | tables"
+        puts stderr "usage: tclsh tools/records.tcl crossings | filter CROSSING | calmc | crossingsdoc | calgain | mc | mchold | mcdoc | powerup | powerupdoc | replay ?CORNER PART? | partcheck ?RUN? | replaydoc | holdcheck | stepcap | stepcapdoc | one NAME | tables"
         exit 2
     }
 }
