@@ -658,7 +658,7 @@ with DC logic levels for normal mode and the codes as parameters (code1, code2),
 (INP = INN = VCM through 200 ohm), and prints offset_mv, the differential output averaged over two
 clock periods from 5.6 us. It instantiates the core, the CAL_DONE driver and the loads in the same
 order as the whole filter, so a mismatch sample draws the same devices in hold.sp as in cal.sp. This
-was checked once at tt, 27 C with mid-scale codes against the whole filter with its logic in bypass
+was checked once, on the bank's first drawing, at tt, 27 C with mid-scale codes against the whole filter with its logic in bypass
 (CAL_EN = 0, IRST falling at the same instant), in a short deck that is not kept. Sample 1 gave
 1.6688 mV in hold.sp against 1.6713 mV, sample 2 gave -1.4998 against -1.4978 mV, and the part with
 no mismatch 0.1090 against 0.1104 mV.
@@ -702,12 +702,12 @@ seeds 70001 and 70002). The replay therefore runs with `--samples 0`, which serv
 header, and picks the part with `--at part=K`. replay.tcl switches mismatch on in that header
 (MC_MM_SWITCH = 1) and sets the seed to K, and fails if either line is not found exactly once. The
 table compares the untrimmed offset of the first chosen part at tt, 27 C, 1.8 V, drawn that way
-(hold_part), with signoff's own sample K of the hold deck. The two must agree to every printed
-digit. Cal's bypass in the mismatch record runs the whole filter, so it differs by a few uV, as in
-the check of the hold deck above.
+(hold_part), with signoff's own sample K of the hold deck and with the mismatch record's untrimmed
+offset of sample K, which comes from the same hold deck (run mc_hold). The three must agree to every
+printed digit.
 
 }
-    set lines [list [header {part {replay header, hold deck (mV)} {signoff sample, hold deck (mV)} {mismatch record, cal bypass (mV)} {same part} source}]]
+    set lines [list [header {part {replay header, hold deck (mV)} {signoff sample, hold deck (mV)} {mismatch record, hold deck (mV)} {same part} source}]]
     if {$chosen eq ""} {
         append text "No part chosen yet.\n"
     } else {
@@ -715,7 +715,7 @@ the check of the hold deck above.
         set cells [list $k]
         set values {}
         foreach {name bench where figure} [list part_check hold_part [part_where part_check hold_part tt_027C_1v80 $k] offset_untrimmed_mv \
-                sample_check hold tt_027C_1v80_sample_$k offset_mv mc cal tt_027C_1v80_sample_$k offset_untrimmed_mv] {
+                sample_check hold tt_027C_1v80_sample_$k offset_mv mc_hold hold tt_027C_1v80_sample_$k offset_mv] {
             set got [result $name $bench $where]
             set found [dict get $got figures]
             lappend values [expr {[dict exists $found $figure] ? [dict get $found $figure] : ""}]
@@ -725,13 +725,13 @@ the check of the hold deck above.
                 done {expr {[dict exists $found $figure] ? "[number [dict get $found $figure]] (run $name)" : "no figure (run $name)"}}
             }]
         }
-        lassign $values drawn served
-        if {![string is double -strict $drawn] || ![string is double -strict $served]} {
+        lassign $values drawn served recorded
+        if {![string is double -strict $drawn] || ![string is double -strict $served] || ![string is double -strict $recorded]} {
             lappend cells "not compared"
-        } elseif {$drawn == $served} {
+        } elseif {$drawn == $served && $drawn == $recorded} {
             lappend cells "yes, to every printed digit"
         } else {
-            lappend cells "NO ([number [expr {$drawn - $served}]] mV apart)"
+            lappend cells "NO ([number [expr {$drawn - $served}]] and [number [expr {$drawn - $recorded}]] mV apart)"
         }
         lappend cells [source part_check hold_part [part_where part_check hold_part tt_027C_1v80 $k]]
         append text "[join [list {*}$lines [row $cells]] \n]\n"
@@ -793,7 +793,7 @@ held offset to +-1 mV.
         append text "Not run yet (run hold_tt).\n"
     }
 
-    set table [runs_table {hold_tt sample_check part_check replay}]
+    set table [runs_table {mc mc_hold hold_tt sample_check part_check replay}]
     append text "\n## Runs\n\n`make replay` runs every corner of the replay for the chosen parts, a cal run of about 15\nCPU-minutes and three hold runs of about 2.5 each per point, CORES at a time (2 unless set).\n`tclsh tools/records.tcl replay CORNER PART` runs one point into the same folder, and\n`tclsh tools/records.tcl partcheck` runs the two checks of the part's draw. The commit column names\nthe tree each run started from, and a later change to a block is not replayed until the target is\nrun again.\n\n$table\n"
     return $text
 }

@@ -44,6 +44,6 @@ core (make mc on c149328), then the hold deck over the same samples and the part
 
 | run | make target | signoff command | commit | state |
 | --- | --- | --- | --- | --- |
-| mc | `make mc` | `signoff sim -j 5 signoff/wicfilt.toml cal --corner tt_027C_1v80 --samples 16 --out build/records/mc` | c149328 | run |
-| mc_hold | `make mc`, or `tclsh tools/records.tcl mchold` alone | `signoff sim -j 2 benches/records.toml hold --corner tt_027C_1v80 --samples 16 --out build/records/mc_hold` | c149328 | run |
-| mc_hold_nominal | `make mc`, or `tclsh tools/records.tcl mchold` alone | `signoff sim -j 2 benches/records.toml hold --corner tt_027C_1v80 --out build/records/mc_hold_nominal` | 46c323a | run |
+| mc | `make mc` | `signoff sim -j 4 signoff/wicfilt.toml cal --corner tt_027C_1v80 --samples 16 --out build/records/mc` | 96eb3c4 | run |
+| mc_hold | `make mc`, or `tclsh tools/records.tcl mchold` alone | `signoff sim -j 2 benches/records.toml hold --corner tt_027C_1v80 --samples 16 --out build/records/mc_hold` | 96eb3c4 | run |
+| mc_hold_nominal | `make mc`, or `tclsh tools/records.tcl mchold` alone | `signoff sim -j 2 benches/records.toml hold --corner tt_027C_1v80 --out build/records/mc_hold_nominal` | f30a57e | run |

@@ -19,7 +19,7 @@ with DC logic levels for normal mode and the codes as parameters (code1, code2),
 (INP = INN = VCM through 200 ohm), and prints offset_mv, the differential output averaged over two
 clock periods from 5.6 us. It instantiates the core, the CAL_DONE driver and the loads in the same
 order as the whole filter, so a mismatch sample draws the same devices in hold.sp as in cal.sp. This
-was checked once at tt, 27 C with mid-scale codes against the whole filter with its logic in bypass
+was checked once, on the bank's first drawing, at tt, 27 C with mid-scale codes against the whole filter with its logic in bypass
 (CAL_EN = 0, IRST falling at the same instant), in a short deck that is not kept. Sample 1 gave
 1.6688 mV in hold.sp against 1.6713 mV, sample 2 gave -1.4998 against -1.4978 mV, and the part with
 no mismatch 0.1090 against 0.1104 mV.
@@ -41,8 +41,8 @@ replayed.
 | 7 | 35 | 22 | 10 | 13 | 1 | yes | schematic, sampbank extracted |
 | 6 | 38 | 23 | 9 | 15 | 2 | yes | schematic, sampbank extracted |
 | 14 | 25 | 27 | 7 | 12 | 3 | no | schematic, sampbank extracted |
-| 8 | 25 | 36 | 7 | 11 | 4 | no | schematic, sampbank extracted |
-| 9 | 39 | 28 | 7 | 11 | 5 | no | schematic, sampbank extracted |
+| 9 | 39 | 28 | 7 | 11 | 4 | no | schematic, sampbank extracted |
+| 8 | 25 | 35 | 7 | 10 | 5 | no | schematic, sampbank extracted |
 | 13 | 25 | 35 | 7 | 10 | 6 | no | schematic, sampbank extracted |
 | 15 | 25 | 34 | 7 | 9 | 7 | no | schematic, sampbank extracted |
 | 10 | 33 | 38 | 6 | 7 | 8 | no | schematic, sampbank extracted |
@@ -50,9 +50,9 @@ replayed.
 | 1 | 30 | 27 | 5 | 7 | 10 | no | schematic, sampbank extracted |
 | 16 | 27 | 31 | 5 | 6 | 11 | no | schematic, sampbank extracted |
 | 3 | 27 | 32 | 5 | 5 | 12 | no | schematic, sampbank extracted |
-| 4 | 35 | 28 | 4 | 7 | 13 | no | schematic, sampbank extracted |
+| 4 | 34 | 28 | 4 | 6 | 13 | no | schematic, sampbank extracted |
 | 2 | 36 | 31 | 4 | 5 | 14 | no | schematic, sampbank extracted |
-| 12 | 32 | 36 | 4 | 4 | 15 | no | schematic, sampbank extracted |
+| 12 | 31 | 36 | 4 | 5 | 15 | no | schematic, sampbank extracted |
 | 5 | 32 | 31 | 1 | 1 | 16 | no | schematic, sampbank extracted |
 
 ## One part in a run
@@ -64,13 +64,13 @@ seeds 70001 and 70002). The replay therefore runs with `--samples 0`, which serv
 header, and picks the part with `--at part=K`. replay.tcl switches mismatch on in that header
 (MC_MM_SWITCH = 1) and sets the seed to K, and fails if either line is not found exactly once. The
 table compares the untrimmed offset of the first chosen part at tt, 27 C, 1.8 V, drawn that way
-(hold_part), with signoff's own sample K of the hold deck. The two must agree to every printed
-digit. Cal's bypass in the mismatch record runs the whole filter, so it differs by a few uV, as in
-the check of the hold deck above.
+(hold_part), with signoff's own sample K of the hold deck and with the mismatch record's untrimmed
+offset of sample K, which comes from the same hold deck (run mc_hold). The three must agree to every
+printed digit.
 
-| part | replay header, hold deck (mV) | signoff sample, hold deck (mV) | mismatch record, cal bypass (mV) | same part | source |
+| part | replay header, hold deck (mV) | signoff sample, hold deck (mV) | mismatch record, hold deck (mV) | same part | source |
 | --- | --- | --- | --- | --- | --- |
-| 7 | 0.05385 (run part_check) | 0.05385 (run sample_check) | 0.05409 (run mc) | yes, to every printed digit | schematic, sampbank extracted |
+| 7 | -0.02724 (run part_check) | -0.02724 (run sample_check) | -0.02724 (run mc_hold) | yes, to every printed digit | schematic, sampbank extracted |
 
 ## Replay
 
@@ -80,19 +80,19 @@ held offset to +-1 mV.
 
 | part | calibrated at | held at | untrimmed (mV) | code1 | code2 | after cal (mV) | hold deck at the calibration point (mV) | held (mV) | result | source |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| 7 | -40 C, 1.8 V | 85 C, 1.8 V | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet |
-| 7 | 85 C, 1.8 V | -40 C, 1.8 V | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet |
-| 7 | 27 C, 1.7 V | 27 C, 1.9 V | 0.05012 | 35 | 22 | 0.08704 | 0.08902 | 0.09807 | pass | schematic, sampbank extracted |
-| 7 | 27 C, 1.9 V | 27 C, 1.7 V | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet |
-| 6 | -40 C, 1.8 V | 85 C, 1.8 V | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet |
-| 6 | 85 C, 1.8 V | -40 C, 1.8 V | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet |
-| 6 | 27 C, 1.7 V | 27 C, 1.9 V | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet |
-| 6 | 27 C, 1.9 V | 27 C, 1.7 V | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet |
+| 7 | -40 C, 1.8 V | 85 C, 1.8 V | -0.175 | 35 | 23 | -0.03308 | -0.03394 | 0.191 | pass | schematic, sampbank extracted |
+| 7 | 85 C, 1.8 V | -40 C, 1.8 V | 0.04672 | 35 | 22 | 0.0713 | 0.07101 | -0.1545 | pass | schematic, sampbank extracted |
+| 7 | 27 C, 1.7 V | 27 C, 1.9 V | -0.01834 | 35 | 22 | 0.003644 | 0.002519 | -0.01441 | pass | schematic, sampbank extracted |
+| 7 | 27 C, 1.9 V | 27 C, 1.7 V | -0.03909 | 35 | 23 | 0.1137 | 0.1133 | 0.1158 | pass | schematic, sampbank extracted |
+| 6 | -40 C, 1.8 V | 85 C, 1.8 V | -1.347 | 38 | 22 | -0.04474 | -0.04494 | -0.3878 | pass | schematic, sampbank extracted |
+| 6 | 85 C, 1.8 V | -40 C, 1.8 V | -1.679 | 39 | 23 | 0.1525 | 0.1515 | 0.4984 | pass | schematic, sampbank extracted |
+| 6 | 27 C, 1.7 V | 27 C, 1.9 V | -1.573 | 39 | 22 | 0.0363 | 0.03629 | 0.2178 | pass | schematic, sampbank extracted |
+| 6 | 27 C, 1.9 V | 27 C, 1.7 V | -1.599 | 38 | 24 | 0.03601 | 0.03595 | -0.1245 | pass | schematic, sampbank extracted |
 
 ## Nominal check of the hold deck
 
 At tt, 27 C, with no mismatch and mid-scale codes (100000, 100000), hold.sp gives an offset of
-0.1077 mV, which moves by -1.407 uV over its last 0.8 us (settle_uv). Source
+0.0007944 mV, which moves by -0.01977 uV over its last 0.8 us (settle_uv). Source
 schematic, sampbank extracted, run hold_tt.
 
 ## Runs
@@ -106,7 +106,9 @@ run again.
 
 | run | make target | signoff command | commit | state |
 | --- | --- | --- | --- | --- |
-| hold_tt | `tclsh tools/records.tcl holdcheck` | `signoff sim -j 1 benches/records.toml hold --corner tt_027C_1v80 --out build/records/hold_tt` | 05930d6 | run |
-| sample_check | `tclsh tools/records.tcl partcheck` | `signoff sim -j 2 benches/records.toml hold --corner tt_027C_1v80 --samples 7 --out build/hold7` (moved to build/records/sample_check) | 125d896 | run |
-| part_check | `tclsh tools/records.tcl partcheck` | `signoff sim -j 1 benches/records.toml hold_part --corner tt_027C_1v80 --samples 0 --at part=7 --out build/records/part_check` | 05930d6 | run |
-| replay | `make replay` | `signoff sim -j 2 benches/records.toml replay --corner tt_027C_1v70 --samples 0 --at part=7 --out build/records/replay` | 05930d6 | run |
+| mc | `make mc` | `signoff sim -j 4 signoff/wicfilt.toml cal --corner tt_027C_1v80 --samples 16 --out build/records/mc` | 96eb3c4 | run |
+| mc_hold | `make mc`, or `tclsh tools/records.tcl mchold` alone | `signoff sim -j 2 benches/records.toml hold --corner tt_027C_1v80 --samples 16 --out build/records/mc_hold` | 96eb3c4 | run |
+| hold_tt | `tclsh tools/records.tcl holdcheck` | `signoff sim -j 1 benches/records.toml hold --corner tt_027C_1v80 --out build/records/hold_tt` | 96eb3c4 | run |
+| sample_check | `tclsh tools/records.tcl partcheck` | `signoff sim -j 1 benches/records.toml hold --corner tt_027C_1v80 --samples 7 --out build/records/sample_check` | 96eb3c4 | run |
+| part_check | `tclsh tools/records.tcl partcheck` | `signoff sim -j 1 benches/records.toml hold_part --corner tt_027C_1v80 --samples 0 --at part=7 --out build/records/part_check` | 96eb3c4 | run |
+| replay | `make replay` | `signoff sim -j 3 benches/records.toml replay --corner tt_n40C_1v80,tt_085C_1v80,tt_027C_1v70,tt_027C_1v90 --samples 0 --at part=7,6 --out build/records/replay` | 96eb3c4 | run |
