@@ -170,7 +170,8 @@ def limit_text(row):
 
 
 def values_by_row(path):
-    """{row: {where: value}} from signoff's values.csv (row, where, value, unit, netlist)."""
+    """{row: {where: [values]}} from signoff's values.csv (row, where, value, unit, netlist); a bench
+    that prints a row more than once at a corner (stab's eight configurations) gives several."""
     if not path.exists():
         raise PlotError(f"{path}: missing")
     found = {}
@@ -183,22 +184,35 @@ def values_by_row(path):
                 value = float(line["value"])
             except (TypeError, ValueError):
                 continue
-            found.setdefault(line["row"], {})[line["where"]] = value
+            found.setdefault(line["row"], {}).setdefault(line["where"], []).append(value)
     if not found:
         raise PlotError(f"{path}: no figure")
     return found
 
 
-def corner_cell(values, corner):
-    """The figure at a corner, or the range of its mismatch samples there."""
-    samples = [v for w, v in values.items() if re.fullmatch(re.escape(corner) + r"[ _]sample[ _]\d+", w)]
+def margin(value, row):
+    """How far a value lies inside its row's limits (negative outside): the least of its distances
+    to the bounds that the row has."""
+    low, high = row.get("min"), row.get("max")
+    if low is None and high is None:
+        raise PlotError(f"row {row.get('name')}: no limit")
+    return min(value - low if low is not None else math.inf, high - value if high is not None else math.inf)
+
+
+def corner_cell(values, corner, row):
+    """The figure at a corner, the one nearest the row's limit where the corner has several, or the
+    range of its mismatch samples there."""
+    samples = [v for w, vs in values.items() if re.fullmatch(re.escape(corner) + r"[ _]sample[ _]\d+", w) for v in vs]
     if samples:
         return f"{number(min(samples))} to {number(max(samples))} ({len(samples)} samples)"
-    return number(values[corner]) if corner in values else "not run"
+    if corner not in values:
+        return "not run"
+    return number(min(values[corner], key=lambda v: margin(v, row)))
 
 
 WHOLE = ("Every row of the specification, from {run}. A stretch row gates nothing, and a dash\n"
-         "marks a corner at which the row is not held.")
+         "marks a corner at which the row is not held. Where a bench gives a row several figures at one\n"
+         "corner (stab's eight loop configurations), the cell holds the one nearest the limit.")
 BANK = ("The drawn bank is also signed off alone, on its extracted layout, with zero DRC errors and an\n"
         "LVS match ({run}).")
 
@@ -211,7 +225,7 @@ def rows_table(limits, values, run, intro):
         found = values.get(row["name"], {})
         # a mismatch row with no corners runs its samples at the typical corner only
         held = row.get("corners", CORNERS[:1] if "samples" in row else CORNERS)
-        cells = [corner_cell(found, c) if c in held else "-" for c in CORNERS]
+        cells = [corner_cell(found, c, row) if c in held else "-" for c in CORNERS]
         name = row["name"] + (" (stretch)" if row.get("stretch") else "")
         source = SOURCE.get(bench, "transistors: schematics, the bank's extracted layout")
         about = row["about"].replace("|", "\\|")

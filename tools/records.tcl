@@ -598,7 +598,7 @@ flip-flops on CLK; design notes, the item on the reset without a clock). The sam
 CAL = 0 at 1.5 us, before any clock edge (the reset values), and CAL = 1.8 V, IRST = 0, HOLD = 0
 at 3.1 us (the settle state).
 }
-    append text "\n## Runs\n\nThe variants come from one run, `make powerup` (six cal runs of about 35 minutes each, CORES at a\ntime, 2 unless set), folder build/records/powerup. The normal order is the cal bench of the last\nsign-off run whose folder is build/signoff/wicfilt (`make test`): the same deck at the same corners.\n\n[runs_table powerup]\n"
+    append text "\n## Runs\n\nThe variants come from one run, `make powerup` (six cal runs of 9 to 12 minutes each, make powerup on f30a57e,\nCORES at a time, 2 unless set), folder build/records/powerup. The normal order is the cal bench of the last\nsign-off run whose folder is build/signoff/wicfilt (`make test`): the same deck at the same corners.\n\n[runs_table powerup]\n"
     return $text
 }
 

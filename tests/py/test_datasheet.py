@@ -18,13 +18,28 @@ def write_values(path, rows):
 def test_samples_give_their_range_in_either_order(tmp_path, order):
     rows = [("offset_trimmed_mc", "tt_027C_1v80 sample 1", -0.25), ("offset_trimmed_mc", "tt_027C_1v80 sample 2", 0.5)]
     found = datasheet.values_by_row(write_values(tmp_path / "v.csv", rows[::order]))
-    assert datasheet.corner_cell(found["offset_trimmed_mc"], "tt_027C_1v80") == "-0.25 to 0.5 (2 samples)"
+    assert datasheet.corner_cell(found["offset_trimmed_mc"], "tt_027C_1v80", {"min": -1, "max": 1}) == "-0.25 to 0.5 (2 samples)"
 
 
 def test_a_corner_figure_and_a_missing_corner(tmp_path):
     found = datasheet.values_by_row(write_values(tmp_path / "v.csv", [("f3db", "ss_n40C_1v70", 501.55)]))
-    assert datasheet.corner_cell(found["f3db"], "ss_n40C_1v70") == "501.6"
-    assert datasheet.corner_cell(found["f3db"], "ff_085C_1v90") == "not run"
+    row = {"min": 475, "max": 525}
+    assert datasheet.corner_cell(found["f3db"], "ss_n40C_1v70", row) == "501.6"
+    assert datasheet.corner_cell(found["f3db"], "ff_085C_1v90", row) == "not run"
+
+
+@pytest.mark.parametrize("order", [1, -1])
+@pytest.mark.parametrize("row, worst", [({"min": 45}, "74.04"), ({"max": 80}, "81.72"), ({"min": 70, "max": 82}, "81.72"),
+                                        ({"min": 74.5, "max": 90}, "74.04")])
+def test_several_figures_at_one_corner_give_the_one_nearest_the_limit(tmp_path, order, row, worst):
+    rows = [("pm_cm2", "ss_n40C_1v70", v) for v in (81.72, 76.0, 74.04)][::order]
+    found = datasheet.values_by_row(write_values(tmp_path / "v.csv", rows))
+    assert datasheet.corner_cell(found["pm_cm2"], "ss_n40C_1v70", row) == worst
+
+
+def test_a_row_with_no_limit_fails():
+    with pytest.raises(datasheet.PlotError):
+        datasheet.margin(1.0, {"name": "x"})
 
 
 def test_limits_read_as_the_specification_gives_them():
