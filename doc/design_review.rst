@@ -6,7 +6,10 @@ The plan was reviewed three times, each time by reading and hand calculation: th
 on the calibration that trims with the banks switching (R9 to R13 on the plan's revision, N1 to N3
 on the circuit as it is built here). The third round's reviewer also ran about ten short ngspice
 checks of single switches. Its findings came in while the first edits of that revision were being
-made, and each is answered below.
+made, and each is answered below. The landed design, with its bank drawn and extracted, was then
+reviewed once more by reading its netlists, benches, logic and records (T1 to T5; the design
+review, "Third round: the landed design with its drawn bank"), each finding checked there with a
+run of the project's own benches; the rows below give the runs that answer them here.
 
 Every result names its run and its source. A run written "BENCH at CORNER" is
 ``signoff sim signoff/wicfilt.toml BENCH --corner CORNER``, "sign-off run" is the last full
@@ -28,18 +31,18 @@ which netlist of the drawn bank was simulated. "Not run yet" says what is missin
      - high
      - Coefficients from the all-delayed equations (``model/coefficients.py``, wicfilt blocks,
        section 1): 500.36 kHz and no peaking for the chosen units.
-     - tones, ``make modeltest`` and model_f3db: tones (the second-order fit of wicfilt design notes, item 27) gives 498.2 kHz at tt, 498.5 at ss and 497.8 at ff (clean-clone CI run of d7e75ef, bank extracted); the model's known answers give 637.70 kHz for the single-sampled coefficients and 500.36 kHz for the chosen units; the model lies 0.074, 0.21 and 0.076 % from the transistors at tt, ss and ff (model_f3db, same run).
+     - tones, ``make modeltest`` and model_f3db: tones (the second-order fit of wicfilt design notes, item 27) gives 496.8 kHz at tt, 497.2 at ss and 496.1 at ff (clean-clone CI run of be8ea2e, bank extracted); the model's known answers give 637.70 kHz for the single-sampled coefficients and 500.36 kHz for the chosen units; the model lies 0.11, 0.24 and 0.12 % from the transistors at tt, ss and ff (model_f3db, same run).
    * - R2
      - Switched capacitors on the OTA under trim collapse its open-loop gain during the search.
      - high
      - Every left plate sits on VCM during calibration, so no switched capacitor loads an OTA
        output. The CMFB refresh is parked during each integration (chold).
-     - blk_calgain at tt (schematic): not run to its end: it exceeded its 30-minute limit on a shared machine. The search's result stands for it: cal at tt, 8 samples (clean-clone sign-off run, bank extracted), trimmed offsets -0.132 to +0.332 mV from untrimmed -1.59 to +2.54 mV.
+     - blk_calgain at tt, ss and ff (``make calgain`` on d0be884, the whole open-loop filter in calibration with the banks switching, bank extracted): A_eff 518.3, 482.8 and 541.4 for OTA1 and 386.0, 369.2 and 396.3 for OTA2, so the gain holds during the search; OTA2's misses the budget's 400 by up to 8 % (T4, open as calgain-aeff2). cal at tt, 8 samples (clean-clone CI run of be8ea2e, bank extracted): trimmed offsets -0.175 to +0.214 mV.
    * - R3
      - A sign-only search truncates, leaving up to 1 LSB.
      - high
      - Half-LSB cell during the search, so the search rounds.
-     - ``tests/rtl/sar_search_tb.sv`` and logic_bench: 507 passed, 0 failed (offsets over the range, both signs), at most 127 cycles; the logic bench around the model (each OTA's offset from -31.5 to +31.5 LSB in LSB/8 steps, 2020 cases): 0 failures, worst residual 0.5000 LSB (exact ties), 125.98 cycles (clean-clone CI run of d7e75ef).
+     - ``tests/rtl/sar_search_tb.sv`` and logic_bench: 507 passed, 0 failed (offsets over the range, both signs), at most 127 cycles; the logic bench around the model (each OTA's offset from -31.5 to +31.5 LSB in LSB/8 steps, 2020 cases): 0 failures, worst residual 0.5000 LSB (exact ties), 125.98 cycles (clean-clone CI run of be8ea2e).
    * - R4
      - The ports could not build the damping path or the calibration mode, and a crossed
        comparator tap gives positive feedback.
@@ -51,29 +54,29 @@ which netlist of the drawn bank was simulated. "Not run yet" says what is missin
      - medium
      - A settle state of 24 cycles (4.8 us), at least twice the measured start-up.
      - cal start-up in the sign-off run; ``make powerup`` (RST_N at supply 90 %, CLK 2 us late,
-       three corners, wicfilt power-up order): RST_N at supply 90 % and CLK 2 us late at tt, ss and ff: the same codes as the normal order (32, 32 with no mismatch), offsets 0.111, 0.037 and 0.236 mV, 125 cycles, start-up at most 2.50 us (the power-up order page; schematic, sampbank extracted; commit fa48aaf). The clock-late case first failed and was mended (design notes, item 23).
+       three corners, wicfilt power-up order): RST_N at supply 90 % and CLK 2 us late at tt, ss and ff: the same codes as the normal order (32, 32 with no mismatch), offsets 0.0008, 0.0014 and 0.0001 mV, 125 cycles, start-up at most 2.50 us (the power-up order page; schematic, sampbank extracted; make powerup on f30a57e, the normal order from the clean-clone CI run of be8ea2e). The clock-late case first failed and was mended (design notes, item 23).
    * - R6
      - Standard-Vt switches and the input pair lose headroom at ss, -40 C, 1.7 V.
      - high
      - Low-Vt switches and input pair.
-     - tone at ss, ``make crossings``: tone at ss (clean-clone sign-off run, bank extracted): THD -82.6 dBc, gain -0.051 dB, image -117.0 dBc. ``make crossings`` (block benches at six crossings of process, supply, temperature and passives; the crossings page): every budget met except the extracted bank's absolute charge, as at tt (listed as bank-charge-extracted). clkgen's non-overlap at ss, 85 C, 1.7 V was 4.19 ns against 4 until its delays were re-centred (design notes, item 25); it is now 3.74 ns, and 2.13 to 3.74 ns over the six crossings. Whole filter at ss, 85 C, 1.7 V: tone gain -0.051 dB, THD -96.1 dBc, image -118.3 dBc; cal 0.092 mV. At ff, 85 C, 1.7 V: tone gain -0.059 dB, THD -91.9 dBc; cal 0.182 mV (``make crossings-filter``). cal with 4 mismatch samples: -0.243 to +0.240 mV at ss and +0.042 to +0.297 mV at ff (``make crossings-mc``; schematic, sampbank extracted; all on commit fa48aaf).
+     - tone at ss, ``make crossings``: tone at ss (clean-clone CI run of be8ea2e, bank extracted): THD -82.9 dBc, gain -0.064 dB, image -115.0 dBc. ``make crossings`` (block benches at six crossings of process, supply, temperature and passives; the crossings page): every budget met except the extracted bank's absolute charge, as at tt (listed as bank-charge-extracted). clkgen's non-overlap at ss, 85 C, 1.7 V was 4.19 ns against 4 until its delays were re-centred (design notes, item 25); it is now 3.74 ns, and 2.13 to 3.74 ns over the six crossings. Whole filter at ss, 85 C, 1.7 V: tone gain -0.051 dB, THD -96.1 dBc, image -118.3 dBc; cal 0.092 mV. At ff, 85 C, 1.7 V: tone gain -0.059 dB, THD -91.9 dBc; cal 0.182 mV (``make crossings-filter``). cal with 4 mismatch samples: -0.243 to +0.240 mV at ss and +0.042 to +0.297 mV at ff (``make crossings-mc``; schematic, sampbank extracted; all on commit fa48aaf, with the bank's first drawing, not run again on the mirror-image drawing).
    * - R7
      - An unknown comparator answer or a search that never ends fails silently.
      - medium
      - The logic decides on ``cmp === 1``; the benches print failing figures when CAL_DONE never
        rises.
-     - ``tests/rtl/sar_search_tb.sv``, tests/py and logic_bench: 507 passed, 0 failed, including the unknown comparator answer; tests/py: 65 passed (calfig prints failing figures when CAL_DONE never rises, and fails on missing input); the logic bench gives 126 of its cases one unknown comparator answer at a strobe, and every one ends with the same codes as with a clean answer and no unknown output (0 failures, clean-clone CI run of d7e75ef). The planted fault cal_decision_wrong_bit is caught by logic_bench.
+     - ``tests/rtl/sar_search_tb.sv``, tests/py and logic_bench: 507 passed, 0 failed, including the unknown comparator answer; tests/py: 65 passed (calfig prints failing figures when CAL_DONE never rises, and fails on missing input); the logic bench gives 126 of its cases one unknown comparator answer at a strobe, and every one ends with the same codes as with a clean answer and no unknown output (0 failures, clean-clone CI run of be8ea2e). The planted fault cal_decision_wrong_bit is caught by logic_bench.
    * - R8
      - CI time has no budget, and cal dominates it.
      - medium
      - Per-bench times recorded from each full run; speed-ups taken only with a same-corner
        comparison.
-     - wicfilt CI times and wicfilt simulator tolerance: reltol 1e-3 on the long decks, taken after a same-corner comparison with 1e-4 (18 runs: every trim code the same, no figure moved by more than a tenth of its margin), cuts those benches from about 640 to 340 CPU-minutes in CI. .ci/run on a clean clone after the change: 52 and 58 minutes (351 and 400 CPU-minutes) in two runs, against the aim of 30 (open in the pending list as ci-time).
+     - wicfilt CI times and wicfilt simulator tolerance: reltol 1e-3 on the long decks, taken after a same-corner comparison with 1e-4 (18 runs: every trim code the same, no figure moved by more than a tenth of its margin), cuts those benches from about 640 to 340 CPU-minutes in CI. .ci/run on a clean clone after the change: 52 and 58 minutes (351 and 400 CPU-minutes) in two runs. After two more speed-ups, each with its same-corner comparison (KLU with cal cut to 31 us, the page wicfilt solver and cal length; a 2 ns time step cap, the page wicfilt time step cap), .ci/run on a clean clone of be8ea2e took 39 minutes and 224 CPU-minutes, against the aims of 30 minutes and 180 CPU-minutes (wicfilt CI times; open in the pending list as ci-time).
    * - S1
      - The CMFB is never refreshed before or during the first calibration.
      - high
      - The CMFB has its own hold, parked only from release to strobe.
-     - cal in the sign-off run (first calibration after power-up): cal at tt, ss, ff (clean-clone sign-off run, bank extracted): 125.0 cycles each, trimmed offsets 0.108, 0.035 and 0.231 mV with no mismatch; 8 samples at tt: -0.132 to +0.332 mV.
+     - cal in the sign-off run (first calibration after power-up): cal at tt, ss, ff (clean-clone CI run of be8ea2e, bank extracted): 125.0 cycles each, trimmed offsets 0.0008, 0.0014 and 0.0001 mV with no mismatch; 8 samples at tt: -0.175 to +0.214 mV.
    * - S2
      - The trim range was computed from the hot LSB, so it is too small cold.
      - medium
@@ -85,19 +88,19 @@ which netlist of the drawn bank was simulated. "Not run yet" says what is missin
      - high
      - The DAC's unit current comes from a fifth-scale replica of the input pair driven by a
        resistor-ratio input (bias cell), so the LSB follows gm.
-     - blk_lsb at tt, -40 C and 85 C; ``make replay`` (wicfilt trim replay): LSB 0.1351, 0.1347, 0.1342 mV at -40, 27, 85 C (schematic); the samples of largest untrimmed offset (8, 3, 1) calibrated at -40 C hold -0.068 to +0.306 mV at 85 C, and calibrated at 85 C hold -0.155 to +0.450 mV at -40 C, against +-1 mV (the trim replay page; tt, schematic, sampbank extracted).
+     - blk_lsb at tt, -40 C and 85 C; ``make replay`` (wicfilt trim replay): LSB 0.1351, 0.1347, 0.1342 mV at -40, 27, 85 C (schematic); the two parts whose codes lie farthest from mid-scale (7 and 6 of 16, codes 35/22 and 38/23) calibrated at -40 C hold -0.388 and +0.191 mV at 85 C, and calibrated at 85 C hold +0.498 and -0.155 mV at -40 C, against +-1 mV (the trim replay page, make replay on 96eb3c4; tt, schematic, sampbank extracted).
    * - S4
      - The common-mode loop was not checked in calibration, where the OTA loses most of its load.
      - high
      - CA stays on OTA1's outputs in calibration.
-     - stab, four configurations per corner: stab at tt (clean-clone sign-off run, bank extracted): pm1 91.0, pm2 85.2, pmcm1 82.7, pmcm2 81.8 degrees in normal mode, pmcm1 83.9 and pmcm2 83.2 in calibration; ss 96.1, 84.3, 82.9, 80.7; ff 90.2, 85.8, 83.6, 82.9.
+     - stab, four configurations per corner: stab at tt (clean-clone CI run of be8ea2e, bank extracted): pm1 90.8, pm2 85.1, pmcm1 82.7, pmcm2 81.8 degrees in normal mode, pmcm1 83.9 and pmcm2 83.2 in calibration; ss 96.0, 84.3, 83.0, 80.7; ff 90.1, 85.8, 83.6, 83.0. With the ADC's load cut to 3x3 um a side (T3): OTA2's common-mode margin in calibration 75.6, 74.0 and 77.2 degrees at tt, ss and ff.
    * - R9
      - A shorted OTA output is not a differential zero, so a plate on it puts the other OTA's
        offset into the code.
      - high
      - Every signal-side plate of both banks sits on the VCM net inside the bank during
        calibration (CAL holds the Z switches closed and the signal switches open).
-     - blk_clk (cal_ok at three corners), offset_trimmed, offset_trimmed_mc: blk_clk: cal_ok = 1 at tt, ss and ff (schematic). offset_trimmed: 0.108, 0.035 and 0.231 mV at tt, ss, ff; offset_trimmed_mc at tt: all 8 samples within -0.132 to +0.332 mV, against +-1 mV (clean-clone sign-off run, bank extracted).
+     - blk_clk (cal_ok at three corners), offset_trimmed, offset_trimmed_mc: blk_clk: cal_ok = 1 at tt, ss and ff (schematic). offset_trimmed: 0.0008, 0.0014 and 0.0001 mV at tt, ss, ff; offset_trimmed_mc at tt: all 8 samples within -0.175 to +0.214 mV, against +-1 mV (clean-clone CI run of be8ea2e, bank extracted).
    * - R10
      - The trim range no longer covers what OTA2 nulls once q2/C2 is in the code.
      - medium
@@ -115,13 +118,13 @@ which netlist of the drawn bank was simulated. "Not run yet" says what is missin
        switches' overdrive.
      - medium
      - Keep the injection small at its source.
-     - ``make replay``: the samples of largest untrimmed offset (8, 3, 1) calibrated at -40 C hold -0.068 to +0.306 mV at 85 C, and calibrated at 85 C hold -0.155 to +0.450 mV at -40 C, against +-1 mV (the trim replay page; tt, schematic, sampbank extracted).
+     - ``make replay``: the two parts whose codes lie farthest from mid-scale (7 and 6) calibrated at -40 C hold -0.388 and +0.191 mV at 85 C, calibrated at 85 C hold +0.498 and -0.155 mV at -40 C, calibrated at 1.7 V hold -0.014 and +0.218 mV at 1.9 V, and calibrated at 1.9 V hold +0.116 and -0.125 mV at 1.7 V, against +-1 mV (the trim replay page, make replay on 96eb3c4; tt, schematic, sampbank extracted).
    * - R13
      - OTA2's free virtual ground settles slowly, so bit 5 sees only part of q2/C2.
      - low
      - Both banks switch from the start of the settle state: bank 2 has switched for 72 cycles
        before OTA2's first trial. C2 doubled also doubles its pull.
-     - cal cycles and offset_trimmed_mc: cal: 125.0 cycles at every corner and sample; offset_trimmed_mc met (clean-clone sign-off run, bank extracted).
+     - cal cycles and offset_trimmed_mc: cal: 125.0 cycles at every corner and sample; offset_trimmed_mc met (clean-clone CI run of be8ea2e, bank extracted).
    * - N1
      - The 31-to-32 step error is a sigma, but the budget books it as a bound. In this search it
        adds in full to the residual, so a 4.5-sigma DAC part with a 4.5-sigma comparator could
@@ -130,14 +133,14 @@ which netlist of the drawn bank was simulated. "Not run yet" says what is missin
      - Longer DAC units (0.6/20) give 0.18 LSB sigma, and the LSB is smaller (0.135 mV at tt
        against 0.178). A six-bit binary DAC with 0.06 LSB sigma would need about 35 pF of unit
        gate on VBD, which the start-up row cannot afford, so the tail is accepted and measured.
-     - blk_dac (10 and 30 samples), offset_trimmed_mc, ``make mc``: blk_dac at tt: 31-to-32 step error 0.183 LSB sigma over 10 samples, 0.184 over 30 (schematic); offset_trimmed_mc at worst 0.332 mV (clean-clone sign-off run, bank extracted); ``make mc`` (cal at tt, 16 samples, commit dc32287, the mismatch record page): every sample within -0.132 to +0.332 mV after trim, from -2.24 to +3.61 mV before (schematic, sampbank extracted).
+     - blk_dac (10 and 30 samples), offset_trimmed_mc, ``make mc``: blk_dac at tt: 31-to-32 step error 0.183 LSB sigma over 10 samples, 0.184 over 30 (schematic); offset_trimmed_mc at worst 0.214 mV (clean-clone CI run of be8ea2e, bank extracted); ``make mc`` (cal at tt, 16 samples, commit 96eb3c4, the mismatch record page): every sample within -0.175 to +0.214 mV after trim, from -2.28 to +3.55 mV before (schematic, sampbank extracted).
    * - N2
      - The start-up figure did not read the DAC's gate line, while the search needs the unit
        current by bit 4 (8.5 us after a release at supply 90 %).
      - medium
      - The cal bench's start-up figure now waits for VBD within 0.5 mV too, and the stronger
        gm-referenced leg settles in about 2 us.
-     - blk_bias, cal start-up, ``make powerup``: blk_bias: start-up 1.97, 2.11, 1.76 us at tt, ss, ff (schematic); cal start-up (VBD included) 2.21, 2.31, 2.02 us with no mismatch and at most 2.29 us over 8 samples at tt (clean-clone sign-off run, bank extracted), against 10 us. ``make powerup``: RST_N at supply 90 % and CLK 2 us late at tt, ss and ff: the same codes as the normal order (32, 32 with no mismatch), offsets 0.111, 0.037 and 0.236 mV, 125 cycles, start-up at most 2.50 us (the power-up order page; schematic, sampbank extracted; commit fa48aaf). The clock-late case first failed and was mended (design notes, item 23).
+     - blk_bias, cal start-up, ``make powerup``: blk_bias: start-up 1.97, 2.11, 1.76 us at tt, ss, ff (schematic); cal start-up (VBD included) 2.21, 2.31, 2.02 us with no mismatch and at most 2.29 us over 8 samples at tt (clean-clone CI run of be8ea2e, bank extracted), against 10 us. ``make powerup``: RST_N at supply 90 % and CLK 2 us late at tt, ss and ff: the same codes as the normal order (32, 32 with no mismatch), offsets 0.0008, 0.0014 and 0.0001 mV, 125 cycles, start-up at most 2.50 us (the power-up order page; schematic, sampbank extracted; make powerup on f30a57e). The clock-late case first failed and was mended (design notes, item 23).
    * - N3
      - The right-plate switches are single nfets, where the specification describes the filter as
        built from transmission-gate switches.
@@ -146,4 +149,72 @@ which netlist of the drawn bank was simulated. "Not run yet" says what is missin
        within millivolts of VCM, and the pfet is the larger injection source (its Vt mismatch
        coefficient is twice the nfet's). Every signal switch is still a transmission gate.
      - The reviewer's checks at ss -40 C: 6.3 kohm at 0.85 V, settled within 1 uV in the phase;
-       the whole filter with them: tone THD at worst -82.6 dBc (ss), image at worst -115.5 dBc (tt), offset_trimmed_mc met (clean-clone sign-off run, bank extracted). Open in the pending list as right-plate-switches.
+       the whole filter with them: tone THD at worst -82.9 dBc (ss), image at worst -108.0 dBc (ff), offset_trimmed_mc met (clean-clone CI run of be8ea2e, bank extracted). Open in the pending list as right-plate-switches.
+   * - T1
+     - The drawn bank was common-centroid between sets A and B but not mirror-symmetric between
+       sides P and N: with no mismatch, cal trimmed the extracted bank to 0.108 mV at tt, 0.035 at
+       ss and 0.231 at ff with codes 32/32, an offset the search never saw.
+     - high
+     - Side N redrawn as the mirror image of side P about the centre line, every crossing, strap
+       and feed with its twin, sets A and B on one centroid (design notes, item 28). The bank
+       bench prints the largest side-to-side difference of the extracted capacitances
+       (side_cap_diff_ff) and the differential charge delivered with the input at VCM
+       (q_zero_diff_fc).
+     - bank in the sampbank sign-off (``signoff run signoff/sampbank.toml``, extracted layout,
+       clean-clone CI run of be8ea2e, SIGNOFF PASS): side_cap_diff_ff 0 fF at tt, ss and ff
+       (9.4 fF on the first drawing), q_zero_diff_fc -4e-10, -7.4e-10 and -6.6e-11 fC (-0.012 fC
+       on the first drawing), bank_image -90.9, -91.3 and -89.6 dBc against -46 (-110.7 at tt on
+       the first drawing: the two rows where both sets' tracks cross the array are balanced between
+       the sets, not mirrored; design notes, item 28); DRC and LVS clean; the planted fault
+       sampbank_c1_unit_on_c3 caught by LVS. offset_trimmed with no mismatch (clean-clone CI run of
+       be8ea2e, bank extracted): 0.0008, 0.0014 and 0.0001 mV at tt, ss and ff, codes 32/32 at
+       each, against the +-0.02 mV asked for (0.108, 0.035 and 0.231 mV before).
+   * - T2
+     - A part with a trim code far from mid-scale, calibrated at one end of the supply or
+       temperature range and held at the other, may drift with its code; supply was not run.
+     - medium
+     - None was needed: no replayed point misses. The replay now picks its parts by the distance
+       of their codes from mid-scale over the mismatch record's 16 samples, and replays the two
+       farthest at both ends of temperature and of supply.
+     - ``make replay`` on 96eb3c4 (the trim replay page; tt, schematic, sampbank extracted): the
+       mismatch record's 16 samples ranked by code distance give parts 7 (codes 35/22, OTA2 10 steps
+       from mid-scale) and 6 (38/23, 9 steps). Calibrated at -40 C and held at 85 C: +0.191 and
+       -0.388 mV; at 85 C and held at -40 C: -0.155 and +0.498 mV; at 1.7 V and held at 1.9 V:
+       -0.014 and +0.218 mV; at 1.9 V and held at 1.7 V: +0.116 and -0.125 mV; every point within
+       +-1 mV. The hold deck at each calibration point agrees with cal to 1.2 uV at worst. The codes
+       found at the four calibration points differ by at most 2 steps (part 6: OTA2 22 at 1.7 V,
+       24 at 1.9 V).
+   * - T3
+     - OTA2's common-mode loop in calibration was only checked with the ADC's 1 pF on the
+       outputs; an idle ADC may leave far less.
+     - medium
+     - None for the circuit. stab now runs its four configurations a second time with the output
+       capacitors cut to 3x3 um a side (configurations 5 to 8), and the datasheet says that
+       calibration needs no ADC load.
+     - stab at tt, ss and ff (clean-clone CI run of be8ea2e, bank extracted), configurations 5 to
+       8: OTA2's common-mode margin in calibration 75.6, 74.0 and 77.2 degrees at tt, ss and ff
+       (against 45), its differential margin 81.2, 79.8 and 81.2 degrees in normal mode (against
+       60), and OTA1's common-mode margin at least 82.7 degrees; the datasheet's power-up section
+       gives the sentence.
+   * - T4
+     - The search's integration gain was shown by a formula at the wrong load, and blk_calgain
+       had not been run to its end at a corner.
+     - medium
+     - blk_calgain run to its end at the sign-off corners; the formula column was cut from the
+       crossings page. OTA2 misses the budget's 400 (design notes, item 29), kept open in the
+       pending list as calgain-aeff2.
+     - ``make calgain`` on d0be884 (blk_calgain at tt, ss and ff, the mirror-image bank
+       extracted; the calibration search page): A_eff 518.3, 482.8 and 541.4 for OTA1, 386.0,
+       369.2 and 396.3 for OTA2, against 400 (510.8, 476.7, 532.4 and 384.8, 368.1, 395.0 on
+       9cadd15, before the redraw). The trimmed offset stays inside its row: +0.214 mV at worst over the mismatch record's 16 samples (make mc on 96eb3c4).
+   * - T5
+     - The comparator strobe falls on a bank phase edge, and the open-loop benches used a hand
+       copy of the core.
+     - low
+     - The strobe stays on the edge, with a run showing that the decisions hold there; the
+       open-loop benches now include the core's one netlist (wicfilt_loops, commit fe36051).
+     - blk_strobe at tt, ss and ff (``make calgain`` on d0be884, the mirror-image bank
+       extracted; the calibration search page): strobe_ok = 1 at every corner; with each OTA's
+       residual 31 uV above its trip point the comparator sees 14.07 mV at the edge against 14.77
+       mid-phase for OTA1 at tt, and 11.21 against 11.78 for OTA2; at the edge 13.40 and 11.08 mV
+       at ss, 15.35 and 11.54 at ff, and the negatives of these within 0.01 mV 31 uV below.

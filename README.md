@@ -29,39 +29,39 @@ the offset that its bank's switch injection leaves in normal mode (wicfilt block
 
 ## Results
 
-The last .ci/run on a clean clone (commit d7e75ef, 8 cores) ended SIGNOFF PASS for both
+The last .ci/run on a clean clone (commit be8ea2e, 8 cores) ended SIGNOFF PASS for both
 configurations, signoff/wicfilt.toml and signoff/sampbank.toml, and gave the table below, as
 signoff prints it. Every transistor figure is from the whole filter on transistors with the first
 integrator's banks (sampbank) simulated from their extracted layout (Magic, capacitance only);
 signoff's table says "on the schematic" because the other cells are schematics. The model rows
 come from the real-number model with its parameters from block benches at the same corner, and
 the last six rows from the logic in Icarus and through the stock OpenROAD flow. The drawn bank
-alone (signoff/sampbank.toml) is DRC and LVS clean, and its image is -110.7 dBc at tt, -119.3 at ss
-and -109.5 at ff (extracted layout). The noise stretch row is missed; it gates nothing.
+alone (signoff/sampbank.toml) is DRC and LVS clean, and its image is -90.9 dBc at tt, -91.3 at ss
+and -89.6 at ff (extracted layout), with 0 fF between the extracted capacitances of its two sides. The noise stretch row is missed; it gates nothing.
 The open items of the project's own list are in signoff/pending, and the datasheet
 (doc/datasheet.md) gives every row at each corner.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| 100 kHz gain of the whole filter after its own power-up calibration, transistors | at least -0.25, at most 0.25 | -0.053555 | dB | tt_027C_1v80 | -0.053555 | -0.053555 | met on the schematic |
-| 100 kHz, 1 Vppd passband gain, transistors | at least -0.25, at most 0.25 | -0.05736 | dB | ff_085C_1v90 | -0.05736 | -0.050596 | met on the schematic |
-| differential output offset after the power-up trim, input shorted, transistors | at least -1, at most 1 | 0.23072 | mV | ff_085C_1v90 | 0.035497 | 0.23072 | met on the schematic |
-| differential output offset after the power-up trim, every sample of the mismatch run, transistors | at least -1, at most 1 | 0.33222 | mV | tt_027C_1v80 sample 1 | -0.13191 | 0.33222 | met on the schematic |
+| 100 kHz gain of the whole filter after its own power-up calibration, transistors | at least -0.25, at most 0.25 | -0.068928 | dB | tt_027C_1v80 | -0.068928 | -0.068928 | met on the schematic |
+| 100 kHz, 1 Vppd passband gain, transistors | at least -0.25, at most 0.25 | -0.075144 | dB | ff_085C_1v90 | -0.075144 | -0.064134 | met on the schematic |
+| differential output offset after the power-up trim, input shorted, transistors | at least -1, at most 1 | 0.0014147 | mV | ss_n40C_1v70 | 9.0765e-05 | 0.0014147 | met on the schematic |
+| differential output offset after the power-up trim, every sample of the mismatch run, transistors | at least -1, at most 1 | 0.21397 | mV | tt_027C_1v80 sample 1 | -0.17495 | 0.21397 | met on the schematic |
 | clock cycles from the start of calibration to its end, transistors | at most 256 | 125.01 | cycles | ss_n40C_1v70 | 125.01 | 125.01 | met on the schematic |
-| supply at 90% to bias currents within 2% and both OTA output common modes within 20 mV of final, transistors | at most 10 | 2.3106 | us | ss_n40C_1v70 | 2.0232 | 2.3106 | met on the schematic |
-| image at f_clk - f_in for a 100 kHz 1 Vppd input, transistors with the drawn bank extracted | at most -46 | -115.54 | dBc | tt_027C_1v80 | -117.76 | -115.54 | met on the schematic |
-| image at f_clk - f_in, stretch, transistors with the drawn bank extracted | at most -56 | -115.54 | dBc | tt_027C_1v80 | -117.76 | -115.54 | met on the schematic (stretch) |
-| worst image over 200 model draws of the kit's capacitor matching plus the extracted asymmetry | at most -46 | -92.923 | dBc | ss_n40C_1v70 | -93.144 | -92.923 | met on the schematic |
-| worst image over 200 model draws, stretch | at most -56 | -92.923 | dBc | ss_n40C_1v70 | -93.144 | -92.923 | met on the schematic (stretch) |
-| -3 dB frequency from transient tones, transistors | at least 475, at most 525 | 497.78 | kHz | ff_085C_1v90 | 497.78 | 498.48 | met on the schematic |
-| THD at 1 Vppd and 100 kHz, transistors | at most -60 | -82.586 | dBc | ss_n40C_1v70 | -100.92 | -82.586 | met on the schematic |
-| OTA1 differential loop phase margin in its integrator, transistors | at least 60 | 90.223 | deg | ff_085C_1v90 | 90.223 | 96.082 | met on the schematic |
-| OTA2 differential loop phase margin in its integrator, transistors | at least 60 | 84.324 | deg | ss_n40C_1v70 | 84.324 | 85.839 | met on the schematic |
-| OTA1 common-mode feedback loop phase margin, transistors | at least 45 | 82.712 | deg | tt_027C_1v80 | 82.712 | 84.815 | met on the schematic |
-| OTA2 common-mode feedback loop phase margin, transistors | at least 45 | 80.68 | deg | ss_n40C_1v70 | 80.68 | 84.406 | met on the schematic |
-| average supply power in normal operation from a transient, transistors | at most 2 | 0.53766 | mW | tt_027C_1v80 | 0.53766 | 0.53766 | met on the schematic |
-| \|model - transistors\| / transistors of the -3 dB frequency, at the same corner | at most 3 | 0.20963 | % | ss_n40C_1v70 | 0.074276 | 0.20963 | met on the schematic |
-| integrated differential output noise, an estimate from .noise and kT/C, labelled as such | at most 150 | 240.19 | uVrms | ff_085C_1v90 | 178.83 | 240.19 | missed on the schematic (stretch) |
+| supply at 90% to bias currents within 2% and both OTA output common modes within 20 mV of final, transistors | at most 10 | 2.3116 | us | ss_n40C_1v70 | 2.0233 | 2.3116 | met on the schematic |
+| image at f_clk - f_in for a 100 kHz 1 Vppd input, transistors with the drawn bank extracted | at most -46 | -108.02 | dBc | ff_085C_1v90 | -115.02 | -108.02 | met on the schematic |
+| image at f_clk - f_in, stretch, transistors with the drawn bank extracted | at most -56 | -108.02 | dBc | ff_085C_1v90 | -115.02 | -108.02 | met on the schematic (stretch) |
+| worst image over 200 model draws of the kit's capacitor matching plus the extracted asymmetry | at most -46 | -92.471 | dBc | ff_085C_1v90 | -92.938 | -92.471 | met on the schematic |
+| worst image over 200 model draws, stretch | at most -56 | -92.471 | dBc | ff_085C_1v90 | -92.938 | -92.471 | met on the schematic (stretch) |
+| -3 dB frequency from transient tones, transistors | at least 475, at most 525 | 496.05 | kHz | ff_085C_1v90 | 496.05 | 497.25 | met on the schematic |
+| THD at 1 Vppd and 100 kHz, transistors | at most -60 | -82.928 | dBc | ss_n40C_1v70 | -98.428 | -82.928 | met on the schematic |
+| OTA1 differential loop phase margin in its integrator, transistors | at least 60 | 90.073 | deg | ff_085C_1v90 | 90.073 | 96.113 | met on the schematic |
+| OTA2 differential loop phase margin in its integrator, transistors | at least 60 | 79.848 | deg | ss_n40C_1v70 | 79.848 | 85.76 | met on the schematic |
+| OTA1 common-mode feedback loop phase margin, transistors | at least 45 | 82.74 | deg | tt_027C_1v80 | 82.74 | 85.241 | met on the schematic |
+| OTA2 common-mode feedback loop phase margin, transistors | at least 45 | 74.04 | deg | ss_n40C_1v70 | 74.04 | 84.421 | met on the schematic |
+| average supply power in normal operation from a transient, transistors | at most 2 | 0.54428 | mW | tt_027C_1v80 | 0.54428 | 0.54428 | met on the schematic |
+| \|model - transistors\| / transistors of the -3 dB frequency, at the same corner | at most 3 | 0.23717 | % | ss_n40C_1v70 | 0.1144 | 0.23717 | met on the schematic |
+| integrated differential output noise, an estimate from .noise and kT/C, labelled as such | at most 150 | 240.66 | uVrms | ff_085C_1v90 | 179.09 | 240.66 | missed on the schematic (stretch) |
 | failed checks of the self-checking calibration bench | at most 0 | 0 | count | tt_027C_1v80 | 0 | 0 | met |
 | outputs that are unknown after reset in Icarus | at most 0 | 0 | count | tt_027C_1v80 | 0 | 0 | met |
 | violations of the routed calibration logic | at most 0 | 0 | count | tt_027C_1v80 | 0 | 0 | met |
@@ -73,9 +73,11 @@ The open items of the project's own list are in signoff/pending, and the datashe
 ## Use
 
     make run        # builds the netlists, the layout and the logic, then the power-up bench at tt
-                    # (about 20 minutes of one core)
+                    # (about 16 minutes of one core: the run bench took 916 CPU-seconds
+                    # in the clean-clone CI run of be8ea2e)
     make test       # builds, runs the project's own tests and both sign-off configurations,
-                    # then prints signoff/pending (47 minutes on 8 cores, 293 CPU-minutes)
+                    # then prints signoff/pending (39 minutes on 8 cores and 224
+                    # CPU-minutes in the clean-clone CI run of be8ea2e)
     make layout     # draws the bank (build/layout/sampbank.gds); make layout-png redraws its picture
     make crossings  # records outside CI: make crossings, mc, powerup and replay (doc/ has their tables)
     make datasheet  # the datasheet's tables and plots from the last sign-off run and make mc

@@ -37,9 +37,12 @@ loop, are G1 = 1 + (C1 + CQ)/C3 = 2.86 and G2 = CQ/C3 = 0.86 (G1 + G2 = 3.71, ag
 plan). This split was chosen among the candidates for the smallest G1 + G2 with few units (140 in
 all).
 
-Checked on transistors (tones, clean-clone CI run of d7e75ef, bank extracted): f3db 498.2 kHz at
-tt, 498.5 at ss, 497.8 at ff, from the second-order fit (section 6). The extracted bank's charges
-put the equations at 498.9 kHz (section 6), and the OTAs' finite gain takes off a little more.
+Checked on transistors (tones, clean-clone CI run of be8ea2e, bank extracted): f3db 496.8 kHz at
+tt, 497.2 at ss, 496.1 at ff, from the second-order fit (section 6). On the bank's first drawing
+the extracted charges put the equations at 498.9 kHz (section 6) and tones read 497.8 to 498.5 kHz
+(clean-clone CI run of d7e75ef). On the mirror-image drawing tones reads about 1.5 kHz lower;
+its extracted charges (k_c1 7.396, k_c3 -7.406, k_cq -6.367 at tt, blk_bank on b4be017) have not
+been put through the equations. The OTAs' finite gain takes off a little more.
 
 ## 2. Ports
 
@@ -166,7 +169,9 @@ All at tt unless a corner is named.
   the search leaves them, an ideal +-0.2 mV in series with the inputs of the OTA under test, 900
   ns of open-loop integration: A_eff 526 (OTA1, with CA parked on VCM as its load) and 397 (OTA2,
   with the 1 pF output load); the virtual grounds move by 0.05 and 0.13 uV peak-to-peak meanwhile
-  (LSB/10 is 18 uV).
+  (LSB/10 is 18 uV). Run to its end on the whole open-loop filter with the mirror-image bank
+  extracted: 518 and 386 at tt, 483 and 369 at ss, 541 and 396 at ff (make calgain on d0be884,
+  the calibration search page); OTA2 misses the budget's 400 (design notes, item 29).
 - **tgate** (blk_tgate): W=2: Ron 1.74-2.06 kohm over 0.55-1.25 V at tt, 4.0-4.1 kohm at ss.
 - **clkgen** (blk_clk): NOR non-overlap core with delay chains; non-overlap 2.87 ns (ss 3.52, ff
   2.45), early lead 1.43 ns (ss 1.73, ff 1.23), P1/P2 width difference 0.10 ns (ss 0.23, ff

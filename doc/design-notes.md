@@ -74,9 +74,10 @@ run that made them and say whether the drawn bank was its schematic or its extra
     (schematic, this revision): -7.8, -3.3 and -15.5 mV at tt, ss and ff, and -1.5, +2.3 and
     -9.0 mV over 10 us of HOLD. The search holds the refresh for 5 clock periods (1 us) per bit,
     about 0.9 mV of common-mode drift at ff, and the differential offset does not follow it: cal
-    with no mismatch trims 0.231 mV at ff and 0.108 mV at tt, within 20 uV of the untrimmed
-    figures (clean-clone sign-off run, bank extracted). The common-mode error takes 16 mV from the
-    output swing at ff, where tone's THD is -97.7 dBc. The capture bench's earlier miss at ff
+    with no mismatch trims to 0.0001 mV at ff and 0.0008 mV at tt with codes 32/32 (clean-clone CI
+    run of be8ea2e, bank extracted), and the hold deck with mid-scale codes gives 0.0008 mV at tt
+    (run hold_tt, trim replay page). The common-mode error takes 16 mV from the output swing at ff,
+    where tone's THD is -96.8 dBc (same CI run). The capture bench's earlier miss at ff
     (design review R11) was the bench's own start transient (item 24), not the CMFB.
 13. **strongarm: an SR latch of NAND gates driven directly by the latch nodes gave wrong
     decisions at +-5 mV.** Cause: the latch's input load depends on its held state, so it favoured
@@ -194,11 +195,20 @@ run that made them and say whether the drawn bank was its schematic or its extra
    blk_calgain at the sign-off corners, bank extracted). The architecture asks for A_eff >= 400
    at every corner, so that a 4.5-sigma comparator offset stays under 0.2 LSB. Run to its end
    on the whole open-loop filter, blk_calgain gives 385, 368 and 395 for OTA2 at tt, ss and ff
-   (511, 477 and 532 for OTA1). The formula A0 (1 - exp(-w_u t / A0)) into 0.3 pF had given 870
+   (511, 477 and 532 for OTA1), and on the mirror-image bank 386, 369 and 396 (518, 483 and 541
+   for OTA1; make calgain on d0be884). The formula A0 (1 - exp(-w_u t / A0)) into 0.3 pF had given 870
    to 1010. Cause: OTA2 integrates into the 1 pF ADC load and the switching banks, so its unity
    gain frequency at that load is near 70 MHz and 900 ns of integration stays close to w_u t.
    With the comparator's measured offset sigma of 2.37 mV, the 4.5-sigma term is 29 uV at ss, or
    0.23 LSB, against the budget's 0.2. The trimmed offset is still well inside its row (the
-   mismatch record's worst is +0.214 mV, make mc on c149328, bank extracted). Not mended yet:
+   mismatch record's worst is +0.214 mV, make mc on c149328 and again on 96eb3c4, bank extracted). Not mended yet:
    one more integration cycle (N_I = 5, 12 more cycles of calibration) would give about 440 at ss
    by the same formula, and it is on the pending list.
+30. **The datasheet gave the last of a corner's figures, not the worst** (tools/datasheet.py, the
+   datasheet made from the clean-clone CI run of d7e75ef). stab prints each margin once for each
+   loop configuration at a corner, and the table kept only the last value printed there: pm_cm1
+   read 83.92 deg at tt where its worst configuration gave 82.71. Cause: the reader of signoff's
+   values kept one value per row and corner. Fix: it keeps them all and the cell gives the one
+   nearest the row's limit, with tests that give the values in both orders; the datasheet of the
+   clean-clone CI run of be8ea2e now gives pm_cm2 74.04 deg at ss (light ADC load, calibration)
+   where the old reading would have given the last configuration's 74.15.

@@ -22,15 +22,15 @@ within +-1 mV and the codes should equal those of the normal order at the same c
 
 | corner | order | code1 | code2 | offset_mv | cycles | startup_us | codes as normal | result | source |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt_027C_1v80 | normal | 32 | 32 | 0.1084 | 125 | 2.211 | (reference) | pass | schematic, sampbank extracted |
-| tt_027C_1v80 | rst90 | 32 | 32 | 0.1108 | 125.5 | 2.212 | same | pass | schematic, sampbank extracted |
-| tt_027C_1v80 | clklate | 32 | 32 | 0.1108 | 125 | 2.306 | same | pass | schematic, sampbank extracted |
-| ss_n40C_1v70 | normal | 32 | 32 | 0.0355 | 125 | 2.311 | (reference) | pass | schematic, sampbank extracted |
-| ss_n40C_1v70 | rst90 | 32 | 32 | 0.03653 | 125.5 | 2.311 | same | pass | schematic, sampbank extracted |
-| ss_n40C_1v70 | clklate | 32 | 32 | 0.03651 | 125 | 2.248 | same | pass | schematic, sampbank extracted |
-| ff_085C_1v90 | normal | 32 | 32 | 0.2307 | 125 | 2.023 | (reference) | pass | schematic, sampbank extracted |
-| ff_085C_1v90 | rst90 | 32 | 32 | 0.2362 | 125.5 | 2.024 | same | pass | schematic, sampbank extracted |
-| ff_085C_1v90 | clklate | 32 | 32 | 0.2361 | 125 | 2.502 | same | pass | schematic, sampbank extracted |
+| tt_027C_1v80 | normal | 32 | 32 | 0.0007938 | 125 | 2.212 | (reference) | pass | schematic, sampbank extracted |
+| tt_027C_1v80 | rst90 | 32 | 32 | 0.0007953 | 125.5 | 2.213 | same | pass | schematic, sampbank extracted |
+| tt_027C_1v80 | clklate | 32 | 32 | 0.0007949 | 125 | 2.308 | same | pass | schematic, sampbank extracted |
+| ss_n40C_1v70 | normal | 32 | 32 | 0.001415 | 125 | 2.312 | (reference) | pass | schematic, sampbank extracted |
+| ss_n40C_1v70 | rst90 | 32 | 32 | 0.001418 | 125.5 | 2.311 | same | pass | schematic, sampbank extracted |
+| ss_n40C_1v70 | clklate | 32 | 32 | 0.001418 | 125 | 2.247 | same | pass | schematic, sampbank extracted |
+| ff_085C_1v90 | normal | 32 | 32 | 9.076e-5 | 125 | 2.023 | (reference) | pass | schematic, sampbank extracted |
+| ff_085C_1v90 | rst90 | 32 | 32 | 9.126e-5 | 125.5 | 2.025 | same | pass | schematic, sampbank extracted |
+| ff_085C_1v90 | clklate | 32 | 32 | 9.039e-5 | 125 | 2.502 | same | pass | schematic, sampbank extracted |
 
 ## Short runs
 
@@ -46,10 +46,10 @@ at 3.1 us (the settle state).
 
 ## Runs
 
-The variants come from one run, `make powerup` (six cal runs of about 35 minutes each, CORES at a
-time, 2 unless set), folder build/records/powerup. The normal order is the cal bench of the last
+The variants come from one run, `make powerup` (six cal runs of 9 to 12 minutes each, make powerup on f30a57e,
+CORES at a time, 2 unless set), folder build/records/powerup. The normal order is the cal bench of the last
 sign-off run whose folder is build/signoff/wicfilt (`make test`): the same deck at the same corners.
 
 | run | make target | signoff command | commit | state |
 | --- | --- | --- | --- | --- |
-| powerup | `make powerup` | `signoff sim -j 2 benches/records.toml cal_rst90 cal_clklate --corner tt_027C_1v80,ss_n40C_1v70,ff_085C_1v90 --samples 0 --out build/records/powerup` | fa48aaf | run |
+| powerup | `make powerup` | `signoff sim -j 3 benches/records.toml cal_rst90 cal_clklate --corner tt_027C_1v80,ss_n40C_1v70,ff_085C_1v90 --samples 0 --out build/records/powerup` | f30a57e | run |

@@ -14,9 +14,9 @@ twelve of blk_strobe at each corner, so neither bench is in CI.
 
 ## Misses
 
-- blk_calgain at tt_027C_1v80: a_eff2 384.8 (budget >= 400)
-- blk_calgain at ss_n40C_1v70: a_eff2 368.1 (budget >= 400)
-- blk_calgain at ff_085C_1v90: a_eff2 395 (budget >= 400)
+- blk_calgain at tt_027C_1v80: a_eff2 386 (budget >= 400)
+- blk_calgain at ss_n40C_1v70: a_eff2 369.2 (budget >= 400)
+- blk_calgain at ff_085C_1v90: a_eff2 396.3 (budget >= 400)
 
 ### blk_calgain
 
@@ -24,9 +24,9 @@ The budget of the integration gain in the calibration configuration is A_eff >= 
 
 | corner | a_eff1 | a_eff2 | vin1_uv | vin2_uv | result | source |
 | --- | --- | --- | --- | --- | --- | --- |
-| tt_027C_1v80 | 510.8 | 384.8 | 31.62 | 5.32 | FAIL: a_eff2 384.8 (budget >= 400) | schematic, sampbank extracted |
-| ss_n40C_1v70 | 476.7 | 368.1 | 22.38 | 3.224 | FAIL: a_eff2 368.1 (budget >= 400) | schematic, sampbank extracted |
-| ff_085C_1v90 | 532.4 | 395 | 47.72 | 5.886 | FAIL: a_eff2 395 (budget >= 400) | schematic, sampbank extracted |
+| tt_027C_1v80 | 518.3 | 386 | 1.486 | 5.341 | FAIL: a_eff2 386 (budget >= 400) | schematic, sampbank extracted |
+| ss_n40C_1v70 | 482.8 | 369.2 | 1.45 | 3.228 | FAIL: a_eff2 369.2 (budget >= 400) | schematic, sampbank extracted |
+| ff_085C_1v90 | 541.4 | 396.3 | 1.719 | 5.906 | FAIL: a_eff2 396.3 (budget >= 400) | schematic, sampbank extracted |
 
 ### blk_strobe
 
@@ -34,12 +34,12 @@ The strobe rises on the falling clock edge, where the banks switch. Each OTA's r
 
 | corner | trip_uv1 | trip_uv2 | vcmp1_edge_above_mv | vcmp1_mid_above_mv | vcmp1_edge_below_mv | vcmp1_mid_below_mv | vcmp2_edge_above_mv | vcmp2_mid_above_mv | vcmp2_edge_below_mv | vcmp2_mid_below_mv | strobe_ok | result | source |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt_027C_1v80 | -0.5089 | -0.203 | 13.86 | 14.58 | -13.88 | -14.57 | 11.16 | 11.75 | -11.19 | -11.75 | 1 | pass | schematic, sampbank extracted |
-| ss_n40C_1v70 | -0.6397 | -0.3642 | 13.24 | 13.9 | -13.26 | -13.89 | 11.03 | 11.6 | -11.06 | -11.6 | 1 | pass | schematic, sampbank extracted |
-| ff_085C_1v90 | -0.3564 | -0.0246 | 15.08 | 15.85 | -15.11 | -15.83 | 11.49 | 12.09 | -11.54 | -12.11 | 1 | pass | schematic, sampbank extracted |
+| tt_027C_1v80 | -0.2031 | -0.2029 | 14.07 | 14.77 | -14.07 | -14.77 | 11.21 | 11.78 | -11.21 | -11.79 | 1 | pass | schematic, sampbank extracted |
+| ss_n40C_1v70 | -0.3639 | -0.364 | 13.4 | 14.05 | -13.4 | -14.06 | 11.08 | 11.63 | -11.08 | -11.63 | 1 | pass | schematic, sampbank extracted |
+| ff_085C_1v90 | -0.02343 | -0.02257 | 15.35 | 16.11 | -15.35 | -16.11 | 11.54 | 12.12 | -11.53 | -12.11 | 1 | pass | schematic, sampbank extracted |
 
 ## Runs
 
 | run | make target | signoff command | commit | state |
 | --- | --- | --- | --- | --- |
-| calgain | `make calgain` | `signoff sim -j 2 signoff/wicfilt.toml blk_calgain blk_strobe --corner tt_027C_1v80,ss_n40C_1v70,ff_085C_1v90 --out build/records/calgain` | 9cadd15 | run |
+| calgain | `make calgain` | `signoff sim -j 6 signoff/wicfilt.toml blk_calgain blk_strobe --corner tt_027C_1v80,ss_n40C_1v70,ff_085C_1v90 --out build/records/calgain` | d0be884 | run |
