@@ -1103,22 +1103,25 @@ set page_commands {
     replaydoc {runs {} page replay}
     powerup {runs {powerup} page powerup}
     powerupdoc {runs {} page powerup}
+    crossings {runs {crossings} page crossings}
     crossingsdoc {runs {} page crossings}
+    holdcheck {runs {hold_tt} page replay}
 }
+dict set page_commands calmc [list runs [lmap corner $mc_corners {string cat calmc_ $corner}] page crossings]
+
+# Write one page (doc/PAGE.md from PAGE_doc) and stop
+proc page {name} {
+    spit doc/$name.md [generated [${name}_doc]]
+    exit 0
+}
+
 if {[dict exists $page_commands $what]} {
     foreach name [dict get $page_commands $what runs] {
         run $name
     }
-    set page [dict get $page_commands $what page]
-    spit doc/$page.md [generated [${page}_doc]]
-    exit 0
+    page [dict get $page_commands $what page]
 }
 switch -- $what {
-    crossings {
-        run crossings
-        spit doc/crossings.md [generated [crossings_doc]]
-        exit 0
-    }
     filter {
         set crossing [lindex $argv 1]
         if {[lsearch -exact $crossings $crossing] < 0} {
@@ -1126,13 +1129,7 @@ switch -- $what {
             exit 2
         }
         run filter_$crossing
-        spit doc/crossings.md [generated [crossings_doc]]
-        exit 0
-    }
-    calmc {
-        foreach corner $mc_corners { run calmc_$corner }
-        spit doc/crossings.md [generated [crossings_doc]]
-        exit 0
+        page crossings
     }
     replay {
         # only this record's page, as for mc
@@ -1148,8 +1145,7 @@ switch -- $what {
             exit 2
         }
         run replay
-        spit doc/replay.md [generated [replay_doc]]
-        exit 0
+        page replay
     }
     partcheck {
         # both checks, or the one named
@@ -1164,13 +1160,7 @@ switch -- $what {
             }
             run $name
         }
-        spit doc/replay.md [generated [replay_doc]]
-        exit 0
-    }
-    holdcheck {
-        run hold_tt
-        spit doc/replay.md [generated [replay_doc]]
-        exit 0
+        page replay
     }
     one {
         # one named run alone, no page: tclsh tools/records.tcl one NAME
