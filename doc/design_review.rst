@@ -88,7 +88,7 @@ which netlist of the drawn bank was simulated. "Not run yet" says what is missin
      - high
      - The DAC's unit current comes from a fifth-scale replica of the input pair driven by a
        resistor-ratio input (bias cell), so the LSB follows gm.
-     - blk_lsb at tt, -40 C and 85 C; ``make replay`` (wicfilt trim replay): LSB 0.1351, 0.1347, 0.1342 mV at -40, 27, 85 C (schematic); the two parts whose codes lie farthest from mid-scale (7 and 6 of 16, codes 35/22 and 38/23) calibrated at -40 C hold -0.388 and +0.191 mV at 85 C, and calibrated at 85 C hold +0.498 and -0.155 mV at -40 C, against +-1 mV (the trim replay page, make replay on 96eb3c4; tt, schematic, sampbank extracted).
+     - blk_lsb at tt, -40 C and 85 C; ``make replay`` (wicfilt trim replay): LSB 0.1351, 0.1347, 0.1342 mV at -40, 27, 85 C (schematic); the two parts whose codes lie farthest from mid-scale hold within +-1 mV at the other end of temperature and of supply (R12 and T2 give the run and its figures).
    * - S4
      - The common-mode loop was not checked in calibration, where the OTA loses most of its load.
      - high
@@ -140,7 +140,7 @@ which netlist of the drawn bank was simulated. "Not run yet" says what is missin
      - medium
      - The cal bench's start-up figure now waits for VBD within 0.5 mV too, and the stronger
        gm-referenced leg settles in about 2 us.
-     - blk_bias, cal start-up, ``make powerup``: blk_bias: start-up 1.97, 2.11, 1.76 us at tt, ss, ff (schematic); cal start-up (VBD included) 2.21, 2.31, 2.02 us with no mismatch and at most 2.29 us over 8 samples at tt (clean-clone CI run of be8ea2e, bank extracted), against 10 us. ``make powerup``: RST_N at supply 90 % and CLK 2 us late at tt, ss and ff: the same codes as the normal order (32, 32 with no mismatch), offsets 0.0008, 0.0014 and 0.0001 mV, 125 cycles, start-up at most 2.50 us (the power-up order page; schematic, sampbank extracted; make powerup on f30a57e). The clock-late case first failed and was mended (design notes, item 23).
+     - blk_bias, cal start-up, ``make powerup``: blk_bias: start-up 1.97, 2.11, 1.76 us at tt, ss, ff (schematic); cal start-up (VBD included) 2.21, 2.31, 2.02 us with no mismatch and at most 2.29 us over 8 samples at tt (clean-clone CI run of be8ea2e, bank extracted), against 10 us. ``make powerup``: start-up at most 2.50 us with RST_N at supply 90 % or CLK 2 us late, and the same codes as the normal order (R5 gives the run).
    * - N3
      - The right-plate switches are single nfets, where the specification describes the filter as
        built from transmission-gate switches.
