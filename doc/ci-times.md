@@ -12,6 +12,11 @@ the sampbank sign-off took about a minute, its three bank runs 45 CPU-seconds ea
 OpenROAD and Yosys processes, Icarus, Magic, netgen and the Python post scripts were not sampled;
 they make up most of the 15 CPU-minutes between the sampled 210 and the shell's 224.
 
+A second .ci/run on a clean clone, of commit bd45fa6 (the same circuits, benches and decks; only
+docs and the record scripts changed), took 2158 s of `make test` and 205.5 CPU-minutes (203.9
+user and 1.5 system), with the same figures in every row. The two runs set the machine's own
+spread at about 10 %; the table below is the first run's, whose CPU was sampled.
+
 ## Against the aim
 
 The specification aims at 30 minutes for CI, and the project at 3 CPU-hours in all, so that a
