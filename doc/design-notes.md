@@ -116,7 +116,11 @@ run that made them and say whether the drawn bank was its schematic or its extra
    itself (4.9 %), from the unit's own metal4 strap over its metal3 plate, plus 0.6 % of real
    wiring. It is not mended: k1, k3 and kQ scale together, so the DC gain stays at k1/k3 and the
    equations move the -3 dB frequency by -0.25 % (model/coefficients.py's f3db with the three
-   coefficients 5.5 % up: 499.1 kHz against 500.4 kHz).
+   coefficients 5.5 % up: 499.1 kHz against 500.4 kHz). That figure holds only while all three
+   rise alike. On the mirror-image drawing (item 28) kQ rose 6.1 % and k3 5.8 % (blk_bank at tt on
+   b4be017, extracted layout: k_c1 7.396, k_c3 -7.406, k_cq -6.367), and the same equations give
+   496.9 kHz, 0.70 % low, as the transistors show (tones: 496.05 to 497.25 kHz, clean-clone CI run
+   of be8ea2e, bank extracted). Drawing CA as units of the bank's own array is the fix in view.
 22. **The bank image was -84 dBc in the first drawing** (bank at tt, extracted layout). Cause: a
    metal4 strap overlapped a unit's metal3 tab on unequal numbers of C1 units in set A and set B.
    Fix: the metal3 tab moved aside; bank at tt: -110.1 dBc (ss -105.4, ff -109.9). With clkgen re-centred (item 25) the bank gives -110.7 dBc at tt, -119.3 at ss and -109.5 at ff (clean-clone sign-off run of c5aaf85).
