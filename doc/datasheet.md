@@ -47,10 +47,12 @@ CLK, so RST_N may rise as early as the supply reaches 90 % and CLK may start aft
 After the release the filter waits 24 clock periods for its bias and common modes to settle, then
 trims OTA1 and OTA2 one bit at a time, and raises CAL_DONE 125 clock periods (25 us) after RST_N
 rose. The input need not be quiet during calibration, because it is disconnected inside the IP.
-The output is not valid before CAL_DONE rises. Calibration needs no ADC load on the outputs: with
-the output capacitors cut from 1 pF to 3x3 um a side (about 20 fF), the stab bench gives OTA2's
-common-mode loop 74.0 deg of phase margin at worst in calibration and its differential loop 79.8 deg
-(both at ss, -40 C, 1.7 V; the clean-clone CI run of be8ea2e, first integrator's bank extracted), against 45 and 60 deg.
+The output is not valid before CAL_DONE rises. Calibration needs no ADC load on the outputs. In
+calibration the OTA under trim runs open loop, so its common-mode loop is the one that must stay
+stable, and with the output capacitors cut from 1 pF to 3x3 um a side (about 20 fF) the stab bench
+gives OTA2's common-mode loop in the calibration configuration 74.0 deg of phase margin at worst,
+against 45 deg (ss, -40 C, 1.7 V; the clean-clone CI run of be8ea2e, first integrator's bank
+extracted). With that small load OTA2's differential loop keeps 79.8 deg in normal mode.
 
 ## Performance
 
