@@ -8,7 +8,7 @@ CELLS   := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLIST := $(CELLS:%=build/netlist/%.spice)
 PYTHON  ?= python3
 
-.PHONY: all netlist rtl layout layout-png run test pytest rtltest modeltest times datasheet clean
+.PHONY: all netlist rtl layout layout-png run test pytest rtltest modeltest times readme datasheet clean
 all: netlist rtl
 
 netlist: $(NETLIST)
@@ -51,9 +51,14 @@ test: all layout pytest rtltest modeltest
 	@echo "---- signoff/pending (open items) ----"
 	@cat signoff/pending
 
-# Wall time of each bench of the last sign-off run (design review R8), for doc/ci-times.md.
+# Wall time of each bench of the last sign-off run (design review R8), for doc/ci-times.md, with
+# the CPU seconds that .ci/run's sampler (tools/cpu_sampler.tcl) saw where it ran.
 times:
-	$(PYTHON) tools/bench_times.py build/signoff/wicfilt
+	$(PYTHON) tools/bench_times.py build/signoff/wicfilt $(if $(wildcard build/cpu.tsv),--cpu build/cpu.tsv)
+
+# The README's results table from the last sign-off run.
+readme:
+	tclsh tools/readme.tcl build/signoff/wicfilt README.md
 
 # Records outside CI (benches/records.toml), tables in doc/crossings.md, doc/powerup.md, doc/replay.md,
 # doc/mismatch.md and doc/search.md.
