@@ -12,6 +12,8 @@ Figures:
                 OTA output common modes within 20 mV of their values at --final-at (the end of
                 the settle state, before the search)
   code1, code2  the trim codes at the end of the calibration
+With --search the data holds only rst_n cal_done t15 .. t10 t25 .. t20 (the run bench writes
+them beside its tone), and cycles, code1 and code2 are printed.
 If CAL_DONE never rises after the release, the calibration never ended: cycles = 1e9 and
 offset_mv = 999 are printed (failing figures), never an old value. Any missing, garbled or short
 input, or a window outside the data, is an error (exit 1). The deck ends soon after the averaging
@@ -27,8 +29,9 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from spectrum import MeasureError, data_path, read_wrdata, report  # noqa: E402
 
-COLUMNS = ["vdd", "rst_n", "cal_done", "vout", "vbn", "vbp", "vbd", "cm1", "cm2",
-           "t15", "t14", "t13", "t12", "t11", "t10", "t25", "t24", "t23", "t22", "t21", "t20"]
+BITS = ["t15", "t14", "t13", "t12", "t11", "t10", "t25", "t24", "t23", "t22", "t21", "t20"]
+COLUMNS = ["vdd", "rst_n", "cal_done", "vout", "vbn", "vbp", "vbd", "cm1", "cm2"] + BITS
+SEARCH_COLUMNS = ["rst_n", "cal_done"] + BITS
 
 
 def rising(time, value, level, after=-np.inf):
@@ -84,18 +87,31 @@ def figures(time, col, tclk, settle, avg, final_at, bias_tol, vbd_tol=0.5e-3):
     signals = [(col["vbn"], bias_tol), (col["vbp"], bias_tol), (col["vbd"], vbd_tol),
                (col["cm1"], 0.02), (col["cm2"], 0.02)]
     figs["startup_us"] = 1e6 * (settled_after(time, signals, t90, final_at) - t90)
+    search_figs = search(time, col, tclk, settle, vdd)
+    if "code1" not in search_figs:
+        figs.update(cycles=1e9, offset_mv=999.0)
+        return figs
+    done = rising(time, col["cal_done"], half, rising(time, col["rst_n"], half))
+    figs.update(search_figs)
+    figs["offset_mv"] = 1e3 * mean_over(time, col["vout"], done + settle, avg)
+    return figs
+
+
+def search(time, col, tclk, settle, vdd):
+    """cycles from the release to CAL_DONE, and the codes `settle` after it; cycles = 1e9 alone
+    if CAL_DONE never rises."""
+    half = vdd / 2
     release = rising(time, col["rst_n"], half)
     if release is None:
         raise MeasureError("RST_N never rises")
     done = rising(time, col["cal_done"], half, release)
     if done is None:
-        figs.update(cycles=1e9, offset_mv=999.0)
-        return figs
-    figs["cycles"] = (done - release) / tclk
-    figs["offset_mv"] = 1e3 * mean_over(time, col["vout"], done + settle, avg)
-    figs["code1"] = code_at(time, [col[f"t1{k}"] for k in range(5, -1, -1)], done + settle, vdd)
-    figs["code2"] = code_at(time, [col[f"t2{k}"] for k in range(5, -1, -1)], done + settle, vdd)
-    return figs
+        return {"cycles": 1e9}
+    if done + settle > time[-1]:
+        raise MeasureError(f"the data end before {settle:g} s after CAL_DONE")
+    return {"cycles": (done - release) / tclk,
+            "code1": code_at(time, [col[f"t1{k}"] for k in range(5, -1, -1)], done + settle, vdd),
+            "code2": code_at(time, [col[f"t2{k}"] for k in range(5, -1, -1)], done + settle, vdd)}
 
 
 def main(argv=None):
@@ -104,13 +120,21 @@ def main(argv=None):
     parser.add_argument("--tclk", type=float, default=200e-9)
     parser.add_argument("--settle", type=float, default=3e-6)
     parser.add_argument("--avg", type=float, default=400e-9)
-    parser.add_argument("--final-at", type=float, required=True)
+    parser.add_argument("--search", action="store_true", help="cycles and codes alone (the run bench)")
+    parser.add_argument("--final-at", type=float, help="end of the settle state, s (not with --search)")
     parser.add_argument("--bias-tol", type=float, default=1e-3)
     parser.add_argument("--vbd-tol", type=float, default=0.5e-3)
     args = parser.parse_args(argv)
     path = data_path(args.data)
 
+    if not args.search and args.final_at is None:
+        parser.error("--final-at is needed without --search")
+
     def compute():
+        if args.search:
+            time, values = read_wrdata(path, len(SEARCH_COLUMNS))
+            col = dict(zip(SEARCH_COLUMNS, values))
+            return search(time, col, args.tclk, args.settle, float(np.max(col["rst_n"])))
         time, values = read_wrdata(path, len(COLUMNS))
         return figures(time, dict(zip(COLUMNS, values)), args.tclk, args.settle, args.avg, args.final_at, args.bias_tol, args.vbd_tol)
 

@@ -115,3 +115,26 @@ def test_missing_garbled_and_short_files_fail(tmp_path):
     lines[500] = lines[500].replace("e", "x", 3)
     garbled.write_text("\n".join(lines) + "\n")
     assert calfig.main(["--data", str(garbled), "--final-at", "6.5e-6"]) == 1
+
+
+def test_search_file_gives_cycles_and_codes_in_either_code_order(tmp_path, capsys):
+    for code1, code2 in ((0b101101, 0b010011), (0b010011, 0b101101)):
+        write(tmp_path / "search.dat", waves(code1=code1, code2=code2), calfig.SEARCH_COLUMNS)
+        assert calfig.main(["--search", "--data", str(tmp_path / "search.dat")]) == 0
+        printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+        assert float(printed["cycles"]) == pytest.approx(115, abs=0.05)
+        assert (int(printed["code1"]), int(printed["code2"])) == (code1, code2)
+
+
+def test_search_that_never_ends_prints_failing_cycles(tmp_path, capsys):
+    write(tmp_path / "search.dat", waves(done_at=None), calfig.SEARCH_COLUMNS)
+    assert calfig.main(["--search", "--data", str(tmp_path / "search.dat")]) == 0
+    assert capsys.readouterr().out.split() == ["cycles", "=", "1e+09"]
+
+
+def test_search_with_short_or_missing_data_fails(tmp_path):
+    write(tmp_path / "narrow.dat", waves(), calfig.SEARCH_COLUMNS[:-1])
+    assert calfig.main(["--search", "--data", str(tmp_path / "narrow.dat")]) == 1
+    assert calfig.main(["--search", "--data", str(tmp_path / "none.dat")]) == 1
+    write(tmp_path / "late.dat", waves(done_at=29e-6), calfig.SEARCH_COLUMNS)
+    assert calfig.main(["--search", "--data", str(tmp_path / "late.dat")]) == 1

@@ -74,9 +74,11 @@ The open items of the project's own list are in signoff/pending, and the datashe
 
 ## Use
 
-    make run        # builds the netlists, the layout and the logic, then the power-up bench at tt
-                    # (about 16 minutes of one core: the run bench took 916 CPU-seconds
-                    # in the clean-clone CI run of be8ea2e)
+    make run        # builds the netlists, the layout and the logic, then the power-up bench at tt:
+                    # gain, THD and image of a 100 kHz tone after the filter's own calibration,
+                    # the clock cycles from reset release to CAL_DONE and both trim codes (about
+                    # 16 minutes of one core: the run bench took 916 CPU-seconds in the
+                    # clean-clone CI run of be8ea2e)
     make test       # builds, runs the project's own tests and both sign-off configurations,
                     # then prints signoff/pending (39 minutes on 8 cores and 224
                     # CPU-minutes in the clean-clone CI run of be8ea2e)
