@@ -287,7 +287,7 @@ set budget(blk_bank) {
     checks {{k_c1 near 7 0.5} {k_c3 near -7 0.5} {k_cq near -6 0.5} {k_c2 near 4 0.5}}
 }
 set budget(blk_calgain) {
-    text "The budget of the integration gain in the calibration configuration is A_eff >= 400 for each OTA, at the real load: the whole filter with both loops open, the banks switching with their left plates on VCM, and 900 ns of open-loop integration from the release of the output short to the strobe. vin1_uv and vin2_uv show how far the virtual grounds move meanwhile."
+    text "The budget of the integration gain in the calibration configuration is A_eff >= 400 for each OTA, at the real load: the whole filter with both loops open, the banks switching with their left plates on VCM, and 1100 ns of open-loop integration from the release of the output short to the strobe. vin1_uv and vin2_uv show how far the virtual grounds move meanwhile."
     show {a_eff1 a_eff2 vin1_uv vin2_uv}
     checks {{a_eff1 min 400} {a_eff2 min 400}}
 }
@@ -491,12 +491,12 @@ proc search_doc {} {
     set text {# Calibration search
 
 The search trims each OTA in turn. The OTA under trial is released from its output short and
-integrates its residual offset open loop for 900 ns, and the comparator reads its outputs on the
+integrates its residual offset open loop for 1100 ns, and the comparator reads its outputs on the
 strobe, which rises with the falling clock edge. Two benches check this step on the whole filter
 with both loops open, the banks switching with their left plates on VCM as in calibration, at the
 three sign-off corners. blk_calgain gives the integration gain (A_eff, from +-0.2 mV in series with
 the OTA's inputs), and blk_strobe checks that the decision 31 uV either side of the trip point is
-the same on the bank edge and mid-phase. Each run is a 4 us transient, four of blk_calgain and
+the same on the bank edge and mid-phase. Each run is a 4.2 us transient, four of blk_calgain and
 twelve of blk_strobe at each corner, so neither bench is in CI.
 }
     set places {}

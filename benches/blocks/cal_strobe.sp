@@ -1,6 +1,6 @@
 * cal_strobe: the search's decision with the strobe on the bank edge and mid-phase
 * The filter's core in the calibration configuration of cal_gain, mid-scale codes. The OTA under test
-* integrates open loop from t0, and the comparator is strobed 900 ns later, on the falling clock
+* integrates open loop from t0, and the comparator is strobed 1100 ns later, on the falling clock
 * edge where the banks switch (as the logic does), or 50 ns later, mid-phase. An ideal vos/2 in
 * series with each input of that OTA sets its residual. Two runs at +-0.2 mV find the residual at
 * which the integrated output is zero mid-phase (trip); four more strobe at trip +- 31 uV (a quarter
@@ -8,7 +8,7 @@
 * comparator input 2 ns after each strobe rises (vcmp_*_mv), its answer 40 ns after (cop_*), and
 * strobe_ok = 1 if every answer is the expected one (1 above the trip, 0 below) at both instants.
 .include ../../spice/wicfilt.spice
-.param vos=0.2m s1=1 s2=-1 t0=3u tstb=3.9u
+.param vos=0.2m s1=1 s2=-1 t0=3u tstb=4.1u
 * four long transients of the whole filter, so KLU as in the bench fixture
 .options klu
 vdd VDD 0 {vdd}
@@ -33,7 +33,7 @@ vx1p G1P O1P dc {-vos/2*(1+s1)/2}
 vx1n G1N O1N dc {vos/2*(1+s1)/2}
 vx2p G2P O2P dc {-vos/2*(1+s2)/2}
 vx2n G2N O2N dc {vos/2*(1+s2)/2}
-.tran 1n 4u 0 1n
+.tran 1n 4.2u 0 1n
 .control
 set num_threads=1
 save V1P V1N V2P V2N COP CSTB VDD
@@ -52,13 +52,13 @@ foreach k 1 2
   reset
   run
   let d = v(V{$k}P) - v(V{$k}N)
-  meas tran va find d at=3.95u
+  meas tran va find d at=4.15u
   set above_v = "$&va"
   alterparam vos = -0.2m
   reset
   run
   let d = v(V{$k}P) - v(V{$k}N)
-  meas tran vb find d at=3.95u
+  meas tran vb find d at=4.15u
   let gain = ($above_v - vb) / 0.4m
   let trip = -($above_v + vb) / (2 * gain)
   let trip_uv{$k} = 1e6 * trip
@@ -69,14 +69,14 @@ foreach k 1 2
   foreach at 0 1
     if $at = 0
       set where = edge
-      alterparam tstb = 3.9u
-      set tdecide = 3.902e-6
-      set tread = 3.94e-6
+      alterparam tstb = 4.1u
+      set tdecide = 4.102e-6
+      set tread = 4.14e-6
     else
       set where = mid
-      alterparam tstb = 3.95u
-      set tdecide = 3.952e-6
-      set tread = 3.99e-6
+      alterparam tstb = 4.15u
+      set tdecide = 4.152e-6
+      set tread = 4.19e-6
     end
     foreach want 1 0
       if $want = 1
