@@ -10,8 +10,10 @@ set_timing_derate -late 1.05
 
 # inputs
 set_driving_cell -lib_cell sky130_fd_sc_hd__inv_2 -pin Y [get_ports {cal_en cmp rst_n}]
-set_input_delay -clock clk -max [expr {0.2 * $period}] [get_ports cal_en]
-set_input_delay -clock clk -min 0.0 [get_ports cal_en]
+
+# cal_en is a static pin, asynchronous to clk. One register takes it as the reset synchroniser lets
+# go, and nothing reads that register before the next edge, so it is not timed.
+set_false_path -from [get_ports cal_en]
 
 # The comparator decides after cstb rises at a falling edge and is read at the next rising edge, so
 # its answer is timed from the falling edge. 20 ns covers the latch and its output inverters.

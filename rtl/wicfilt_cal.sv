@@ -2,7 +2,8 @@
 // settle state with its input shorted and both banks switching on VCM, then a successive-
 // approximation search sets OTA1's and then OTA2's 6-bit trim code from the comparator's answer
 // after each open-loop integration. The search rounds with a half-LSB cell, and cal_en = 0 at
-// release skips it and keeps the mid-scale codes.
+// release skips it and keeps the mid-scale codes. cal_en is taken once, at the edge where the reset
+// synchroniser lets go.
 `timescale 1ns / 1ps
 module wicfilt_cal #(
     parameter int N_W = 24,  // settle cycles after reset release (>= 2x the measured start-up)
@@ -36,6 +37,7 @@ module wicfilt_cal #(
 
   state_t     state;
   logic [1:0] rst_sync;  // reset release synchronised to clk
+  logic       cal_en_r;  // cal_en as the synchroniser let go
   logic [5:0] count;     // cycles left in the present state
   logic [2:0] bitn;      // bit under test, 5..0
   logic       ota;       // 0: OTA1 under trim, 1: OTA2
@@ -50,6 +52,14 @@ module wicfilt_cal #(
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) rst_sync <= 2'b00;
     else rst_sync <= {rst_sync[0], 1'b1};
+  end
+
+  // CAL_EN is asynchronous to clk. It is sampled at every edge until the synchroniser lets go, and
+  // the state machine reads the last sample one period later, so a change near that edge cannot
+  // split the first state's registers. After that edge CAL_EN is ignored until the next reset.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) cal_en_r <= 1'b0;
+    else if (!run) cal_en_r <= cal_en;
   end
 
   // Apply a pending decision to the code of the OTA that was strobed.
@@ -88,7 +98,7 @@ module wicfilt_cal #(
         S_RESET: begin
           if (!run) begin
             // the release is not yet through the synchroniser
-          end else if (cal_en) begin
+          end else if (cal_en_r) begin
             state <= S_SETTLE;
             count <= 6'(N_W - 1);
             cal   <= 1'b1;
