@@ -10,11 +10,14 @@ export VERILOG_FILES      = $(FLOW_DIR)/../rtl/wicfilt_cal.sv
 export SDC_FILE           = $(FLOW_DIR)/wicfilt_cal.sdc
 export SYNTH_HDL_FRONTEND = slang
 
-# Repair at both ends of the range, not at the platform's typical view alone. The kit has no view
-# inside the filter's range (1.7 to 1.9 V, -40 to 85 C), so the nearest ones outside it are used.
-export CORNERS        = slow fast
-export SLOW_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
-export FAST_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+# Repair and time at the kit's slowest and fastest views, which lie outside the filter's range
+# (1.7 to 1.9 V, -40 to 85 C) on both sides. At 1.60 V the cold view is the slower one (temperature
+# inversion), and either fast view can give the faster cell on a hold path, so hold is repaired
+# and timed at both.
+export CORNERS            = slow fast fast_hot
+export SLOW_LIB_FILES     = $(LIB_DIR)/sky130_fd_sc_hd__ss_n40C_1v60.lib
+export FAST_LIB_FILES     = $(LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+export FAST_HOT_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ff_100C_1v95.lib
 
 export CORE_UTILIZATION  = 30
 export PLACE_DENSITY     = 0.55

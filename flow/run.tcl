@@ -59,8 +59,8 @@ close $handle
 if {![llength $counts]} { fail "no violation count in $logs/5_2_route.log" }
 set router [lindex $counts end]
 
-# timing, one corner loaded at a time
-foreach corner {slow fast} {
+# timing, one view loaded at a time
+foreach corner {slow fast fast_hot} {
   set key [string toupper $corner]_LIB_FILES
   if {![regexp "$key: (\\S+)" [exec {*}$make print-$key] -> lib] || ![file exists $lib]} {
     fail "no Liberty file for the $corner corner"
@@ -89,7 +89,13 @@ foreach corner {slow fast} {
 puts "router_violations = $router"
 puts "antenna_violations = $antenna(slow)"
 puts "route_violations = [expr {$router + $antenna(slow)}]"
-foreach corner {slow fast} {
+
+# the fast rows take the worse of the two fast views
+foreach kind {setup hold} {
+  set figure(${kind}_fast_cold) $figure(${kind}_fast)
+  set figure(${kind}_fast) [expr {min($figure(${kind}_fast_cold), $figure(${kind}_fast_hot))}]
+}
+foreach corner {slow fast fast_cold fast_hot} {
   puts "setup_slack_${corner}_ns = $figure(setup_$corner)"
   puts "hold_slack_${corner}_ns = $figure(hold_$corner)"
 }
