@@ -106,12 +106,12 @@ build/rtl/logic_tb.vvp: rtl/wicfilt_cal.sv model/wicfilt_model.sv benches/logic/
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ $^
 
-# The real-number model's known answers; a garbled, an unknown and a missing parameter file must
+# The real-number model's known answers; garbled, unknown and missing parameter files must
 # each stop it.
 modeltest: build/model/model_test.vvp
 	vvp -n $< | tee build/model/model_test.log
 	@grep -q '^[0-9]* passed, 0 failed' build/model/model_test.log
-	@for par in model_garbled model_unknown model_missing; do \
+	@for par in model_garbled model_garbled_start model_unknown model_missing; do \
 	  if vvp -n $< +params=tests/cases/$$par.par > build/model/$$par.log 2>&1 || ! grep -q FATAL build/model/$$par.log; then \
 	    echo "modeltest: tests/cases/$$par.par did not stop the model" >&2; exit 1; fi; \
 	done; echo "modeltest: garbled, unknown and missing parameter files stop the model"

@@ -3,7 +3,8 @@
 // while it was low) moves both delaying integrators by the charge that it sampled at the edge
 // before, with finite OTA gain, first-order settling, offsets, trim and switch injection. In
 // calibration the released OTA integrates its effective input offset open loop with the search's
-// gain, and the comparator decides on its output at the rising strobe.
+// gain, and the comparator decides on its output at the rising strobe. An integration that overlaps
+// the start-up after RST_N rises, or the CMFB refresh (chold low), gives the comparator no valid input.
 `timescale 1ns / 1ps
 module wicfilt_model #(
     // capacitors in units, delivered charge per path and set
@@ -27,9 +28,10 @@ module wicfilt_model #(
     parameter real Q1 = 0.0,          // injection per phase into each virtual ground, C
     parameter real Q2 = 0.0,
     // calibration
-    parameter real AEFF1 = 526.0,
-    parameter real AEFF2 = 397.0,
-    parameter real T_AEFF = 900.0e-9, // integration time at which AEFF holds, s
+    parameter real AEFF1 = 619.5,
+    parameter real AEFF2 = 463.2,
+    parameter real T_AEFF = 1100.0e-9, // integration time at which AEFF holds, s
+    parameter real T_START = 2.213e-6, // bias start-up after the release of RST_N, s
     parameter real VSAT = 1.0,        // differential output limit, V
     parameter real LSB1 = 0.135e-3,   // trim step, input-referred, V
     parameter real LSB2 = 0.135e-3,
@@ -38,6 +40,7 @@ module wicfilt_model #(
     parameter real CMP_BAND = 0.0     // inputs closer than this to the trip point give x, V
 ) (
     input  logic       clk,
+    input  logic       rst_n,  // taken as the start of power-up (release at 90 % of the supply)
     input  logic [5:0] trim1,
     input  logic [5:0] trim2,
     input  logic       half1,
@@ -45,7 +48,7 @@ module wicfilt_model #(
     input  logic       cal,
     input  logic       fben,
     input  logic       hold,
-    input  logic       chold,  // the CMFB is not modelled, so nothing reads chold
+    input  logic       chold,  // the CMFB is not modelled, only whether it is parked
     input  logic       sel1,
     input  logic       sel2,
     input  logic       ores1,
@@ -60,12 +63,15 @@ module wicfilt_model #(
   real ca, cb, c1a, c1b, c3a, c3b, cqa, cqb, c2a, c2b, cu;
   real a1, a2, gbw1, gbw2, cp1, cp2, t_settle;
   real vos1, vos2, q1, q2;
-  real aeff1, aeff2, t_aeff, vsat, lsb1, lsb2, half1_step, half2_step, cmp_os, cmp_band;
+  real aeff1, aeff2, t_aeff, t_start, vsat, lsb1, lsb2, half1_step, half2_step, cmp_os, cmp_band;
   real dac1_err[0:5], dac2_err[0:5];  // bit weight errors, LSB
 
   // state: each OTA's differential output at the end of the last phase, and the input sampled then
   real v1 = 0.0, v2 = 0.0, vin_held = 0.0;
-  realtime release1 = 0, release2 = 0;
+  realtime last_edge = 0, powered = 0;
+
+  // whether an open-loop integration so far gives the comparator a valid input
+  logic valid1 = 1'b1, valid2 = 1'b1;
 
   initial begin
     string path;
@@ -73,7 +79,7 @@ module wicfilt_model #(
     c1a = C1; c1b = C1; c3a = C3; c3b = C3; cqa = CQ; cqb = CQ; c2a = C2; c2b = C2;
     a1 = A1; a2 = A2; gbw1 = GBW1; gbw2 = GBW2; cp1 = CP1; cp2 = CP2; t_settle = T_SETTLE;
     vos1 = VOS1; vos2 = VOS2; q1 = Q1; q2 = Q2;
-    aeff1 = AEFF1; aeff2 = AEFF2; t_aeff = T_AEFF; vsat = VSAT;
+    aeff1 = AEFF1; aeff2 = AEFF2; t_aeff = T_AEFF; t_start = T_START; vsat = VSAT;
     lsb1 = LSB1; lsb2 = LSB2; half1_step = HALF_STEP; half2_step = HALF_STEP; cmp_os = CMP_OS; cmp_band = CMP_BAND;
     for (int b = 0; b < 6; b++) begin
       dac1_err[b] = 0.0;
@@ -118,6 +124,7 @@ module wicfilt_model #(
       else if (name == "aeff1") aeff1 = value;
       else if (name == "aeff2") aeff2 = value;
       else if (name == "t_aeff") t_aeff = value;
+      else if (name == "t_start") t_start = value;
       else if (name == "vsat") vsat = value;
       else if (name == "lsb1") lsb1 = value;
       else if (name == "lsb2") lsb2 = value;
@@ -160,13 +167,30 @@ module wicfilt_model #(
     return offset2() + q2 / (cu * (c2a + c2b) / 2.0);
   endfunction
 
+  // With its bank parked (hold) the virtual ground sees no injection, so only the OTA's own offset
+  // and the trim are integrated.
+  function automatic real integrated1();
+    return hold === 1'b1 ? offset1() : searched1();
+  endfunction
+
+  function automatic real integrated2();
+    return hold === 1'b1 ? offset2() : searched2();
+  endfunction
+
   function automatic real clip(input real v);
     return v > vsat ? vsat : (v < -vsat ? -vsat : v);
   endfunction
 
-  // open-loop output of an OTA whose short was released at `since`
-  function automatic real open_loop(input real aeff, input real offset, input realtime since);
-    return clip(aeff * offset * ($realtime - since) * 1.0e-9 / t_aeff);
+  // One phase of open-loop integration, seconds long. The gain is A_eff at t_aeff and scales with
+  // the time from the release.
+  function automatic real open_loop(input real v, input real aeff, input real offset, input real phase);
+    return clip(v + aeff * offset * phase / t_aeff);
+  endfunction
+
+  // The phase that just ended counts only if the bias had started before it and the CMFB refresh
+  // was parked through it.
+  function automatic logic steady();
+    return last_edge >= powered + t_start * 1.0e9 && chold === 1'b1 && (hold === 1'b0 || hold === 1'b1);
   endfunction
 
   // One delaying integrator over one phase: charge into the virtual ground, finite gain, and the
@@ -180,18 +204,22 @@ module wicfilt_model #(
     return settled - lag * (settled - v);
   endfunction
 
-  always @(negedge ores1) release1 = $realtime;
-  always @(negedge ores2) release2 = $realtime;
+  always @(posedge rst_n) powered = $realtime;
+  always @(negedge ores1) valid1 = 1'b1;
+  always @(negedge ores2) valid2 = 1'b1;
 
   // Every edge ends a phase. The controls read here are those of the phase that just ended.
   always @(posedge clk or negedge clk) begin
-    real s1, s3, sq, s2, v1_next, v2_next;
+    real s1, s3, sq, s2, v1_next, v2_next, phase;
+    phase = ($realtime - last_edge) * 1.0e-9;
     if (irst !== 1'b0) begin
       v1 = 0.0;
       v2 = 0.0;
     end else if (cal !== 1'b0) begin
-      v1 = ores1 !== 1'b0 ? 0.0 : open_loop(aeff1, searched1(), release1);
-      v2 = ores2 !== 1'b0 ? 0.0 : open_loop(aeff2, searched2(), release2);
+      v1 = ores1 !== 1'b0 ? 0.0 : open_loop(v1, aeff1, integrated1(), phase);
+      v2 = ores2 !== 1'b0 ? 0.0 : open_loop(v2, aeff2, integrated2(), phase);
+      if (ores1 === 1'b0 && !steady()) valid1 = 1'b0;
+      if (ores2 === 1'b0 && !steady()) valid2 = 1'b0;
     end else if (hold === 1'b0 && fben === 1'b1) begin
       // a rising edge ends a low phase, in which set A delivered; a falling edge ends set B's
       if (clk) begin
@@ -206,24 +234,28 @@ module wicfilt_model #(
       v2 = clip(v2_next);
     end
     vin_held = vin;
+    last_edge = $realtime;
   end
 
   assign vout = v2;
 
   // The comparator decides on the selected OTA's output at the rising strobe and holds its answer.
-  // With neither or both mux switches on, its inputs are not an OTA's output and it answers x.
+  // With neither or both mux switches on, its inputs are not an OTA's output and it answers x, and
+  // so it does after an integration that was not valid.
   initial cmp = 1'b0;
   always @(posedge cstb) begin
     real v;
-    logic selected;
-    selected = 1'b1;
+    logic known;
+    known = 1'b1;
     v = 0.0;
-    if (sel1 === 1'b1 && sel2 === 1'b0)
-      v = (cal === 1'b1 && ores1 === 1'b0) ? open_loop(aeff1, searched1(), release1) : v1;
-    else if (sel2 === 1'b1 && sel1 === 1'b0)
-      v = (cal === 1'b1 && ores2 === 1'b0) ? open_loop(aeff2, searched2(), release2) : v2;
-    else selected = 1'b0;
-    if (!selected || (v - cmp_os < cmp_band && cmp_os - v < cmp_band)) cmp = 1'bx;
+    if (sel1 === 1'b1 && sel2 === 1'b0) begin
+      v = v1;
+      if (cal === 1'b1 && ores1 === 1'b0) known = valid1;
+    end else if (sel2 === 1'b1 && sel1 === 1'b0) begin
+      v = v2;
+      if (cal === 1'b1 && ores2 === 1'b0) known = valid2;
+    end else known = 1'b0;
+    if (!known || (v - cmp_os < cmp_band && cmp_os - v < cmp_band)) cmp = 1'bx;
     else cmp = v > cmp_os;
   end
 endmodule

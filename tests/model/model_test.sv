@@ -14,6 +14,8 @@ module model_test;
   wicfilt_model model_u (.*);
 
   real freq = 0.0, amp = 0.0, level = 0.0;
+  realtime opened = 0;  // OTA1's first release after RST_N rises
+  always @(negedge ores1) if (opened == 0 && cal === 1'b1) opened = $realtime;
   real xin[0:1999], xout[0:1999], instants[0:1999];
   real offsets[5] = '{1.0e-3, -0.5e-3, 2.3e-3, -3.9e-3, 0.02e-3};
   int passed = 0, failed = 0;
@@ -121,7 +123,7 @@ module model_test;
   endfunction
 
   initial begin
-    real f, g, g_image, expected, measured;
+    real f, g, g_image, expected, measured, first;
     #1;
 
     // single-sampled LDI coefficients in this loop, then the chosen units
@@ -196,15 +198,67 @@ module model_test;
     end
 
     // A comparator trip point of 100 mV leaves 100/526 = 0.19 mV on OTA1 untrimmed: for 1.1 mV the
-    // code is then 32 - 0.91/0.135 = 25.3, not 23.9.
+    // code is then 32 - 0.91/0.135 = 25.3, not 23.9, and -100 mV gives 32 - 1.29/0.135 = 22.4.
     units(13, 7, 7, 6, 26, 4);
+    model_u.aeff1 = 526.0;
     model_u.vos1 = 1.1e-3;
     restart(1);
     check("1.1 mV on OTA1 gives code 24", trim1 == 24);
     model_u.cmp_os = 0.1;
     restart(1);
     check("a 100 mV comparator trip point moves it to 25", trim1 == 25);
+    model_u.cmp_os = -0.1;
+    restart(1);
+    check("a -100 mV comparator trip point moves it to 22", trim1 == 22);
+
+    // The gain grows with the time from the release, A_eff at t_aeff. With 200 mV the trip point
+    // leaves 0.38 mV at 1100 ns (code 26.7), 0.76 mV when the logic integrates half of t_aeff
+    // (29.5) and 0.19 mV when it integrates twice t_aeff (25.3).
+    model_u.cmp_os = 0.2;
+    restart(1);
+    check("a 200 mV trip point at t_aeff gives code 27", trim1 == 27);
+    model_u.t_aeff = 2.0 * 1100.0e-9;
+    restart(1);
+    check("half of t_aeff gives code 29", trim1 == 29);
+    model_u.t_aeff = 0.5 * 1100.0e-9;
+    restart(1);
+    check("twice t_aeff gives code 25", trim1 == 25);
+    model_u.t_aeff = model_u.T_AEFF;
+    model_u.aeff1 = model_u.AEFF1;
     model_u.cmp_os = 0.0;
+
+    // An integration that starts before the bias has started answers x, which keeps the trial bit:
+    // bit 5 of OTA1 stays set and 1.1 mV ends at code 32. The first release comes `first` ns after
+    // RST_N rises, so a start-up 1 ns shorter leaves the search alone.
+    opened = 0;
+    restart(1);
+    first = opened - model_u.powered;
+    check("the first release comes after the default start-up", first > model_u.t_start * 1.0e9);
+    model_u.t_start = (first - 1.0) * 1.0e-9;
+    restart(1);
+    check("a start-up that ends 1 ns before the first release gives code 24", trim1 == 24);
+    model_u.t_start = (first + 1.0) * 1.0e-9;
+    restart(1);
+    check("a start-up that ends 1 ns after the first release gives code 32", trim1 == 32 && trim2 == 32);
+    model_u.t_start = model_u.T_START;
+
+    // chold low during an integration: the CMFB refresh runs into it and every answer is x
+    force chold = 1'b0;
+    restart(1);
+    release chold;
+    check("chold low during every integration ends at codes 63", trim1 == 63 && trim2 == 63);
+
+    // banks parked during the search: the injection q1 = Csw1 x 1 mV is not seen, so the code
+    // nulls OTA1's offset alone (32 for none) instead of rounding 32 - 1/0.135 = 24.6
+    model_u.vos1 = 0.0;
+    model_u.q1 = 20 * model_u.cu * 1e-3;
+    restart(1);
+    check("injection of 1 mV on OTA1 gives code 25", trim1 == 25);
+    force hold = 1'b1;
+    restart(1);
+    release hold;
+    check("with the banks parked through the search the code stays 32", trim1 == 32);
+    model_u.q1 = 0.0;
 
     // An unknown comparator keeps every trial bit.
     model_u.cmp_band = 10.0;
