@@ -63,6 +63,10 @@ let la = t1f - e1f
 let lb = t2f - e2f
 let lead_ns = 1e9 * ((la lt lb) * la + (la ge lb) * lb)
 let width_diff_ns = 1e9 * abs((t1f - t1r) - (t2f - t2r))
+* the narrower phase, the time in which an integrator settles (the model's t_settle)
+let wa = t1f - t1r
+let wb = t2f - t2r
+let width_ns = 1e9 * ((wa lt wb) * wa + (wa ge wb) * wb)
 let ra = e1r - t1r
 let rb = e2r - t2r
 let erise_lag_ns = 1e9 * ((ra lt rb) * ra + (ra ge rb) * rb)
@@ -96,12 +100,14 @@ if ok eq 0
   let nonoverlap_ns = -1
   let lead_ns = -1
   let width_diff_ns = 99
+  let width_ns = -1
 end
 meas tran iavg avg i(vddc) from=410n to=810n
 let idd_ua = -1e6 * iavg
 echo "nonoverlap_ns = $&nonoverlap_ns"
 echo "lead_ns = $&lead_ns"
 echo "width_diff_ns = $&width_diff_ns"
+echo "width_ns = $&width_ns"
 echo "erise_lag_ns = $&erise_lag_ns"
 echo "bar_skew_ns = $&bar_skew_ns"
 echo "p1_rise_ns = $&p1_rise_ns"
