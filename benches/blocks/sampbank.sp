@@ -58,7 +58,7 @@ rgr ogr 0 1g
 .tran 0.1n 600n
 .control
 set num_threads=1
-save v(vdd) v(ogp) v(ogn) v(og2p) v(og2n) v(ogr)
+save v(vdd) v(ogp) v(ogn) v(og2p) v(og2n) v(ogr) v(p1) v(p2)
 let dv = 0.1
 * run 1: every input on VCM (baseline: injection and clock feedthrough)
 run
@@ -68,6 +68,15 @@ let vlo = vc - dv
 set vc = "$&vc"
 set vhi = "$&vhi"
 set vlo = "$&vlo"
+* the narrower of P1 (210-312 ns) and P2 (312-412 ns) at half the supply, the time in which an
+* integrator settles (the model's t_settle)
+meas tran p1r when v(p1)=$vc rise=1 td=200n
+meas tran p1f when v(p1)=$vc fall=1 td=250n
+meas tran p2r when v(p2)=$vc rise=1 td=250n
+meas tran p2f when v(p2)=$vc fall=1 td=350n
+let wa = p1f - p1r
+let wb = p2f - p2r
+let width_ns = 1e9 * ((wa lt wb) * wa + (wa ge wb) * wb)
 meas tran ur0 find v(ogr) at=30n
 meas tran ur1 find v(ogr) at=90n
 let cu = 10e-12 * (ur1 - ur0)
@@ -143,6 +152,7 @@ echo "cu_ff = $&cu_ff"
 echo "q0_fc = $&q0_fc"
 echo "q02_fc = $&q02_fc"
 echo "vos_inj_mv = $&vos_inj_mv"
+echo "width_ns = $&tran1.width_ns"
 echo "k_c1 = $k_c1"
 echo "k_c3 = $k_c3"
 echo "k_cq = $&k_cq"

@@ -33,8 +33,8 @@ proc vvp {args} {
     return [exec vvp -n [file join $dir model.vvp] {*}$args 2>@stderr]
 }
 
-# The parameters of the model's normal mode at this corner, from the bank, the OTA and the clock
-# generator, and the model compiled with them in the run folder
+# The parameters of the model's normal mode at this corner, from the banks with their clock
+# generator and from the OTA, and the model compiled with them in the run folder
 proc normal_mode {} {
     global dir
 
@@ -44,13 +44,12 @@ proc normal_mode {} {
     set bank(a) [block bank_a benches/blocks/sampbank.sp]
     set bank(b) [block bank_b benches/blocks/sampbank.sp $later]
     foreach s {a b} {
-        need $bank($s) {k_c1 k_c3 k_cq k_c2 cu_ff q0_fc q02_fc} "sampbank.sp, set [string toupper $s]"
+        need $bank($s) {k_c1 k_c3 k_cq k_c2 cu_ff q0_fc q02_fc width_ns} "sampbank.sp, set [string toupper $s]"
     }
+    set width [expr {min([dict get $bank(a) width_ns], [dict get $bank(b) width_ns])}]
+    if {$width < 50 || $width > 100} { error "sampbank.sp: a phase of $width ns" }
     set ota [block ota benches/blocks/ota_ac.sp]
     need $ota {a0_db gbw_mhz cin_ff} ota_ac.sp
-    set clock [block clock benches/blocks/clkgen.sp]
-    need $clock {width_ns} clkgen.sp
-    if {[dict get $clock width_ns] <= 0} { error "clkgen.sp: a phase edge was not found" }
 
     set params [dict create ca 13 cb 26 cu [expr {[dict get $bank(a) cu_ff] * 1e-15}]]
     foreach s {a b} {
@@ -67,11 +66,11 @@ proc normal_mode {} {
         dict set params gbw$k [expr {[dict get $ota gbw_mhz] * 1e6}]
         dict set params cp$k [expr {[dict get $ota cin_ff] / [dict get $bank(a) cu_ff]}]
     }
-    dict set params t_settle [expr {[dict get $clock width_ns] * 1e-9}]
+    dict set params t_settle [expr {$width * 1e-9}]
 
     exec iverilog -g2012 -o [file join $dir model.vvp] rtl/wicfilt_cal.sv model/wicfilt_model.sv benches/model/model_tb.sv 2>@stderr
     return [list $params [dict create cu_ff [dict get $bank(a) cu_ff] a0_db [dict get $ota a0_db] \
-        gbw_mhz [dict get $ota gbw_mhz] cin_ff [dict get $ota cin_ff] width_ns [dict get $clock width_ns]]]
+        gbw_mhz [dict get $ota gbw_mhz] cin_ff [dict get $ota cin_ff] width_ns $width]]
 }
 
 proc write_params {name params} {
