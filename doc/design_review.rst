@@ -9,7 +9,10 @@ checks of single switches. Its findings came in while the first edits of that re
 made, and each is answered below. The landed design, with its bank drawn and extracted, was then
 reviewed once more by reading its netlists, benches, logic and records (T1 to T5; the design
 review, "Third round: the landed design with its drawn bank"), each finding checked there with a
-run of the project's own benches; the rows below give the runs that answer them here.
+run of the project's own benches; the rows below give the runs that answer them here. A fourth
+round read the model, the logic bench, the flow and the datasheet and ran changed copies of the
+RTL against the logic bench (U1 to U4; the design review, "Fourth round"). U1, U3 and U4 are
+answered below.
 
 Every result names its run and its source. A run written "BENCH at CORNER" is
 ``signoff sim signoff/wicfilt.toml BENCH --corner CORNER``, "sign-off run" is the last full
@@ -201,12 +204,16 @@ which netlist of the drawn bank was simulated. "Not run yet" says what is missin
        had not been run to its end at a corner.
      - medium
      - blk_calgain run to its end at the sign-off corners; the formula column was cut from the
-       crossings page. OTA2 misses the budget's 400 (design notes, item 29), kept open in the
-       pending list as calgain-aeff2.
+       crossings page. OTA2 missed the budget's 400 (design notes, item 29), so each bit now
+       integrates for five cycles (N_I = 5, 1100 ns) instead of four, and calibration takes 137
+       clock periods instead of 125.
      - ``make calgain`` on d0be884 (blk_calgain at tt, ss and ff, the mirror-image bank
        extracted; the calibration search page): A_eff 518.3, 482.8 and 541.4 for OTA1, 386.0,
        369.2 and 396.3 for OTA2, against 400 (510.8, 476.7, 532.4 and 384.8, 368.1, 395.0 on
        9cadd15, before the redraw). The trimmed offset stays inside its row: +0.214 mV at worst over the mismatch record's 16 samples (make mc on 96eb3c4).
+       With N_I = 5 (``make calgain`` on ff83660, bank extracted): 619.5, 575.3 and 644.2 for
+       OTA1, 463.2, 442.2 and 474.0 for OTA2, and blk_strobe's decisions right at every corner.
+       cal, run and the mismatch record have not been run with N_I = 5 here.
    * - T5
      - The comparator strobe falls on a bank phase edge, and the open-loop benches used a hand
        copy of the core.
@@ -218,3 +225,31 @@ which netlist of the drawn bank was simulated. "Not run yet" says what is missin
        residual 31 uV above its trip point the comparator sees 14.07 mV at the edge against 14.77
        mid-phase for OTA1 at tt, and 11.21 against 11.78 for OTA2; at the edge 13.40 and 11.08 mV
        at ss, 15.35 and 11.54 at ff, and the negatives of these within 0.01 mV 31 uV below.
+   * - U1
+     - The logic bench could not fail for slips in the integration length, the settle state or
+       the bank holds.
+     - medium
+     - The model builds each integration phase by phase with A_eff at t_aeff, reads hold and
+       chold in calibration and has a start-up after RST_N. The bench runs at typical parameters
+       from named tt runs with the comparator's 4.5-sigma offset on each side, and checks the
+       integration time, the settle time, hold, chold and sel itself. N_I = 2 is planted as
+       cal_integration_two_cycles (design notes, item 31).
+     - logic on commit 343956b (Icarus): failures = 0 over 4040 cases; copies with N_I = 2,
+       N_W = 1, and hold raised with chold never raised give 4539, 9394 and 24342 failed
+       checks (wicfilt blocks, section 5, logic bench). A copy with hold raised alone is caught
+       by the hold check only, since the bank's injection is zero at tt without mismatch.
+   * - U3
+     - The flow's corners were not the kit's slowest and fastest views.
+     - low
+     - Setup at ss_n40C_1v60, hold at ff_n40C_1v95 and ff_100C_1v95, each repaired by the flow;
+       the comment in config.mk corrected (design notes, item 33).
+     - flow on commit 343956b: setup slack 18.691 ns slow, hold slack 0.595 ns slow, 0.109 ns at
+       ff_n40C_1v95 and 0.122 ns at ff_100C_1v95, no violations.
+   * - U4
+     - CAL_EN entered the state machine unsynchronised, and the SDC timed it as a clocked input.
+     - low
+     - One register takes CAL_EN at the second rising edge after RST_N rises (the edge where the
+       reset synchroniser lets go), the state machine acts on it at the third, and the SDC puts a
+       false path on cal_en (design notes, item 32).
+     - reset (unknown_outputs = 0), ``make rtltest`` (507 passed) and ``make modeltest`` (40
+       passed) on commit 343956b; the flow of U3 with the false path.

@@ -100,15 +100,22 @@ Changes against the architecture's port lists, with their reasons:
 
 Sequence (rtl/wicfilt_cal.sv, clk = CLK at 5 MHz, all outputs change on the rising edge except the
 strobe): RST_N low holds the integrators reset (irst, fben on), the banks parked (hold) and the
-codes at 100000. After the release (synchronised in two flops) with CAL_EN = 1: cal, both output
+codes at 100000. The release passes two flip-flops on clk. CAL_EN is sampled at every rising edge
+until the synchroniser lets go, so the value that counts is the one at the second rising edge
+after RST_N rises, and the state machine acts on it one edge later. After that edge CAL_EN is
+ignored until the next reset. With CAL_EN = 1: cal, both output
 shorts, CMFB refreshing, for N_W = 24 cycles, with both banks switching on VCM. Then for OTA1 and then OTA2, bit 5 to 0:
 N_R = 3 cycles with the trial bit set and the outputs shorted (the first applies the previous
-decision), N_I = 4 cycles of open-loop integration with the CMFB refresh parked, one strobe cycle
+decision), N_I = 5 cycles of open-loop integration with the CMFB refresh parked, one strobe cycle
 (cstb rises at the falling edge, mid-phase; the answer is registered at the next rising edge).
-Exit: 3 cycles of integrator reset with the banks running (the first applies OTA2's last
-decision), then done. Count: 2 (synchroniser) + 24 + 12 x (3 + 4 + 1) + 3 = 125 clock periods
-from the rising RST_N to CAL_DONE (signoff run, cal: 125.0 at every corner; budget 256;
-tests/rtl/sar_search_tb.sv counts 127 rising edges from its own release point).
+The OTA under trial therefore integrates for 5 x 200 + 100 = 1100 ns from the release of its short
+to the strobe. Exit: 3 cycles of integrator reset with the banks running (the first applies OTA2's last
+decision), then done. Count: 2 (synchroniser) + 24 + 12 x (3 + 5 + 1) + 3 = 137 clock periods
+from the rising RST_N to CAL_DONE, against the budget of 256. The logic bench reads 137.99 in
+every case, since its release lands 3 ns after an edge, and tests/rtl/sar_search_tb.sv counts 139
+rising edges from its own release point (both on commit 343956b). With N_I = 4 the count was 125
+(cal, 125.0 at every corner in the clean-clone CI run of be8ea2e); cal has not been run with
+N_I = 5 here.
 
 What the search sees: at DC in normal mode the output offset is
 
@@ -205,85 +212,128 @@ All at tt unless a corner is named.
 flow/run.tcl takes rtl/wicfilt_cal.sv alone through the stock OpenROAD flow scripts at $FLOW_HOME
 for sky130hd (flow/config.mk, flow/wicfilt_cal.sdc). The flow runs in the bench's own folder under
 build/ and starts afresh every time. The script then times the routed block (6_final.odb with the
-flow's extracted 6_final.spef) in one OpenROAD session per Liberty file, so only one corner is
+flow's extracted 6_final.spef) in one OpenROAD session per Liberty file, so only one view is
 loaded at a time, and prints the figures of the flow rows.
 
 | setting | value |
 |---|---|
 | front end | SYNTH_HDL_FRONTEND = slang (the RTL uses typedef enum and size casts) |
-| repair corners | CORNERS = slow fast: sky130_fd_sc_hd ss_100C_1v60 and ff_n40C_1v95 |
+| repair views | CORNERS = slow fast fast_hot: sky130_fd_sc_hd ss_n40C_1v60, ff_n40C_1v95 and ff_100C_1v95 |
 | hold margin | HOLD_SLACK_MARGIN = 0.1 ns |
 | floorplan | CORE_UTILIZATION 30 %, PLACE_DENSITY 0.55 |
 | determinism | OR_SEED = 7, NUM_CORES = 2 |
 | clock | clk, 200 ns, uncertainty 0.5 ns setup and 0.1 ns hold |
 | derate | 0.95 early and 1.05 late on cells and nets, in the SDC, so the flow repairs with it too |
-| inputs | cal_en 40 ns after the rising edge; cmp 20 ns after the falling edge (the strobe's edge) |
+| inputs | cmp 20 ns after the falling edge (the strobe's edge); cal_en not timed (false path) |
 | rst_n | at most 20 ns to every register, no hold check |
 | outputs | 40 ns before the rising edge, 20 fF |
 
-The kit has no 1.7 V or 85 C view, so we repair and time at the nearest views outside the filter's
-range (1.60 V and 100 C slow, 1.95 V and -40 C fast). rst_n is asynchronous. Its release passes the
-two-flop synchroniser, and every other register holds its reset value until the synchroniser lets
-go, so only a bound on its delay is kept.
+The kit's views inside the filter's range (1.7 to 1.9 V, -40 to 85 C), such as ss_n40C_1v76 and
+ff_n40C_1v76, are not its extremes. We time setup at the slowest view, ss_n40C_1v60, which is
+slower than ss_100C_1v60 at that supply (temperature inversion), and hold at both 1.95 V fast
+views, because the cold one and the hot one each have the faster cell on some arcs. The fast rows
+take the worse of the two fast views. rst_n is asynchronous. Its release passes the two-flop
+synchroniser, and every other register holds its reset value until the synchroniser lets go, so
+only a bound on its delay is kept. cal_en is a static pin, asynchronous to clk. One register
+samples it at every edge until the synchroniser lets go and then holds it, and nothing reads that
+register before the next edge, so the SDC puts a false path on cal_en. OpenSTA's check_setup then
+lists cal_en and rst_n as the two inputs with no input delay.
 
-`signoff sim signoff/wicfilt.toml flow --out build/helperB/flow -j 1` (uncommitted tree on dc32287)
-gave:
+`signoff sim signoff/wicfilt.toml flow --out build/flow2` on commit 343956b gave:
 
-| figure | slow | fast |
-|---|---|---|
-| worst setup slack, ns | 18.841 | 19.531 |
-| worst hold slack, ns | 0.579 | 0.109 |
-| router violations (final detailed route) | 0 | |
-| antenna violations (check_antennas) | 0 | |
+| figure | slow (ss_n40C_1v60) | fast cold (ff_n40C_1v95) | fast hot (ff_100C_1v95) |
+|---|---|---|---|
+| worst setup slack, ns | 18.691 | 19.609 | 19.631 |
+| worst hold slack, ns | 0.595 | 0.109 | 0.122 |
+| router violations (final detailed route) | 0 | | |
+| antenna violations (check_antennas) | 0 | | |
 
+setup_slack_fast_ns and hold_slack_fast_ns are 19.609 and 0.1085, from the cold fast view.
 route_violations is the sum of the router's count and check_antennas. The worst setup slack is the
-rst_n bound at both corners. The worst clocked setup path is cstb to its port (57.6 ns slow), and
-the worst hold path is the synchroniser's second flop. The block has 391 cells (45 flip-flops, and
-37 buffers that the flow inserted, one of them for hold) in 3005 um^2, 38 % of a 93 um square die.
-The run took 2 min 51 s of wall time and 171 s of CPU time. Two runs in different folders wrote
-identical databases at every step. The platform's KLayout deck (`make drc` in the same work folder,
-metal and grid rules) found no marker on one hand run, and the bench does not run it because that
-deck sets four threads.
+rst_n bound in every view, and the worst hold path is the synchroniser's second flop in both fast
+views. The block has 46 flip-flops. The run took 2 min 9 s of wall time and 129 s of CPU time.
+With ss_100C_1v60 and ff_n40C_1v95 alone the same logic had given 18.841 and 19.531 ns of setup
+slack and 0.579 and 0.109 ns of hold slack (the run of this section before commit 7822a99). The
+platform's KLayout deck (`make drc` in the same work folder, metal and grid rules) found no marker
+on one hand run of the earlier flow, and the bench does not run it because that deck sets four
+threads.
 
 ### Logic bench (bench logic)
 
 benches/logic/logic_tb.sv runs rtl/wicfilt_cal.sv in the loop with the real-number model
-(model/wicfilt_model.sv) at the model's typical parameters: LSB 0.135 mV, A_eff 526 and 397, no
-injection, ideal DAC, comparator offset 0. Each case sets one OTA's offset (the other at zero) while
-reset is held, releases reset 3 ns after a rising edge, waits for done and then runs 100 cycles of
-normal mode with the input at zero before it reads the output. The offsets run from -31.5 to
-+31.5 LSB in LSB/8 steps for each OTA, 1010 cases. The sweep is made twice. In the second pass the
-comparator has a dead band of +-LSB/16 (referred to OTA2's input) in which it answers x. Only an
-exact tie between two codes falls in that band, so every tie gives one unknown answer at a strobe,
-which the logic must take as 0.
+(model/wicfilt_model.sv) at one set of typical parameters, tests/cases/logic_tt.par. Each of its
+figures comes from a committed tt run, named in the file:
+
+| parameter | value | run |
+|---|---|---|
+| lsb1, lsb2 | 0.1347 mV | model at tt (lsb_mv), commit 1f47ea1 |
+| q1, q2 | 0 and 2.2e-15 fC | model at tt (q1_fc, q2_fc), same run |
+| aeff1, aeff2, t_aeff | 619.5, 463.2, 1100 ns | blk_calgain at tt, make calgain on ff83660 (Calibration search) |
+| t_start | 2.213 us | the rst90 order at tt, make powerup on f30a57e (Power-up order) |
+| cmp_os | +-10.67 mV | 4.5 times the offset sigma of blk_cmp_os at tt over 30 samples (2.371 mV), commit 1f47ea1 |
+
+The capacitors stay at their whole units and the DAC is ideal. Each case sets what the search
+nulls on one OTA (its offset with the injection term, the other OTA's at zero) while reset is held,
+releases reset 3 ns after a rising edge, waits for done and then runs 100 cycles of normal mode with
+the input at zero before it reads the output. The searched offsets run from -31.5 to +31.5 LSB in
+LSB/8 steps for each OTA, 1010 cases, and the sweep is made four times:
+
+| pass | comparator | what it shows |
+|---|---|---|
+| 1, 2 | trip point at +cmp_os, then -cmp_os | the search rounds within LSB/2 plus the comparator's offset over A_eff |
+| 3 | trip point 1 nV above zero | the search rounds within LSB/2 |
+| 4 | trip point at zero, dead band of +-LSB/16 referred to OTA2's input | an exact tie answers x, which the logic must take as a 0, so the codes equal those of pass 3 |
+
+With the injection in, a tie between two codes lies some 1e-17 V off zero after the model's
+rounding, so pass 3 lifts the trip point by 1 nV to make every tie answer 0, as pass 4 does.
 
 | check | passes when |
 |---|---|
-| residual1, residual2 | each OTA's input-referred residual after done is within LSB/2 |
-| output | the output offset is within (G1 + G2) x LSB/2 = 0.251 mV |
+| residual1, residual2 | each OTA's input-referred residual after done is within LSB/2 + abs(cmp_os)/A_eff |
+| output | the output offset is within G1 (LSB/2 + abs(cmp_os)/A_eff1) + G2 (LSB/2 + abs(cmp_os)/A_eff2) |
 | referral | the output offset is within 1 % of that bound of G1 r1 + G2 r2 |
-| x_code | in the second pass, the codes equal those of the first |
+| x_code | in pass 4, the codes equal those of pass 3 |
+| x_answer | in passes 1 to 3, no strobe gets an unknown answer |
 | done, cycles | done rises, at most 256 cycles after the reset release |
 | unknown | no output bit is x or z at any clock edge from the last reset cycles to the end of the case |
+| integration | every strobe comes exactly t_aeff (within 1 ns) after the release of an output short |
+| settle | the first release of an output short comes at least twice t_start after the reset release |
+| hold, chold | through each integration the banks run (hold low) and the CMFB refresh is parked (chold high) |
+| sel | through each integration the mux selects the OTA under trial and the other OTA's short is closed |
 
 The bench prints every failing case on its own line and `failures = N`, the number of failed checks.
-`signoff sim signoff/wicfilt.toml logic --out build/helperB/logic -j 1` gave:
+`signoff sim signoff/wicfilt.toml logic` on commit 343956b gave:
 
 | figure | value |
 |---|---|
-| cases | 2020 |
-| cases with an unknown answer at a strobe | 126 (one strobe each) |
-| worst residual | 0.5000 LSB (the ties) |
-| cycles from release to done | 125.98 in every case |
+| cases | 4040 |
+| cases with an unknown answer at a strobe | 126 (pass 4, one strobe each) |
+| worst residual | 0.625 LSB |
+| cycles from release to done | 137.99 in every case |
+| integration time | 1100.00 ns at every strobe |
+| first release after the reset release | 5.997 us |
 | failures | 0 |
 
-The count is 125.98 here because the release lands just after a rising edge, and done rises at the
-126th rising edge after it. The cal bench, whose release lands just before an edge, reads 125.0. The
-bench took 19 s of wall and CPU time. A comparator that is unknown at every strobe is not a case of
-this bench, since by design it leaves both codes at 63 (tests/rtl/sar_search_tb.sv checks that). The
-planted fault cal_decision_wrong_bit (tests/faults/cal_decision_wrong_bit.patch) applies each
-decision to the bit under trial instead of the bit strobed, and on a patched copy the bench counted
-5992 failed checks, with every case failing and a worst residual of 31.5 LSB.
+The count is 137.99 here because the release lands just after a rising edge, and done rises at the
+138th rising edge after it. The bench took 33 s of CPU. A comparator that is unknown at
+every strobe is not a case of this bench, since by design it leaves both codes at 63
+(tests/rtl/sar_search_tb.sv checks that).
+
+Copies of the RTL were run against this bench on commit 3e5c7f2, each compiled by
+`iverilog -g2012 COPY model/wicfilt_model.sv benches/logic/logic_tb.sv` and run with
+`vvp -n ... +params=tests/cases/logic_tt.par`:
+
+| copy | failed checks | caught by |
+|---|---|---|
+| N_I = 2 (the planted fault cal_integration_two_cycles) | 4539 | integration in every case, and through the model residual or x_code in 437 cases |
+| N_W = 1 | 9394 | settle in every case, and through the model's start-up x_answer in every case of passes 1 to 3, residual1 in 990 and output in 986 |
+| hold raised in the settle state, chold never raised | 24342 | hold and chold in every case, and through the model residual and output in nearly every case (every answer is x, so both codes end at 63) |
+| hold raised in the settle state alone | 4040 | hold in every case only |
+| the planted fault cal_decision_wrong_bit | 11956 | residual and output in nearly every case |
+
+A copy with hold raised alone is caught by the sequence check and not through the model, because
+the bank's injection is zero at tt without mismatch (q1_fc 0, q2_fc 2.2e-15), so parking the banks
+changes nothing that the search integrates.
 
 ## 6. Real-number model
 
@@ -319,12 +369,24 @@ weight error in LSB, so that the 31-to-32 step is 1 + err_5 - (err_0 + ... + err
 
 With cal high every left plate sits on VCM and the feedback is open, so the model drops the signal
 charge. An OTA whose output short (ores1, ores2) is released integrates its searched offset
-e + q/Csw open loop, with Csw the mean over both sets, as V = A_eff (e + q/Csw) t / t_aeff from the
-release, limited to +-vsat. t_aeff is 900 ns, the interval over which blk_calgain measured A_eff,
-and exactly the time from the release to the rising strobe. At the rising cstb the comparator reads
-the OTA that sel1 or sel2 selects. It answers 1 when that output lies above its trip point cmp_os,
-and x when the output lies within cmp_band of it or when neither or both mux switches are on. irst
-zeroes both outputs and hold parks both banks. The CMFB is not modelled, so chold has no effect.
+e + q/Csw open loop, with Csw the mean over both sets. The model adds one phase at a time,
+
+    V(n+1) = V(n) + A_eff (e + q/Csw) T_phase / t_aeff,
+
+limited to +-vsat, so after t seconds from the release the output is A_eff (e + q/Csw) t / t_aeff.
+t_aeff is the interval over which the model bench measured A_eff, and the logic's time from the
+release to the rising strobe must equal it (1100 ns with N_I = 5). A shorter integration gives a
+smaller gain, and the comparator's offset then weighs more against the residual. With hold high
+the banks are parked, and the OTA integrates e alone.
+
+At the rising cstb the comparator reads the OTA that sel1 or sel2 selects. It answers 1 when that
+output lies above its trip point cmp_os, and x when the output lies within cmp_band of it, when
+neither or both mux switches are on, or when the integration was not valid. An integration is not
+valid if any of its phases began before the bias had started, that is, less than t_start after
+RST_N rose, or if chold was low in any of its phases, because the CMFB refresh then disturbs the
+output. The model takes the release of RST_N as the start of power-up, which is the earliest
+release allowed (at 90 % of the supply). The logic takes an x as a 0, so an invalid integration
+keeps the trial bit. irst zeroes both outputs. The CMFB itself is not modelled.
 
 ### Parameters
 
@@ -332,7 +394,7 @@ The module's defaults are the tt figures of this document. A testbench may assig
 variables below hierarchically (model_u.vos1 = 1e-3) after time 0 and before it releases reset, or
 give a file with +params=FILE in lines "name = value". An unknown name or a garbled line stops the
 run. Both OTAs and both DACs get the same figures from the model bench, since they are the same
-cells.
+cells. A_eff is the exception, because it depends on each OTA's load in calibration.
 
 | parameter | default | taken by the model bench at each corner from |
 |---|---|---|
@@ -342,8 +404,10 @@ cells.
 | q1, q2 | 0 | the same deck's q0_fc and q02_fc, mean of the two sets |
 | a1, a2 | 2400 (67.6 dB) | a0_db of benches/blocks/ota_ac.sp |
 | gbw1, gbw2 | 92 MHz | gbw_mhz of ota_ac.sp (1 pF per side) |
-| cp1, cp2, t_settle | 0 units, 90 ns | not measured |
-| aeff1, aeff2, t_aeff | 526, 397, 900 ns | not measured (blk_calgain at tt takes four whole-filter transients) |
+| cp1, cp2 | 0 units | cin_ff of ota_ac.sp (the input device's gate capacitance at its operating point) over the bank's unit |
+| t_settle | 90 ns | width_ns of benches/blocks/clkgen.sp, the narrower of P1 and P2 at half the supply |
+| aeff1, aeff2, t_aeff | 619.5, 463.2, 1100 ns | benches/model/aeff.sp, one transient per OTA (below) |
+| t_start | 2.213 us | not measured (the rst90 order at tt, make powerup on f30a57e) |
 | lsb1, lsb2 | 0.135 mV | lsb_mv of benches/blocks/lsb.sp |
 | dac1_err0..5, dac2_err0..5 | 0 LSB | bit 5 from step31_lsb of benches/blocks/trimdac.sp, the other bits 0 |
 | half1_step, half2_step | -0.5 LSB | half_lsb of trimdac.sp |
@@ -353,10 +417,26 @@ cells.
 ### The model bench
 
 benches/model/model.tcl is the command bench model. At each corner it runs the block decks above
-with the corner's header and netlist, then benches/model/tones.sp on the whole filter, then the
-model (benches/model/model_tb.sv with the real logic, compiled afresh in the run folder). It prints
-these figures, and if any simulation or measurement fails it prints f3db_err_pct = 999 and
-image_dbc = 999 and exits 1.
+with the corner's header and netlist, then benches/model/aeff.sp and benches/model/tones.sp on the
+whole filter, then the model (benches/model/model_tb.sv with the real logic, compiled afresh in the
+run folder). It prints these figures, and if any simulation or measurement fails it prints
+f3db_err_pct = 999 and image_dbc = 999 and exits 1.
+
+aeff.sp is blk_calgain's calibration configuration cut to one transient per OTA. blk_calgain runs
+each OTA with +vos and -vos and takes the difference, which removes the OTA's own residual at
+mid-scale codes. That residual is below 0.4 uV at every corner (trip_uv of blk_strobe, make
+calgain on ff83660), 0.2 % of the 0.2 mV that aeff.sp applies, so we drop the second sign and take
+A_eff as the output 1100 ns after the release over vos. The two transients cost about as much as
+the tones transient (@AEFFCPU@ s of CPU at tt), against four for blk_calgain. The model's
+calibration does not feed either row, but the logic bench's parameters and the model's own
+calibration figures (cal_code1, cal_code2) depend on it.
+
+| corner | a_eff1, aeff.sp | a_eff1, blk_calgain | a_eff2, aeff.sp | a_eff2, blk_calgain |
+|---|---|---|---|---|
+@AEFFTABLE@
+
+The aeff.sp figures are from the model bench runs below, the blk_calgain ones from make calgain on
+ff83660 (Calibration search), bank extracted in both.
 
 | figure | meaning |
 |---|---|
@@ -368,7 +448,7 @@ image_dbc = 999 and exits 1.
 | image_sets_dbc | the image of the extracted sets alone |
 | image_run | the draw that gave image_dbc |
 | c1_ab_sigma_pct | sigma of the difference between the sets' C1 over the draws (0.0347 %) |
-| c1a to c2b, cu_ff, q1_fc, q2_fc, a0_db, gbw_mhz, lsb_mv, step31_lsb, half_lsb, cmp_os_mv | the parameters |
+| c1a to c2b, cu_ff, q1_fc, q2_fc, a0_db, gbw_mhz, cin_ff, cp1, width_ns, lsb_mv, step31_lsb, half_lsb, cmp_os_mv, aeff1, aeff2, t_aeff_ns | the parameters |
 | cal_code1, cal_code2, cal_offset_mv | the model's own calibration with +1 mV on OTA1 and -1 mV on OTA2 |
 
 The loop is all-pole, H(z) = b/(z^2 + a1 z + a0), so 1/|H|^2 = c0 + c1 cos w + c2 cos^2 w exactly,
@@ -414,8 +494,9 @@ f3db_err_pct = 4.64 %, so both model rows fail. A smaller slip would not be caug
 missing unit on one side of set B's C2 (c2b = 3.5) gives -53.8 dBc, and one missing unit on both
 sides (c2b = 3) gives -47.2 dBc.
 
-`make modeltest` runs tests/model/model_test.sv and then gives the model a garbled, an unknown and
-a missing parameter file (tests/cases/), each of which must stop it. The checks use ideal OTAs,
+`make modeltest` runs tests/model/model_test.sv and then gives the model two garbled files (one of
+them with a start-up time that is not a number), an unknown and a missing parameter file
+(tests/cases/), each of which must stop it. The checks use ideal OTAs,
 and D(f) is the denominator of H(z) of section 1 at z = exp(j 2 pi f / fs).
 
 | check | expected |
@@ -427,7 +508,11 @@ and D(f) is the denominator of H(z) of section 1 at z = exp(j 2 pi f / fs).
 | +1 mV on OTA1, +1 mV and -1 mV on OTA2 | 2.857, 0.857 and -0.857 mV at the output |
 | q1 = Csw1 Cu x 1 mV | the same output as 1 mV on OTA1 |
 | the real search, five pairs of offsets of both signs | each code rounds 32 - offset/LSB, output within (G1 + G2) LSB/2 |
-| 1.1 mV on OTA1, then a 100 mV comparator trip point | code 24, then 25 |
+| 1.1 mV on OTA1 with A_eff 526, then a trip point of +100 mV and of -100 mV | code 24, then 25 and 22 |
+| a 200 mV trip point with t_aeff as the logic integrates, twice as long and half as long | codes 27, 29 and 25 |
+| 1.1 mV on OTA1 with the start-up ending 1 ns before and 1 ns after the first release | code 24, then 32 (bit 5's answer is x) |
+| chold held low | codes 63 |
+| q1 = Csw1 Cu x 1 mV, then hold held high through the search | code 25, then 32 |
 | a comparator that always answers x | codes 63 |
 | 0.3 LSB on OTA1, then bit 5 0.8 LSB heavy | code 32, then 31 |
 | a parameter file | sets the values it names |
@@ -435,7 +520,7 @@ and D(f) is the denominator of H(z) of section 1 at z = exp(j 2 pi f / fs).
 tests/py/test_model_fig.py tests the fit, the draws, the choice of the worst image and the readers.
 
 The model leaves out slewing, the CMFB, a difference in injection between the sets, noise and the
-input's source resistance. A_eff, the virtual grounds' parasitic (0) and t_settle (90 ns) are the
-same at every corner. A_eff enters neither model row. With 20 units (1.06 pF) on each virtual ground
-the model's -3 dB point at tt moves by -0.04 %, and with t_settle = 20 ns by +0.07 % (one-off model
-runs with the tt parameters of the bench).
+input's source resistance. The virtual-ground parasitic counts only the OTA's input device, not the
+switches' junctions or the wiring. A_eff enters neither model row. With 20 units (1.06 pF) on each
+virtual ground the model's -3 dB point at tt moved by -0.04 %, and with t_settle = 20 ns by +0.07 %
+(one-off model runs with the tt parameters of the bench, before both were measured).

@@ -203,7 +203,11 @@ run that made them and say whether the drawn bank was its schematic or its extra
    0.23 LSB, against the budget's 0.2. The trimmed offset is still well inside its row (the
    mismatch record's worst is +0.214 mV, make mc on c149328 and again on 96eb3c4, bank extracted). Not mended yet:
    one more integration cycle (N_I = 5, 12 more cycles of calibration) would give about 440 at ss
-   by the same formula, and it is on the pending list.
+   by the same formula, and it is on the pending list. Fix: N_I = 5, so each OTA integrates for
+   1100 ns. blk_calgain then gives 463.2, 442.2 and 474.0 for OTA2 at tt, ss and ff (619.5, 575.3
+   and 644.2 for OTA1), and blk_strobe's decisions are right at every corner (make calgain on
+   ff83660, bank extracted). The 4.5-sigma comparator term is 24 uV at ss, or 0.19 LSB.
+   Calibration takes 137 clock periods instead of 125.
 30. **The datasheet gave the last of a corner's figures, not the worst** (tools/datasheet.py, the
    datasheet made from the clean-clone CI run of d7e75ef). stab prints each margin once for each
    loop configuration at a corner, and the table kept only the last value printed there: pm_cm1
@@ -212,3 +216,30 @@ run that made them and say whether the drawn bank was its schematic or its extra
    nearest the row's limit, with tests that give the values in both orders; the datasheet of the
    clean-clone CI run of be8ea2e now gives pm_cm2 74.04 deg at ss (light ADC load, calibration)
    where the old reading would have given the last configuration's 74.15.
+31. **The logic bench could not fail for slips in the integration length, the settle state or the
+   bank holds** (design review, fourth round, U1). Copies of the RTL with N_I = 2, with N_W = 1,
+   or with hold raised and chold never raised during the search each gave failures = 0 over its
+   2020 cases. Cause: the model's comparator had no offset, so the open-loop output had the
+   offset's sign after any integration time, the model had no start-up, and it read neither hold
+   nor chold in calibration. Fix: the model builds each integration phase by phase with A_eff at
+   t_aeff, parks the injection term while hold is high, and gives the comparator no valid input
+   (x) after an integration that overlaps the start-up after RST_N or runs with chold low. The
+   bench runs at the typical parameters of tests/cases/logic_tt.par with the comparator's 4.5-sigma
+   offset on each side and checks the sequence itself (integration time, settle, hold, chold,
+   sel). The three copies now fail (wicfilt blocks, section 5, logic bench), and N_I = 2 is
+   planted as cal_integration_two_cycles. With the injection in, a tie between two codes no
+   longer lands exactly on the trip point after rounding, and the bench's dead-band pass first
+   failed 56 checks at such ties; the reference pass now puts the trip point 1 nV up.
+32. **CAL_EN entered the state machine unsynchronised, and the SDC timed it as a clocked input**
+   (design review, fourth round, U4). A change of CAL_EN near the edge that leaves S_RESET could
+   split the registers that S_RESET sets from it (state in S_SETTLE with cal low and irst high).
+   Fix: one register samples CAL_EN at every edge until the reset synchroniser lets go and holds
+   it after, so the state machine acts at the third rising edge after RST_N rises on the value
+   taken at the second, and the SDC puts a false path on cal_en. The reset bench, tests/rtl and
+   the model's known answers pass on it (commit 7822a99 onward).
+33. **The flow did not time at the kit's extreme views** (design review, fourth round, U3).
+   config.mk said that the kit had no view inside the filter's range, but ss_n40C_1v76 and
+   ff_n40C_1v76 are, and setup was timed at ss_100C_1v60 where ss_n40C_1v60 is slower (temperature
+   inversion), hold only at ff_n40C_1v95. Fix: the flow repairs and times setup at ss_n40C_1v60
+   and hold at both ff_n40C_1v95 and ff_100C_1v95, and the fast rows take the worse of the two
+   fast views (wicfilt blocks, section 5, place and route).
