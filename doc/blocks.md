@@ -405,7 +405,7 @@ cells. A_eff is the exception, because it depends on each OTA's load in calibrat
 | a1, a2 | 2400 (67.6 dB) | a0_db of benches/blocks/ota_ac.sp |
 | gbw1, gbw2 | 92 MHz | gbw_mhz of ota_ac.sp (1 pF per side) |
 | cp1, cp2 | 0 units | cin_ff of ota_ac.sp (the input device's gate capacitance at its operating point) over the bank's unit |
-| t_settle | 90 ns | width_ns of benches/blocks/clkgen.sp, the narrower of P1 and P2 at half the supply |
+| t_settle | 90 ns | width_ns of sampbank.sp, the narrower of P1 and P2 from its clock generator at half the supply, the lesser of the two runs |
 | aeff1, aeff2, t_aeff | 619.5, 463.2, 1100 ns | benches/model/aeff.sp, one transient per OTA (below) |
 | t_start | 2.213 us | not measured (the rst90 order at tt, make powerup on f30a57e) |
 | lsb1, lsb2 | 0.135 mV | lsb_mv of benches/blocks/lsb.sp |
@@ -426,17 +426,20 @@ aeff.sp is blk_calgain's calibration configuration cut to one transient per OTA.
 each OTA with +vos and -vos and takes the difference, which removes the OTA's own residual at
 mid-scale codes. That residual is below 0.4 uV at every corner (trip_uv of blk_strobe, make
 calgain on ff83660), 0.2 % of the 0.2 mV that aeff.sp applies, so we drop the second sign and take
-A_eff as the output 1100 ns after the release over vos. The two transients cost about as much as
-the tones transient (@AEFFCPU@ s of CPU at tt), against four for blk_calgain. The model's
-calibration does not feed either row, but the logic bench's parameters and the model's own
-calibration figures (cal_code1, cal_code2) depend on it.
+A_eff as the output 1100 ns after the release over vos. The two transients took 175 s of CPU at
+tt, two thirds of the tones transient and half of blk_calgain's four. A cheaper source without the
+whole filter would miss the load that sets A_eff: the formula A0 (1 - exp(-w_u t / A0)) at an
+estimated load gave about twice the measured figure (design notes, item 29). A_eff feeds neither
+model row, only the model's own calibration (cal_code1, cal_code2).
 
 | corner | a_eff1, aeff.sp | a_eff1, blk_calgain | a_eff2, aeff.sp | a_eff2, blk_calgain |
 |---|---|---|---|---|
-@AEFFTABLE@
+| tt_027C_1v80 | 619.7 | 619.5 | 463.2 | 463.2 |
+| ss_n40C_1v70 | 575.3 | 575.3 | 441.9 | 442.2 |
+| ff_085C_1v90 | 644.0 | 644.2 | 473.7 | 474.0 |
 
 The aeff.sp figures are from the model bench runs below, the blk_calgain ones from make calgain on
-ff83660 (Calibration search), bank extracted in both.
+ff83660 (Calibration search), bank extracted in both. They agree within 0.07 %.
 
 | figure | meaning |
 |---|---|
@@ -470,27 +473,44 @@ drawn too. Each
 draw is one model run with a 100 kHz, 1 Vppd tone, and its image is read at 4.9 MHz in a 100-sample
 window, as in the tone bench.
 
-Results of `signoff sim signoff/wicfilt.toml model --corner CORNER -j 1`, bank extracted, on the
-uncommitted tree on dc32287, one corner at a time:
+Results of `signoff sim signoff/wicfilt.toml model --corner CORNER -j 1`, bank extracted, on
+commit 343956b, one corner at a time on a shared machine:
 
-| corner | f3db_tr_khz | f3db_model_khz | f3db_eq_khz | f3db_err_pct | image_dbc | image_sets_dbc | CPU |
-|---|---|---|---|---|---|---|---|
-| tt_027C_1v80 | 498.14 | 497.77 | 498.89 | 0.074 | -93.14 | -113.75 | 5.1 min |
-| ss_n40C_1v70 | 498.96 | 497.92 | 499.23 | 0.21 | -92.92 | -115.14 | 4.9 min |
-| ff_085C_1v90 | 497.65 | 497.27 | 498.55 | 0.076 | -93.03 | -112.25 | 4.3 min |
+| corner | f3db_tr_khz | f3db_model_khz | f3db_eq_khz | f3db_err_pct | image_dbc | image_sets_dbc | cp1, units | t_settle, ns | CPU |
+|---|---|---|---|---|---|---|---|---|---|
+| tt_027C_1v80 | 496.52 | 495.78 | 497.07 | 0.148 | -92.70 | -108.50 | 17.39 | 97.08 | 519 s |
+| ss_n40C_1v70 | 497.53 | 496.17 | 497.66 | 0.273 | -92.94 | -110.26 | 15.77 | 96.36 | 579 s |
+| ff_085C_1v90 | 495.73 | 494.92 | 496.41 | 0.164 | -92.47 | -107.18 | 19.64 | 97.53 | 524 s |
 
-The model sits 0.07 to 0.21 % below the transistors, and the OTAs' finite gain (66.2 to 67.6 dB)
-puts it 0.22 to 0.26 % below its own equations. The worst of the 200 draws (draw 78 at every
-corner, since the seed is the same) lies 47 dB inside the -46 dBc limit and 37 dB inside the
-stretch. The image of the extracted sets alone, -112 to -115 dBc, is close to the tone bench's
--115.5 dBc on transistors at tt. At tt the two bank decks took 94 s of the CPU time, the other
-block decks 9 s, the transient 202 s and the model 4 s. The model's own calibration gave codes 25
-and 39 at tt and ff (24 and 40 at ss, where the LSB is 0.125 mV).
+The model sits 0.15 to 0.27 % below the transistors, and the OTAs' finite gain (66.2 to 67.6 dB)
+with the input device's gate capacitance on each virtual ground (0.89 to 0.97 pF) puts it 0.26 to
+0.30 % below its own equations. In the clean-clone CI run of be8ea2e, with no parasitic, the model
+sat 0.11 to 0.24 % below. The worst of the 200 draws (draw 151 at every corner, since the seed is
+the same) lies 46 dB inside the -46 dBc limit and 36 dB inside the stretch. At tt the two bank
+decks and ota_ac.sp took 74 s, the other block decks 8 s, aeff.sp 175 s, the tones transient 273 s
+and the model about 4 s. aeff.sp took 230 s at ss and 218 s at ff, so it adds about 3.5 minutes of
+CPU to each corner of the model bench. The model's own calibration gave codes 25 and 39 at tt and
+ff (24 and 40 at ss, where the LSB is 0.125 mV).
+
+### The image bench (bench image)
+
+`tclsh benches/model/model.tcl image` is the command bench image. It runs the part of the model
+bench that the image needs, the two bank decks and ota_ac.sp, and then the 200 draws with the same
+parameters and seed, and prints image_dbc and the parameters. It runs no whole-filter transient, so
+it is cheap, and the planted bank fault is aimed at its row image_model_draws (signoff/wicfilt.toml,
+not in the locked file). That row has image_model's limit of -46 dBc and runs at tt alone, since
+image_model holds the same limit at every corner on bench model. At tt the two benches give the
+same figure, -92.6952 dBc (image at tt on commit 343956b, 73 s of CPU; model at tt on the same
+commit).
 
 The planted fault sampbank2_c2b_side_p_on_v1p (tests/faults/sampbank2_c2b_side_p_on_v1p.patch)
 labels the input of set B's C2 switch on side P as V1P, so set B delivers no differential charge.
-On a patched copy at tt the bench measured c2b = -0.0001 units and gave image_dbc = -30.05 dBc and
-f3db_err_pct = 4.64 %, so both model rows fail. A smaller slip would not be caught. In the model one
+On a patched copy of commit 343956b (`make netlist`, then `signoff sim signoff/wicfilt.toml image
+--corner tt_027C_1v80 -j 1`) the bench measured c2b = -0.0001 units and gave image_dbc = -30.05 dBc
+in 80 s of CPU (1 min 20 s of wall time), where the fault on bench model had cost about 13
+CPU-minutes over three corners. A version of the bench that still ran the clock generator's deck
+gave -30.05 to -30.06 dBc at tt, ss and ff in 361 s. Earlier, on bench model, the same patch had
+also given f3db_err_pct = 4.64 % at tt. A smaller slip would not be caught. In the model one
 missing unit on one side of set B's C2 (c2b = 3.5) gives -53.8 dBc, and one missing unit on both
 sides (c2b = 3) gives -47.2 dBc.
 
