@@ -181,8 +181,8 @@ module wicfilt_model #(
     return v > vsat ? vsat : (v < -vsat ? -vsat : v);
   endfunction
 
-  // One phase of open-loop integration, seconds long. The gain is A_eff at t_aeff and scales with
-  // the time from the release.
+  // One phase of open-loop integration, phase seconds long. The gain is A_eff at t_aeff and scales
+  // with the time from the release.
   function automatic real open_loop(input real v, input real aeff, input real offset, input real phase);
     return clip(v + aeff * offset * phase / t_aeff);
   endfunction

@@ -227,9 +227,10 @@ run that made them and say whether the drawn bank was its schematic or its extra
    bench runs at the typical parameters of tests/cases/logic_tt.par with the comparator's 4.5-sigma
    offset on each side and checks the sequence itself (integration time, settle, hold, chold,
    sel). The three copies now fail (wicfilt blocks, section 5, logic bench), and N_I = 2 is
-   planted as cal_integration_two_cycles. With the injection in, a tie between two codes no
-   longer lands exactly on the trip point after rounding, and the bench's dead-band pass first
-   failed 56 checks at such ties; the reference pass now puts the trip point 1 nV up.
+   planted as cal_integration_two_cycles. With an injection term in (a trial set of -0.01 mV on
+   OTA1), a tie between two codes no longer landed exactly on the trip point after rounding, and
+   the bench's dead-band pass failed 56 checks at such ties. The reference pass now puts the trip
+   point 1 nV up, so that a tie answers 0 there as the logic takes an x.
 32. **CAL_EN entered the state machine unsynchronised, and the SDC timed it as a clocked input**
    (design review, fourth round, U4). A change of CAL_EN near the edge that leaves S_RESET could
    split the registers that S_RESET sets from it (state in S_SETTLE with cal low and irst high).
