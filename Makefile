@@ -28,17 +28,18 @@ build/rtl/wicfilt_cal.vvp: $(RTL)
 	@mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ $(RTL)
 
-# The drawn bank (sampbank), from the kit's device generators in Magic. No GDS is committed.
-MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-layout: build/layout/sampbank.gds
-build/layout/sampbank.gds: layout/sampbank.tcl
+# The drawn cells (sampbank, ota_fc), from the kit's device generators in Magic. No GDS is committed.
+MAGIC  := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+DRAWN  := sampbank ota_fc
+layout: $(DRAWN:%=build/layout/%.gds)
+build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout
-	$(MAGIC) $< > build/layout/sampbank.log 2>&1 < /dev/null
-	@test -s $@ || { tail -20 build/layout/sampbank.log; echo "layout: Magic wrote no $@" >&2; exit 1; }
+	$(MAGIC) $< > build/layout/$*.log 2>&1 < /dev/null
+	@test -s $@ || { tail -20 build/layout/$*.log; echo "layout: Magic wrote no $@" >&2; exit 1; }
 
-# A picture of the drawn bank for the docs (committed).
-layout-png: build/layout/sampbank.gds
-	klayout -zz -r tools/layout_png.py -rd gds=$< -rd png=doc/sampbank-layout.png
+# Pictures of the drawn cells for the docs (committed).
+layout-png: $(DRAWN:%=build/layout/%.gds)
+	for cell in $(DRAWN); do klayout -zz -r tools/layout_png.py -rd gds=build/layout/$$cell.gds -rd png=doc/$$cell-layout.png || exit 1; done
 
 # The whole power-up bench at the typical corner, with its figures.
 run: all layout
@@ -47,6 +48,7 @@ run: all layout
 # The project's own tests, then the sign-off run; the open items are printed last.
 test: all layout pytest rtltest modeltest
 	signoff run signoff/sampbank.toml
+	signoff run signoff/ota_fc.toml
 	signoff run signoff/wicfilt.toml
 	@echo "---- signoff/pending (open items) ----"
 	@cat signoff/pending

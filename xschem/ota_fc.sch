@@ -137,23 +137,3 @@ C {lab_pin.sym} 780 1200 0 0 {name=l42 lab=CMC}
 C {lab_pin.sym} 820 1230 0 1 {name=l43 lab=VSS}
 C {lab_pin.sym} 820 1200 0 1 {name=l44 lab=VSS}
 T {matched to MNBP} 860 1180 0 0 0.2 0.2 {}
-C {capa.sym} 1600 0 0 0 {name=CW1 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1600 -30 0 1 {name=l45 lab=TRP}
-C {lab_pin.sym} 1600 30 0 1 {name=l46 lab=VSS}
-T {estimated wire load} 1620 -20 0 0 0.2 0.2 {}
-C {capa.sym} 1600 200 0 0 {name=CW2 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1600 170 0 1 {name=l47 lab=TRN}
-C {lab_pin.sym} 1600 230 0 1 {name=l48 lab=VSS}
-T {estimated wire load} 1620 180 0 0 0.2 0.2 {}
-C {capa.sym} 1600 400 0 0 {name=CW3 m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1600 370 0 1 {name=l49 lab=TAIL}
-C {lab_pin.sym} 1600 430 0 1 {name=l50 lab=VSS}
-T {estimated wire load} 1620 380 0 0 0.2 0.2 {}
-C {capa.sym} 1600 600 0 0 {name=CW4 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1600 570 0 1 {name=l51 lab=BP}
-C {lab_pin.sym} 1600 630 0 1 {name=l52 lab=VSS}
-T {estimated wire load} 1620 580 0 0 0.2 0.2 {}
-C {capa.sym} 1600 800 0 0 {name=CW5 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1600 770 0 1 {name=l53 lab=BN}
-C {lab_pin.sym} 1600 830 0 1 {name=l54 lab=VSS}
-T {estimated wire load} 1620 780 0 0 0.2 0.2 {}
