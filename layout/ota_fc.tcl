@@ -50,7 +50,7 @@ proc tag {name layer x y} { pad $layer $x $y 0.3; label [net $name] c $layer }
 # Devices are placed by their centre. gencell puts the corner of the device's boundary at the
 # box, and the boundary is nf (l + 0.29) + 1.14 wide and w + 1.26 (nfet) or w + 1.31 (pfet) high.
 # Every device has its guard ring, with metal1 along the bottom side, and its gate contacts on
-# top. Neighbours in a row abut, so their rings coincide; rows of unlike widths keep 0.5 um
+# top. Neighbours in a row abut, so their rings coincide. Rows of unlike widths keep 0.5 um
 # apart, since their ring contacts fall on different grids.
 set count 0
 array set devices {
@@ -82,16 +82,12 @@ proc device {kind x y} {
         topc 1 botc 0 viagb 100
 }
 
-# Geometry of a placed device, relative to its centre: source and drain strips (metal1) at x_k,
-# k = 0 .. nf, from strip_bottom to strip_top, and the gate contacts above them, which are joined
-# here into one bar. Gate vias sit a little above the bar's centre to keep clear of the strips.
+# A placed device has its source and drain strips (metal1) at x_k, k = 0 .. nf, and its gate
+# contacts above them, which are joined here into one bar. Gate vias sit a little above the bar's
+# centre to keep clear of the strips' ends.
 proc strip_x {kind x k} {
     lassign $::devices($kind) model w l nf
     expr {$x + ($k - $nf / 2.) * [pitch $kind]}
-}
-proc strip_bottom {kind y} {
-    lassign $::devices($kind) model w
-    expr {$y - $w / 2. - ([string match p* $model] ? 0.18 : 0.155)}
 }
 proc gate_y {kind y} {
     lassign $::devices($kind) model w
@@ -166,7 +162,7 @@ set cross_tr {19.2 18.6}
 set cross_in {20.6 20.0}
 
 # A matched quad row on side P: the active half next to the centre line, a dummy outside it.
-# Drain and gate buses run out to side P's columns; the source bus runs to the centre line,
+# Drain and gate buses run out to side P's columns, and the source bus runs to the centre line,
 # where it meets side N's.
 proc quad_half {kind y drain_y x_drain x_gate source_y} {
     set hw [half_width $kind]

@@ -150,7 +150,7 @@ def image_plot(signoff, out):
 
 
 SOURCE = {
-    "model": "model, parameters from block benches (bank extracted)",
+    "model": "model, parameters from block benches (bank and OTA extracted)",
     "logic": "RTL and model (Icarus)",
     "reset": "RTL (Icarus)",
     "flow": "routed logic (OpenROAD, sky130hd)",
@@ -227,7 +227,7 @@ def rows_table(limits, values, run, intro):
         held = row.get("corners", CORNERS[:1] if "samples" in row else CORNERS)
         cells = [corner_cell(found, c, row) if c in held else "-" for c in CORNERS]
         name = row["name"] + (" (stretch)" if row.get("stretch") else "")
-        source = SOURCE.get(bench, "transistors: schematics, the bank's extracted layout")
+        source = SOURCE.get(bench, "transistors: schematics, the bank's and the OTA's extracted layouts")
         about = row["about"].replace("|", "\\|")
         lines.append(f"| {name} | {about} | {limit_text(row)} | {row.get('unit', '')} | " + " | ".join(cells) + f" | {source} |")
     return "\n".join(lines)
