@@ -1,7 +1,8 @@
 # wicfilt blocks: derivations, ports and sizing results
 
 Every figure below names the run that made it and whether the drawn bank was simulated as its
-schematic or as its extracted layout. "blk_X at tt" means `signoff sim signoff/wicfilt.toml blk_X
+schematic or as its extracted layout. Runs before commit e1ea7b5 simulate ota_fc as its schematic,
+with its estimated wire loads. "blk_X at tt" means `signoff sim signoff/wicfilt.toml blk_X
 --corner tt_027C_1v80 --schematic`, whose deck is in benches/blocks/.
 
 ## 1. Transfer function and capacitor ratios
@@ -51,7 +52,7 @@ been put through the equations. The OTAs' finite gain takes off a little more.
 | tgate | xschem leaf | A B C CB VDD VSS, parameters W L (pfet 2W) |
 | tgsw | xschem leaf | A B D VDD VSS, parameters W L: a tgate with its two-inverter driver, D = 1 closes |
 | obuf | xschem leaf | A Y VDD VSS: logic output to the CAL_DONE pin |
-| ota_fc | xschem leaf | VDD VSS INP INN OUTP OUTN CMC TRP TRN VBN VBNC VBP VBPC |
+| ota_fc | xschem leaf, drawn | VDD VSS INP INN OUTP OUTN CMC TRP TRN VBN VBNC VBP VBPC |
 | cmfb_sc | xschem leaf | VDD VSS OUTP OUTN CMC VCM VBCM P1 P1B P2 P2B HOLD |
 | bias | xschem leaf | VDD VSS IREF VBN VBNC VBP VBPC VBCM VBD |
 | strongarm | xschem leaf | VDD VSS INP INN CLK OUTP OUTN |
@@ -197,6 +198,79 @@ All at tt unless a corner is named.
   input at VCM the bank delivers at most 7e-10 fC of differential charge per phase. Its image in
   its own delivered charge is -90.9 dBc at tt, -91.3 ss and -89.6 ff (bank, extracted layout,
   `signoff run signoff/sampbank.toml` on commit 480cb52).
+
+### The drawn OTA
+
+One drawing of ota_fc (layout/ota_fc.tcl, `make layout`; picture doc/ota_fc-layout.png from
+`make layout-png`) serves both OTAs. Every device comes from the kit's generator with its own
+guard ring, and side N is the mirror image of side P about the vertical centre line. From the
+bottom up:
+
+| row | devices | arrangement |
+|---|---|---|
+| tail | MT 25/1, nf 5 | alone on the centre line |
+| input pair | MIP, MIN 100/2 | cross-coupled quad of 10-finger halves: MIP over MIN on side P, MIN over MIP on side N |
+| top sources | MPTP, MPTN 88/4 | cross-coupled quad of 4-finger halves: MPTN over MPTP on side P |
+| PMOS cascodes | MPCP, MPCN 20/0.5 | side by side, MPCP on side P |
+| NMOS cascodes | MNCP, MNCN 8/0.5 | side by side, MNCP on side P |
+| CMFB sinks | MNBP, MNBN 16/6 | side by side, MNBP on side P |
+
+Each matched row has a one-finger dummy at both ends, whose gate, source and drain are tied
+to its ring under a metal1 plate. netgen drops them as shorted devices, and the extracted netlist
+keeps them with every terminal on a supply. The sinks keep their one finger pair each and are
+not interdigitated. Their gm is a quarter of the pair's, so a gradient across them moves the
+offset about a quarter as much as the same gradient across the pair.
+
+The upper rows of both quads drain into side P's TRN column and the lower rows into its TRP
+column, which also takes MPCP's source, so that side N's columns are the mirror image. Since each
+quad puts half of every device on each side, TRP and TRN have to cross from one side to the
+other, and so do INP and INN. Both pairs cross at the centre line in the gap between the input
+pair and the top sources, where they swap track slots as the bank's sets do. The net on the upper
+track of side P passes over on metal3 and leaves on the lower track of side N, and the other
+passes under on metal1. These two crossings are the only place where side N is not the mirror
+image of side P.
+
+The kit's mismatch model draws each device by its size and not by its place, so the common
+centroid shows in no simulated sigma. Its worth is against gradients across the die, which the
+kit does not model. The extraction gives every finger a draw of its own, and over 50 samples the
+offset sigma is the schematic's: 0.641 mV on the extracted layout and 0.642 mV on the schematic
+(blk_ota_os at tt with `--samples 50`, with and without `--schematic`, on commit c43a161).
+
+Magic's extraction (capacitance only) gives each folding node 61.9 fF in all against the 5 fF of
+wire load that the schematic carried (CW1 and CW2, now removed with CW3 to CW5). Most of it sits
+next to the devices: 11.8 fF from TRN to INP (MIP's drain strips beside its own gates), 10.2 fF
+to VBP and 9.9 fF to VDD in the top sources. The 10.8 fF between TRP and TRN comes from their
+parallel columns and tracks. Each input carries 53.9 fF and TAIL 42.3 fF. The largest difference
+between a capacitance of side P and its mirror on side N is 0.051 fF (INN to TRP against INP to
+TRN, from the crossings).
+
+| figure | tt | ss | ff | run |
+|---|---|---|---|---|
+| ota_pm1: OTA1's margin at feedback factor 0.37, 1 pF a side (deg) | 73.70 | 71.10 | 74.99 | ota, extracted layout |
+| same, schematic without wire loads (deg) | 76.01 | | | ota --schematic |
+| side_cap_diff_ff | 0.051 | 0.051 | 0.051 | ota, extracted layout |
+
+The ota rows come from `signoff run signoff/ota_fc.toml` on commit c43a161 (SIGNOFF PASS).
+
+In the whole filter both OTAs are simulated from this extraction, beside the extracted bank. The
+margins move by 1.2 degrees at most, and the trimmed offset with no mismatch stays where it was,
+since the OTA's capacitances carry no switched charge. Each figure below is stab or cal at its
+corner on commit 73e0860 (stab at tt on e1ea7b5, the same drawing), with the figure of the
+clean-clone CI run of be8ea2e, whose OTAs were schematics, in brackets. stab gives the worst of
+its loop configurations.
+
+| figure | limit | tt | ss | ff |
+|---|---|---|---|---|
+| pm1 (deg) | at least 60 | 90.58 (90.84) | 95.85 (96.04) | 89.91 (90.07) |
+| pm2 (deg) | at least 60 | 79.98 (81.15) | 78.91 (79.85) | 80.05 (81.24) |
+| pmcm1 (deg) | at least 45 | 82.69 (82.74) | 83.19 (82.86) | 83.28 (83.61) |
+| pmcm2 (deg) | at least 45 | 75.50 (75.56) | 74.16 (74.04) | 77.01 (77.15) |
+| cal offset, no mismatch (mV) | within +-0.02 | 0.00078 (0.00079) | 0.00142 (0.00142) | 0.00005 (0.00009) |
+| cal codes | | 32/32 | 32/32 | 32/32 |
+
+tone at tt on the extracted OTA (commit 73e0860) gives a gain of -0.0689 dB, THD -98.3 dBc, image -111.1 dBc and
+0.545 mW, as before, but it costs 650 CPU-seconds against 381 with the OTA's schematic on the same
+machine (design notes, item 32).
 
 ## 5. Calibration logic: flow and logic bench
 

@@ -212,3 +212,22 @@ run that made them and say whether the drawn bank was its schematic or its extra
    nearest the row's limit, with tests that give the values in both orders; the datasheet of the
    clean-clone CI run of be8ea2e now gives pm_cm2 74.04 deg at ss (light ADC load, calibration)
    where the old reading would have given the last configuration's 74.15.
+31. **The first drawing of ota_fc failed DRC** (licon.2, 34 errors in KLayout's deck and in
+   Magic's; `signoff run signoff/ota_fc.toml --only drc,lvs` on the drawing before commit
+   e1ea7b5, which was never committed). Cause: the PMOS cascode row sat on the top sources' ring
+   and the sink row on the NMOS cascodes' ring, so that their rings coincided as they do within a
+   row. Rows of unlike widths place their ring contacts on different grids, and the contacts of
+   the two rings came closer than 0.17 um. Fix: such rows keep 0.5 um between their boundaries,
+   which still merges the n-wells of the two PMOS rows. Zero errors since, and LVS matched from
+   the first drawing.
+32. **The extracted OTA makes the whole-filter transients about 1.7 times as costly** (open).
+   tone at tt took 650 CPU-seconds with ota_fc extracted (commit 73e0860) and 381 with its
+   schematic (a copy of signoff/wicfilt.toml without the OTA's layout key), run on the same
+   machine, one after the other, with the same 37,400 time points (`/usr/bin/time -v signoff sim
+   ... tone --corner tt_027C_1v80 -j 1`, user plus system). The clean-clone CI run of be8ea2e
+   gave 392. Cause: Magic extracts every finger and every dummy as a transistor of its own, so
+   each copy of the OTA has 87 transistors where the schematic has 11, and the filter has two
+   copies (stab has four). Not mended. Fewer, wider fingers in the pair and the top sources would
+   cut the count, at the cost of a new schematic and drawing, and so would the project's own
+   extraction with parallel fingers merged (signoff's extracted key), which must then hold at
+   least half of Magic's capacitance.
