@@ -34,10 +34,9 @@ cln outn 0 1p
 set num_threads=1
 op
 let idd_ua = -i(vddo)*1e6
-let gm_us = @m.xo.xmip.msky130_fd_pr__nfet_01v8_lvt[gm]*1e6
 let cm_err_mv = ((v(outp)+v(outn))/2 - v(vcm))*1e3
 let cmc_minus_vbcm_mv = (v(cmc) - v(vbcm))*1e3
-print idd_ua gm_us cm_err_mv cmc_minus_vbcm_mv
+print idd_ua cm_err_mv cmc_minus_vbcm_mv
 * ---- (1) 1 pF per side, differential
 ac dec 40 1e3 1e10
 let ad = (v(outp)-v(outn))/(v(inp)-v(inn))
