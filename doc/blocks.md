@@ -252,6 +252,23 @@ TRN, from the crossings).
 
 The ota rows come from `signoff run signoff/ota_fc.toml` on commit c43a161 (SIGNOFF PASS).
 
+blk_ota at tt shows where the extraction costs most: at the light calibration load and in unity
+feedback, where the folding nodes' pole matters more.
+
+| figure | extracted | schematic |
+|---|---|---|
+| a0_db | 67.66 | 67.57 |
+| gbw_mhz (1 pF a side) | 89.2 | 92.2 |
+| pm_deg, unity feedback | 48.6 | 53.1 |
+| pm_b08_deg (OTA2's feedback factor, 1.5 pF a side) | 66.6 | 69.8 |
+| gbw_cal_mhz (0.3 pF a side) | 254.5 | 296.6 |
+| a_eff | 896 | 1006 |
+
+These are blk_ota at tt with and without `--schematic` (the schematic without its wire loads),
+on commit 493cbfe. The deck no longer prints the input device's gm, because the extracted
+netlist numbers its devices afresh and has no MIP to probe. The 612 uS above is from the
+schematic.
+
 In the whole filter both OTAs are simulated from this extraction, beside the extracted bank. The
 margins move by 1.2 degrees at most, and the trimmed offset with no mismatch stays where it was,
 since the OTA's capacitances carry no switched charge. Each figure below is stab or cal at its
