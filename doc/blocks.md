@@ -267,7 +267,9 @@ feedback, where the folding nodes' pole matters more.
 These are blk_ota at tt with and without `--schematic` (the schematic without its wire loads),
 on commit 493cbfe. The deck no longer prints the input device's gm, because the extracted
 netlist numbers its devices afresh and has no MIP to probe. The 612 uS above is from the
-schematic.
+schematic. The model bench, which takes A0 and the unity-gain frequency from this deck, gives
+image_model -92.69 dBc and model_f3db 0.109 % at tt with the OTA extracted (model at tt on commit
+493cbfe), against -92.69 dBc and 0.114 % in the clean-clone CI run of be8ea2e.
 
 In the whole filter both OTAs are simulated from this extraction, beside the extracted bank. The
 margins move by 1.2 degrees at most, and the trimmed offset with no mismatch stays where it was,
