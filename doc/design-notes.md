@@ -231,8 +231,8 @@ run that made them and say whether the drawn bank was its schematic or its extra
    cut the count, at the cost of a new schematic and drawing, and so would the project's own
    extraction with parallel fingers merged (signoff's extracted key), which must then hold at
    least half of Magic's capacitance.
-33. **The model bench stopped once the OTA was drawn** (model at tt on commit f4588a1's
-   predecessor c43a161 with the layout key of ota_fc: "ngspice reported 'Error' on ota"). Cause:
+33. **The model bench stopped once the OTA was drawn** (model at tt on commit 57715b6: "ngspice
+   reported 'Error' on ota"). Cause:
    benches/blocks/ota_ac.sp, whose A0 and unity-gain frequency the model takes, printed the gm of
    MIP through a device probe, and the extracted netlist numbers its devices afresh, so there is
    no MIP to probe. Fix: the deck no longer prints that gm (commit 493cbfe), and the model bench
