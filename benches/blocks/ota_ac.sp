@@ -5,7 +5,7 @@
 * to vcmac; kcm = 0.5 is an upper bound of the SC CMFB's divider Cc/(Cc + Cs + Cgate) (about 0.3),
 * so the CM margin printed is the pessimistic one.
 * Runs: (1) 1 pF per side: a0_db gbw_mhz pm_deg (unity feedback), pm_b037_deg (loop gain 0.37 A,
-* OTA1's feedback factor), pmcm_deg; (2) 1.5 pF per side: pm_b08_deg (loop gain 0.8 A, OTA2);
+* OTA1's feedback factor), cin_ff (input capacitance), pmcm_deg; (2) 1.5 pF per side: pm_b08_deg (loop gain 0.8 A, OTA2);
 * (3) calibration load 0.3 pF per side, open loop: gbw_cal_mhz, a_eff (A0 (1 - exp(-w_u t / A0)),
 * t = 700 ns) and pmcm_cal_deg.
 .param vcm={vdd/2} kcm=0.5
@@ -34,12 +34,9 @@ cln outn 0 1p
 set num_threads=1
 op
 let idd_ua = -i(vddo)*1e6
-let gm_us = @m.xo.xmip.msky130_fd_pr__nfet_01v8_lvt[gm]*1e6
-* the input device's gate capacitance, the OTA's part of the virtual-ground parasitic
-let cin_ff = @m.xo.xmip.msky130_fd_pr__nfet_01v8_lvt[cgg]*1e15
 let cm_err_mv = ((v(outp)+v(outn))/2 - v(vcm))*1e3
 let cmc_minus_vbcm_mv = (v(cmc) - v(vbcm))*1e3
-print idd_ua gm_us cin_ff cm_err_mv cmc_minus_vbcm_mv
+print idd_ua cm_err_mv cmc_minus_vbcm_mv
 * ---- (1) 1 pF per side, differential
 ac dec 40 1e3 1e10
 let ad = (v(outp)-v(outn))/(v(inp)-v(inn))
@@ -56,6 +53,10 @@ meas ac f_37 when t37db=0
 meas ac ph_37 find aph when t37db=0
 let pm_b037_deg = ph_37 + 180
 print pm_b037_deg
+* The input's capacitance from its AC current at 1 MHz, the OTA's part of the virtual-ground
+* parasitic. A device probe would not survive the extracted netlist's renumbering.
+let cin_w = abs(imag(i(vacp)/v(inp)))/(2*pi*frequency)*1e15
+meas ac cin_ff find cin_w at=1e6
 * ---- (1) 1 pF per side, common mode
 alter vacp ac = 0
 alter vacn ac = 0

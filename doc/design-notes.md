@@ -248,3 +248,30 @@ run that made them and say whether the drawn bank was its schematic or its extra
    inversion), hold only at ff_n40C_1v95. Fix: the flow repairs and times setup at ss_n40C_1v60
    and hold at both ff_n40C_1v95 and ff_100C_1v95, and the fast rows take the worse of the two
    fast views (wicfilt blocks, section 5, place and route).
+34. **The first drawing of ota_fc failed DRC** (licon.2, 34 errors in KLayout's deck and in
+   Magic's; `signoff run signoff/ota_fc.toml --only drc,lvs` on the drawing before commit
+   e1ea7b5, which was never committed). Cause: the PMOS cascode row sat on the top sources' ring
+   and the sink row on the NMOS cascodes' ring, so that their rings coincided as they do within a
+   row. Rows of unlike widths place their ring contacts on different grids, and the contacts of
+   the two rings came closer than 0.17 um. Fix: such rows keep 0.5 um between their boundaries,
+   which still merges the n-wells of the two PMOS rows. Zero errors since, and LVS matched from
+   the first drawing.
+35. **The extracted OTA makes the whole-filter transients about 1.7 times as costly** (open).
+   tone at tt took 650 CPU-seconds with ota_fc extracted (commit 73e0860) and 381 with its
+   schematic (a copy of signoff/wicfilt.toml without the OTA's layout key), run on the same
+   machine, one after the other, with the same 37,400 time points (`/usr/bin/time -v signoff sim
+   ... tone --corner tt_027C_1v80 -j 1`, user plus system). The clean-clone CI run of be8ea2e
+   gave 392. Cause: Magic extracts every finger and every dummy as a transistor of its own, so
+   each copy of the OTA has 87 transistors where the schematic has 11, and the filter has two
+   copies (stab has four). Not mended. Fewer, wider fingers in the pair and the top sources would
+   cut the count, at the cost of a new schematic and drawing, and so would the project's own
+   extraction with parallel fingers merged (signoff's extracted key), which must then hold at
+   least half of Magic's capacitance.
+36. **The model bench stopped once the OTA was drawn** (model at tt on commit 57715b6: "ngspice
+   reported 'Error' on ota"). Cause:
+   benches/blocks/ota_ac.sp, whose A0 and unity-gain frequency the model takes, printed the gm of
+   MIP through a device probe, and the extracted netlist numbers its devices afresh, so there is
+   no MIP to probe. Fix: the deck no longer prints that gm (commit 493cbfe), and the model bench
+   runs again (image_model -92.69 dBc, model_f3db 0.109 % at tt). blk_bias reads the tail and
+   top-source currents through such probes too, so it runs only with `--schematic` and stays on
+   the pending list.
