@@ -8,7 +8,7 @@ CELLS   := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLIST := $(CELLS:%=build/netlist/%.spice)
 PYTHON  ?= python3
 
-.PHONY: all netlist rtl layout layout-png run test pytest rtltest modeltest times readme datasheet clean
+.PHONY: all netlist rtl layout extracted layout-png run test pytest rtltest modeltest times readme datasheet clean
 all: netlist rtl
 
 netlist: $(NETLIST)
@@ -37,16 +37,24 @@ build/layout/%.gds: layout/%.tcl
 	$(MAGIC) $< > build/layout/$*.log 2>&1 < /dev/null
 	@test -s $@ || { tail -20 build/layout/$*.log; echo "layout: Magic wrote no $@" >&2; exit 1; }
 
+# The OTA's extraction with each transistor's fingers merged into one device, as the schematic
+# draws it: Magic's netlist, with a device for every finger and dummy, made the whole-filter
+# transients about 1.7 times as costly.
+extracted: build/extracted/ota_fc_merged.spice
+build/extracted/ota_fc_merged.spice: build/layout/ota_fc.gds build/netlist/ota_fc.spice tools/merge_fingers.py
+	signoff extract signoff/ota_fc.toml ota_fc
+	$(PYTHON) tools/merge_fingers.py build/extracted/ota_fc.spice $@
+
 # Pictures of the drawn cells for the docs (committed).
 layout-png: $(DRAWN:%=build/layout/%.gds)
 	for cell in $(DRAWN); do klayout -zz -r tools/layout_png.py -rd gds=build/layout/$$cell.gds -rd png=doc/$$cell-layout.png || exit 1; done
 
 # The whole power-up bench at the typical corner, with its figures.
-run: all layout
+run: all layout extracted
 	signoff sim signoff/wicfilt.toml run --corner tt_027C_1v80
 
 # The project's own tests, then the sign-off run; the open items are printed last.
-test: all layout pytest rtltest modeltest
+test: all layout extracted pytest rtltest modeltest
 	signoff run signoff/sampbank.toml
 	signoff run signoff/ota_fc.toml
 	signoff run signoff/wicfilt.toml
@@ -67,7 +75,7 @@ readme:
 # crossings runs the block benches at every crossing (minutes); the whole-filter targets take hours.
 .PHONY: crossings crossings-filter crossings-mc mc powerup replay calgain
 RECORDS      := tclsh tools/records.tcl
-RECORDS_DEPS := all $(if $(wildcard layout/sampbank.tcl),layout)
+RECORDS_DEPS := all layout extracted
 
 crossings: $(RECORDS_DEPS)
 	$(RECORDS) crossings

@@ -11,8 +11,10 @@ reviewed once more by reading its netlists, benches, logic and records (T1 to T5
 review, "Third round: the landed design with its drawn bank"), each finding checked there with a
 run of the project's own benches; the rows below give the runs that answer them here. A fourth
 round read the model, the logic bench, the flow and the datasheet and ran changed copies of the
-RTL against the logic bench (U1 to U4; the design review, "Fourth round"). U1, U3 and U4 are
-answered below.
+RTL against the logic bench (U1 to U4; the design review, "Fourth round"), and a plan review
+read the later work, the drawn OTA and a second corner frequency (V1 to V5; the design review,
+"Plan review of the later work"). U1 to U4 and V3, which bears on the drawn OTA, are answered
+below; V1, V2, V4 and V5 belong to the second corner frequency, which is not built yet.
 
 Every result names its run and its source. A run written "BENCH at CORNER" is
 ``signoff sim signoff/wicfilt.toml BENCH --corner CORNER``, "sign-off run" is the last full
@@ -238,6 +240,15 @@ which netlist of the drawn bank was simulated. "Not run yet" says what is missin
        N_W = 1, and hold raised with chold never raised give 4539, 9394 and 24342 failed
        checks (wicfilt blocks, section 5, logic bench). A copy with hold raised alone is caught
        by the hold check only, since the bank's injection is zero at tt without mismatch.
+   * - U2
+     - The pending reason for the extracted bank's charge said the -3 dB point moves by -0.25 %
+       and the ratios hold, where the mirror-image bank raised kQ 6.1 % and k3 5.8 %.
+     - low
+     - The row bank-charge-extracted and design notes item 21 now give the mirror-image bank's
+       k's and -0.70 % from the all-delayed equations. Drawing CA with the bank is not made.
+     - model/coefficients.py's f3db with k_c1 7.396, k_c3 7.406 and k_cq 6.367 over 13 units:
+       496.88 kHz against 500.36 with whole units; tones on transistors 496.05 to 497.25 kHz
+       (clean-clone CI run of be8ea2e, bank extracted).
    * - U3
      - The flow's corners were not the kit's slowest and fastest views.
      - low
@@ -253,3 +264,20 @@ which netlist of the drawn bank was simulated. "Not run yet" says what is missin
        false path on cal_en (design notes, item 32).
      - reset (unknown_outputs = 0), ``make rtltest`` (507 passed) and ``make modeltest`` (40
        passed) on commit 343956b; the flow of U3 with the false path.
+   * - V3
+     - The plan's matching rules for the drawn OTA contradicted each other: a single ABBA row
+       maps A onto A under reflection, so TRP's and TRN's straps cannot mirror each other, and
+       the bank's reason for symmetry (switched charge) does not carry over to the OTA.
+     - medium
+     - The input pair and the top PMOS pair are each drawn as a cross-coupled quad (AB over BA),
+       with side N the mirror image of side P and TRP/TRN and INP/INN swapping tracks at the
+       centre line. The CMFB sinks keep one finger pair each, side by side, and are not
+       interdigitated. A dynamic row on the OTA alone (ota_pm1) stands in signoff/ota_fc.toml.
+       The whole filter simulates the extraction with each transistor's fingers merged back into
+       one device (tools/merge_fingers.py), since Magic's netlist made every transient about 1.7
+       times as costly (design notes, item 35).
+     - ``signoff run signoff/ota_fc.toml`` on commit 7f022b1: SIGNOFF PASS, DRC and LVS clean,
+       ota_pm1 73.7, 71.1 and 75.0 degrees at tt, ss and ff against 60 (extracted layout), the
+       planted via slip caught by LVS; the ota bench's largest side-to-side difference of the
+       extracted capacitances 0.051 fF. tone at tt on the merged extraction: gain -0.0689 dB,
+       THD -98.2 dBc, image -110.9 dBc, 0.545 mW, 459 CPU-seconds.
