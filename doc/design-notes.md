@@ -256,17 +256,20 @@ run that made them and say whether the drawn bank was its schematic or its extra
    the two rings came closer than 0.17 um. Fix: such rows keep 0.5 um between their boundaries,
    which still merges the n-wells of the two PMOS rows. Zero errors since, and LVS matched from
    the first drawing.
-35. **The extracted OTA makes the whole-filter transients about 1.7 times as costly** (open).
+35. **The extracted OTA made the whole-filter transients about 1.7 times as costly.**
    tone at tt took 650 CPU-seconds with ota_fc extracted (commit 73e0860) and 381 with its
    schematic (a copy of signoff/wicfilt.toml without the OTA's layout key), run on the same
    machine, one after the other, with the same 37,400 time points (`/usr/bin/time -v signoff sim
    ... tone --corner tt_027C_1v80 -j 1`, user plus system). The clean-clone CI run of be8ea2e
    gave 392. Cause: Magic extracts every finger and every dummy as a transistor of its own, so
    each copy of the OTA has 87 transistors where the schematic has 11, and the filter has two
-   copies (stab has four). Not mended. Fewer, wider fingers in the pair and the top sources would
-   cut the count, at the cost of a new schematic and drawing, and so would the project's own
-   extraction with parallel fingers merged (signoff's extracted key), which must then hold at
-   least half of Magic's capacitance.
+   copies (stab has four). Fix: the whole filter simulates the project's own extraction
+   (signoff's extracted key), Magic's netlist with each transistor's fingers merged back into one
+   device of the schematic's width and nf, the junction areas kept per net, and the tied-off
+   dummies left out (tools/merge_fingers.py, `make extracted`): 11 transistors and Magic's 76
+   capacitors. tone at tt then took 459 CPU-seconds on a quiet machine with the same figures
+   (gain -0.0689 dB, THD -98.2 dBc, image -110.9 dBc, 0.545 mW; commit ba96386). The OTA's own
+   sign-off (signoff/ota_fc.toml) still simulates Magic's netlist as it is.
 36. **The model bench stopped once the OTA was drawn** (model at tt on commit 57715b6: "ngspice
    reported 'Error' on ota"). Cause:
    benches/blocks/ota_ac.sp, whose A0 and unity-gain frequency the model takes, printed the gm of
