@@ -7,7 +7,7 @@
 module wicfilt_cal #(
     parameter int N_W = 24,  // settle cycles after reset release (>= 2x the measured start-up)
     parameter int N_R = 3,   // output-short cycles per bit (the first one applies the last decision)
-    parameter int N_I = 4,   // open-loop integration cycles per bit, before the strobe cycle
+    parameter int N_I = 5,   // open-loop integration cycles per bit, before the strobe cycle
     parameter int N_X = 2    // integrator-reset cycles at the exit
 ) (
     input  logic       clk,
