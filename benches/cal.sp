@@ -2,8 +2,8 @@
 * The supply ramps in 1 us; RST_N rises at trst (2 us) with CAL_EN = 1, so the trimmed offset is
 * that of the first calibration after power-up, from a cold start.
 * Prints (post script): cycles, offset_mv, startup_us, code1, code2.
-* CAL_DONE rises about 125 clock periods after the release (27 us), and the post script averages
-* the offset from 3 us to 3.4 us after it, so the run ends at 31 us. The untrimmed offset comes
+* CAL_DONE rises about 137 clock periods after the release (29.4 us), and the post script averages
+* the offset from 3 us to 3.4 us after it, so the run ends at 33.4 us. The untrimmed offset comes
 * from the hold deck with mid-scale codes, which draws the same devices for a mismatch sample.
 * The step is capped at 2 ns here and in run.sp, 1 ns in tone and tones: with the logic searching,
 * the wider cap took about a fifth less CPU for the same figures (wicfilt time step cap); the tone
@@ -18,7 +18,7 @@ vrst RST_N 0 pwl(0 0 {trst} 0 {trst+1n} {vdd})
 vcal CAL_EN 0 {vdd}
 vinp INPS VCM 0
 vinn INNS VCM 0
-.tran 1n 31u 0 2n
+.tran 1n 33.4u 0 2n
 .control
 set num_threads=1
 

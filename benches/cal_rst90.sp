@@ -9,7 +9,7 @@ vrst RST_N 0 pwl(0 0 {trst} 0 {trst+1n} {vdd})
 vcal CAL_EN 0 {vdd}
 vinp INPS VCM 0
 vinn INNS VCM 0
-.tran 1n 31u 0 2n
+.tran 1n 33.4u 0 2n
 .control
 set num_threads=1
 
