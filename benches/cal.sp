@@ -5,9 +5,10 @@
 * CAL_DONE rises about 137 clock periods after the release (29.4 us), and the post script averages
 * the offset from 3 us to 3.4 us after it, so the run ends at 33.4 us. The untrimmed offset comes
 * from the hold deck with mid-scale codes, which draws the same devices for a mismatch sample.
-* The step is capped at 2 ns here and in run.sp, 1 ns in tone and tones: with the logic searching,
-* the wider cap took about a fifth less CPU for the same figures (wicfilt time step cap); the tone
-* decks were not run with it.
+* With the logic's XSPICE devices in the circuit, ngspice cuts trtol from 7 to 1 for every device,
+* and the clock generator's edges then took three quarters of the time points. So cal, run and
+* tones set xtrtol back to 7, and cal and tones cap the step at 4 ns, run at 2 ns: the same figures
+* in less than half the CPU time (wicfilt time step control). tone keeps trtol at 1 and a 2 ns cap.
 * cal_rst90.sp and cal_clklate.sp are copies of this deck with other trst and tclk0, so edit them alike.
 .include ../spice/wicfilt.spice
 .include fixture.spice
@@ -18,9 +19,10 @@ vrst RST_N 0 pwl(0 0 {trst} 0 {trst+1n} {vdd})
 vcal CAL_EN 0 {vdd}
 vinp INPS VCM 0
 vinn INNS VCM 0
-.tran 1n 33.4u 0 2n
+.tran 1n 33.4u 0 4n
 .control
 set num_threads=1
+set xtrtol=7
 
 * The fixture's clock has no delay parameter, so a late CLK moves its source here
 if tclk0 > 0

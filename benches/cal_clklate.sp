@@ -9,9 +9,10 @@ vrst RST_N 0 pwl(0 0 {trst} 0 {trst+1n} {vdd})
 vcal CAL_EN 0 {vdd}
 vinp INPS VCM 0
 vinn INNS VCM 0
-.tran 1n 33.4u 0 2n
+.tran 1n 33.4u 0 4n
 .control
 set num_threads=1
+set xtrtol=7
 
 * The fixture's clock has no delay parameter, so a late CLK moves its source here
 if tclk0 > 0

@@ -1,7 +1,7 @@
 * run: the whole power-up at once. The supply ramps in 1 us, CLK and IREF run, RST_N rises at 2 us
 * with CAL_EN = 1: the filter calibrates itself and then passes a 100 kHz, 1 Vppd tone that has
 * been applied from the start. Prints gain_db (post script: output over input fundamental in one
-* coherent 10 us window starting 34.5 us; CAL_DONE must be high by 32.4 us, else failing figures).
+* coherent 10 us window starting 33.5 us; CAL_DONE must be high by 31.4 us, else failing figures).
 .include ../spice/wicfilt.spice
 .include fixture.spice
 .param tramp=1u
@@ -9,9 +9,11 @@ vrst RST_N 0 pwl(0 0 2u 0 2.001u {vdd})
 vcal CAL_EN 0 {vdd}
 vinp INPS VCM sin(0 0.25 100k 0 0 0)
 vinn INNS VCM sin(0 -0.25 100k 0 0 0)
-.tran 1n 44.5u 0 2n
+.tran 1n 43.5u 0 2n
 .control
 set num_threads=1
+* XSPICE devices cut trtol to 1; put back ngspice's default (wicfilt time step control)
+set xtrtol=7
 save v(INPS) v(INNS) v(OUTP) v(OUTN) v(CAL_DONE)
 run
 wrdata run.dat v(INPS)-v(INNS) v(OUTP)-v(OUTN) v(CAL_DONE)

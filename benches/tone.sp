@@ -10,9 +10,10 @@ vcal CAL_EN 0 0
 * 1 Vppd differential: 0.25 V peak on each side about VCM.
 vinp INPS VCM sin(0 0.25 100k 0 0 0)
 vinn INNS VCM sin(0 -0.25 100k 0 0 0)
-.tran 1n 15.1u 0 1n
+.tran 1n 15.1u 0 2n
 .control
 set num_threads=1
+* trtol stays at the 1 that XSPICE devices force: with 7 the image at ss read -102 dBc, not -115
 save v(INPS) v(INNS) v(OUTP) v(OUTN) v(CAL_DONE) v(VDD) i(vdd)
 run
 meas tran idd avg i(vdd) from=5u to=15u

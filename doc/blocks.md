@@ -378,7 +378,7 @@ reads the gains in one 40-sample (4 us) window from 4.097 us, fits the three coe
 squares and solves for the point 3 dB below the fit's DC gain. A misfit above 2 % of 1/|H|^2 is an
 error. A 13.1 us run of the same deck at tt gave 498.38 kHz from a window at 4.1 us, 498.50 at
 5.1 us and 498.51 from 6.1 to 9.1 us, so the bench stops its transient at 8.1 us, within 0.03 % of
-the settled value (the tones deck runs 15.1 us). The deck uses KLU, which took 290 s of CPU for
+the settled value (the tones deck runs 10.1 us). The deck uses KLU, which took 290 s of CPU for
 those 13.1 us. The tones row's earlier method, gains against the 100 kHz tone interpolated in
 log f, read 0.65 % high (502.25 kHz for the equations with the extracted charges, where the loop's
 point is 499.0), so the tones bench now uses this fit too (wicfilt design notes, item 27).
