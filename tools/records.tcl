@@ -377,6 +377,9 @@ proc target {name} {
         mc_hold* { return "`make mc`, or `tclsh tools/records.tcl mchold` alone" }
         stepcap_1n { return "none: run from a copy of the tree whose cal.sp and run.sp cap the step at 1 ns, into this folder" }
         stepcap_2n* { return "`tclsh tools/records.tcl stepcap`" }
+        steps_old_* { return "none" }
+        steps_new_* { return "none" }
+        steps_try_* { return "none: tone with xtrtol 7 and the cap in its name" }
     }
 }
 
@@ -998,7 +1001,8 @@ and run.sp (`.tran 1n 31u 0 1n` and `.tran 1n 42.1u 0 1n` in place of `... 0 2n`
 figures at tt come from the mismatch record (cal over 16 samples, of which samples 1 to 8 are
 CI's), those at ss and ff and of run from their own runs.
 A figure with no row is listed and not judged. cal_rst90 and cal_clklate, which only the power-up
-order page runs, were not compared.
+order page runs, were not compared. The caps changed again later, with trtol, and that change has a
+comparison of its own on the page "wicfilt time step control".
 }
     set after {{cal tt_027C_1v80*} mc {cal *} stepcap_2n {run *} stepcap_2n_run}
     lassign [comparison stepcap_1n $after $compared_cap {{cap 1 ns} {cap 2 ns}} $cap_places] table misses
@@ -1006,6 +1010,179 @@ order page runs, were not compared.
     append text "\n## Figures\n\n$table\n"
     append text "\n## Time\n\nThe CPU time of the runs before and after, and CI's total, are on the page \"wicfilt CI times\".\n"
     append text "\n## Runs\n\n[runs_table {stepcap_1n mc stepcap_2n stepcap_2n_run}]\n"
+    return $text
+}
+
+# The step control change: every figure of the long decks, each place its own pair of runs,
+# steps_old_BENCH_C against steps_new_BENCH_C (C the corner's first field)
+set compared_steps {
+    {cal offset_mv absmax 1} {cal code1 none} {cal code2 none} {cal cycles max 256} {cal startup_us max 10}
+    {tone gain_db absmax 0.25} {tone thd_dbc max -60} {tone image_dbc max -56} {tone power_mw max 2}
+    {tone settle_ns none}
+    {tones f3db_khz range 475 525} {tones dc_db none} {tones gain_400k_db none} {tones gain_600k_db none}
+    {run gain_db absmax 0.25} {run thd_dbc max -60} {run image_dbc max -56} {run settle_ns none}
+}
+set steps_places {
+    {cal tt_027C_1v80} {cal ss_n40C_1v70} {cal ff_085C_1v90}
+    {tone tt_027C_1v80} {tone ss_n40C_1v70} {tone ff_085C_1v90}
+    {tones tt_027C_1v80} {tones ss_n40C_1v70} {tones ff_085C_1v90}
+    {run tt_027C_1v80}
+}
+# tone with xtrtol 7, tried and not taken: variant, corners, label
+set steps_tries {
+    x7c4 {tt_027C_1v80} {xtrtol 7, cap 4 ns}
+    x7c2 {tt_027C_1v80 ss_n40C_1v70 ff_085C_1v90} {xtrtol 7, cap 2 ns}
+    x7c1 {ss_n40C_1v70} {xtrtol 7, cap 1 ns}
+}
+
+proc steps_run {side bench where} {
+    if {[string match *_sample_* $where]} {
+        return steps_${side}_${bench}_mc
+    }
+    return steps_${side}_${bench}_[lindex [split $where _] 0]
+}
+
+proc steps_runs {side} {
+    global steps_places
+    set spec {}
+    foreach place $steps_places {
+        lassign $place bench where
+        lappend spec "$bench $where" [steps_run $side $bench $where]
+    }
+    return $spec
+}
+
+# CPU seconds (user and system) of a run from the report of /usr/bin/time -v beside it
+proc cpu_seconds {name} {
+    global out
+    set path $out/$name.time
+    if {![file exists $path]} {
+        return "not recorded"
+    }
+    set text [slurp $path]
+    if {![regexp {User time \(seconds\): ([0-9.]+)} $text -> user] || ![regexp {System time \(seconds\): ([0-9.]+)} $text -> system]} {
+        return "not recorded"
+    }
+    return [format %.0f [expr {$user + $system}]]
+}
+
+proc steps_doc {} {
+    global compared_steps steps_places steps_tries
+    set text {# wicfilt time step control
+
+The long whole-filter decks cal (with its power-up copies cal_rst90 and cal_clklate), run and tones
+set ngspice's control variable xtrtol to 7, and tone does not. The decks hold XSPICE devices (the
+calibration logic in d_cosim and its bridges), and with any such device in the circuit ngspice
+lowers the truncation error tolerance trtol from its default of 7 to 1 for every device; the run
+log says "Reducing trtol to 1 for xspice 'A' devices". xtrtol = 7 puts back the default that a
+deck without XSPICE devices gets. The time step cap is now 4 ns in cal and tones and 2 ns in tone
+and run; it was 2 ns in cal and run and 1 ns in tone and tones. The tones deck also drives 200,
+400, 600 and 800 kHz and reads a 5 us window from 5.097 us, where it drove 100, 400, 500 and
+600 kHz and read 10 us, so its run ends at 10.1 us in place of 15.1 us. The run deck reads its
+window from 33.497 us, 4.1 us after CAL_DONE, in place of 34.497 us, and ends at 43.5 us. As for
+the tolerance ("wicfilt simulator tolerance"), the solver ("wicfilt solver and cal length") and the
+earlier cap ("wicfilt time step cap"), a change is taken only if no figure that it touches moves by
+more than a tenth of its margin to its row.
+
+## Where the time points went
+
+We profiled cal at tt with ngspice's rusage, on copies of the deck that signoff wrote for commit
+6cb0ef6 (calibration with five integration cycles per bit), cut short. Up to 10 us the run took
+16611 accepted and 5374 rejected time points and 83736 Newton iterations, and the device load took
+139 of its 179 s of analysis. From 7 to 10 us, in the search, each 100 ns phase held 175 time points:
+about 130 in the first 10 ns after the clock edge, and 45 at the 2 ns cap in the other 90 ns. The
+points at the edge sit in clusters 0.75 to 1.5, 2.25 to 2.5, 3.25 to 4 and 5 to 5.5 ns after it,
+where the clock generator's inverter chains switch one after the other (input buffer, delay lines,
+non-overlap gates, output drivers). The settle state (2 to 6.8 us), where the logic's outputs
+stand still, shows the same 174 points per phase, so the bridges' edges do not set their number,
+and the clock source's own 1 ns edge adds about five. The table gives the same deck cut at 5 us
+with one setting changed at a time. Its CPU seconds were taken on a shared machine with a load of
+5 to 7 on 8 cores, so the Newton iterations are the better measure.
+
+| setting | Newton iterations | time points | accepted | rejected | CPU (s) |
+| --- | --- | --- | --- | --- | --- |
+| as committed (trtol 1, cap 2 ns) | 39521 | 10333 | 7840 | 2493 | 102 |
+| `.options method=gear` | 47727 | 13628 | 10167 | 3461 | 176 |
+| `.options trtol=20` | 39521 | 10333 | 7840 | 2493 | 121 |
+| cap 4 ns | 36374 | 9233 | 6772 | 2461 | 108 |
+| `.options chgtol=1e-13` | 21051 | 4984 | 4256 | 728 | 72 |
+| `.options chgtol=1e-12` | 12995 | 3203 | 3061 | 142 | 55 |
+| `set xtrtol=7` | 19769 | 4743 | 4152 | 591 | 63 |
+| chgtol 1e-13, cap 4 ns | 17850 | 3861 | 3140 | 721 | 77 |
+| chgtol 1e-12, cap 4 ns | 9859 | 2105 | 1959 | 146 | 47 |
+| xtrtol 7, cap 4 ns | 16731 | 3684 | 3059 | 625 | 61 |
+
+`.options trtol` changes nothing, because the XSPICE rule overrides it. Gear integration takes more
+points than the trapezoidal rule. A wider cap alone saves little while the edges dominate. Both
+xtrtol and chgtol cut the points at the edges to about a third, and then the cap counts. We took
+xtrtol = 7 with the 4 ns cap rather than a larger chgtol: it puts back ngspice's usual accuracy
+instead of loosening a tolerance past it, and chgtol = 1e-12 would also loosen the check on the
+signal capacitors, whose charges are below 1 pC.
+
+The tone bench keeps trtol at 1 and takes only the 2 ns cap. With xtrtol = 7 its image at ss read
+-102.1 dBc with a 2 ns cap and -103.9 dBc with 1 ns, against -115.0 dBc before, a move of 11 to
+13 dB where a tenth of the margin is 5.9 dB; at tt and ff it moved by about 2 dB. The image is the
+difference between the two capacitor sets, which work on alternate phases, so an error of the
+simulator that differs between the phases shows there first; we did not look further. With a
+4 ns cap at tt, tone's THD also moved by 5.4 dB where a tenth of the margin is 3.8 dB. At tt the
+THD bins hold little more than what is left of the start-up transient and the simulator's own
+error, about -100 dBc each, and a window 1 us earlier reads about -82 dBc at tt, so the window
+start cannot move either. The runs that were tried for tone and not taken are in the last tables
+of the figures.
+
+The tones bench reads small-signal gains for a second-order fit, which any three or more tones in
+whole periods serve. Four tones on a 200 kHz grid fit in 5 us, and 400 and 600 kHz stay on it. The
+model bench's short transient, with tones on a 250 kHz grid, reads its -3 dB point within 0.03 %
+of its settled value from a window at 4.1 us (wicfilt blocks, section 6, "The model bench"), so
+the window stays at 5.097 us.
+
+The run bench starts its window after the calibration, when the bias has long settled, and only
+the exit from calibration has to die away. Read from the data of steps_old_run_tt, windows from
+4.1 us and 5.1 us after CAL_DONE give the same figures (gain -0.06894 and -0.06893 dB, THD -102.68
+and -102.69 dBc, image -108.65 and -108.64 dBc), while one from 3.1 us reads THD -85.9 dBc. So the
+window starts 4.1 us after CAL_DONE. With xtrtol = 7 the third harmonic stays at -103 dBc, but the
+fifth to the ninth rise from -113 to -126 dBc to -105 to -117 dBc, which accounts for the run's THD
+move of 3.3 dB below.
+
+## Verdict
+
+}
+    lassign [comparison [steps_runs old] [steps_runs new] $compared_steps {before after} $steps_places] table misses
+    append text [verdict $misses]
+    append text "\n## Figures\n\nEach line compares one figure at one corner with the same seeds and circuit (sampbank extracted). The\n"
+    append text "tones gains at 400 and 600 kHz are the two tones that both stimuli drive. A figure with no row is\n"
+    append text "listed and not judged. cal_rst90 and cal_clklate, which only the power-up order page runs, and cal\n"
+    append text "over the eight mismatch samples were not compared.\n\n$table\n"
+    append text "\nThe tone runs with xtrtol = 7, against the same runs before, were not taken:\n"
+    set tried {}
+    foreach {variant corners label} $steps_tries {
+        set places {}
+        set spec {}
+        foreach where $corners {
+            lappend places [list tone $where]
+            lappend spec "tone $where" steps_try_tone_[lindex [split $where _] 0]_$variant
+            lappend tried steps_try_tone_[lindex [split $where _] 0]_$variant
+        }
+        lassign [comparison [steps_runs old] $spec $compared_steps [list before $label] $places] table
+        append text "\n$table\n"
+    }
+    append text "\n## Time\n\nCPU seconds of each signoff sim command (user and system, /usr/bin/time around it), on the same\n"
+    append text "shared machine with one or two other whole-filter runs of this comparison and other work beside\n"
+    append text "them.\n\n"
+    append text "[header {before after {CPU before (s)} {CPU after (s)}}]\n"
+    set names {}
+    foreach place $steps_places {
+        set old [steps_run old {*}$place]
+        if {$old in $names} continue
+        set new [steps_run new {*}$place]
+        lappend names $old $new
+        append text "[row [list $old $new [cpu_seconds $old] [cpu_seconds $new]]]\n"
+    }
+    set names [concat [lsearch -all -inline $names steps_old_*] [lsearch -all -inline $names steps_new_*]]
+    lappend names {*}$tried
+    append text "\n## Runs\n\nThe runs before are of commit 6cb0ef6, those after of a copy of it with the decks and post scripts of\n"
+    append text "67be827, which differ from them only in comments. Each ran into its own folder, moved here without\n"
+    append text "its waveforms.\n\n[runs_table $names]\n"
     return $text
 }
 
@@ -1083,6 +1260,7 @@ proc tables {} {
     spit doc/reltol.md [generated [speed_doc]]
     spit doc/speed.md [generated [solver_doc]]
     spit doc/stepcap.md [generated [stepcap_doc]]
+    spit doc/steps.md [generated [steps_doc]]
     spit doc/mismatch.md [generated [mismatch_doc]]
     spit doc/search.md [generated [search_doc]]
 }
@@ -1100,6 +1278,7 @@ set page_commands {
     mcdoc {runs {} page mismatch}
     stepcap {runs {stepcap_2n stepcap_2n_run} page stepcap}
     stepcapdoc {runs {} page stepcap}
+    stepsdoc {runs {} page steps}
     replaydoc {runs {} page replay}
     powerup {runs {powerup} page powerup}
     powerupdoc {runs {} page powerup}
@@ -1169,7 +1348,7 @@ switch -- $what {
     }
     tables {}
     default {
-        puts stderr "usage: tclsh tools/records.tcl crossings | filter CROSSING | calmc | crossingsdoc | calgain | mc | mchold | mcdoc | powerup | powerupdoc | replay ?CORNER PART? | partcheck ?RUN? | replaydoc | holdcheck | stepcap | stepcapdoc | one NAME | tables"
+        puts stderr "usage: tclsh tools/records.tcl crossings | filter CROSSING | calmc | crossingsdoc | calgain | mc | mchold | mcdoc | powerup | powerupdoc | replay ?CORNER PART? | partcheck ?RUN? | replaydoc | holdcheck | stepcap | stepcapdoc | stepsdoc | one NAME | tables"
         exit 2
     }
 }

@@ -14,7 +14,8 @@ and run.sp (`.tran 1n 31u 0 1n` and `.tran 1n 42.1u 0 1n` in place of `... 0 2n`
 figures at tt come from the mismatch record (cal over 16 samples, of which samples 1 to 8 are
 CI's), those at ss and ff and of run from their own runs.
 A figure with no row is listed and not judged. cal_rst90 and cal_clklate, which only the power-up
-order page runs, were not compared.
+order page runs, were not compared. The caps changed again later, with trtol, and that change has a
+comparison of its own on the page "wicfilt time step control".
 
 ## Verdict
 
