@@ -12,7 +12,7 @@ vinn INNS VCM sin(0 -0.25 100k 0 0 0)
 .tran 1n 43.5u 0 2n
 .control
 set num_threads=1
-* XSPICE devices cut trtol to 1; put back ngspice's default (wicfilt time step control)
+* XSPICE devices cut trtol to 1, so put back ngspice's default (wicfilt time step control)
 set xtrtol=7
 save v(INPS) v(INNS) v(OUTP) v(OUTN) v(CAL_DONE)
 run

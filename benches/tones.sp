@@ -11,7 +11,7 @@ vcal CAL_EN 0 0
 .tran 1n 10.1u 0 4n
 .control
 set num_threads=1
-* XSPICE devices cut trtol to 1; put back ngspice's default (wicfilt time step control)
+* XSPICE devices cut trtol to 1, so put back ngspice's default (wicfilt time step control)
 set xtrtol=7
 save v(INPS) v(INNS) v(OUTP) v(OUTN) v(CAL_DONE)
 run
