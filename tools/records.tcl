@@ -1026,7 +1026,7 @@ set steps_places {
     {cal tt_027C_1v80} {cal ss_n40C_1v70} {cal ff_085C_1v90}
     {tone tt_027C_1v80} {tone ss_n40C_1v70} {tone ff_085C_1v90}
     {tones tt_027C_1v80} {tones ss_n40C_1v70} {tones ff_085C_1v90}
-    {run tt_027C_1v80}
+    {run tt_027C_1v80} {cal tt_027C_1v80_sample_1} {cal tt_027C_1v80_sample_2}
 }
 # tone with xtrtol 7, tried and not taken: variant, corners, label
 set steps_tries {
@@ -1152,7 +1152,7 @@ move of 3.3 dB below.
     append text "\n## Figures\n\nEach line compares one figure at one corner with the same seeds and circuit (sampbank extracted). The\n"
     append text "tones gains at 400 and 600 kHz are the two tones that both stimuli drive. A figure with no row is\n"
     append text "listed and not judged. cal_rst90 and cal_clklate, which only the power-up order page runs, and cal\n"
-    append text "over the eight mismatch samples were not compared.\n\n$table\n"
+    append text "over mismatch samples 3 to 8 were not compared.\n\n$table\n"
     append text "\nThe tone runs with xtrtol = 7, against the same runs before, were not taken:\n"
     set tried {}
     foreach {variant corners label} $steps_tries {
@@ -1168,7 +1168,8 @@ move of 3.3 dB below.
     }
     append text "\n## Time\n\nCPU seconds of each signoff sim command (user and system, /usr/bin/time around it), on the same\n"
     append text "shared machine with one or two other whole-filter runs of this comparison and other work beside\n"
-    append text "them.\n\n"
+    append text "them. The mismatch runs (mc) each hold three cal runs at tt one after the other: the part with\n"
+    append text "no mismatch and samples 1 and 2.\n\n"
     append text "[header {before after {CPU before (s)} {CPU after (s)}}]\n"
     set names {}
     foreach place $steps_places {

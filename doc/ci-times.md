@@ -24,7 +24,7 @@ The specification aims at 30 minutes for CI, and the project at 3 CPU-hours in a
 CPU-minutes, 44 over, and stays open as ci-time in the pending list. On
 2 cores it would need at least 112 minutes with both cores always busy, and its eleven cal runs of
 10 to 12 CPU-minutes each leave little room to pack them. After the fourth attempt below, CI is
-estimated at about 132 CPU-minutes, not yet measured. Where the time went in this run (sampled CPU):
+estimated at about 135 CPU-minutes, not yet measured. Where the time went in this run (sampled CPU):
 
 | part | CPU-minutes |
 |---|---|
@@ -72,6 +72,7 @@ of 3 to 7 on 8 cores). The CPU seconds of each pair, user and system from /usr/b
 | cal | tt_027C_1v80 | 788 | 361 | 0.46 |
 | cal | ss_n40C_1v70 | 712 | 255 | 0.36 |
 | cal | ff_085C_1v90 | 586 | 283 | 0.48 |
+| cal | tt_027C_1v80, no mismatch and samples 1 and 2 (three runs) | 1528 | 801 | 0.52 |
 | tone | tt_027C_1v80 | 521 | 449 | 0.86 |
 | tone | ss_n40C_1v70 | 508 | 444 | 0.87 |
 | tone | ff_085C_1v90 | 498 | 385 | 0.77 |
@@ -90,7 +91,7 @@ its fault, stab, noise, bank and what was not sampled keep their figures:
 
 | part | be8ea2e (CPU-minutes) | factor | estimate (CPU-minutes) |
 |---|---|---|---|
-| cal, 11 runs (tt, ss, ff and 8 samples at tt) | 118.5 | 1.077 x 0.43 | 55.3 |
+| cal, 11 runs (tt, ss, ff and 8 samples at tt) | 118.5 | 1.077 x 0.46 | 58.2 |
 | tone, 3 corners | 19.6 | 0.84 | 16.4 |
 | tones, 3 corners | 19.4 | 0.23 | 4.4 |
 | run at tt | 15.3 | 1.057 x 0.29 | 4.6 |
@@ -98,7 +99,7 @@ its fault, stab, noise, bank and what was not sampled keep their figures:
 | stab and its planted fault, 3 corners each | 6.8 | 1 | 6.8 |
 | noise, bank (sampbank sign-off) | 2.3 | 1 | 2.3 |
 | not sampled (flow, Icarus, Magic, netgen, post scripts) | 14.3 | 1 | 14.3 |
-| total | 224 | | 132 |
+| total | 224 | | 135 |
 
 The estimate leaves out the cost of extracting both OTAs, which will raise every whole-filter
 bench, and the machine's own spread of about 10 % between two clean-clone runs. It should be

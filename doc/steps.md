@@ -86,7 +86,7 @@ No figure moved by more than a tenth of its margin: the setting is taken.
 Each line compares one figure at one corner with the same seeds and circuit (sampbank extracted). The
 tones gains at 400 and 600 kHz are the two tones that both stimuli drive. A figure with no row is
 listed and not judged. cal_rst90 and cal_clklate, which only the power-up order page runs, and cal
-over the eight mismatch samples were not compared.
+over mismatch samples 3 to 8 were not compared.
 
 | bench | point | figure | before | after | move | allowed move | result |
 | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -136,6 +136,16 @@ over the eight mismatch samples were not compared.
 | run | tt_027C_1v80 | thd_dbc | -102.7 | -99.43 | 3.263 | 4.269 | pass |
 | run | tt_027C_1v80 | image_dbc | -108.6 | -108.6 | 0.055 | 5.264 | pass |
 | run | tt_027C_1v80 | settle_ns | 47.99 | 47.87 | -0.1144 | no row | listed |
+| cal | tt_027C_1v80_sample_1 | offset_mv | 0.2143 | 0.2165 | 0.002268 | 0.07857 | pass |
+| cal | tt_027C_1v80_sample_1 | code1 | 30 | 30 | 0 | no row | listed |
+| cal | tt_027C_1v80_sample_1 | code2 | 27 | 27 | 0 | no row | listed |
+| cal | tt_027C_1v80_sample_1 | cycles | 137 | 137 | 0 | 11.9 | pass |
+| cal | tt_027C_1v80_sample_1 | startup_us | 2.289 | 2.29 | 0.00046 | 0.7711 | pass |
+| cal | tt_027C_1v80_sample_2 | offset_mv | -0.01105 | -0.01465 | -0.003602 | 0.09889 | pass |
+| cal | tt_027C_1v80_sample_2 | code1 | 36 | 36 | 0 | no row | listed |
+| cal | tt_027C_1v80_sample_2 | code2 | 31 | 31 | 0 | no row | listed |
+| cal | tt_027C_1v80_sample_2 | cycles | 137 | 137 | 0 | 11.9 | pass |
+| cal | tt_027C_1v80_sample_2 | startup_us | 2.212 | 2.211 | -0.00094 | 0.7788 | pass |
 
 The tone runs with xtrtol = 7, against the same runs before, were not taken:
 
@@ -177,7 +187,8 @@ The tone runs with xtrtol = 7, against the same runs before, were not taken:
 
 CPU seconds of each signoff sim command (user and system, /usr/bin/time around it), on the same
 shared machine with one or two other whole-filter runs of this comparison and other work beside
-them.
+them. The mismatch runs (mc) each hold three cal runs at tt one after the other: the part with
+no mismatch and samples 1 and 2.
 
 | before | after | CPU before (s) | CPU after (s) |
 | --- | --- | --- | --- |
@@ -191,6 +202,7 @@ them.
 | steps_old_tones_ss | steps_new_tones_ss | 466 | 95 |
 | steps_old_tones_ff | steps_new_tones_ff | 381 | 93 |
 | steps_old_run_tt | steps_new_run_tt | 1194 | 343 |
+| steps_old_cal_mc | steps_new_cal_mc | 1528 | 801 |
 
 ## Runs
 
@@ -210,6 +222,7 @@ its waveforms.
 | steps_old_tones_ss | none | `signoff sim signoff/wicfilt.toml tones --corner ss_n40C_1v70 --out /work/wt-ci/build/ci/base_tones_ss` (moved to build/records/steps_old_tones_ss) | 6cb0ef6 (a copy of its tree) | run |
 | steps_old_tones_ff | none | `signoff sim signoff/wicfilt.toml tones --corner ff_085C_1v90 --out /work/wt-ci/build/ci/base_tones_ff` (moved to build/records/steps_old_tones_ff) | 6cb0ef6 (a copy of its tree) | run |
 | steps_old_run_tt | none | `signoff sim signoff/wicfilt.toml run --corner tt_027C_1v80 --out build/ci/base_run_tt` (moved to build/records/steps_old_run_tt) | 6cb0ef6 (the worktree holding its files, before they were committed) | run |
+| steps_old_cal_mc | none | `signoff sim -j 1 signoff/wicfilt.toml cal --corner tt_027C_1v80 --samples 2 --out /work/wt-ci/build/ci/base_cal_mc` (moved to build/records/steps_old_cal_mc) | 6cb0ef6 (a copy of its tree) | run |
 | steps_new_cal_tt | none | `signoff sim signoff/wicfilt.toml cal --corner tt_027C_1v80 --samples 0 --out /work/wt-ci/build/ci/aft_cal_tt` (moved to build/records/steps_new_cal_tt) | a copy of 6cb0ef6 with the decks and post scripts of 67be827 (the same but for comments) | run |
 | steps_new_cal_ss | none | `signoff sim signoff/wicfilt.toml cal --corner ss_n40C_1v70 --samples 0 --out /work/wt-ci/build/ci/a3_cal_ss` (moved to build/records/steps_new_cal_ss) | a copy of 6cb0ef6 with the decks and post scripts of 67be827 (the same but for comments) | run |
 | steps_new_cal_ff | none | `signoff sim signoff/wicfilt.toml cal --corner ff_085C_1v90 --samples 0 --out /work/wt-ci/build/ci/aft_cal_ff` (moved to build/records/steps_new_cal_ff) | a copy of 6cb0ef6 with the decks and post scripts of 67be827 (the same but for comments) | run |
@@ -220,6 +233,7 @@ its waveforms.
 | steps_new_tones_ss | none | `signoff sim signoff/wicfilt.toml tones --corner ss_n40C_1v70 --out /work/wt-ci/build/ci/a2_tones_ss` (moved to build/records/steps_new_tones_ss) | a copy of 6cb0ef6 with the decks and post scripts of 67be827 (the same but for comments) | run |
 | steps_new_tones_ff | none | `signoff sim signoff/wicfilt.toml tones --corner ff_085C_1v90 --out /work/wt-ci/build/ci/a2_tones_ff` (moved to build/records/steps_new_tones_ff) | a copy of 6cb0ef6 with the decks and post scripts of 67be827 (the same but for comments) | run |
 | steps_new_run_tt | none | `signoff sim signoff/wicfilt.toml run --corner tt_027C_1v80 --out /work/wt-ci/build/ci/a2_run_tt` (moved to build/records/steps_new_run_tt) | a copy of 6cb0ef6 with the decks and post scripts of 67be827 (the same but for comments) | run |
+| steps_new_cal_mc | none | `signoff sim -j 1 signoff/wicfilt.toml cal --corner tt_027C_1v80 --samples 2 --out /work/wt-ci/build/ci/aft_cal_mc` (moved to build/records/steps_new_cal_mc) | a copy of 6cb0ef6 with the decks and post scripts of 67be827 (the same but for comments) | run |
 | steps_try_tone_tt_x7c4 | none: tone with xtrtol 7 and the cap in its name | `signoff sim signoff/wicfilt.toml tone --corner tt_027C_1v80 --out /work/wt-ci/build/ci/aft_tone_tt` (moved to build/records/steps_try_tone_tt_x7c4) | a copy of 6cb0ef6 with the decks of 67be827, but tone with xtrtol 7 and a 4 ns cap | run |
 | steps_try_tone_tt_x7c2 | none: tone with xtrtol 7 and the cap in its name | `signoff sim signoff/wicfilt.toml tone --corner tt_027C_1v80 --out /work/wt-ci/build/ci/a2_tone_tt` (moved to build/records/steps_try_tone_tt_x7c2) | a copy of 6cb0ef6 with the decks of 67be827, but tone with xtrtol 7 and a 2 ns cap | run |
 | steps_try_tone_ss_x7c2 | none: tone with xtrtol 7 and the cap in its name | `signoff sim signoff/wicfilt.toml tone --corner ss_n40C_1v70 --out /work/wt-ci/build/ci/a2_tone_ss` (moved to build/records/steps_try_tone_ss_x7c2) | a copy of 6cb0ef6 with the decks of 67be827, but tone with xtrtol 7 and a 2 ns cap | run |
