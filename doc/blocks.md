@@ -497,7 +497,7 @@ cells. A_eff is the exception, because it depends on each OTA's load in calibrat
 | q1, q2 | 0 | the same deck's q0_fc and q02_fc, mean of the two sets |
 | a1, a2 | 2400 (67.6 dB) | a0_db of benches/blocks/ota_ac.sp |
 | gbw1, gbw2 | 92 MHz | gbw_mhz of ota_ac.sp (1 pF per side) |
-| cp1, cp2 | 0 units | cin_ff of ota_ac.sp (the input device's gate capacitance at its operating point) over the bank's unit |
+| cp1, cp2 | 0 units | cin_ff of ota_ac.sp (the OTA's differential input capacitance from its AC input current at 1 MHz, wiring of the drawn OTA included) over the bank's unit |
 | t_settle | 90 ns | width_ns of sampbank.sp, the narrower of P1 and P2 from its clock generator at half the supply, the lesser of the two runs |
 | aeff1, aeff2, t_aeff | 619.5, 463.2, 1100 ns | benches/model/aeff.sp, one transient per OTA (below) |
 | t_start | 2.213 us | not measured (the rst90 order at tt, make powerup on f30a57e) |
@@ -577,7 +577,10 @@ commit 343956b, one corner at a time on a shared machine:
 
 The model sits 0.15 to 0.27 % below the transistors, and the OTAs' finite gain (66.2 to 67.6 dB)
 with the input device's gate capacitance on each virtual ground (0.89 to 0.97 pF) puts it 0.26 to
-0.30 % below its own equations. In the clean-clone CI run of be8ea2e, with no parasitic, the model
+0.30 % below its own equations. These runs read that capacitance through a device probe, which
+the drawn OTA's extraction does not keep, so ota_ac.sp now takes it from the input's AC current at
+1 MHz instead: 1.09 pF at tt on the merged extraction (image at tt on ba96386, image_dbc -92.70
+as before), the pair's Miller term and the drawn wiring included. In the clean-clone CI run of be8ea2e, with no parasitic, the model
 sat 0.11 to 0.24 % below. The worst of the 200 draws (draw 151 at every corner, since the seed is
 the same) lies 46 dB inside the -46 dBc limit and 36 dB inside the stretch. At tt the two bank
 decks and ota_ac.sp took 74 s, the other block decks 8 s, aeff.sp 175 s, the tones transient 273 s
