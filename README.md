@@ -5,8 +5,8 @@ biquad (an LDI resonator, -3 dB at 500 kHz, Q 0.707) that samples at 10 MHz from
 trims its own OTA offsets at power-up, so that its differential output offset is within +-1 mV.
 It is the anti-alias and channel filter between a bridge front end and an ADC, and it runs from
 1.7 to 1.9 V and from -40 to 85 C. Every analog block is on transistors, the calibration logic
-runs in the loop, and the first integrator's capacitor banks are drawn, extracted and simulated in
-place. A real-number model of the filter, the logic's own bench and its flow through OpenROAD,
+runs in the loop, and the first integrator's capacitor banks and the OTA (ota_fc, one drawing for
+both OTAs) are drawn, extracted and simulated in every whole-filter bench. A real-number model of the filter, the logic's own bench and its flow through OpenROAD,
 and a datasheet (doc/datasheet.md) complete it; what is still open is on signoff/pending.
 
 ```
@@ -82,7 +82,9 @@ The open items of the project's own list are in signoff/pending, and the datashe
     make test       # builds, runs the project's own tests and both sign-off configurations,
                     # then prints signoff/pending (39 minutes on 8 cores and 224
                     # CPU-minutes in the clean-clone CI run of be8ea2e)
-    make layout     # draws the bank (build/layout/sampbank.gds); make layout-png redraws its picture
+    make layout     # draws the bank and the OTA (build/layout/sampbank.gds, ota_fc.gds);
+                    # make layout-png redraws their pictures, make extracted merges the OTA's
+                    # extracted fingers for the whole-filter benches (tools/merge_fingers.py)
     make crossings  # records outside CI: make crossings, mc, powerup and replay (doc/ has their tables)
     make datasheet  # the datasheet's tables and plots from the last sign-off run and make mc
 
@@ -98,7 +100,7 @@ SIGNOFF OPEN means that everything that failed is on the pending list (signoff/p
 - spice/: the levels above them, hand-written: integ1, integ2, wicfilt (the top, with its analog
   core wicfilt_core). The core's netlist is wicfilt_loops, whose loop break nodes are ports:
   wicfilt_core joins them, and the open-loop benches (benches/openloop.spice) cut them.
-- layout/: the Magic script that draws sampbank.
+- layout/: the Magic scripts that draw sampbank and ota_fc.
 - rtl/: the calibration logic (wicfilt_cal.sv) and its d_cosim wrapper.
 - model/: the real-number model (wicfilt_model.sv) and the coefficient derivation.
 - flow/: the logic through the stock OpenROAD flow for sky130hd (run.tcl, config.mk, the SDC).
@@ -106,8 +108,8 @@ SIGNOFF OPEN means that everything that failed is on the pending list (signoff/p
   command bench (benches/model/), the logic benches (benches/logic/), their fixtures and
   measurement scripts (benches/post/), the block benches used for sizing (benches/blocks/), and
   the records outside CI (benches/records.toml).
-- signoff/: the two sign-off configurations (wicfilt of kind models, sampbank of kind analog), the
-  locked limits (copies) and the pending list.
+- signoff/: the three sign-off configurations (wicfilt of kind models, sampbank and ota_fc of kind
+  analog), the locked limits (copies) and the pending list.
 - tests/: the project's own tests (measurement code, the search logic, the model's known answers)
   and planted faults.
 - doc/: blocks.md (derivations, ports, sizing), design-notes.md (failures and fixes),

@@ -8,8 +8,8 @@ offsets of both of its OTAs by itself, so that its differential output offset is
 It runs from 1.7 to 1.9 V and from -40 to 85 C, and takes about 0.54 mW at 1.8 V.
 
 Every figure below names the run that made it and its source. "Transistors" means the whole filter
-on transistors (schematics of the leaf cells) with the first integrator's capacitor banks simulated
-from their extracted layout. "Model" means the real-number SystemVerilog model with its parameters
+on transistors (schematics of the leaf cells) with the first integrator's capacitor banks and both
+OTAs (one drawn cell, ota_fc) simulated from their extracted layout. "Model" means the real-number SystemVerilog model with its parameters
 taken from block benches at the same corner.
 
 ## Pins
@@ -23,7 +23,7 @@ taken from block benches at the same corner.
 | IREF | analog in | 10 uA bias reference current into the pin |
 | CLK | digital in | 5 MHz clock, 50 % duty; both edges start a phase |
 | RST_N | digital in | active-low reset; its release starts the calibration |
-| CAL_EN | digital in | 1 at the release of RST_N: calibrate; 0: bypass with mid-scale trim codes |
+| CAL_EN | digital in | read once after the release of RST_N (see below); 1: calibrate, 0: bypass with mid-scale trim codes |
 | CAL_DONE | digital out | 1 once the filter is in normal operation |
 
 ## Modes
@@ -44,8 +44,13 @@ the order is assumed. The logic's reset acts without a clock, and its release is
 CLK, so RST_N may rise as early as the supply reaches 90 % and CLK may start after RST_N has risen
 (wicfilt power-up order: the same trim codes in both cases at tt, ss and ff).
 
+CAL_EN is read at the second rising edge of CLK after RST_N rises, the edge at which the reset
+synchroniser releases the logic. Calibration (CAL_EN = 1) or the bypass (CAL_EN = 0) starts at the
+next rising edge, and CAL_EN is ignored from then until RST_N falls again, so it need only be
+steady around that one edge.
+
 After the release the filter waits 24 clock periods for its bias and common modes to settle, then
-trims OTA1 and OTA2 one bit at a time, and raises CAL_DONE 125 clock periods (25 us) after RST_N
+trims OTA1 and OTA2 one bit at a time, and raises CAL_DONE 137 clock periods (27.4 us) after RST_N
 rose. The input need not be quiet during calibration, because it is disconnected inside the IP.
 The output is not valid before CAL_DONE rises. Calibration needs no ADC load on the outputs. In
 calibration the OTA under trim runs open loop, so its common-mode loop is the one that must stay
@@ -177,3 +182,18 @@ drawing is 18,630 um^2. DRC and LVS are clean, and the extracted netlist is simu
 every transistor figure above.
 
 ![sampbank layout](sampbank-layout.png)
+
+The OTA (ota_fc, one cell for both OTAs) is drawn in Magic too (layout/ota_fc.tcl). The input pair
+and the top PMOS sources are each a cross-coupled quad (AB over BA) with a dummy finger at both
+ends of every row, the cascodes and the common-mode sinks stand side by side as pairs, and the tail
+sits alone on the centre line. Side N is the mirror image of side P except where TRP and TRN, and
+INP and INN, swap tracks at the centre line, and the largest difference between an extracted
+capacitance of side P and its mirror is 0.051 fF. The drawing is 5,785 um^2, DRC and LVS are
+clean, and the OTA alone keeps 71.1 deg of phase margin at OTA1's feedback factor at worst (ss),
+against 60 (`signoff run signoff/ota_fc.toml` on ba96386, extracted layout). The whole filter
+simulates both OTAs from this extraction, with each transistor's fingers merged back into one
+device as in the schematic. The kit's mismatch model draws each device by its size and not by its
+place, so the common-centroid drawing shows in no simulated sigma. Its worth is against process
+gradients, which the kit does not model.
+
+![ota_fc layout](ota_fc-layout.png)
