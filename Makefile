@@ -140,8 +140,10 @@ clean:
 
 # The datasheet's generated tables and plots (doc/datasheet.md, doc/datasheet-*.png), from the last
 # sign-off run (make test) and the mismatch record (make mc). Needs matplotlib (requirements-doc.txt).
+# DATASHEET_ARGS=--keep-offset leaves the offset table and plot of the last make mc as they are.
 DATASHEET_RUN ?= the last sign-off run
 datasheet:
 	$(PYTHON) tools/datasheet.py --signoff build/signoff/wicfilt --values build/signoff/wicfilt/spec/values.csv \
-	  --bank-values build/signoff/sampbank/spec/values.csv --mc build/records/mc --hold build/records/mc_hold \
-	  --hold-nominal build/records/mc_hold_nominal --run "$(DATASHEET_RUN)" --out doc
+	  --bank-values build/signoff/sampbank/spec/values.csv --ota-values build/signoff/ota_fc/spec/values.csv \
+	  --mc build/records/mc --hold build/records/mc_hold --hold-nominal build/records/mc_hold_nominal \
+	  --run "$(DATASHEET_RUN)" --out doc $(DATASHEET_ARGS)

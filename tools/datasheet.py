@@ -9,7 +9,8 @@ It rewrites the blocks between the markers "<!-- figures: begin -->" and "<!-- f
 between "<!-- offset: begin -->" and "<!-- offset: end -->" (the mismatch record), and writes
 datasheet-response.png (the transistors' tones at each corner over the model's curve),
 datasheet-offset.png (offset before and after trim over the mismatch samples) and
-datasheet-image.png (the image over the model's draws at each corner). A missing run folder, file
+datasheet-image.png (the image over the model's draws at each corner). With --keep-offset the
+offset block and its plot stay as the last mismatch record (make mc) left them. A missing run folder, file
 or figure is an error, and then nothing is written.
 """
 
@@ -155,6 +156,7 @@ SOURCE = {
     "reset": "RTL (Icarus)",
     "flow": "routed logic (OpenROAD, sky130hd)",
     "bank": "extracted layout of the bank alone",
+    "ota": "extracted layout of the OTA alone",
 }
 
 
@@ -215,6 +217,7 @@ WHOLE = ("Every row of the specification, from {run}. A stretch row gates nothin
          "corner (stab's eight loop configurations), the cell holds the one nearest the limit.")
 BANK = ("The drawn bank is also signed off alone, on its extracted layout, with zero DRC errors and an\n"
         "LVS match ({run}).")
+OTA = ("So is the drawn OTA, with a row of the project's own on the OTA alone ({run}).")
 
 
 def rows_table(limits, values, run, intro):
@@ -276,6 +279,10 @@ def main(argv=None):
     parser.add_argument("--limits", type=Path, default=Path("signoff/wicfilt.limits.toml"))
     parser.add_argument("--bank-values", type=Path, default=Path("build/signoff/sampbank/spec/values.csv"))
     parser.add_argument("--bank-limits", type=Path, default=Path("signoff/sampbank.limits.toml"))
+    parser.add_argument("--ota-values", type=Path, default=Path("build/signoff/ota_fc/spec/values.csv"))
+    parser.add_argument("--ota-config", type=Path, default=Path("signoff/ota_fc.toml"))
+    parser.add_argument("--keep-offset", action="store_true",
+                        help="leave the offset block and its plot as the last make mc wrote them")
     parser.add_argument("--run", required=True, help="the sign-off run, as the datasheet names it")
     parser.add_argument("--mc-run", default="the mismatch record (make mc)", help="the mismatch run, as named")
     parser.add_argument("--out", type=Path, default=Path("doc"))
@@ -285,14 +292,17 @@ def main(argv=None):
         sheet = args.out / "datasheet.md"
         text = sheet.read_text()
         bank = tomllib.loads(args.bank_limits.read_text())
+        ota = tomllib.loads(args.ota_config.read_text())
         text = replace_block(text, "figures", rows_table(limits, values_by_row(args.values), args.run, WHOLE)
                              + "\n\n" + rows_table(bank, values_by_row(args.bank_values), args.run, BANK)
+                             + "\n\n" + rows_table(ota, values_by_row(args.ota_values), args.run, OTA)
                              + "\n\n" + window_table(args.signoff, args.run))
-        text = replace_block(text, "offset", f"From {args.mc_run}: cal at tt, 27 C, 1.8 V, transistors with the bank extracted, "
-                             "and the offset before trim from the hold deck with mid-scale codes.\n\n"
-                             + mc_table(args.mc, args.hold, args.hold_nominal))
+        if not args.keep_offset:
+            text = replace_block(text, "offset", f"From {args.mc_run}: cal at tt, 27 C, 1.8 V, transistors with the bank extracted, "
+                                 "and the offset before trim from the hold deck with mid-scale codes.\n\n"
+                                 + mc_table(args.mc, args.hold, args.hold_nominal))
+            offset_plot(args.mc, args.hold, args.out)
         response_plot(args.signoff, args.out)
-        offset_plot(args.mc, args.hold, args.out)
         image_plot(args.signoff, args.out)
         sheet.write_text(text)
     except (PlotError, OSError, KeyError, tomllib.TOMLDecodeError) as error:
