@@ -130,19 +130,19 @@ def cell_capacitors(text, cell):
     return pairs
 
 
-def side_difference(pairs):
+def side_difference(pairs, mirror=mirror_net):
     """Largest |C(a, b) - C(mirror a, mirror b)| over every pair of nets, in fF, with the pair and its mirror.
 
     Every side net must have its mirror in the netlist, so a misnamed net fails instead of
-    pairing with nothing.
+    pairing with nothing. mirror maps a net to its twin (the bank's naming by default).
     """
     nets = set().union(*pairs)
-    orphans = sorted(net for net in nets if mirror_net(net) not in nets)
+    orphans = sorted(net for net in nets if mirror(net) not in nets)
     if orphans:
         raise MeasureError(f"nets with no mirror on the other side: {' '.join(orphans[:5])}")
     worst = (-1.0, None, None)
     for key, value in pairs.items():
-        twin = frozenset(mirror_net(net) for net in key)
+        twin = frozenset(mirror(net) for net in key)
         difference = abs(value - pairs.get(twin, 0.0)) * 1e15
         if difference > worst[0]:
             worst = (difference, key, twin)

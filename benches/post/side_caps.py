@@ -5,7 +5,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from bank_charge import cell_capacitors  # noqa: E402
+from bank_charge import cell_capacitors, side_difference as bank_side_difference  # noqa: E402
 from spectrum import MeasureError, report  # noqa: E402
 
 
@@ -21,13 +21,7 @@ def mirror_map(pairs):
 
 def side_difference(caps, twins):
     """(fF, pair, twin) of the largest |C(a, b) - C(twin a, twin b)|; nets not in twins are shared."""
-    worst = (-1.0, None, None)
-    for key, value in caps.items():
-        twin = frozenset(twins.get(net, net) for net in key)
-        difference = abs(value - caps.get(twin, 0.0)) * 1e15
-        if difference > worst[0]:
-            worst = (difference, key, twin)
-    return worst
+    return bank_side_difference(caps, lambda net: twins.get(net, net))
 
 
 def main(argv=None):
