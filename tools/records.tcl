@@ -263,7 +263,7 @@ set budget(blk_cmfb) {
 }
 set budget(blk_bias) {
     text "The bias budget is at most 80 uA with IREF, and the network must start within the filter's 10 us (the specification's row startup)."
-    show {ibias_ua startup_us itail_ua itop_ua iu_na ivbd_ua}
+    show {ibias_ua startup_us itop_ua iu_na ivbd_ua}
     checks {{ibias_ua max 80} {startup_us max 10}}
 }
 set budget(blk_cmp) {

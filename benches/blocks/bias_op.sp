@@ -12,12 +12,14 @@ iref vddb iref 10u
 rref vddb iref 10meg
 xb vddb 0 iref vbn vbnc vbp vbpc vbcm vbd bias
 ecm vcm 0 vdd 0 0.5
-xo1 vdd 0 vcm vcm o1p o1n vbcm t1p t1n vbn vbnc vbp vbpc ota_fc
+* OTA1's supply current is the sum of its two top sources
+vdo1 vdd vdo1 0
+xo1 vdo1 0 vcm vcm o1p o1n vbcm t1p t1n vbn vbnc vbp vbpc ota_fc
 xo2 vdd 0 vcm vcm o2p o2n vbcm t2p t2n vbn vbnc vbp vbpc ota_fc
 xd1 vdd 0 vbd 0 0 0 0 0 vdd 0 t1n t1p trimdac
 xd2 vdd 0 vbd 0 0 0 0 0 vdd 0 t2n t2p trimdac
 .save v(vbn) v(vbnc) v(vbp) v(vbpc) v(vbcm) v(vbd) i(vddb)
-.save @m.xo1.xmt.msky130_fd_pr__nfet_01v8[id] @m.xo1.xmptp.msky130_fd_pr__pfet_01v8[id] @m.xb.xmd0.msky130_fd_pr__nfet_01v8[id]
+.save i(vdo1) @m.xb.xmd0.msky130_fd_pr__nfet_01v8[id]
 .control
 set num_threads=1
 tran 2n 6u
@@ -31,18 +33,16 @@ meas tran vbp find v(vbp) at=6u
 meas tran vbpc find v(vbpc) at=6u
 meas tran vbcm find v(vbcm) at=6u
 meas tran vbd find v(vbd) at=6u
-* currents that matter downstream: OTA tail and top source, one unit of the VBD diode (= a DAC unit)
-let itail = @m.xo1.xmt.msky130_fd_pr__nfet_01v8[id]
-let itop = @m.xo1.xmptp.msky130_fd_pr__pfet_01v8[id]
+* currents that matter downstream: an OTA top source, one unit of the VBD diode (= a DAC unit).
+* The drawn OTA's devices are renumbered in its extraction, so its current is read at its supply.
+let itop = i(vdo1)/2
 let ivbd = @m.xb.xmd0.msky130_fd_pr__nfet_01v8[id]
-meas tran itail_f find itail at=6u
 meas tran itop_f find itop at=6u
 meas tran ivbd_f find ivbd at=6u
 let iu_na = ivbd_f*1e9
-let itail_ua = itail_f*1e6
 let itop_ua = itop_f*1e6
-print iu_na itail_ua itop_ua
-let e1 = abs(itail/itail_f - 1)
+print iu_na itop_ua
+let e1 = abs(v(vbn)/vbn - 1)
 let e2 = abs(itop/itop_f - 1)
 let e3 = abs(ivbd/ivbd_f - 1)
 let e4 = abs(v(vbcm)/vbcm - 1)

@@ -96,14 +96,14 @@ The output common mode must settle well inside the filter's start-up time of 10 
 
 The bias budget is at most 80 uA with IREF, and the network must start within the filter's 10 us (the specification's row startup).
 
-| crossing | ibias_ua | startup_us | itail_ua | itop_ua | iu_na | ivbd_ua | result | source |
-| --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| ss_n40C_1v70 | 64.21 | 2.11 | 60.53 | 52.6 | 41.89 | not printed | pass | schematic |
-| ff_085C_1v70 | 66.89 | 2.098 | 62.48 | 54.46 | 34.4 | not printed | pass | schematic |
-| ss_085C_1v70 | 65.43 | 2.488 | 62.94 | 54.06 | 33.25 | not printed | pass | schematic |
-| ff_n40C_1v90 | 68.73 | 1.545 | 62.97 | 54.91 | 50.53 | not printed | pass | schematic |
-| ss_n40C_1v70_rclow | 64.8 | 2.053 | 60.53 | 52.6 | 41.95 | not printed | pass | schematic |
-| ff_085C_1v90_rchigh | 68.66 | 1.867 | 64.73 | 55.88 | 40.16 | not printed | pass | schematic |
+| crossing | ibias_ua | startup_us | itop_ua | iu_na | ivbd_ua | result | source |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| ss_n40C_1v70 | 64.21 | 2.11 | 52.6 | 41.89 | not printed | pass | schematic |
+| ff_085C_1v70 | 66.89 | 2.098 | 54.46 | 34.4 | not printed | pass | schematic |
+| ss_085C_1v70 | 65.43 | 2.488 | 54.06 | 33.25 | not printed | pass | schematic |
+| ff_n40C_1v90 | 68.73 | 1.545 | 54.91 | 50.53 | not printed | pass | schematic |
+| ss_n40C_1v70_rclow | 64.8 | 2.053 | 52.6 | 41.95 | not printed | pass | schematic |
+| ff_085C_1v90_rchigh | 68.66 | 1.867 | 55.88 | 40.16 | not printed | pass | schematic |
 
 ### blk_cmp
 

@@ -275,6 +275,8 @@ run that made them and say whether the drawn bank was its schematic or its extra
    benches/blocks/ota_ac.sp, whose A0 and unity-gain frequency the model takes, printed the gm of
    MIP through a device probe, and the extracted netlist numbers its devices afresh, so there is
    no MIP to probe. Fix: the deck no longer prints that gm (commit 493cbfe), and the model bench
-   runs again (image_model -92.69 dBc, model_f3db 0.109 % at tt). blk_bias reads the tail and
-   top-source currents through such probes too, so it runs only with `--schematic` and stays on
-   the pending list.
+   runs again (image_model -92.69 dBc, model_f3db 0.109 % at tt). The input capacitance that the
+   model later took through the same kind of probe now comes from the input's AC current. blk_bias
+   read the tail and top-source currents through such probes too. It now reads a top source as
+   half of OTA1's supply current and judges its start-up by VBN in place of the tail current
+   (blk_bias at tt on the drawn OTA: 54.6 uA, start-up 1.98 us).
