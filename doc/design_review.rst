@@ -76,12 +76,12 @@ which netlist of the drawn bank was simulated. "Not run yet" says what is missin
      - medium
      - Per-bench times recorded from each full run; speed-ups taken only with a same-corner
        comparison.
-     - wicfilt CI times and wicfilt simulator tolerance: reltol 1e-3 on the long decks, taken after a same-corner comparison with 1e-4 (18 runs: every trim code the same, no figure moved by more than a tenth of its margin), cuts those benches from about 640 to 340 CPU-minutes in CI. .ci/run on a clean clone after the change: 52 and 58 minutes (351 and 400 CPU-minutes) in two runs. After two more speed-ups, each with its same-corner comparison (KLU with cal cut to 31 us, the page wicfilt solver and cal length; a 2 ns time step cap, the page wicfilt time step cap), .ci/run on a clean clone of be8ea2e took 39 minutes and 224 CPU-minutes, against the aims of 30 minutes and 180 CPU-minutes (wicfilt CI times; open in the pending list as ci-time).
+     - wicfilt CI times and wicfilt simulator tolerance: reltol 1e-3 on the long decks, taken after a same-corner comparison with 1e-4 (18 runs: every trim code the same, no figure moved by more than a tenth of its margin), cuts those benches from about 640 to 340 CPU-minutes in CI. .ci/run on a clean clone after the change: 52 and 58 minutes (351 and 400 CPU-minutes) in two runs. After two more speed-ups, each with its same-corner comparison (KLU with cal cut to 31 us, the page wicfilt solver and cal length; a 2 ns time step cap, the page wicfilt time step cap), .ci/run on a clean clone of be8ea2e took 39 minutes and 224 CPU-minutes, against the aims of 30 minutes and 180 CPU-minutes. A fourth speed-up (trtol back to ngspice's default on cal, run and tones, the page wicfilt time step control) and the bank fault moved to the image bench brought .ci/run on a clean clone of ea4668c, with both OTAs and the bank extracted and the fifth integration cycle per bit, to 20 minutes and 121 CPU-minutes (wicfilt CI times); ci-time left the pending list.
    * - S1
      - The CMFB is never refreshed before or during the first calibration.
      - high
      - The CMFB has its own hold, parked only from release to strobe.
-     - cal in the sign-off run (first calibration after power-up): cal at tt, ss, ff (clean-clone CI run of be8ea2e, bank extracted): 125.0 cycles each, trimmed offsets 0.0008, 0.0014 and 0.0001 mV with no mismatch; 8 samples at tt: -0.175 to +0.214 mV.
+     - cal in the sign-off run (first calibration after power-up): cal at tt, ss, ff (clean-clone CI run of ea4668c, bank and OTAs extracted): 137.0 cycles each, trimmed offsets 0.0008, 0.0014 and 0.00005 mV with no mismatch; 8 samples at tt: -0.263 to +0.197 mV.
    * - S2
      - The trim range was computed from the hot LSB, so it is too small cold.
      - medium
