@@ -11,6 +11,11 @@ run outside the sign-off's run folders and are not in it, nor are the sampbank a
 sign-offs (about a minute each). The sampled runs add up to 112.5 CPU-minutes of the shell's
 121.1.
 
+A second .ci/run on a clean clone, of commit 54e06f9 (the same circuits, benches and decks; docs,
+the datasheet generator, the bank's side-difference code shared with the OTA's, and blk_bias,
+which CI does not run, changed), took 1262 s of `make test` and 127.2 CPU-minutes (125.9 user and
+1.2 system), with every figure of the wicfilt sign-off equal to the first run's.
+
 ## Against the aim
 
 The specification aims at 30 minutes for CI, and the project at 3 CPU-hours in all, so that a
