@@ -14,7 +14,10 @@ sign-offs (about a minute each). The sampled runs add up to 112.5 CPU-minutes of
 A second .ci/run on a clean clone, of commit 54e06f9 (the same circuits, benches and decks; docs,
 the datasheet generator, the bank's side-difference code shared with the OTA's, and blk_bias,
 which CI does not run, changed), took 1262 s of `make test` and 127.2 CPU-minutes (125.9 user and
-1.2 system), with every figure of the wicfilt sign-off equal to the first run's.
+1.2 system), with every figure of the wicfilt sign-off equal to the first run's. A third, of
+commit f09896f (the search's calibration configuration moved into one fixture that cal_gain and
+the model's aeff deck include), took 1155 s and 119.5 CPU-minutes (118.3 user and 1.3 system),
+again with every figure equal.
 
 ## Against the aim
 
